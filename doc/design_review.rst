@@ -1,0 +1,96 @@
+Design review
+=============
+
+The table below lists the failing cases found in the first release plan before design work started, each with its severity, the change made to the design and the test or run that must show the change holds. Rows R1 to R8 came from reading the plan against the specification, rows P1 to P4 from ideal-element planning runs made while the plan was written, and rows S1 to S4 from a second reading of the plan and the specification in which nothing was simulated. No limit of the specification was eased, and a test or run that does not exist yet is marked "not built yet" with what it will be.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1
+     - Every collector sits at vdd, so an NMOS mode switch placed straight between two collectors has no gate drive. A 7 µm / 0.13 µm sg13_lv_nmos there reads about 1e10 Ω at tt and 7e8 Ω at slow_hot, the core stays in the even mode and the mid and high bands never appear.
+     - high
+     - Each mode switch is a differential unit (plate, switch, plate) whose channel is biased to vss through rppd, with a PMOS switch near 31 µm as the alternative. The switch and plate capacitance is counted in the fixed budget.
+     - Pre-layout bench with transistor switches at the three corners, printing the selected mode and the mode margin, then the bands bench on the extracted VCO. Not built yet.
+   * - R2
+     - The OTA input pair was sized from one device's threshold sigma instead of the pair difference. At 16 µm × 1 µm the pair alone gives 1.38 mV sigma, or 4.1 mV at 3 sigma, which is past the 3 mV limit before the loads are counted.
+     - high
+     - Each input device has at least 64 µm² (0.69 mV pair sigma), the loads add at most 0.46 mV input-referred, so that pair and loads together stay within the design target of 2.5 mV at 3 sigma.
+     - Offset bench over 40 fixed-seed mismatch samples, compared once with a Pelgrom hand calculation. Not built yet.
+   * - R3
+     - An NMOS common-source second stage biased from first-stage outputs at vdd less a PMOS source-gate voltage draws a current set by the supply, from about 120 µA at slow_hot to 1.26 mA at fast_cold per side. At fast_cold its gain with the output at 0.3 V falls to about 7 dB, so dc_gain fails.
+     - high
+     - The output stage is a PMOS common-source pair whose source-gate voltage follows the first-stage load, with NMOS sinks under the common-mode loop. Gain is budgeted at the swing ends and most of it is placed in the first stage.
+     - dc bench (least gain for outputs from 0.3 V to 0.9 V at every corner and crossing) and the loop bench phase margins. Not built yet.
+   * - R4
+     - The smallest center-tapped coil of the kit (inductor3, two turns) is 221.5 pH, more than five times the 40 pH L1 segment of the first cut. A coil that passes LVS would put every band far below its target.
+     - high
+     - The inductor is six one-turn inductor2 loops in a star, four as L1 segments and two as the outer halves. The kit's one-turn loop is near 33 pH.
+     - One crate-drawn loop through signoff DRC and LVS, and the inductor AC bench against hand values of Lo and Le. Not built yet.
+   * - R5
+     - Magic reads a loop's TopMetal2 as ordinary metal and merges ap, bp, x1, an, bn, x2 and vdd into one net, so collector capacitance taken from its netlist lands on vdd. Losing 10 fF per collector raises the bands by 0.17 to 0.37 GHz while a comparison of totals still passes.
+     - high
+     - The own extraction runs Magic on a copy of the block GDS with the loops' TopMetal2 removed and their ports labelled. It then adds the six loop devices and their substrate capacitance.
+     - Collector capacitance of the own extraction compared once with a hand estimate of the collector bus, and signoff pex accepting the netlist. Not built yet. ``signoff run signoff/vco.toml`` runs pex on the quad cells only.
+   * - R6
+     - The bank and varactor are in Ct for every band while Cs is added in the mid band only, so the mid band's fractional span is 244/404 of the high band's. Tuning capacitance sized for 12 % in the low band (52 fF) leaves the mid band 1.81 GHz at tt and fails mid_band_tuning.
+     - high
+     - The tuning capacitance is sized from the mid band with corner margin, at least 65 fF at the first-cut values. The span of each band is stated.
+     - bands bench at every corner. Not built yet.
+   * - R7
+     - The guard-ring list left out the mode switches, varactors, bank switches and tail enable switch. The clean VCO then fails the guard-ring check, so the missing_guard_ring fault cannot turn a pass into a fail.
+     - medium
+     - A ring surrounds every group of active devices, and the check's tests include the clean VCO and OTA as passing cases.
+     - The guard-ring check with its tests (clean blocks pass, each removed ring fails) and the missing_guard_ring fault. Not built yet. They come with the MOS primitives.
+   * - R8
+     - The bank step grows by 10 % at cap wcs while the varactor swing drops about 15 % at slow_hot and about 40 % at the fast and hot crossing. A varactor that only just spans one bank step at tt leaves gaps near 190 MHz in the mid band.
+     - medium
+     - The varactor swing is 1.3 to 1.5 bank steps at tt, confirmed on the bands bench at the corners and crossings. A varactor bias that tracks the threshold voltage is the fallback.
+     - Overlap figures of the bands bench at every corner, and at the crossings outside CI. Not built yet.
+   * - P1
+     - In the core_modes_ideal planning run, a bipolar core with loop gain near 10 stayed in the even mode with odd switches of 500 Ω, the on-resistance chosen in "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-D).
+     - high
+     - The switches are sized for 100 Ω at slow_hot, and the mode margin is a bench figure.
+     - As for R1. Not built yet.
+   * - P2
+     - In a symmetric circuit the new mode after a band change grows from rounding error, taking 1.27 ns in the band_change_ideal planning run against 0.70 ns with the tank's thermal noise as a seed. trnoise does not repeat under a fixed seed in this ngspice, so a gate built on it would not repeat either.
+     - high
+     - Every VCO transient bench is seeded with trrandom Gaussian sources sized to the tank's thermal noise. Phase noise uses trrandom sources sized against .noise, stated as a stand-in for trnoise.
+     - Two runs of each transient bench at one corner giving identical figures, and the phase-noise method compared once with Leeson's expression. Not built yet.
+   * - P3
+     - The quad_hbt_shrunk fault (one HBT of the quad at Nx = 1) does not stop start-up in an ideal-element planning run, 0.33 ns against 0.36 ns intact. The tail current divides by emitter area and the loop gain stays near 10.
+     - medium
+     - The fault keeps the startup row as its expected catch and is listed as a miss with this analysis if uncaught. LVS of the VCO against its separate schematic and the centroid test are added as catches of the same patch, and the design is not weakened to make the fault visible.
+     - The quad_hbt_shrunk fault and its added catches are not built yet. The centroid test (``amitilekit check centroid``) already runs on every generated array.
+   * - P4
+     - The reference draws the dual-path inductor as one four-port structure, which the kit's deck does not extract as a device, so it fails LVS whatever its geometry.
+     - medium
+     - Six separate loops give the same even and odd inductances, with the couplings of equations (6) and (7) of the reference set to zero and bounded by a hand calculation of the mutual inductance at the drawn spacing.
+     - Inductor AC bench, and the inductor document listing each model parameter beside Table I of the reference. Not built yet.
+   * - S1
+     - The wiring between the six loops and the cores is in no netlist, yet each loop needs a keep-out near 80 µm, so the wires from collector to loop and from loop to x1 or x2 run tens of µm. At about 0.7 pH/µm, 20 µm per inner path adds 14 pH, L1 becomes 54 pH and the high band falls from 36 GHz to about 31 GHz, while the mid band moves with it, the low band moves less and an extracted bands bench still reports 36 GHz.
+     - high
+     - Each routed tank segment (HBT terminal to loop, x1, x2 and vdd) carries a closed-form series inductance in both the schematic and the extracted netlists. The loops are sized from the total, and Lo and Le are checked with it.
+     - Inductor AC bench and bands bench with segment inductance. Not built yet.
+   * - S2
+     - The bandswitch bench times frequency and amplitude against their own settled values, so a band change that never happens (odd switches too weak, VCO left at the low-band frequency) passes with a time near zero. The startup bench checks amplitude only, so start-up in the wrong mode also passes, and no bench prints the mode margin.
+     - high
+     - Both benches require the settled frequency to match the selected band's frequency from the bands bench at the same corner, bank code and tuning, and report a failing time otherwise. The mode margin is printed as a figure.
+     - Bandswitch and startup benches. Not built yet.
+   * - S3
+     - In unity feedback or with a discharged loop filter the OTA can stay off at power-up, and no dc, offset or loop bench ramps the supply to show it. Inputs near 0 V keep the NMOS input pair off, the PMOS loads and the output PMOS devices that copy them carry no current, and the common-mode loop can only lower the NMOS sink current, so nothing pulls the outputs up.
+     - high
+     - A start-up path raises both outputs while their common mode is far below vcm and then turns off. A supply-ramp transient in unity feedback from discharged outputs runs at every corner and at the slow and cold crossing.
+     - OTA start-up bench. Not built yet.
+   * - S4
+     - The own extraction of the VCO would count each loop's substrate capacitance twice, in the inductor model and again as explicit capacitors. About 3 fF extra per collector against 488 fF lowers the high band by about 0.1 GHz, enough for a failing lowest point of 36.05 GHz to read as a passing 35.95 GHz.
+     - medium
+     - The loop capacitance is kept in one place, by a model parameter that sets the model's substrate capacitance to zero when the extracted netlist carries explicit capacitors. The total per loop is checked once by AC simulation.
+     - Inductor AC bench and the own-extraction check. Not built yet.
+
+Of the tests and runs above, only these exist now. The crate draws npn13G2 and the cross-coupled npn13G2 quad inside a guard ring, ``signoff run signoff/vco.toml`` runs drc, lvs and pex on the quad cells, and the centroid test runs on every generated array. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

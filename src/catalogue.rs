@@ -1,0 +1,314 @@
+use std::collections::BTreeSet;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use toml::Value;
+
+use crate::devices::ParamError;
+use crate::netlist::spice_file;
+use crate::primitives::{npn_quad, Generated};
+
+/// One entry of the cell catalogue: a cell name, its generator and that generator's parameters.
+#[derive(Clone, Debug)]
+pub struct Entry {
+    pub name: String,
+    pub primitive: String,
+    pub params: toml::Table,
+}
+
+#[derive(Debug)]
+pub enum BuildError {
+    Catalogue(String),
+    Param { cell: String, error: ParamError },
+    Io(String),
+}
+
+impl std::fmt::Display for BuildError {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            BuildError::Catalogue(m) => write!(f, "catalogue: {}", m),
+            BuildError::Param { cell, error } => write!(f, "cell {}: {}", cell, error),
+            BuildError::Io(m) => write!(f, "{}", m),
+        }
+    }
+}
+
+impl std::error::Error for BuildError {}
+
+pub fn parse(text: &str) -> Result<Vec<Entry>, BuildError> {
+    let doc: toml::Table = text
+        .parse()
+        .map_err(|e| BuildError::Catalogue(format!("{}", e)))?;
+    for key in doc.keys() {
+        if key != "cell" {
+            return Err(BuildError::Catalogue(format!("unknown key {}", key)));
+        }
+    }
+    let cells = doc
+        .get("cell")
+        .and_then(|v| v.as_array())
+        .ok_or_else(|| BuildError::Catalogue("no [[cell]] entries".into()))?;
+    let mut names = BTreeSet::new();
+    let mut entries = Vec::new();
+    for (i, cell) in cells.iter().enumerate() {
+        let table = cell
+            .as_table()
+            .ok_or_else(|| BuildError::Catalogue(format!("entry {} is not a table", i + 1)))?;
+        let text_of = |key: &str| -> Result<String, BuildError> {
+            match table.get(key) {
+                Some(Value::String(s)) if !s.is_empty() => Ok(s.clone()),
+                Some(_) => Err(BuildError::Catalogue(format!(
+                    "entry {}: {} must be a non-empty string",
+                    i + 1,
+                    key
+                ))),
+                None => Err(BuildError::Catalogue(format!(
+                    "entry {}: missing {}",
+                    i + 1,
+                    key
+                ))),
+            }
+        };
+        let name = text_of("name")?;
+        if !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            return Err(BuildError::Catalogue(format!(
+                "cell name {} may hold only letters, digits and _",
+                name
+            )));
+        }
+        if !names.insert(name.clone()) {
+            return Err(BuildError::Catalogue(format!(
+                "cell {} is listed twice",
+                name
+            )));
+        }
+        let primitive = text_of("primitive")?;
+        let mut params = table.clone();
+        params.remove("name");
+        params.remove("primitive");
+        entries.push(Entry {
+            name,
+            primitive,
+            params,
+        });
+    }
+    Ok(entries)
+}
+
+pub fn load(path: &Path) -> Result<Vec<Entry>, BuildError> {
+    let text = fs::read_to_string(path)
+        .map_err(|e| BuildError::Io(format!("cannot read {}: {}", path.display(), e)))?;
+    parse(&text)
+}
+
+/// Reads the listed parameters of an entry, refusing any that the generator does not take.
+struct Params<'a> {
+    entry: &'a Entry,
+    taken: BTreeSet<&'static str>,
+}
+
+impl<'a> Params<'a> {
+    fn new(entry: &'a Entry) -> Self {
+        Params {
+            entry,
+            taken: BTreeSet::new(),
+        }
+    }
+
+    fn error(&self, param: &str, reason: String) -> BuildError {
+        BuildError::Param {
+            cell: self.entry.name.clone(),
+            error: ParamError::new(param, reason),
+        }
+    }
+
+    fn uint(&mut self, key: &'static str) -> Result<u32, BuildError> {
+        self.taken.insert(key);
+        match self.entry.params.get(key) {
+            None => Err(self.error(key, "missing".into())),
+            Some(Value::Integer(v)) if *v >= 0 && *v <= u32::MAX as i64 => Ok(*v as u32),
+            Some(v) => Err(self.error(key, format!("must be a whole number, got {}", v))),
+        }
+    }
+
+    fn finish(self) -> Result<(), BuildError> {
+        for key in self.entry.params.keys() {
+            if !self.taken.contains(key.as_str()) {
+                return Err(self.error(
+                    key,
+                    format!("is not a parameter of {}", self.entry.primitive),
+                ));
+            }
+        }
+        Ok(())
+    }
+}
+
+pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
+    let wrap = |error: ParamError| BuildError::Param {
+        cell: entry.name.clone(),
+        error,
+    };
+    match entry.primitive.as_str() {
+        "npn_quad" => {
+            let mut p = Params::new(entry);
+            let unit_nx = p.uint("unit_nx")?;
+            p.finish()?;
+            npn_quad::generate(&entry.name, unit_nx).map_err(wrap)
+        }
+        other => Err(BuildError::Param {
+            cell: entry.name.clone(),
+            error: ParamError::new("primitive", format!("no primitive named {}", other)),
+        }),
+    }
+}
+
+#[derive(Debug)]
+pub struct Written {
+    pub gds: PathBuf,
+    pub spice: PathBuf,
+}
+
+/// Generates every entry first and writes only when all succeeded, each file through a rename.
+pub fn build(entries: &[Entry], out: &Path) -> Result<Vec<Written>, BuildError> {
+    let generated: Vec<Generated> = entries.iter().map(generate).collect::<Result<_, _>>()?;
+    let io = |e: std::io::Error, p: &Path| {
+        BuildError::Io(format!("cannot write {}: {}", p.display(), e))
+    };
+    let gds_dir = out.join("gds");
+    let spice_dir = out.join("spice");
+    for dir in [&gds_dir, &spice_dir] {
+        fs::create_dir_all(dir).map_err(|e| io(e, dir))?;
+    }
+    let mut staged = Vec::new();
+    for g in &generated {
+        let gds = gds_dir.join(format!("{}.gds", g.top));
+        let spice = spice_dir.join(format!("{}.spice", g.top));
+        let gds_tmp = gds.with_extension("gds.part");
+        let spice_tmp = spice.with_extension("spice.part");
+        let result = g
+            .library
+            .to_gds(&g.top)
+            .save(&gds_tmp)
+            .map_err(|e| BuildError::Io(format!("cannot write {}: {:?}", gds_tmp.display(), e)))
+            .and_then(|_| {
+                fs::write(
+                    &spice_tmp,
+                    spice_file(
+                        &format!("{} (generated by amitilekit)", g.top),
+                        &[&g.subckt],
+                    ),
+                )
+                .map_err(|e| io(e, &spice_tmp))
+            });
+        if let Err(e) = result {
+            for (a, b) in staged
+                .iter()
+                .chain([(gds_tmp.clone(), spice_tmp.clone())].iter())
+            {
+                let (a, b): (&PathBuf, &PathBuf) = (a, b);
+                fs::remove_file(a).ok();
+                fs::remove_file(b).ok();
+            }
+            return Err(e);
+        }
+        staged.push((gds_tmp, spice_tmp));
+    }
+    let mut written = Vec::new();
+    for (g, (gds_tmp, spice_tmp)) in generated.iter().zip(staged) {
+        let gds = gds_dir.join(format!("{}.gds", g.top));
+        let spice = spice_dir.join(format!("{}.spice", g.top));
+        fs::rename(&gds_tmp, &gds).map_err(|e| io(e, &gds))?;
+        fs::rename(&spice_tmp, &spice).map_err(|e| io(e, &spice))?;
+        written.push(Written { gds, spice });
+    }
+    Ok(written)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(tag: &str) -> PathBuf {
+        let dir =
+            std::env::temp_dir().join(format!("amitilekit-cat-{}-{}", tag, std::process::id()));
+        fs::remove_dir_all(&dir).ok();
+        dir
+    }
+
+    #[test]
+    fn builds_listed_cells() {
+        let entries =
+            parse("[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\nunit_nx = 2\n").unwrap();
+        let out = scratch("ok");
+        let written = build(&entries, &out).unwrap();
+        assert_eq!(written.len(), 1);
+        let spice = fs::read_to_string(&written[0].spice).unwrap();
+        assert!(spice.contains(".subckt q cp cn e vss"));
+        assert!(written[0].gds.exists());
+        fs::remove_dir_all(&out).ok();
+    }
+
+    #[test]
+    fn missing_and_bad_parameters_are_named_and_nothing_is_written() {
+        let cases = [
+            (
+                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\n",
+                "unit_nx",
+                "missing",
+            ),
+            (
+                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\nunit_nx = \"two\"\n",
+                "unit_nx",
+                "whole number",
+            ),
+            (
+                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\nunit_nx = 11\n",
+                "nx",
+                "1 to 10",
+            ),
+            (
+                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\nunit_nx = 2\nwidth = 3\n",
+                "width",
+                "not a parameter",
+            ),
+            (
+                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quadd\"\nunit_nx = 2\n",
+                "primitive",
+                "no primitive",
+            ),
+        ];
+        for (i, (text, param, words)) in cases.iter().enumerate() {
+            // a good cell first, so that a partial write would show
+            let text = format!(
+                "[[cell]]\nname = \"good\"\nprimitive = \"npn_quad\"\nunit_nx = 2\n{}",
+                text
+            );
+            let entries = parse(&text).unwrap();
+            let out = scratch(&format!("bad{}", i));
+            let err = build(&entries, &out).unwrap_err();
+            let message = err.to_string();
+            assert!(
+                message.contains(&format!("parameter {}", param)),
+                "{}",
+                message
+            );
+            assert!(message.contains(words), "{}", message);
+            assert!(
+                !out.join("gds").join("good.gds").exists(),
+                "partial file written for case {}",
+                i
+            );
+            fs::remove_dir_all(&out).ok();
+        }
+    }
+
+    #[test]
+    fn garbled_catalogue_is_refused() {
+        assert!(parse("[[cell]\nname=").is_err());
+        assert!(parse("[[cell]]\nprimitive = \"npn_quad\"\n").is_err());
+        assert!(parse("[[cell]]\nname = \"a b\"\nprimitive = \"npn_quad\"\n").is_err());
+        assert!(parse("[[cell]]\nname = \"a\"\nprimitive = \"npn_quad\"\n[[cell]]\nname = \"a\"\nprimitive = \"npn_quad\"\n").is_err());
+        assert!(parse("[other]\n").is_err());
+    }
+}

@@ -1,0 +1,411 @@
+use std::collections::BTreeMap;
+use std::fmt;
+
+use crate::geometry::{Point, Polygon, GRID};
+use crate::layout::FlatLayout;
+use crate::tech::{layers, Layer};
+
+/// The label text that marks a dummy unit.
+pub const DUMMY: &str = "dummy";
+
+/// How units of a device are found: a marker polygon around each unit and the shapes whose area is weighed.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum DeviceKind {
+    /// npn13G2: TRANS marks the unit, the emitter windows are weighed
+    Hbt,
+}
+
+impl DeviceKind {
+    fn marker(&self) -> Layer {
+        match self {
+            DeviceKind::Hbt => layers::TRANS,
+        }
+    }
+
+    fn weighed(&self) -> Layer {
+        match self {
+            DeviceKind::Hbt => layers::EMWIND,
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Axes {
+    Both,
+    /// only x is held, for an arrangement that is one-dimensional along x
+    X,
+    Y,
+}
+
+#[derive(Clone, Debug)]
+pub struct Spec {
+    pub kind: DeviceKind,
+    /// names of the devices whose centroids must coincide, as labelled on the TEXT layer
+    pub matched: Vec<String>,
+    pub min_dummies: usize,
+    pub axes: Axes,
+    /// largest allowed centroid difference along an axis, nm
+    pub tolerance: f64,
+}
+
+impl Spec {
+    pub fn new(kind: DeviceKind, matched: &[&str]) -> Self {
+        Spec {
+            kind,
+            matched: matched.iter().map(|s| s.to_string()).collect(),
+            min_dummies: 0,
+            axes: Axes::Both,
+            tolerance: GRID as f64,
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct DeviceCentroid {
+    pub name: String,
+    pub units: usize,
+    /// weighed area, nm^2
+    pub area: f64,
+    pub x: f64,
+    pub y: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Report {
+    pub devices: Vec<DeviceCentroid>,
+    pub dummies: usize,
+    /// the largest centroid difference along x and y between any two matched devices, nm
+    pub worst_dx: f64,
+    pub worst_dy: f64,
+    pub failures: Vec<String>,
+}
+
+impl Report {
+    pub fn passed(&self) -> bool {
+        self.failures.is_empty()
+    }
+}
+
+impl fmt::Display for Report {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        for d in &self.devices {
+            writeln!(
+                f,
+                "device {}: {} units, area {:.4} um2, centroid ({:.4}, {:.4}) um",
+                d.name,
+                d.units,
+                d.area / 1e6,
+                d.x / 1000.0,
+                d.y / 1000.0
+            )?;
+        }
+        writeln!(f, "dummies: {}", self.dummies)?;
+        writeln!(
+            f,
+            "worst centroid difference: dx {:.2} nm, dy {:.2} nm",
+            self.worst_dx, self.worst_dy
+        )?;
+        for failure in &self.failures {
+            writeln!(f, "FAIL {}", failure)?;
+        }
+        write!(f, "{}", if self.passed() { "PASS" } else { "FAIL" })
+    }
+}
+
+#[derive(Debug, PartialEq)]
+pub struct CheckError(pub String);
+
+impl fmt::Display for CheckError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for CheckError {}
+
+fn centre(poly: &Polygon) -> Option<Point> {
+    let (x, y) = poly.centroid()?;
+    Some(Point::new(x.round() as i64, y.round() as i64))
+}
+
+/// Area-weighted centroid of each labelled device of a flattened array, compared across the matched devices.
+/// Anything that keeps the comparison from being made is an error, never a pass.
+pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
+    if spec.matched.len() < 2 {
+        return Err(CheckError(
+            "at least two matched devices must be named".into(),
+        ));
+    }
+    if !(spec.tolerance >= 0.0) {
+        return Err(CheckError(format!(
+            "tolerance {} is not a length",
+            spec.tolerance
+        )));
+    }
+    let markers = flat.on(spec.kind.marker());
+    if markers.is_empty() {
+        return Err(CheckError(format!(
+            "no unit marker on layer {}/{}",
+            spec.kind.marker().number,
+            spec.kind.marker().datatype
+        )));
+    }
+    let wanted = |text: &str| text == DUMMY || spec.matched.iter().any(|m| m == text);
+    let labels: Vec<_> = flat
+        .labels_on(layers::TEXT)
+        .filter(|l| wanted(&l.text))
+        .collect();
+    let weighed: Vec<(Point, f64)> = flat
+        .on(spec.kind.weighed())
+        .iter()
+        .filter_map(|p| centre(p).map(|c| (c, p.area())))
+        .collect();
+
+    let mut sums: BTreeMap<String, (usize, f64, f64, f64)> = BTreeMap::new();
+    let mut dummies = 0;
+    for marker in markers {
+        let inside: Vec<_> = labels.iter().filter(|l| marker.contains(l.at)).collect();
+        let where_ = marker.bbox().map(|b| b.to_string()).unwrap_or_default();
+        let name = match inside.as_slice() {
+            [one] => one.text.clone(),
+            [] => {
+                return Err(CheckError(format!(
+                    "unit at {} carries no device label",
+                    where_
+                )))
+            }
+            _ => {
+                return Err(CheckError(format!(
+                    "unit at {} carries {} device labels",
+                    where_,
+                    inside.len()
+                )))
+            }
+        };
+        let shapes: Vec<_> = weighed
+            .iter()
+            .filter(|(c, _)| marker.contains(*c))
+            .collect();
+        if shapes.is_empty() {
+            return Err(CheckError(format!(
+                "unit {} at {} has no weighed shape",
+                name, where_
+            )));
+        }
+        if name == DUMMY {
+            dummies += 1;
+            continue;
+        }
+        let entry = sums.entry(name).or_insert((0, 0.0, 0.0, 0.0));
+        entry.0 += 1;
+        for (c, area) in shapes {
+            entry.1 += area;
+            entry.2 += area * c.x as f64;
+            entry.3 += area * c.y as f64;
+        }
+    }
+
+    let mut devices = Vec::new();
+    for name in &spec.matched {
+        let (units, area, mx, my) = sums.get(name).copied().ok_or_else(|| {
+            CheckError(format!("matched device {} has no unit in the array", name))
+        })?;
+        devices.push(DeviceCentroid {
+            name: name.clone(),
+            units,
+            area,
+            x: mx / area,
+            y: my / area,
+        });
+    }
+
+    let mut failures = Vec::new();
+    let (mut worst_dx, mut worst_dy) = (0f64, 0f64);
+    for (i, a) in devices.iter().enumerate() {
+        for b in &devices[i + 1..] {
+            let (dx, dy) = ((a.x - b.x).abs(), (a.y - b.y).abs());
+            worst_dx = worst_dx.max(dx);
+            worst_dy = worst_dy.max(dy);
+            let held_x = spec.axes != Axes::Y;
+            let held_y = spec.axes != Axes::X;
+            if held_x && dx > spec.tolerance {
+                failures.push(format!(
+                    "{} and {} differ by {:.2} nm along x",
+                    a.name, b.name, dx
+                ));
+            }
+            if held_y && dy > spec.tolerance {
+                failures.push(format!(
+                    "{} and {} differ by {:.2} nm along y",
+                    a.name, b.name, dy
+                ));
+            }
+        }
+    }
+    if dummies < spec.min_dummies {
+        failures.push(format!(
+            "{} dummy units, at least {} required",
+            dummies, spec.min_dummies
+        ));
+    }
+    Ok(Report {
+        devices,
+        dummies,
+        worst_dx,
+        worst_dy,
+        failures,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geometry::Rect;
+    use crate::layout::Label;
+
+    /// One HBT-like unit: marker, one emitter window, and its device label.
+    fn unit(flat: &mut FlatLayout, name: &str, x: i64, y: i64, emitter_width: i64) {
+        let marker = Rect::new(x - 2000, y - 2000, x + 2000, y + 2000);
+        flat.shapes
+            .entry(layers::TRANS)
+            .or_default()
+            .push(Polygon::from_rect(&marker));
+        let emitter = Rect::new(
+            x - emitter_width / 2,
+            y - 450,
+            x + emitter_width / 2,
+            y + 450,
+        );
+        flat.shapes
+            .entry(layers::EMWIND)
+            .or_default()
+            .push(Polygon::from_rect(&emitter));
+        flat.labels.push(Label {
+            layer: layers::TEXT,
+            text: name.into(),
+            at: Point::new(x, y),
+        });
+    }
+
+    /// A B / B A, with unit Q1 at the top right moved by `shift` nm along x.
+    fn quad(shift: i64) -> FlatLayout {
+        let mut flat = FlatLayout::default();
+        unit(&mut flat, "Q1", 0, 0, 70);
+        unit(&mut flat, "Q2", 8000, 0, 70);
+        unit(&mut flat, "Q2", 0, 6000, 70);
+        unit(&mut flat, "Q1", 8000 + shift, 6000, 70);
+        flat
+    }
+
+    fn spec(order: &[&str]) -> Spec {
+        Spec::new(DeviceKind::Hbt, order)
+    }
+
+    #[test]
+    fn balanced_quad_passes() {
+        let report = check(&quad(0), &spec(&["Q1", "Q2"])).unwrap();
+        assert!(report.passed(), "{}", report);
+        assert_eq!(report.devices[0].units, 2);
+        assert_eq!((report.devices[0].x, report.devices[0].y), (4000.0, 3000.0));
+    }
+
+    #[test]
+    fn one_grid_step_passes_and_just_past_fails() {
+        // moving one of two equal units by d moves its device's centroid by d/2
+        let at_limit = check(&quad(10), &spec(&["Q1", "Q2"])).unwrap();
+        assert!(at_limit.passed(), "{}", at_limit);
+        assert_eq!(at_limit.worst_dx, 5.0);
+        let past = check(&quad(11), &spec(&["Q1", "Q2"])).unwrap();
+        assert!(!past.passed());
+        assert_eq!(past.worst_dx, 5.5);
+    }
+
+    #[test]
+    fn worst_difference_is_found_in_either_order() {
+        for shift in [40, -40] {
+            for order in [["Q1", "Q2"], ["Q2", "Q1"]] {
+                let report = check(&quad(shift), &spec(&order)).unwrap();
+                assert_eq!(report.worst_dx, 20.0, "shift {} order {:?}", shift, order);
+                assert!(!report.passed());
+            }
+        }
+        // the worst of three devices, with the largest difference in either place
+        for (first, last) in [(30, 0), (0, 30)] {
+            let mut flat = FlatLayout::default();
+            unit(&mut flat, "A", first, 0, 70);
+            unit(&mut flat, "B", 10, 10_000, 70);
+            unit(&mut flat, "C", last, 20_000, 70);
+            let mut along_x = spec(&["A", "B", "C"]);
+            along_x.axes = Axes::X;
+            let report = check(&flat, &along_x).unwrap();
+            assert_eq!(report.worst_dx, 30.0);
+            assert!(!report.passed());
+        }
+    }
+
+    #[test]
+    fn area_weighting_counts_larger_units_more() {
+        let mut flat = FlatLayout::default();
+        unit(&mut flat, "Q1", 0, 0, 140);
+        unit(&mut flat, "Q1", 9000, 0, 70);
+        unit(&mut flat, "Q2", 3000, 10_000, 70);
+        unit(&mut flat, "Q2", 3000, -10_000, 70);
+        let report = check(&flat, &spec(&["Q1", "Q2"])).unwrap();
+        assert!(report.passed(), "{}", report);
+        assert!((report.devices[0].x - 3000.0).abs() < 1e-9);
+        // unweighted, Q1 would sit at 4500
+        assert!((report.devices[0].area - 3.0 * 70.0 * 900.0).abs() < 1e-6);
+    }
+
+    #[test]
+    fn axes_restrict_the_comparison() {
+        let mut moved = FlatLayout::default();
+        unit(&mut moved, "Q1", 0, 0, 70);
+        unit(&mut moved, "Q2", 0, 10_000, 70);
+        let mut along_x = spec(&["Q1", "Q2"]);
+        along_x.axes = Axes::X;
+        assert!(check(&moved, &along_x).unwrap().passed());
+        let mut along_y = spec(&["Q1", "Q2"]);
+        along_y.axes = Axes::Y;
+        assert!(!check(&moved, &along_y).unwrap().passed());
+        assert!(!check(&moved, &spec(&["Q1", "Q2"])).unwrap().passed());
+    }
+
+    #[test]
+    fn missing_dummy_fails() {
+        let mut flat = quad(0);
+        unit(&mut flat, DUMMY, -8000, 0, 70);
+        let mut needs_two = spec(&["Q1", "Q2"]);
+        needs_two.min_dummies = 2;
+        let report = check(&flat, &needs_two).unwrap();
+        assert_eq!(report.dummies, 1);
+        assert!(!report.passed());
+        unit(&mut flat, DUMMY, 16000, 0, 70);
+        assert!(check(&flat, &needs_two).unwrap().passed());
+    }
+
+    #[test]
+    fn missing_or_garbled_input_is_an_error() {
+        let s = spec(&["Q1", "Q2"]);
+        assert!(check(&FlatLayout::default(), &s).is_err());
+        let mut no_label = quad(0);
+        no_label.labels.pop();
+        assert!(check(&no_label, &s).is_err());
+        let mut absent = quad(0);
+        absent.labels.retain(|l| l.text != "Q2");
+        absent.shapes.get_mut(&layers::TRANS).unwrap().truncate(1);
+        let err = check(&absent, &s).unwrap_err();
+        assert!(err.0.contains("Q2"), "{}", err);
+        let mut no_emitter = quad(0);
+        no_emitter.shapes.remove(&layers::EMWIND);
+        assert!(check(&no_emitter, &s).is_err());
+        assert!(check(&quad(0), &spec(&["Q1"])).is_err());
+        let mut doubled = quad(0);
+        doubled.labels.push(Label {
+            layer: layers::TEXT,
+            text: "Q2".into(),
+            at: Point::new(5, 5),
+        });
+        assert!(check(&doubled, &s).is_err());
+    }
+}

@@ -1,0 +1,9 @@
+pub mod blocks;
+pub mod catalogue;
+pub mod checks;
+pub mod devices;
+pub mod geometry;
+pub mod layout;
+pub mod netlist;
+pub mod primitives;
+pub mod tech;
