@@ -12,8 +12,53 @@ use crate::primitives::{npn_quad, Generated};
 #[derive(Clone, Debug)]
 pub struct Entry {
     pub name: String,
+    /// the block whose merged GDS holds the cell
+    pub block: String,
     pub primitive: String,
     pub params: toml::Table,
+    /// what the centroid test holds the generated array to
+    pub centroid: CentroidEntry,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CentroidEntry {
+    pub matched: Vec<String>,
+    pub dummies: usize,
+    /// "xy", "x" or "y"
+    pub axes: String,
+}
+
+fn centroid_entry(cell: &str, value: Option<&Value>) -> Result<CentroidEntry, BuildError> {
+    let bad = |m: String| BuildError::Catalogue(format!("cell {}: centroid {}", cell, m));
+    let table = value
+        .and_then(|v| v.as_table())
+        .ok_or_else(|| bad("table is missing".into()))?;
+    for key in table.keys() {
+        if !["matched", "dummies", "axes"].contains(&key.as_str()) {
+            return Err(bad(format!("has an unknown key {}", key)));
+        }
+    }
+    let matched: Vec<String> = table
+        .get("matched")
+        .and_then(|v| v.as_array())
+        .ok_or_else(|| bad("needs matched, a list of device labels".into()))?
+        .iter()
+        .map(|v| v.as_str().map(str::to_string))
+        .collect::<Option<_>>()
+        .ok_or_else(|| bad("matched must hold strings".into()))?;
+    if matched.len() < 2 {
+        return Err(bad("matched must name at least two devices".into()));
+    }
+    let dummies = match table.get("dummies") {
+        Some(Value::Integer(n)) if *n >= 0 => *n as usize,
+        _ => return Err(bad("needs dummies, a count".into())),
+    };
+    let axes = match table.get("axes") {
+        None => "xy".to_string(),
+        Some(Value::String(a)) if ["xy", "x", "y"].contains(&a.as_str()) => a.clone(),
+        Some(v) => return Err(bad(format!("axes {} is not xy, x or y", v))),
+    };
+    Ok(CentroidEntry { matched, dummies, axes })
 }
 
 #[derive(Debug)]
@@ -83,13 +128,18 @@ pub fn parse(text: &str) -> Result<Vec<Entry>, BuildError> {
             )));
         }
         let primitive = text_of("primitive")?;
+        let block = text_of("block")?;
         let mut params = table.clone();
-        params.remove("name");
-        params.remove("primitive");
+        for key in ["name", "primitive", "block", "centroid"] {
+            params.remove(key);
+        }
+        let centroid = centroid_entry(&name, table.get("centroid"))?;
         entries.push(Entry {
             name,
+            block,
             primitive,
             params,
+            centroid,
         });
     }
     Ok(entries)
@@ -239,7 +289,7 @@ mod tests {
     #[test]
     fn builds_listed_cells() {
         let entries =
-            parse("[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\nunit_nx = 2\n").unwrap();
+            parse("[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 2\n").unwrap();
         let out = scratch("ok");
         let written = build(&entries, &out).unwrap();
         assert_eq!(written.len(), 1);
@@ -253,27 +303,27 @@ mod tests {
     fn missing_and_bad_parameters_are_named_and_nothing_is_written() {
         let cases = [
             (
-                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\n",
+                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\n",
                 "unit_nx",
                 "missing",
             ),
             (
-                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\nunit_nx = \"two\"\n",
+                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = \"two\"\n",
                 "unit_nx",
                 "whole number",
             ),
             (
-                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\nunit_nx = 11\n",
+                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 11\n",
                 "nx",
                 "1 to 10",
             ),
             (
-                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quad\"\nunit_nx = 2\nwidth = 3\n",
+                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 2\nwidth = 3\n",
                 "width",
                 "not a parameter",
             ),
             (
-                "[[cell]]\nname = \"q\"\nprimitive = \"npn_quadd\"\nunit_nx = 2\n",
+                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quadd\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 2\n",
                 "primitive",
                 "no primitive",
             ),
@@ -281,7 +331,7 @@ mod tests {
         for (i, (text, param, words)) in cases.iter().enumerate() {
             // a good cell first, so that a partial write would show
             let text = format!(
-                "[[cell]]\nname = \"good\"\nprimitive = \"npn_quad\"\nunit_nx = 2\n{}",
+                "[[cell]]\nname = \"good\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = {{ matched = [\"Q1\", \"Q2\"], dummies = 0 }}\nunit_nx = 2\n{}",
                 text
             );
             let entries = parse(&text).unwrap();
@@ -304,11 +354,31 @@ mod tests {
     }
 
     #[test]
+    fn centroid_table_is_required_and_read() {
+        let head = "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\nunit_nx = 2\n";
+        assert!(parse(head).is_err());
+        let entry = &parse(&format!("{}centroid = {{ matched = [\"Q1\", \"Q2\"], dummies = 2, axes = \"x\" }}\n", head)).unwrap()[0];
+        assert_eq!(entry.centroid.matched, ["Q1", "Q2"]);
+        assert_eq!((entry.centroid.dummies, entry.centroid.axes.as_str()), (2, "x"));
+        for bad in [
+            "centroid = { matched = [\"Q1\"], dummies = 0 }",
+            "centroid = { matched = [\"Q1\", \"Q2\"] }",
+            "centroid = { matched = [\"Q1\", \"Q2\"], dummies = -1 }",
+            "centroid = { matched = [\"Q1\", \"Q2\"], dummies = 0, axes = \"z\" }",
+            "centroid = { matched = [\"Q1\", \"Q2\"], dummies = 0, spare = 1 }",
+            "centroid = { matched = [1, 2], dummies = 0 }",
+        ] {
+            assert!(parse(&format!("{}{}\n", head, bad)).is_err(), "{}", bad);
+        }
+    }
+
+    #[test]
     fn garbled_catalogue_is_refused() {
         assert!(parse("[[cell]\nname=").is_err());
-        assert!(parse("[[cell]]\nprimitive = \"npn_quad\"\n").is_err());
-        assert!(parse("[[cell]]\nname = \"a b\"\nprimitive = \"npn_quad\"\n").is_err());
-        assert!(parse("[[cell]]\nname = \"a\"\nprimitive = \"npn_quad\"\n[[cell]]\nname = \"a\"\nprimitive = \"npn_quad\"\n").is_err());
+        assert!(parse("[[cell]]\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\n").is_err());
+        assert!(parse("[[cell]]\nname = \"a b\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\n").is_err());
+        assert!(parse("[[cell]]\nname = \"a\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\n[[cell]]\nname = \"a\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\n").is_err());
         assert!(parse("[other]\n").is_err());
+        assert!(parse("[[cell]]\nname = \"a\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 2\n").is_err());
     }
 }

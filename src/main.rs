@@ -7,8 +7,9 @@ use amitilekit::layout::FlatLayout;
 
 const USAGE: &str = "usage:
   amitilekit build [--catalogue FILE] [--out DIR] [CELL ...]
-  amitilekit list [--catalogue FILE]
-  amitilekit check centroid --gds FILE [--cell NAME] --match A,B [--dummies N] [--axes xy|x|y]";
+  amitilekit list [--catalogue FILE] [--block NAME]
+  amitilekit check centroid --gds FILE [--cell NAME] --match A,B [--dummies N] [--axes xy|x|y]
+  amitilekit check centroid --all GDS_DIR [--catalogue FILE]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -45,6 +46,18 @@ fn options(
     Ok((opts, plain))
 }
 
+fn spec(matched: &[&str], dummies: usize, axes: &str) -> Result<centroid::Spec, String> {
+    let mut spec = centroid::Spec::new(DeviceKind::Hbt, matched);
+    spec.min_dummies = dummies;
+    spec.axes = match axes {
+        "xy" => Axes::Both,
+        "x" => Axes::X,
+        "y" => Axes::Y,
+        other => return Err(format!("axes {} is not xy, x or y", other)),
+    };
+    Ok(spec)
+}
+
 fn get<'a>(opts: &'a [(String, String)], key: &str) -> Option<&'a str> {
     opts.iter()
         .rev()
@@ -74,49 +87,62 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             Ok(ExitCode::SUCCESS)
         }
         Some("list") => {
-            let (opts, _) = options(&args[1..], &["catalogue"])?;
+            let (opts, _) = options(&args[1..], &["catalogue", "block"])?;
             let path = PathBuf::from(get(&opts, "catalogue").unwrap_or("cells.toml"));
+            let block = get(&opts, "block");
             for e in catalogue::load(&path).map_err(|e| e.to_string())? {
-                println!("{}", e.name);
+                if block.map_or(true, |b| b == e.block) {
+                    println!("{}", e.name);
+                }
             }
             Ok(ExitCode::SUCCESS)
         }
         Some("check") if args.get(1).map(|s| s.as_str()) == Some("centroid") => {
-            let (opts, rest) = options(&args[2..], &["gds", "cell", "match", "dummies", "axes"])?;
+            let (opts, rest) = options(
+                &args[2..],
+                &["gds", "cell", "match", "dummies", "axes", "catalogue", "all"],
+            )?;
             if !rest.is_empty() {
-                return Err(format!(
-                    "unexpected arguments {}\n{}",
-                    rest.join(" "),
-                    USAGE
-                ));
+                return Err(format!("unexpected arguments {}\n{}", rest.join(" "), USAGE));
             }
-            let gds = get(&opts, "gds").ok_or("--gds is required")?;
-            let matched: Vec<&str> = get(&opts, "match")
-                .ok_or("--match is required")?
-                .split(',')
-                .collect();
-            let mut spec = centroid::Spec::new(DeviceKind::Hbt, &matched);
-            if let Some(n) = get(&opts, "dummies") {
-                spec.min_dummies = n
-                    .parse()
-                    .map_err(|_| format!("--dummies {} is not a count", n))?;
-            }
-            spec.axes = match get(&opts, "axes").unwrap_or("xy") {
-                "xy" => Axes::Both,
-                "x" => Axes::X,
-                "y" => Axes::Y,
-                other => return Err(format!("--axes {} is not xy, x or y", other)),
-            };
-            let flat = FlatLayout::read(&PathBuf::from(gds), get(&opts, "cell"))
-                .map_err(|e| e.to_string())?;
-            let report = centroid::check(&flat, &spec).map_err(|e| format!("{}: {}", gds, e))?;
-            println!("centroid {}:", gds);
-            println!("{}", report);
-            Ok(if report.passed() {
-                ExitCode::SUCCESS
+            let mut jobs = Vec::new();
+            if let Some(dir) = get(&opts, "all") {
+                let path = PathBuf::from(get(&opts, "catalogue").unwrap_or("cells.toml"));
+                for e in catalogue::load(&path).map_err(|e| e.to_string())? {
+                    let gds = PathBuf::from(dir).join(format!("{}.gds", e.name));
+                    let matched: Vec<&str> = e.centroid.matched.iter().map(|s| s.as_str()).collect();
+                    jobs.push((gds, Some(e.name.clone()), spec(&matched, e.centroid.dummies, &e.centroid.axes)?));
+                }
             } else {
-                ExitCode::from(1)
-            })
+                let gds = PathBuf::from(get(&opts, "gds").ok_or("--gds or --all is required")?);
+                let matched: Vec<&str> = get(&opts, "match").ok_or("--match is required")?.split(',').collect();
+                let dummies = match get(&opts, "dummies") {
+                    Some(n) => n.parse().map_err(|_| format!("--dummies {} is not a count", n))?,
+                    None => 0,
+                };
+                let cell = get(&opts, "cell").map(str::to_string);
+                jobs.push((gds, cell, spec(&matched, dummies, get(&opts, "axes").unwrap_or("xy"))?));
+            }
+            let mut failed = 0;
+            for (gds, cell, spec) in &jobs {
+                let outcome = FlatLayout::read(gds, cell.as_deref())
+                    .map_err(|e| e.to_string())
+                    .and_then(|flat| centroid::check(&flat, spec).map_err(|e| e.to_string()));
+                match outcome {
+                    Ok(report) => {
+                        println!("centroid {}:\n{}", gds.display(), report);
+                        if !report.passed() {
+                            failed += 1;
+                        }
+                    }
+                    Err(e) => {
+                        println!("centroid {}:\nERROR {}", gds.display(), e);
+                        failed += 1;
+                    }
+                }
+            }
+            println!("centroid: {} passed, {} failed", jobs.len() - failed, failed);
+            Ok(if failed == 0 { ExitCode::SUCCESS } else { ExitCode::from(1) })
         }
         _ => Err(USAGE.to_string()),
     }

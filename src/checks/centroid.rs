@@ -27,6 +27,13 @@ impl DeviceKind {
             DeviceKind::Hbt => layers::EMWIND,
         }
     }
+
+    /// Texts that the kit's deck wants inside a unit, which are not device labels.
+    fn kit_texts(&self) -> &'static [&'static str] {
+        match self {
+            DeviceKind::Hbt => &["npn13G2", "E", "B", "C"],
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -150,10 +157,10 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
             spec.kind.marker().datatype
         )));
     }
-    let wanted = |text: &str| text == DUMMY || spec.matched.iter().any(|m| m == text);
+    let kit_texts = spec.kind.kit_texts();
     let labels: Vec<_> = flat
         .labels_on(layers::TEXT)
-        .filter(|l| wanted(&l.text))
+        .filter(|l| !kit_texts.contains(&l.text.as_str()))
         .collect();
     let weighed: Vec<(Point, f64)> = flat
         .on(spec.kind.weighed())
@@ -194,6 +201,9 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
         }
         if name == DUMMY {
             dummies += 1;
+            continue;
+        }
+        if !spec.matched.contains(&name) {
             continue;
         }
         let entry = sums.entry(name).or_insert((0, 0.0, 0.0, 0.0));
@@ -332,10 +342,10 @@ mod tests {
         // the worst of three devices, with the largest difference in either place
         for (first, last) in [(30, 0), (0, 30)] {
             let mut flat = FlatLayout::default();
-            unit(&mut flat, "A", first, 0, 70);
-            unit(&mut flat, "B", 10, 10_000, 70);
-            unit(&mut flat, "C", last, 20_000, 70);
-            let mut along_x = spec(&["A", "B", "C"]);
+            unit(&mut flat, "D1", first, 0, 70);
+            unit(&mut flat, "D2", 10, 10_000, 70);
+            unit(&mut flat, "D3", last, 20_000, 70);
+            let mut along_x = spec(&["D1", "D2", "D3"]);
             along_x.axes = Axes::X;
             let report = check(&flat, &along_x).unwrap();
             assert_eq!(report.worst_dx, 30.0);
@@ -369,6 +379,16 @@ mod tests {
         along_y.axes = Axes::Y;
         assert!(!check(&moved, &along_y).unwrap().passed());
         assert!(!check(&moved, &spec(&["Q1", "Q2"])).unwrap().passed());
+    }
+
+    #[test]
+    fn units_of_other_devices_are_left_out() {
+        let mut flat = quad(0);
+        unit(&mut flat, "Q9", 30_000, 0, 70);
+        flat.labels.push(Label { layer: layers::TEXT, text: "npn13G2".into(), at: Point::new(1, 1) });
+        let report = check(&flat, &spec(&["Q1", "Q2"])).unwrap();
+        assert!(report.passed(), "{}", report);
+        assert_eq!(report.devices.len(), 2);
     }
 
     #[test]
