@@ -1,0 +1,43 @@
+# every layout and netlist from source, merged per block
+PYTHON_EXE ?= python3
+CARGO ?= cargo
+BIN := target/release/amitilekit
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+cell_list = $(shell $(BIN) list --block $(1))
+
+.PHONY: all blocks check-centroid test signoff bench-build clean
+
+all: $(BIN)
+	@$(MAKE) --no-print-directory blocks
+
+$(BIN): $(SOURCES)
+	$(CARGO) build --release --locked
+
+build/gds/%.gds build/spice/%.spice: $(BIN) cells.toml
+	$(BIN) build $*
+
+blocks: build/gds/vco.gds
+
+# the VCO top cell is not laid out yet, so its GDS holds the block's cells side by side
+build/gds/vco.gds: $(foreach c,$(call cell_list,vco),build/gds/$(c).gds) scripts/merge_gds.py
+	$(PYTHON_EXE) scripts/merge_gds.py $@ $(filter %.gds,$^)
+
+check-centroid: all
+	$(BIN) check centroid --all build/gds
+
+signoff: all
+	signoff run signoff/vco.toml
+
+test:
+	$(CARGO) test --release --locked
+	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory check-centroid
+	signoff run signoff/vco.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+bench-build: $(BIN)
+	$(PYTHON_EXE) scripts/bench_build.py
+
+clean:
+	rm -rf build

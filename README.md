@@ -1,0 +1,49 @@
+# amitilekit
+
+amitilekit is a Rust crate that compiles matched analog layout for the IHP SG13G2 process and writes a SPICE netlist for every cell it tiles, from the same placement. It draws every device itself from the kit's rules, instantiates no PCell and copies no kit cell. The first release carries a triple-band class-B HBT VCO with a dual-path inductor and the fully differential OTA of its loop filter. Their design descriptions are in `doc/vco.rst` and `doc/ota.rst`, and the design review is in `doc/design_review.rst`.
+
+## Setting up and testing
+
+On a machine with the kit under `$PDK_ROOT` and the tools below:
+
+    make            # builds every layout and netlist into build/, and merges the GDS per block
+    make test       # cargo test, the build, the centroid test, signoff run signoff/vco.toml, then prints signoff/pending
+
+`.ci/run` installs what is missing and runs `make test`.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS and extraction of every generated cell, the specification's rows, the faults |
+| cargo and rustc | the crate |
+| KLayout's Python module (`$PYTHON_EXE`) | merging the cell GDS files per block |
+| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`, which lists every binding row not yet met and every row, cell and fault of the specification not built yet (keys starting with `unbuilt:`).
+
+The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
+
+## What is built
+
+| Cell | Primitive | Contents |
+|---|---|---|
+| npn_quad_u2 | npn_quad | cross-coupled npn13G2 pair, four units of Nx = 2 in A B / B A, guard ring (first cut of the VCO core) |
+| npn_quad_u3 | npn_quad | the same with units of Nx = 3 |
+
+The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires.
+
+## Build time
+
+`make bench-build` times `amitilekit build` of every catalogue cell against KLayout drawing the first-cut quad's four npn13G2 (Nx = 2) through the kit's PCells, each as one process, 15 runs each. In the run of 2026-12-22 on an 8-core machine, the build of both quads took a median of 4.6 ms and the PCell run 2317 ms, a ratio of 0.0020. KLayout's start-up with the kit and an empty script took 2172 ms of that, and against the remainder the ratio is 0.032, a figure that moves by several times between runs because it is the difference of two noisy medians.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/` | `tech`, `geometry`, `layout`, `netlist`, `devices/`, `primitives/` (one file per primitive), `blocks/`, `checks/`, the catalogue and the command |
+| `cells.toml` | the generated cells and their parameters |
+| `scripts/` | the KLayout merge script and the build benchmark |
+| `signoff/` | `vco.toml`, the locked limits copies, `pending` |
+| `doc/` | design descriptions and the design review |
+| `tests/` | integration tests, `cases/` (inputs written here), `fixtures/`, `faults/` |
