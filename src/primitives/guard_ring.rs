@@ -1,8 +1,8 @@
-use crate::devices::tie::{contacts, ring_arms};
+use crate::devices::tie::{ring_arms, substrate_tie};
 use crate::devices::ParamError;
 use crate::geometry::Rect;
 use crate::layout::Cell;
-use crate::tech::{layers, rules};
+use crate::tech::rules;
 
 pub const DEFAULT_WIDTH: i64 = 500;
 
@@ -32,12 +32,7 @@ pub fn substrate_ring(
     }
     let outer = region.grow(gap + width);
     for arm in ring_arms(outer, width) {
-        cell.rect(layers::ACTIV, arm);
-        cell.rect(layers::METAL1, arm);
-        contacts(cell, arm);
-    }
-    for arm in ring_arms(outer.grow(100), width + 200) {
-        cell.rect(layers::PSD, arm);
+        substrate_tie(cell, arm);
     }
     Ok(outer)
 }
@@ -45,6 +40,7 @@ pub fn substrate_ring(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::tech::layers;
 
     #[test]
     fn ring_surrounds_region_with_contacts_on_each_arm() {

@@ -262,6 +262,22 @@ mod tests {
     }
 
     #[test]
+    fn centroid_test_agrees_with_hand_values() {
+        use crate::checks::centroid::{check, DeviceKind, Spec};
+        // Nx = 2 units: ring 8.15 um x 6.71 um, rings shared, so the unit pitch is 7.65 um x 6.21 um.
+        // Q1 emitters at x = 0, 1.85, 7.65, 9.5 um and y = 0, 0, 6.21, 6.21 um, so both devices
+        // sit at (4.75, 3.105) um with 4 x 0.07 x 0.9 = 0.252 um2 of emitter each.
+        let g = generate("quad", 2).unwrap();
+        let flat = g.library.flatten("quad").unwrap();
+        let report = check(&flat, &Spec::new(DeviceKind::Hbt, &["Q1", "Q2"])).unwrap();
+        assert!(report.passed(), "{}", report);
+        for d in &report.devices {
+            assert!((d.x - 4750.0).abs() < 0.5 && (d.y - 3105.0).abs() < 0.5, "{:?}", d);
+            assert!((d.area - 252_000.0).abs() < 1.0, "{:?}", d);
+        }
+    }
+
+    #[test]
     fn bad_unit_size_names_parameter() {
         assert_eq!(generate("quad", 0).unwrap_err().param, "nx");
     }
