@@ -28,14 +28,16 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 
 | Cell | Primitive | Contents |
 |---|---|---|
-| npn_quad_u2 | npn_quad | cross-coupled npn13G2 pair, four units of Nx = 2 in A B / B A, guard ring (first cut of the VCO core) |
+| npn_quad_u1 | npn_quad | cross-coupled npn13G2 pair, four units of Nx = 1 in A B / B A, guard ring |
+| npn_quad_u2 | npn_quad | the same with units of Nx = 2 (first cut of the VCO core) |
 | npn_quad_u3 | npn_quad | the same with units of Nx = 3 |
+| npn_quad_u4 | npn_quad | the same with units of Nx = 4 |
 
 The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires.
 
 ## Build time
 
-`make bench-build` times `amitilekit build` of every catalogue cell against KLayout drawing the first-cut quad's four npn13G2 (Nx = 2) through the kit's PCells, each as one process, 15 runs each. In the run of 2026-12-22 on an 8-core machine, the build of both quads took a median of 4.6 ms and the PCell run 2317 ms, a ratio of 0.0020. KLayout's start-up with the kit and an empty script took 2172 ms of that, and against the remainder the ratio is 0.032, a figure that moves by several times between runs because it is the difference of two noisy medians.
+`make bench-build` times `amitilekit build` of every catalogue cell against KLayout drawing the first-cut quad's four npn13G2 (Nx = 2) through the kit's PCells, each as one process, 15 runs each. In the run of 2026-12-22 on an 8-core machine, with the two quads then in the catalogue (Nx = 2 and 3), the build took a median of 4.6 ms and the PCell run 2317 ms, a ratio of 0.0020. KLayout's start-up with the kit and an empty script took 2172 ms of that, and against the remainder the ratio is 0.032, a figure that moves by several times between runs because it is the difference of two noisy medians.
 
 ## Layout of the repository
 
@@ -45,5 +47,5 @@ The cells are listed in `cells.toml`, with the devices that the centroid test ho
 | `cells.toml` | the generated cells and their parameters |
 | `scripts/` | the KLayout merge script and the build benchmark |
 | `signoff/` | `vco.toml`, the locked limits copies, `pending` |
-| `doc/` | design descriptions and the design review |
+| `doc/` | design descriptions, the quad's datasheet and the design review |
 | `tests/` | integration tests, `cases/` (inputs written here), `fixtures/`, `faults/` |
