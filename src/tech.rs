@@ -27,9 +27,7 @@ pub mod layers {
 
     pub const ACTIV: Layer = Layer::new(1, 0);
     pub const ACTIV_MASK: Layer = Layer::new(1, 20);
-    pub const GATPOLY: Layer = Layer::new(5, 0);
     pub const CONT: Layer = Layer::new(6, 0);
-    pub const NSD: Layer = Layer::new(7, 0);
     pub const NSD_BLOCK: Layer = Layer::new(7, 21);
     pub const METAL1: Layer = Layer::new(8, 0);
     pub const METAL2: Layer = Layer::new(10, 0);
@@ -38,7 +36,6 @@ pub mod layers {
     pub const TRANS: Layer = Layer::new(26, 0);
     pub const VIA2: Layer = Layer::new(29, 0);
     pub const METAL3: Layer = Layer::new(30, 0);
-    pub const NWELL: Layer = Layer::new(31, 0);
     pub const EMWIND: Layer = Layer::new(33, 0);
     pub const VIA3: Layer = Layer::new(49, 0);
     pub const METAL4: Layer = Layer::new(50, 0);
@@ -60,38 +57,22 @@ pub const VIAS: [Layer; 4] = [layers::VIA1, layers::VIA2, layers::VIA3, layers::
 
 pub mod rules {
     // Activ
-    pub const ACT_A: i64 = 150; // Act.a min width
     pub const ACT_B: i64 = 210; // Act.b min space
 
     // Cont
     pub const CNT_A: i64 = 160; // Cnt.a width
     pub const CNT_B: i64 = 180; // Cnt.b space
     pub const CNT_C: i64 = 70; // Cnt.c Activ enclosure
-    pub const CNT_G2: i64 = 90; // Cnt.g2 pSD overlap of Cont on pSD-Activ
-    pub const M1_C1: i64 = 50; // M1.c1 Metal1 endcap enclosure of Cont
     pub const CNTB_H1: i64 = 50; // CntB.h1 Metal1 enclosure of ContBar
 
     // pSD
     pub const PSD_C1: i64 = 30; // pSD.c1 pSD enclosure of P+Activ in PWell
-    pub const PSD_A: i64 = 310; // pSD.a min width
 
     // metals
-    pub const M1_A: i64 = 160; // M1.a
-    pub const M1_B: i64 = 180; // M1.b
     pub const M1_E: i64 = 220; // M1.e wide-line space
-    pub const MX_A: i64 = 200; // M2.a to M5.a
-    pub const MX_B: i64 = 210; // M2.b to M5.b
-    pub const MX_E: i64 = 240; // M2.e to M5.e wide-line space
 
     // vias
     pub const VX_A: i64 = 190; // V1.a to V4.a
     pub const VX_B: i64 = 220; // V1.b to V4.b
-    pub const VX_C1: i64 = 50; // V1.c1 and Vn.c1, enclosure on two opposite sides
-
-    // npn13G2
-    pub const NPNG2_D_NACTIV: i64 = 1210; // npnG2.d.N_Activ unrelated N+Activ to TRANS
-    pub const NPNG2_E: i64 = 270; // npnG2.e unrelated Cont to TRANS
-
-    // latch-up
-    pub const LU_B: i64 = 20_000; // LU.b N+Activ in PWell to a pSD-PWell tie
+    pub const VX_C1: i64 = 50; // V1.c1 to V4.c1 endcap enclosure, on two opposite sides
 }

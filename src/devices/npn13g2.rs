@@ -154,6 +154,23 @@ mod tests {
     }
 
     #[test]
+    fn bar_contacts_keep_their_metal1_enclosure() {
+        let npn = draw(3).unwrap();
+        let bars: Vec<Rect> = npn
+            .cell
+            .shapes
+            .iter()
+            .filter(|(l, s)| *l == layers::CONT && s.bbox().unwrap().width() > 1000)
+            .map(|(_, s)| s.bbox().unwrap())
+            .collect();
+        assert_eq!(bars.len(), 6);
+        for bar in bars {
+            let metal = if bar.y0 > 0 { npn.collector } else { npn.base };
+            assert!(metal.grow(-crate::tech::rules::CNTB_H1).encloses(&bar), "{}", bar);
+        }
+    }
+
+    #[test]
     fn nx_out_of_range_names_the_parameter() {
         for nx in [0, NX_MAX + 1] {
             let err = draw(nx).unwrap_err();

@@ -37,7 +37,7 @@ The cells are listed in `cells.toml`, with the devices that the centroid test ho
 
 ## Build time
 
-`make bench-build` times `amitilekit build` of every catalogue cell against KLayout drawing the first-cut quad's four npn13G2 (Nx = 2) through the kit's PCells, each as one process, 15 runs each. In the run of 2026-12-22 on an 8-core machine, the build of the four quads took a median of 5.6 ms and the PCell run 2176 ms, a ratio of 0.0026. KLayout's start-up with the kit and an empty script took 2067 ms of that. Against the remaining 110 ms the ratio is 0.051, a figure that moves by a factor of two or more between runs because it is the difference of two noisy medians (an earlier run of the same script gave 0.032).
+`make bench-build` times `amitilekit build` of every catalogue cell against KLayout drawing the first-cut quad's four npn13G2 (Nx = 2) through the kit's PCells, each as one process, 15 runs each. In the run of 2026-12-22 on an 8-core machine, the build of the four quads took a median of 5.6 ms and the PCell run 2176 ms, a ratio of 0.0026. KLayout's start-up with the kit and an empty script took 2067 ms of that. Against the remaining 110 ms the ratio is 0.051, a figure that moves by a factor of two or more between runs because it is the difference of two noisy medians (an earlier run, with two quads in the catalogue, gave 0.032).
 
 ## Layout of the repository
 
