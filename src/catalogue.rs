@@ -58,7 +58,11 @@ fn centroid_entry(cell: &str, value: Option<&Value>) -> Result<CentroidEntry, Bu
         Some(Value::String(a)) if ["xy", "x", "y"].contains(&a.as_str()) => a.clone(),
         Some(v) => return Err(bad(format!("axes {} is not xy, x or y", v))),
     };
-    Ok(CentroidEntry { matched, dummies, axes })
+    Ok(CentroidEntry {
+        matched,
+        dummies,
+        axes,
+    })
 }
 
 #[derive(Debug)]
@@ -222,7 +226,9 @@ pub struct Written {
 /// Generates every entry first and writes only when all succeeded, each file through a rename.
 pub fn build(entries: &[Entry], out: &Path) -> Result<Vec<Written>, BuildError> {
     let generated: Vec<Generated> = entries.iter().map(generate).collect::<Result<_, _>>()?;
-    let io = |e: std::io::Error, p: &Path| BuildError::Io(format!("cannot write {}: {}", p.display(), e));
+    let io = |e: std::io::Error, p: &Path| {
+        BuildError::Io(format!("cannot write {}: {}", p.display(), e))
+    };
     let gds_dir = out.join("gds");
     let spice_dir = out.join("spice");
     for dir in [&gds_dir, &spice_dir] {
@@ -245,7 +251,10 @@ pub fn build(entries: &[Entry], out: &Path) -> Result<Vec<Written>, BuildError> 
             .to_gds(&g.top)
             .save(&gds_part)
             .map_err(|e| BuildError::Io(format!("cannot write {}: {:?}", gds_part.display(), e)))
-            .and_then(|_| fs::write(&spice_part, spice_file(&title, &[&g.subckt])).map_err(|e| io(e, &spice_part)));
+            .and_then(|_| {
+                fs::write(&spice_part, spice_file(&title, &[&g.subckt]))
+                    .map_err(|e| io(e, &spice_part))
+            });
         if let Err(e) = result {
             failure = Some(e);
             break;
@@ -262,7 +271,10 @@ pub fn build(entries: &[Entry], out: &Path) -> Result<Vec<Written>, BuildError> 
     }
     Ok(moves
         .chunks(2)
-        .map(|pair| Written { gds: pair[0].1.clone(), spice: pair[1].1.clone() })
+        .map(|pair| Written {
+            gds: pair[0].1.clone(),
+            spice: pair[1].1.clone(),
+        })
         .collect())
 }
 
@@ -346,11 +358,19 @@ mod tests {
 
     #[test]
     fn centroid_table_is_required_and_read() {
-        let head = "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\nunit_nx = 2\n";
+        let head =
+            "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\nunit_nx = 2\n";
         assert!(parse(head).is_err());
-        let entry = &parse(&format!("{}centroid = {{ matched = [\"Q1\", \"Q2\"], dummies = 2, axes = \"x\" }}\n", head)).unwrap()[0];
+        let entry = &parse(&format!(
+            "{}centroid = {{ matched = [\"Q1\", \"Q2\"], dummies = 2, axes = \"x\" }}\n",
+            head
+        ))
+        .unwrap()[0];
         assert_eq!(entry.centroid.matched, ["Q1", "Q2"]);
-        assert_eq!((entry.centroid.dummies, entry.centroid.axes.as_str()), (2, "x"));
+        assert_eq!(
+            (entry.centroid.dummies, entry.centroid.axes.as_str()),
+            (2, "x")
+        );
         for bad in [
             "centroid = { matched = [\"Q1\"], dummies = 0 }",
             "centroid = { matched = [\"Q1\", \"Q2\"] }",

@@ -100,28 +100,54 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
         Some("check") if args.get(1).map(|s| s.as_str()) == Some("centroid") => {
             let (opts, rest) = options(
                 &args[2..],
-                &["gds", "cell", "match", "dummies", "axes", "catalogue", "all"],
+                &[
+                    "gds",
+                    "cell",
+                    "match",
+                    "dummies",
+                    "axes",
+                    "catalogue",
+                    "all",
+                ],
             )?;
             if !rest.is_empty() {
-                return Err(format!("unexpected arguments {}\n{}", rest.join(" "), USAGE));
+                return Err(format!(
+                    "unexpected arguments {}\n{}",
+                    rest.join(" "),
+                    USAGE
+                ));
             }
             let mut jobs = Vec::new();
             if let Some(dir) = get(&opts, "all") {
                 let path = PathBuf::from(get(&opts, "catalogue").unwrap_or("cells.toml"));
                 for e in catalogue::load(&path).map_err(|e| e.to_string())? {
                     let gds = PathBuf::from(dir).join(format!("{}.gds", e.name));
-                    let matched: Vec<&str> = e.centroid.matched.iter().map(|s| s.as_str()).collect();
-                    jobs.push((gds, Some(e.name.clone()), spec(&matched, e.centroid.dummies, &e.centroid.axes)?));
+                    let matched: Vec<&str> =
+                        e.centroid.matched.iter().map(|s| s.as_str()).collect();
+                    jobs.push((
+                        gds,
+                        Some(e.name.clone()),
+                        spec(&matched, e.centroid.dummies, &e.centroid.axes)?,
+                    ));
                 }
             } else {
                 let gds = PathBuf::from(get(&opts, "gds").ok_or("--gds or --all is required")?);
-                let matched: Vec<&str> = get(&opts, "match").ok_or("--match is required")?.split(',').collect();
+                let matched: Vec<&str> = get(&opts, "match")
+                    .ok_or("--match is required")?
+                    .split(',')
+                    .collect();
                 let dummies = match get(&opts, "dummies") {
-                    Some(n) => n.parse().map_err(|_| format!("--dummies {} is not a count", n))?,
+                    Some(n) => n
+                        .parse()
+                        .map_err(|_| format!("--dummies {} is not a count", n))?,
                     None => 0,
                 };
                 let cell = get(&opts, "cell").map(str::to_string);
-                jobs.push((gds, cell, spec(&matched, dummies, get(&opts, "axes").unwrap_or("xy"))?));
+                jobs.push((
+                    gds,
+                    cell,
+                    spec(&matched, dummies, get(&opts, "axes").unwrap_or("xy"))?,
+                ));
             }
             let mut failed = 0;
             for (gds, cell, spec) in &jobs {
@@ -141,8 +167,16 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
                     }
                 }
             }
-            println!("centroid: {} passed, {} failed", jobs.len() - failed, failed);
-            Ok(if failed == 0 { ExitCode::SUCCESS } else { ExitCode::from(1) })
+            println!(
+                "centroid: {} passed, {} failed",
+                jobs.len() - failed,
+                failed
+            );
+            Ok(if failed == 0 {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::from(1)
+            })
         }
         _ => Err(USAGE.to_string()),
     }

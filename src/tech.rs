@@ -74,5 +74,6 @@ pub mod rules {
     // vias
     pub const VX_A: i64 = 190; // V1.a to V4.a
     pub const VX_B: i64 = 220; // V1.b to V4.b
+    pub const VX_C: i64 = 10; // V1.c Metal1 enclosure of Via1, the largest of V1.c to V4.c
     pub const VX_C1: i64 = 50; // V1.c1 to V4.c1 endcap enclosure, on two opposite sides
 }

@@ -2,41 +2,93 @@ use std::path::PathBuf;
 use std::process::Command;
 
 fn amitilekit(args: &[&str]) -> (i32, String) {
-    let out = Command::new(env!("CARGO_BIN_EXE_amitilekit")).args(args).output().unwrap();
-    let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+    let out = Command::new(env!("CARGO_BIN_EXE_amitilekit"))
+        .args(args)
+        .output()
+        .unwrap();
+    let text =
+        String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
     (out.status.code().unwrap_or(-1), text)
 }
 
 fn case(name: &str) -> String {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/centroid").join(name).display().to_string()
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/centroid")
+        .join(name)
+        .display()
+        .to_string()
 }
 
 #[test]
 fn generated_quad_passes() {
     let dir = std::env::temp_dir().join(format!("amitilekit-cli-{}", std::process::id()));
     let catalogue = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("cells.toml");
-    let (code, text) = amitilekit(&["build", "--catalogue", catalogue.to_str().unwrap(), "--out", dir.to_str().unwrap(), "npn_quad_u2"]);
+    let (code, text) = amitilekit(&[
+        "build",
+        "--catalogue",
+        catalogue.to_str().unwrap(),
+        "--out",
+        dir.to_str().unwrap(),
+        "npn_quad_u2",
+    ]);
     assert_eq!(code, 0, "{}", text);
     let gds = dir.join("gds/npn_quad_u2.gds");
-    let (code, text) = amitilekit(&["check", "centroid", "--gds", gds.to_str().unwrap(), "--match", "Q1,Q2"]);
+    let (code, text) = amitilekit(&[
+        "check",
+        "centroid",
+        "--gds",
+        gds.to_str().unwrap(),
+        "--match",
+        "Q1,Q2",
+    ]);
     assert_eq!(code, 0, "{}", text);
     assert!(text.contains("PASS"));
     // a device that is not in the array is an error, not a pass
-    let (code, text) = amitilekit(&["check", "centroid", "--gds", gds.to_str().unwrap(), "--match", "Q1,Q3"]);
+    let (code, text) = amitilekit(&[
+        "check",
+        "centroid",
+        "--gds",
+        gds.to_str().unwrap(),
+        "--match",
+        "Q1,Q3",
+    ]);
     assert_eq!(code, 1, "{}", text);
     assert!(text.contains("Q3"));
     // the quad has no dummy, so asking for one fails
-    let (code, _) = amitilekit(&["check", "centroid", "--gds", gds.to_str().unwrap(), "--match", "Q1,Q2", "--dummies", "1"]);
+    let (code, _) = amitilekit(&[
+        "check",
+        "centroid",
+        "--gds",
+        gds.to_str().unwrap(),
+        "--match",
+        "Q1,Q2",
+        "--dummies",
+        "1",
+    ]);
     assert_eq!(code, 1);
     std::fs::remove_dir_all(&dir).ok();
 }
 
 #[test]
 fn garbled_or_missing_gds_fails() {
-    let (code, text) = amitilekit(&["check", "centroid", "--gds", &case("garbled.gds"), "--match", "Q1,Q2"]);
+    let (code, text) = amitilekit(&[
+        "check",
+        "centroid",
+        "--gds",
+        &case("garbled.gds"),
+        "--match",
+        "Q1,Q2",
+    ]);
     assert_eq!(code, 1, "{}", text);
     assert!(text.contains("ERROR"));
-    let (code, _) = amitilekit(&["check", "centroid", "--gds", &case("absent.gds"), "--match", "Q1,Q2"]);
+    let (code, _) = amitilekit(&[
+        "check",
+        "centroid",
+        "--gds",
+        &case("absent.gds"),
+        "--match",
+        "Q1,Q2",
+    ]);
     assert_eq!(code, 1);
     let (code, _) = amitilekit(&["check", "centroid", "--gds", &case("garbled.gds")]);
     assert_eq!(code, 2);

@@ -385,7 +385,11 @@ mod tests {
     fn units_of_other_devices_are_left_out() {
         let mut flat = quad(0);
         unit(&mut flat, "Q9", 30_000, 0, 70);
-        flat.labels.push(Label { layer: layers::TEXT, text: "npn13G2".into(), at: Point::new(1, 1) });
+        flat.labels.push(Label {
+            layer: layers::TEXT,
+            text: "npn13G2".into(),
+            at: Point::new(1, 1),
+        });
         let report = check(&flat, &spec(&["Q1", "Q2"])).unwrap();
         assert!(report.passed(), "{}", report);
         assert_eq!(report.devices.len(), 2);

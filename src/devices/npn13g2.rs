@@ -166,7 +166,11 @@ mod tests {
         assert_eq!(bars.len(), 6);
         for bar in bars {
             let metal = if bar.y0 > 0 { npn.collector } else { npn.base };
-            assert!(metal.grow(-crate::tech::rules::CNTB_H1).encloses(&bar), "{}", bar);
+            assert!(
+                metal.grow(-crate::tech::rules::CNTB_H1).encloses(&bar),
+                "{}",
+                bar
+            );
         }
     }
 

@@ -15,7 +15,7 @@ pub fn via_array(cell: &mut Cell, level: usize, region: Rect) -> usize {
         ((region.width() - a).min(2 * rules::VX_C1) / 2, rules::VX_C1)
     };
     let fit = |span: i64, enc: i64| {
-        if span - 2 * enc < a {
+        if enc < rules::VX_C || span - 2 * enc < a {
             0
         } else {
             (span - 2 * enc + b) / (a + b)
@@ -80,5 +80,8 @@ mod tests {
     fn too_small_region_gets_no_cut() {
         let mut cell = Cell::new("v");
         assert_eq!(via_array(&mut cell, 0, Rect::new(0, 0, 200, 200)), 0);
+        // 205 nm leaves 7.5 nm on each side, under V1.c
+        assert_eq!(via_array(&mut cell, 0, Rect::new(0, 0, 205, 400)), 0);
+        assert_eq!(via_array(&mut cell, 0, Rect::new(0, 0, 210, 400)), 1);
     }
 }

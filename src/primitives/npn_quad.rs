@@ -272,7 +272,11 @@ mod tests {
         let report = check(&flat, &Spec::new(DeviceKind::Hbt, &["Q1", "Q2"])).unwrap();
         assert!(report.passed(), "{}", report);
         for d in &report.devices {
-            assert!((d.x - 4750.0).abs() < 0.5 && (d.y - 3105.0).abs() < 0.5, "{:?}", d);
+            assert!(
+                (d.x - 4750.0).abs() < 0.5 && (d.y - 3105.0).abs() < 0.5,
+                "{:?}",
+                d
+            );
             assert!((d.area - 252_000.0).abs() < 1.0, "{:?}", d);
         }
     }
