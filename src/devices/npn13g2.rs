@@ -15,6 +15,8 @@ pub const RING_WIDTH: i64 = 500;
 pub struct Npn {
     pub cell: Cell,
     pub nx: u32,
+    /// distance from the first emitter to the last
+    pub stretch: i64,
     /// Metal1 collector bar
     pub collector: Rect,
     /// Metal1 base bar
@@ -119,6 +121,7 @@ pub fn draw(nx: u32) -> Result<Npn, ParamError> {
     Ok(Npn {
         cell,
         nx,
+        stretch,
         collector,
         base,
         emitter,

@@ -38,7 +38,7 @@ pub fn side_at(col: usize, row: usize) -> Side {
 /// substrate guard ring.
 pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
     let npn = npn13g2::draw(unit_nx)?;
-    let stretch = npn.collector.x1 - 925;
+    let stretch = npn.stretch;
     let pitch_x = npn.ring.width() - RING_WIDTH;
     let pitch_y = npn.ring.height() - RING_WIDTH;
 
@@ -122,7 +122,12 @@ pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
         npn.emitter.x0 - 275,
         0,
     );
-    let riser_right = riser_left.translate(pitch_x + stretch + 925 * 2 + 550 + EMITTER_RISER, 0);
+    let riser_right = Rect::new(
+        pitch_x + npn.emitter.x1 + 275,
+        0,
+        pitch_x + npn.emitter.x1 + 275 + EMITTER_RISER,
+        0,
+    );
     for row in 0..2 {
         let band = npn.emitter.translate(0, row * pitch_y);
         top.rect(
