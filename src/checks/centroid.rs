@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::fmt;
 
-use crate::geometry::{Point, Polygon, GRID};
+use crate::geometry::{Point, GRID};
 use crate::layout::FlatLayout;
 use crate::tech::{layers, Layer};
 
@@ -130,9 +130,8 @@ impl fmt::Display for CheckError {
 
 impl std::error::Error for CheckError {}
 
-fn centre(poly: &Polygon) -> Option<Point> {
-    let (x, y) = poly.centroid()?;
-    Some(Point::new(x.round() as i64, y.round() as i64))
+fn centre((x, y): (f64, f64)) -> Point {
+    Point::new(x.round() as i64, y.round() as i64)
 }
 
 /// Area-weighted centroid of each labelled device of a flattened array, compared across the matched devices.
@@ -162,11 +161,24 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
         .labels_on(layers::TEXT)
         .filter(|l| !kit_texts.contains(&l.text.as_str()))
         .collect();
-    let weighed: Vec<(Point, f64)> = flat
+    let weighed: Vec<(Point, (f64, f64), f64)> = flat
         .on(spec.kind.weighed())
         .iter()
-        .filter_map(|p| centre(p).map(|c| (c, p.area())))
+        .filter_map(|p| p.centroid().map(|c| (centre(c), c, p.area())))
         .collect();
+
+    // every weighed shape must belong to exactly one unit
+    for (at, _, _) in &weighed {
+        let owners = markers.iter().filter(|m| m.contains(*at)).count();
+        if owners != 1 {
+            return Err(CheckError(format!(
+                "a weighed shape at ({:.3}, {:.3}) um lies in {} unit markers",
+                at.x as f64 / 1000.0,
+                at.y as f64 / 1000.0,
+                owners
+            )));
+        }
+    }
 
     let mut sums: BTreeMap<String, (usize, f64, f64, f64)> = BTreeMap::new();
     let mut dummies = 0;
@@ -191,7 +203,7 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
         };
         let shapes: Vec<_> = weighed
             .iter()
-            .filter(|(c, _)| marker.contains(*c))
+            .filter(|(at, _, _)| marker.contains(*at))
             .collect();
         if shapes.is_empty() {
             return Err(CheckError(format!(
@@ -208,10 +220,10 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
         }
         let entry = sums.entry(name).or_insert((0, 0.0, 0.0, 0.0));
         entry.0 += 1;
-        for (c, area) in shapes {
+        for (_, (x, y), area) in shapes {
             entry.1 += area;
-            entry.2 += area * c.x as f64;
-            entry.3 += area * c.y as f64;
+            entry.2 += area * x;
+            entry.3 += area * y;
         }
     }
 
@@ -270,7 +282,7 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::geometry::Rect;
+    use crate::geometry::{Polygon, Rect};
     use crate::layout::Label;
 
     /// One HBT-like unit: marker, one emitter window, and its device label.
@@ -418,12 +430,33 @@ mod tests {
         let mut absent = quad(0);
         absent.labels.retain(|l| l.text != "Q2");
         absent.shapes.get_mut(&layers::TRANS).unwrap().truncate(1);
+        absent.shapes.get_mut(&layers::EMWIND).unwrap().truncate(1);
         let err = check(&absent, &s).unwrap_err();
         assert!(err.0.contains("Q2"), "{}", err);
         let mut no_emitter = quad(0);
         no_emitter.shapes.remove(&layers::EMWIND);
         assert!(check(&no_emitter, &s).is_err());
         assert!(check(&quad(0), &spec(&["Q1"])).is_err());
+        let mut stray = quad(0);
+        stray
+            .shapes
+            .get_mut(&layers::EMWIND)
+            .unwrap()
+            .push(Polygon::from_rect(&Rect::new(50_000, 0, 50_070, 900)));
+        let err = check(&stray, &s).unwrap_err();
+        assert!(err.0.contains("0 unit markers"), "{}", err);
+        let mut overlapping = quad(0);
+        overlapping
+            .shapes
+            .get_mut(&layers::TRANS)
+            .unwrap()
+            .push(Polygon::from_rect(&Rect::new(-100, -100, 100, 100)));
+        overlapping.labels.push(Label {
+            layer: layers::TEXT,
+            text: "Q9".into(),
+            at: Point::new(-50, 50),
+        });
+        assert!(check(&overlapping, &s).is_err());
         let mut doubled = quad(0);
         doubled.labels.push(Label {
             layer: layers::TEXT,
