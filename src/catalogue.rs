@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use toml::Value;
 
+use crate::checks::centroid::{self, Axes, DeviceKind};
 use crate::devices::ParamError;
 use crate::netlist::spice_file;
 use crate::primitives::{npn_quad, Generated};
@@ -17,18 +18,10 @@ pub struct Entry {
     pub primitive: String,
     pub params: toml::Table,
     /// what the centroid test holds the generated array to
-    pub centroid: CentroidEntry,
+    pub centroid: centroid::Spec,
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct CentroidEntry {
-    pub matched: Vec<String>,
-    pub dummies: usize,
-    /// "xy", "x" or "y"
-    pub axes: String,
-}
-
-fn centroid_entry(cell: &str, value: Option<&Value>) -> Result<CentroidEntry, BuildError> {
+fn centroid_entry(cell: &str, value: Option<&Value>) -> Result<centroid::Spec, BuildError> {
     let bad = |m: String| BuildError::Catalogue(format!("cell {}: centroid {}", cell, m));
     let table = value
         .and_then(|v| v.as_table())
@@ -54,15 +47,17 @@ fn centroid_entry(cell: &str, value: Option<&Value>) -> Result<CentroidEntry, Bu
         _ => return Err(bad("needs dummies, a count".into())),
     };
     let axes = match table.get("axes") {
-        None => "xy".to_string(),
-        Some(Value::String(a)) if ["xy", "x", "y"].contains(&a.as_str()) => a.clone(),
+        None => Axes::Both,
+        Some(Value::String(a)) => {
+            Axes::from_name(a).ok_or_else(|| bad(format!("axes {} is not xy, x or y", a)))?
+        }
         Some(v) => return Err(bad(format!("axes {} is not xy, x or y", v))),
     };
-    Ok(CentroidEntry {
-        matched,
-        dummies,
-        axes,
-    })
+    let names: Vec<&str> = matched.iter().map(String::as_str).collect();
+    let mut spec = centroid::Spec::new(DeviceKind::Hbt, &names);
+    spec.min_dummies = dummies;
+    spec.axes = axes;
+    Ok(spec)
 }
 
 #[derive(Debug)]
@@ -282,6 +277,15 @@ pub fn build(entries: &[Entry], out: &Path) -> Result<Vec<Written>, BuildError> 
 mod tests {
     use super::*;
 
+    /// A quad entry named `name`, without its unit size.
+    fn quad(name: &str) -> String {
+        format!(
+            "[[cell]]\nname = \"{}\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\n\
+             centroid = {{ matched = [\"Q1\", \"Q2\"], dummies = 0 }}\n",
+            name
+        )
+    }
+
     fn scratch(tag: &str) -> PathBuf {
         let dir =
             std::env::temp_dir().join(format!("amitilekit-cat-{}-{}", tag, std::process::id()));
@@ -291,8 +295,7 @@ mod tests {
 
     #[test]
     fn builds_listed_cells() {
-        let entries =
-            parse("[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 2\n").unwrap();
+        let entries = parse(&(quad("q") + "unit_nx = 2\n")).unwrap();
         let out = scratch("ok");
         let written = build(&entries, &out).unwrap();
         assert_eq!(written.len(), 1);
@@ -305,38 +308,23 @@ mod tests {
     #[test]
     fn missing_and_bad_parameters_are_named_and_nothing_is_written() {
         let cases = [
+            (quad("q"), "unit_nx", "missing"),
+            (quad("q") + "unit_nx = \"two\"\n", "unit_nx", "whole number"),
+            (quad("q") + "unit_nx = 11\n", "nx", "1 to 10"),
             (
-                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\n",
-                "unit_nx",
-                "missing",
-            ),
-            (
-                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = \"two\"\n",
-                "unit_nx",
-                "whole number",
-            ),
-            (
-                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 11\n",
-                "nx",
-                "1 to 10",
-            ),
-            (
-                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 2\nwidth = 3\n",
+                quad("q") + "unit_nx = 2\nwidth = 3\n",
                 "width",
                 "not a parameter",
             ),
             (
-                "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quadd\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\nunit_nx = 2\n",
+                quad("q").replace("npn_quad", "npn_quadd") + "unit_nx = 2\n",
                 "primitive",
                 "no primitive",
             ),
         ];
         for (i, (text, param, words)) in cases.iter().enumerate() {
             // a good cell first, so that a partial write would show
-            let text = format!(
-                "[[cell]]\nname = \"good\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = {{ matched = [\"Q1\", \"Q2\"], dummies = 0 }}\nunit_nx = 2\n{}",
-                text
-            );
+            let text = quad("good") + "unit_nx = 2\n" + text;
             let entries = parse(&text).unwrap();
             let out = scratch(&format!("bad{}", i));
             let err = build(&entries, &out).unwrap_err();
@@ -368,8 +356,8 @@ mod tests {
         .unwrap()[0];
         assert_eq!(entry.centroid.matched, ["Q1", "Q2"]);
         assert_eq!(
-            (entry.centroid.dummies, entry.centroid.axes.as_str()),
-            (2, "x")
+            (entry.centroid.min_dummies, entry.centroid.axes),
+            (2, Axes::X)
         );
         for bad in [
             "centroid = { matched = [\"Q1\"], dummies = 0 }",

@@ -49,12 +49,7 @@ fn options(
 fn spec(matched: &[&str], dummies: usize, axes: &str) -> Result<centroid::Spec, String> {
     let mut spec = centroid::Spec::new(DeviceKind::Hbt, matched);
     spec.min_dummies = dummies;
-    spec.axes = match axes {
-        "xy" => Axes::Both,
-        "x" => Axes::X,
-        "y" => Axes::Y,
-        other => return Err(format!("axes {} is not xy, x or y", other)),
-    };
+    spec.axes = Axes::from_name(axes).ok_or_else(|| format!("axes {} is not xy, x or y", axes))?;
     Ok(spec)
 }
 
@@ -122,13 +117,7 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
                 let path = PathBuf::from(get(&opts, "catalogue").unwrap_or("cells.toml"));
                 for e in catalogue::load(&path).map_err(|e| e.to_string())? {
                     let gds = PathBuf::from(dir).join(format!("{}.gds", e.name));
-                    let matched: Vec<&str> =
-                        e.centroid.matched.iter().map(|s| s.as_str()).collect();
-                    jobs.push((
-                        gds,
-                        Some(e.name.clone()),
-                        spec(&matched, e.centroid.dummies, &e.centroid.axes)?,
-                    ));
+                    jobs.push((gds, Some(e.name.clone()), e.centroid));
                 }
             } else {
                 let gds = PathBuf::from(get(&opts, "gds").ok_or("--gds or --all is required")?);

@@ -44,6 +44,18 @@ pub enum Axes {
     Y,
 }
 
+impl Axes {
+    /// "xy", "x" or "y"
+    pub fn from_name(name: &str) -> Option<Axes> {
+        match name {
+            "xy" => Some(Axes::Both),
+            "x" => Some(Axes::X),
+            "y" => Some(Axes::Y),
+            _ => None,
+        }
+    }
+}
+
 #[derive(Clone, Debug)]
 pub struct Spec {
     pub kind: DeviceKind,
