@@ -55,7 +55,7 @@ The first-stage outputs sit one PMOS source-gate voltage below vdd, so the outpu
 Offset budget
 -------------
 
-The input pair is sized from the pair difference, not from one device. The kit's mismatch model gives each sg13_lv_nmos a threshold sigma of 3.9 mV·µm divided by the square root of its gate area, and the pair's sigma is √2 times that of one device.
+The input pair is sized from the pair difference, not from one device. The kit's mismatch model gives each sg13_lv_nmos a threshold sigma of 3.9 mV·µm divided by the square root of its gate area, and the pair's sigma is √2 times that of one device. The table below is a hand calculation from that figure.
 
 .. list-table::
    :header-rows: 1
