@@ -27,6 +27,7 @@ pub mod layers {
 
     pub const ACTIV: Layer = Layer::new(1, 0);
     pub const ACTIV_MASK: Layer = Layer::new(1, 20);
+    pub const GATPOLY: Layer = Layer::new(5, 0);
     pub const CONT: Layer = Layer::new(6, 0);
     pub const NSD_BLOCK: Layer = Layer::new(7, 21);
     pub const METAL1: Layer = Layer::new(8, 0);
@@ -34,6 +35,7 @@ pub mod layers {
     pub const PSD: Layer = Layer::new(14, 0);
     pub const VIA1: Layer = Layer::new(19, 0);
     pub const TRANS: Layer = Layer::new(26, 0);
+    pub const NWELL: Layer = Layer::new(31, 0);
     pub const VIA2: Layer = Layer::new(29, 0);
     pub const METAL3: Layer = Layer::new(30, 0);
     pub const EMWIND: Layer = Layer::new(33, 0);
@@ -59,16 +61,41 @@ pub mod rules {
     // Activ
     pub const ACT_B: i64 = 210; // Act.b min space
 
+    pub const ACT_A: i64 = 150; // Act.a min width
+    pub const ACT_C: i64 = 230; // Act.c Activ extension over GatPoly
+
+    // NWell
+    pub const NW_A: i64 = 620; // NW.a min width
+    pub const NW_C: i64 = 310; // NW.c NWell enclosure of P+Activ
+    pub const NW_D: i64 = 310; // NW.d NWell space to N+Activ
+    pub const NW_E: i64 = 240; // NW.e NWell enclosure of an NWell tie
+
+    // GatPoly
+    pub const GAT_A: i64 = 130; // Gat.a min width
+    pub const GAT_B: i64 = 180; // Gat.b min space
+    pub const GAT_C: i64 = 180; // Gat.c GatPoly extension over Activ
+    pub const GAT_D: i64 = 70; // Gat.d GatPoly space to Activ
+
     // Cont
     pub const CNT_A: i64 = 160; // Cnt.a width
     pub const CNT_B: i64 = 180; // Cnt.b space
     pub const CNT_C: i64 = 70; // Cnt.c Activ enclosure
+    pub const CNT_D: i64 = 70; // Cnt.d GatPoly enclosure of Cont
+    pub const CNT_E: i64 = 140; // Cnt.e Cont on GatPoly space to Activ
+    pub const CNT_F: i64 = 110; // Cnt.f Cont on Activ space to GatPoly
     pub const CNTB_H1: i64 = 50; // CntB.h1 Metal1 enclosure of ContBar
 
     // pSD
+    pub const PSD_C: i64 = 180; // pSD.c pSD enclosure of P+Activ in NWell
     pub const PSD_C1: i64 = 30; // pSD.c1 pSD enclosure of P+Activ in PWell
+    pub const PSD_I: i64 = 300; // pSD.i pSD extension over a PFET's Activ along the gate
 
     // metals
+    pub const M1_A: i64 = 160; // M1.a min width
+    pub const M1_B: i64 = 180; // M1.b min space
+    pub const M1_C1: i64 = 50; // M1.c1 endcap enclosure of Cont
+    pub const M2_A: i64 = 200; // M2.a min width
+    pub const M2_B: i64 = 210; // M2.b min space
     pub const M1_E: i64 = 220; // M1.e wide-line space
 
     // vias
