@@ -5,9 +5,12 @@ use std::path::{Path, PathBuf};
 use toml::Value;
 
 use crate::checks::centroid::{self, Axes, DeviceKind};
+use crate::devices::mos::{Finger, Polarity};
 use crate::devices::ParamError;
 use crate::netlist::spice_file;
-use crate::primitives::{npn_quad, Generated};
+use crate::primitives::{
+    cc_pair, current_mirror, interdigitated_pair, mos_switch, npn_quad, Generated,
+};
 
 /// One entry of the cell catalogue: a cell name, its generator and that generator's parameters.
 #[derive(Clone, Debug)]
@@ -21,7 +24,20 @@ pub struct Entry {
     pub centroid: centroid::Spec,
 }
 
-fn centroid_entry(cell: &str, value: Option<&Value>) -> Result<centroid::Spec, BuildError> {
+/// The centroid test's unit kind for a primitive.
+fn device_kind(primitive: &str) -> DeviceKind {
+    if primitive == "npn_quad" {
+        DeviceKind::Hbt
+    } else {
+        DeviceKind::Mos
+    }
+}
+
+fn centroid_entry(
+    cell: &str,
+    kind: DeviceKind,
+    value: Option<&Value>,
+) -> Result<centroid::Spec, BuildError> {
     let bad = |m: String| BuildError::Catalogue(format!("cell {}: centroid {}", cell, m));
     let table = value
         .and_then(|v| v.as_table())
@@ -39,8 +55,8 @@ fn centroid_entry(cell: &str, value: Option<&Value>) -> Result<centroid::Spec, B
         .map(|v| v.as_str().map(str::to_string))
         .collect::<Option<_>>()
         .ok_or_else(|| bad("matched must hold strings".into()))?;
-    if matched.len() < 2 {
-        return Err(bad("matched must name at least two devices".into()));
+    if matched.is_empty() {
+        return Err(bad("matched must name at least one device".into()));
     }
     let dummies = match table.get("dummies") {
         Some(Value::Integer(n)) if *n >= 0 => *n as usize,
@@ -54,7 +70,7 @@ fn centroid_entry(cell: &str, value: Option<&Value>) -> Result<centroid::Spec, B
         Some(v) => return Err(bad(format!("axes {} is not xy, x or y", v))),
     };
     let names: Vec<&str> = matched.iter().map(String::as_str).collect();
-    let mut spec = centroid::Spec::new(DeviceKind::Hbt, &names);
+    let mut spec = centroid::Spec::new(kind, &names);
     spec.min_dummies = dummies;
     spec.axes = axes;
     Ok(spec)
@@ -132,7 +148,7 @@ pub fn parse(text: &str) -> Result<Vec<Entry>, BuildError> {
         for key in ["name", "primitive", "block", "centroid"] {
             params.remove(key);
         }
-        let centroid = centroid_entry(&name, table.get("centroid"))?;
+        let centroid = centroid_entry(&name, device_kind(&primitive), table.get("centroid"))?;
         entries.push(Entry {
             name,
             block,
@@ -180,6 +196,49 @@ impl<'a> Params<'a> {
         }
     }
 
+    fn count(&mut self, key: &'static str) -> Result<usize, BuildError> {
+        let v = self.uint(key)?;
+        Ok(v as usize)
+    }
+
+    /// a length given in um, returned in nm; it must fall on the 1 nm grid
+    fn length(&mut self, key: &'static str) -> Result<i64, BuildError> {
+        self.taken.insert(key);
+        let um = match self.entry.params.get(key) {
+            None => return Err(self.error(key, "missing".into())),
+            Some(Value::Float(v)) => *v,
+            Some(Value::Integer(v)) => *v as f64,
+            Some(v) => return Err(self.error(key, format!("must be a length in um, got {}", v))),
+        };
+        let nm = (um * 1000.0).round();
+        if !um.is_finite() || (um * 1000.0 - nm).abs() > 1e-6 || nm <= 0.0 {
+            return Err(self.error(key, format!("{} um is not a whole number of nm", um)));
+        }
+        Ok(nm as i64)
+    }
+
+    fn polarity(&mut self) -> Result<Polarity, BuildError> {
+        self.taken.insert("polarity");
+        match self.entry.params.get("polarity") {
+            None => Err(self.error("polarity", "missing".into())),
+            Some(Value::String(p)) => Polarity::from_name(p)
+                .ok_or_else(|| self.error("polarity", format!("must be nmos or pmos, got {}", p))),
+            Some(v) => Err(self.error("polarity", format!("must be nmos or pmos, got {}", v))),
+        }
+    }
+
+    /// polarity, finger width and gate length of a MOS primitive
+    fn mos(&mut self) -> Result<(Polarity, Finger), BuildError> {
+        let polarity = self.polarity()?;
+        let w = self.length("w_um")?;
+        let l = self.length("l_um")?;
+        let finger = Finger::new(w, l).map_err(|e| BuildError::Param {
+            cell: self.entry.name.clone(),
+            error: e,
+        })?;
+        Ok((polarity, finger))
+    }
+
     fn finish(self) -> Result<(), BuildError> {
         for key in self.entry.params.keys() {
             if !self.taken.contains(key.as_str()) {
@@ -204,6 +263,38 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             let unit_nx = p.uint("unit_nx")?;
             p.finish()?;
             npn_quad::generate(&entry.name, unit_nx).map_err(wrap)
+        }
+        "cc_pair" => {
+            let mut p = Params::new(entry);
+            let (polarity, finger) = p.mos()?;
+            let units = p.count("units")?;
+            let rows = p.count("rows")?;
+            p.finish()?;
+            cc_pair::generate(&entry.name, polarity, finger, units, rows).map_err(wrap)
+        }
+        "interdigitated_pair" => {
+            let mut p = Params::new(entry);
+            let (polarity, finger) = p.mos()?;
+            let units = p.count("units")?;
+            p.finish()?;
+            interdigitated_pair::generate(&entry.name, polarity, finger, units).map_err(wrap)
+        }
+        "current_mirror" => {
+            let mut p = Params::new(entry);
+            let (polarity, finger) = p.mos()?;
+            let reference = p.count("reference_units")?;
+            let ratio = p.count("ratio")?;
+            let rows = p.count("rows")?;
+            p.finish()?;
+            current_mirror::generate(&entry.name, polarity, finger, reference, ratio, rows)
+                .map_err(wrap)
+        }
+        "mos_switch" => {
+            let mut p = Params::new(entry);
+            let (polarity, finger) = p.mos()?;
+            let units = p.count("units")?;
+            p.finish()?;
+            mos_switch::generate(&entry.name, polarity, finger, units).map_err(wrap)
         }
         other => Err(BuildError::Param {
             cell: entry.name.clone(),
@@ -360,7 +451,7 @@ mod tests {
             (2, Axes::X)
         );
         for bad in [
-            "centroid = { matched = [\"Q1\"], dummies = 0 }",
+            "centroid = { matched = [], dummies = 0 }",
             "centroid = { matched = [\"Q1\", \"Q2\"] }",
             "centroid = { matched = [\"Q1\", \"Q2\"], dummies = -1 }",
             "centroid = { matched = [\"Q1\", \"Q2\"], dummies = 0, axes = \"z\" }",

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::fmt;
 
-use crate::geometry::{Point, GRID};
+use crate::geometry::{Point, Polygon, Rect, GRID};
 use crate::layout::FlatLayout;
 use crate::tech::{layers, Layer};
 
@@ -13,18 +13,29 @@ pub const DUMMY: &str = "dummy";
 pub enum DeviceKind {
     /// npn13G2: TRANS marks the unit, the emitter windows are weighed
     Hbt,
+    /// sg13_lv_nmos and sg13_lv_pmos: each gate (GatPoly over Activ) is a unit and is weighed
+    Mos,
 }
 
 impl DeviceKind {
     fn marker(&self) -> Layer {
         match self {
             DeviceKind::Hbt => layers::TRANS,
+            DeviceKind::Mos => layers::GATPOLY,
         }
     }
 
-    fn weighed(&self) -> Layer {
+    /// the unit outlines and the shapes whose area is weighed
+    fn units(&self, flat: &FlatLayout) -> Result<(Vec<Polygon>, Vec<Polygon>), CheckError> {
         match self {
-            DeviceKind::Hbt => layers::EMWIND,
+            DeviceKind::Hbt => Ok((
+                flat.on(layers::TRANS).to_vec(),
+                flat.on(layers::EMWIND).to_vec(),
+            )),
+            DeviceKind::Mos => {
+                let gates = gates(flat)?;
+                Ok((gates.clone(), gates))
+            }
         }
     }
 
@@ -32,6 +43,7 @@ impl DeviceKind {
     fn kit_texts(&self) -> &'static [&'static str] {
         match self {
             DeviceKind::Hbt => &["npn13G2", "E", "B", "C"],
+            DeviceKind::Mos => &[],
         }
     }
 }
@@ -142,6 +154,50 @@ impl fmt::Display for CheckError {
 
 impl std::error::Error for CheckError {}
 
+/// A rectangle's extent, or an error naming the layer where a shape is not one.
+fn rectangle(p: &Polygon, layer: &str) -> Result<Rect, CheckError> {
+    let b = p
+        .bbox()
+        .ok_or_else(|| CheckError(format!("an empty {} shape", layer)))?;
+    if (p.area() - b.area() as f64).abs() > 0.5 {
+        return Err(CheckError(format!(
+            "{} shape at {} is not a rectangle, so its gate cannot be found",
+            layer, b
+        )));
+    }
+    Ok(b)
+}
+
+/// Every region where a GatPoly rectangle crosses an Activ rectangle, each once.
+fn gates(flat: &FlatLayout) -> Result<Vec<Polygon>, CheckError> {
+    let poly: Vec<Rect> = flat
+        .on(layers::GATPOLY)
+        .iter()
+        .map(|p| rectangle(p, "GatPoly"))
+        .collect::<Result<_, _>>()?;
+    let activ: Vec<Rect> = flat
+        .on(layers::ACTIV)
+        .iter()
+        .map(|p| rectangle(p, "Activ"))
+        .collect::<Result<_, _>>()?;
+    let mut found: Vec<Rect> = Vec::new();
+    for g in &poly {
+        for a in &activ {
+            let x0 = g.x0.max(a.x0);
+            let x1 = g.x1.min(a.x1);
+            let y0 = g.y0.max(a.y0);
+            let y1 = g.y1.min(a.y1);
+            if x0 < x1 && y0 < y1 {
+                let r = Rect::new(x0, y0, x1, y1);
+                if !found.contains(&r) {
+                    found.push(r);
+                }
+            }
+        }
+    }
+    Ok(found.iter().map(Polygon::from_rect).collect())
+}
+
 fn centre((x, y): (f64, f64)) -> Point {
     Point::new(x.round() as i64, y.round() as i64)
 }
@@ -149,10 +205,9 @@ fn centre((x, y): (f64, f64)) -> Point {
 /// Area-weighted centroid of each labelled device of a flattened array, compared across the matched devices.
 /// Anything that keeps the comparison from being made is an error, never a pass.
 pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
-    if spec.matched.len() < 2 {
-        return Err(CheckError(
-            "at least two matched devices must be named".into(),
-        ));
+    // a lone device is held to its dummies only
+    if spec.matched.is_empty() {
+        return Err(CheckError("no matched device is named".into()));
     }
     if !(spec.tolerance >= 0.0) {
         return Err(CheckError(format!(
@@ -160,7 +215,7 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
             spec.tolerance
         )));
     }
-    let markers = flat.on(spec.kind.marker());
+    let (markers, weighed_shapes) = spec.kind.units(flat)?;
     if markers.is_empty() {
         return Err(CheckError(format!(
             "no unit marker on layer {}/{}",
@@ -173,8 +228,7 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
         .labels_on(layers::TEXT)
         .filter(|l| !kit_texts.contains(&l.text.as_str()))
         .collect();
-    let weighed: Vec<(Point, (f64, f64), f64)> = flat
-        .on(spec.kind.weighed())
+    let weighed: Vec<(Point, (f64, f64), f64)> = weighed_shapes
         .iter()
         .filter_map(|p| p.centroid().map(|c| (centre(c), c, p.area())))
         .collect();

@@ -1,3 +1,4 @@
+pub mod mos;
 pub mod npn13g2;
 pub mod tie;
 pub mod via;

@@ -10,6 +10,13 @@ pub fn substrate_tie(cell: &mut Cell, active: Rect) -> usize {
     contacts(cell, active)
 }
 
+/// An n+ well tie over `active`: Activ, a contact row or array, and Metal1. The caller draws the NWell.
+pub fn well_tie(cell: &mut Cell, active: Rect) -> usize {
+    cell.rect(layers::ACTIV, active);
+    cell.rect(layers::METAL1, active);
+    contacts(cell, active)
+}
+
 /// Contacts inside `active`, keeping the Activ enclosure on every side.
 pub fn contacts(cell: &mut Cell, active: Rect) -> usize {
     let (a, b, enc) = (rules::CNT_A, rules::CNT_B, rules::CNT_C);

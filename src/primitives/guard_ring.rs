@@ -1,8 +1,8 @@
-use crate::devices::tie::{ring_arms, substrate_tie};
+use crate::devices::tie::{ring_arms, substrate_tie, well_tie};
 use crate::devices::ParamError;
 use crate::geometry::Rect;
 use crate::layout::Cell;
-use crate::tech::rules;
+use crate::tech::{layers, rules};
 
 pub const DEFAULT_WIDTH: i64 = 500;
 
@@ -14,6 +14,27 @@ pub fn substrate_ring(
     gap: i64,
     width: i64,
 ) -> Result<Rect, ParamError> {
+    let outer = ring_outline(region, gap, width)?;
+    for arm in ring_arms(outer, width) {
+        substrate_tie(cell, arm);
+    }
+    Ok(outer)
+}
+
+/// A closed ring of n+ well ties around `region` inside one NWell that covers the region and the ring.
+/// Returns the ring's outer edge; the NWell reaches `WELL_OVERHANG` beyond it.
+pub fn well_ring(cell: &mut Cell, region: Rect, gap: i64, width: i64) -> Result<Rect, ParamError> {
+    let outer = ring_outline(region, gap, width)?;
+    for arm in ring_arms(outer, width) {
+        well_tie(cell, arm);
+    }
+    cell.rect(layers::NWELL, outer.grow(WELL_OVERHANG));
+    Ok(outer)
+}
+
+pub const WELL_OVERHANG: i64 = 400;
+
+fn ring_outline(region: Rect, gap: i64, width: i64) -> Result<Rect, ParamError> {
     let min_width = 2 * rules::CNT_C + rules::CNT_A;
     if width < min_width {
         return Err(ParamError::new(
@@ -30,11 +51,7 @@ pub fn substrate_ring(
             format!("must be at least {} nm (Act.b), got {}", rules::ACT_B, gap),
         ));
     }
-    let outer = region.grow(gap + width);
-    for arm in ring_arms(outer, width) {
-        substrate_tie(cell, arm);
-    }
-    Ok(outer)
+    Ok(region.grow(gap + width))
 }
 
 #[cfg(test)]

@@ -1,4 +1,9 @@
+pub mod cc_pair;
+pub mod current_mirror;
 pub mod guard_ring;
+pub mod interdigitated_pair;
+pub mod mos_array;
+pub mod mos_switch;
 pub mod npn_quad;
 
 use crate::layout::Library;

@@ -1,0 +1,431 @@
+use super::tie::contacts;
+use super::ParamError;
+use crate::geometry::{snap_down, Point, Rect, GRID};
+use crate::layout::Cell;
+use crate::netlist::Device;
+use crate::tech::{layers, rules};
+
+/// A finger narrower than this needs widened contact pads (a dog-bone Activ).
+pub const NARROW: i64 = 2 * rules::CNT_C + rules::CNT_A;
+pub const L_MIN: i64 = 130;
+pub const W_MAX: i64 = 20_000;
+pub const L_MAX: i64 = 10_000;
+
+/// Width and pitch of the Metal2 tracks above and below a row.
+pub const TRACK: i64 = 300;
+pub const TRACK_PITCH: i64 = 600;
+/// Width of the Metal1 landing where a source or drain strip meets its track.
+const LANDING: i64 = 290;
+/// Space between an end dummy's Activ and the array's.
+pub const DUMMY_GAP: i64 = 300;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Polarity {
+    Nmos,
+    Pmos,
+}
+
+impl Polarity {
+    pub fn from_name(name: &str) -> Option<Polarity> {
+        match name {
+            "nmos" => Some(Polarity::Nmos),
+            "pmos" => Some(Polarity::Pmos),
+            _ => None,
+        }
+    }
+
+    pub fn model(&self) -> &'static str {
+        match self {
+            Polarity::Nmos => "sg13_lv_nmos",
+            Polarity::Pmos => "sg13_lv_pmos",
+        }
+    }
+
+    /// the supply that takes the bulk, the dummies and the guard ring
+    pub fn supply(&self) -> &'static str {
+        match self {
+            Polarity::Nmos => "vss",
+            Polarity::Pmos => "vdd",
+        }
+    }
+}
+
+/// Finger width and gate length in nm, checked against the kit's limits and its PCell traps.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Finger {
+    pub w: i64,
+    pub l: i64,
+}
+
+impl Finger {
+    pub fn new(w: i64, l: i64) -> Result<Finger, ParamError> {
+        if !(rules::ACT_A..=W_MAX).contains(&w) || w % GRID != 0 {
+            return Err(ParamError::new(
+                "w",
+                format!(
+                    "finger width must be {} to {} nm on the {} nm grid, got {}",
+                    rules::ACT_A,
+                    W_MAX,
+                    GRID,
+                    w
+                ),
+            ));
+        }
+        // the kit's extraction loses the contacts of such a finger
+        if w < 300 && w % 10 != 0 {
+            return Err(ParamError::new(
+                "w",
+                format!(
+                    "a finger under 300 nm must be a multiple of 10 nm, got {}",
+                    w
+                ),
+            ));
+        }
+        if !(L_MIN..=L_MAX).contains(&l) || l % GRID != 0 {
+            return Err(ParamError::new(
+                "l",
+                format!(
+                    "gate length must be {} to {} nm on the {} nm grid, got {}",
+                    L_MIN, L_MAX, GRID, l
+                ),
+            ));
+        }
+        Ok(Finger { w, l })
+    }
+
+    /// SPICE line parameters of one finger
+    pub fn params(&self, device: Device) -> Device {
+        device
+            .param("w", microns(self.w))
+            .param("l", microns(self.l))
+            .param("ng", 1)
+    }
+
+    fn narrow(&self) -> bool {
+        self.w < NARROW
+    }
+
+    /// clear space from a source or drain contact to the gate
+    fn gate_space(&self) -> i64 {
+        if self.narrow() {
+            rules::CNT_C + rules::GAT_D
+        } else {
+            rules::CNT_F
+        }
+    }
+
+    /// centre-to-centre distance of neighbouring source and drain strips
+    pub fn strip_pitch(&self) -> i64 {
+        rules::CNT_A + 2 * self.gate_space() + self.l
+    }
+
+    /// x extent of a unit (two fingers around one drain), strip centre to strip centre
+    pub fn unit_pitch(&self) -> i64 {
+        2 * self.strip_pitch()
+    }
+
+    /// Activ under the contacts, in y
+    fn contact_activ(&self) -> (i64, i64) {
+        if self.narrow() {
+            (self.w / 2 - NARROW / 2, self.w / 2 + NARROW / 2)
+        } else {
+            (0, self.w)
+        }
+    }
+
+    /// lowest and highest contact edge of a strip
+    fn contact_span(&self) -> (i64, i64) {
+        let (y0, y1) = self.contact_activ();
+        let (a, b, c) = (rules::CNT_A, rules::CNT_B, rules::CNT_C);
+        let n = (y1 - y0 - 2 * c + b) / (a + b);
+        let span = n * a + (n - 1) * b;
+        let bottom = snap_down(y0 + (y1 - y0 - span) / 2);
+        (bottom, bottom + span)
+    }
+
+    /// top edge of the gate contacts on the poly bar below the row
+    fn gate_contact_top(&self) -> i64 {
+        let strip_bottom = self.contact_span().0 - rules::M1_C1;
+        (strip_bottom - 240).min(self.contact_activ().0 - rules::CNT_E)
+    }
+
+    /// top of everything drawn at the channel's level (Activ, gate extension)
+    pub fn top(&self) -> i64 {
+        self.contact_activ().1.max(self.w + rules::GAT_C)
+    }
+
+    /// bottom of the gate's Metal1 pad
+    pub fn pad_bottom(&self) -> i64 {
+        self.gate_contact_top() - rules::CNT_A - 20
+    }
+}
+
+/// "4u", "0.15u": a length in nm as SPICE microns
+pub fn microns(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    format!("{}u", text)
+}
+
+/// What one finger of a row belongs to: its label on the TEXT layer, its drain and its gate net.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Unit {
+    pub label: String,
+    pub drain: String,
+    pub gate: String,
+}
+
+impl Unit {
+    pub fn new(label: &str, drain: &str, gate: &str) -> Unit {
+        Unit {
+            label: label.to_string(),
+            drain: drain.to_string(),
+            gate: gate.to_string(),
+        }
+    }
+}
+
+/// The label of an end dummy, as the centroid test knows it.
+pub const DUMMY: &str = "dummy";
+
+/// A Metal1 strip or gate stub that lands on the track of `net`.
+#[derive(Clone, Debug)]
+pub struct Landing {
+    pub net: String,
+    pub x: i64,
+    pub width: i64,
+    /// true above the row (sources and drains), false below (gates)
+    pub above: bool,
+}
+
+/// Everything a row drew that the array still has to wire.
+#[derive(Clone, Debug, Default)]
+pub struct Row {
+    pub landings: Vec<Landing>,
+    /// the fingers, in drawing order: label and the device line
+    pub fingers: Vec<(String, Device)>,
+    /// x extent of the units, without the end dummies
+    pub array_x: (i64, i64),
+    /// x extent including the end dummies
+    pub full_x: (i64, i64),
+    pub activ: Vec<Rect>,
+    pub poly: Vec<Rect>,
+}
+
+/// Draws one diffusion island from `x0`: a source strip, then each unit's gate, drain and gate, each unit
+/// closing on a source strip that the next unit shares. Returns the island's right Activ edge.
+fn island(
+    cell: &mut Cell,
+    row: &mut Row,
+    finger: Finger,
+    polarity: Polarity,
+    x0: i64,
+    source: &str,
+    units: &[Unit],
+) -> i64 {
+    let pitch = finger.strip_pitch();
+    let first = x0 + rules::CNT_C + rules::CNT_A / 2;
+    let strips = 2 * units.len() + 1;
+    let (cy0, cy1) = finger.contact_activ();
+    let (sy0, _) = finger.contact_span();
+    let last = first + (strips as i64 - 1) * pitch;
+    let x1 = last + rules::CNT_A / 2 + rules::CNT_C;
+
+    // diffusion, with contact pads on a narrow finger
+    let channel = Rect::new(x0, 0, x1, finger.w);
+    cell.rect(layers::ACTIV, channel);
+    row.activ.push(channel);
+    for i in 0..strips {
+        let x = first + i as i64 * pitch;
+        let pad = Rect::new(x - NARROW / 2, cy0, x + NARROW / 2, cy1);
+        if finger.narrow() {
+            cell.rect(layers::ACTIV, pad);
+            row.activ.push(pad);
+        }
+        contacts(cell, pad);
+        let strip = Rect::new(
+            x - rules::CNT_A / 2,
+            sy0 - rules::M1_C1,
+            x + rules::CNT_A / 2,
+            finger.top() + 200,
+        );
+        cell.rect(layers::METAL1, strip);
+        let unit = &units[(i / 2).min(units.len() - 1)];
+        let net = if i % 2 == 0 { source } else { &unit.drain };
+        row.landings.push(Landing {
+            net: net.to_string(),
+            x,
+            width: LANDING,
+            above: true,
+        });
+    }
+
+    // gates: two fingers per unit joined by a contacted poly bar below the row
+    let space = finger.gate_space();
+    let contact_top = finger.gate_contact_top();
+    for (k, unit) in units.iter().enumerate() {
+        let drain_x = first + (2 * k as i64 + 1) * pitch;
+        let left = drain_x - pitch + rules::CNT_A / 2 + space;
+        let right = drain_x + rules::CNT_A / 2 + space + finger.l;
+        let bar = Rect::new(
+            left,
+            contact_top - rules::CNT_A - rules::CNT_D,
+            right,
+            contact_top + rules::CNT_D,
+        );
+        cell.rect(layers::GATPOLY, bar);
+        row.poly.push(bar);
+        for gate_x in [left, right - finger.l] {
+            let gate = Rect::new(
+                gate_x,
+                bar.y1 - 10,
+                gate_x + finger.l,
+                finger.w + rules::GAT_C,
+            );
+            cell.rect(layers::GATPOLY, gate);
+            row.poly.push(gate);
+            cell.label(
+                layers::TEXT,
+                unit.label.as_str(),
+                Point::new(gate_x + finger.l / 2, finger.w / 2),
+            );
+        }
+        contacts(cell, bar);
+        cell.rect(
+            layers::METAL1,
+            Rect::new(
+                bar.x0 + 20,
+                finger.pad_bottom(),
+                bar.x1 - 20,
+                contact_top + 20,
+            ),
+        );
+        row.landings.push(Landing {
+            net: unit.gate.clone(),
+            x: drain_x,
+            width: TRACK,
+            above: false,
+        });
+
+        // fingers: left one sources on the left strip, right one on the right strip
+        let bulk = polarity.supply();
+        for _ in 0..2 {
+            let n = row.fingers.len() + 1;
+            let name = format!("XM{}", n);
+            let device = Device::new(
+                &name,
+                &[&unit.drain, &unit.gate, source, bulk],
+                polarity.model(),
+            );
+            row.fingers
+                .push((unit.label.clone(), finger.params(device)));
+        }
+    }
+    x1
+}
+
+/// A row of units sharing source strips, with an end dummy island on each side whose every terminal is
+/// on the supply. The channel's bottom edge is at y = 0 and the left dummy's Activ starts at x = 0.
+pub fn row(
+    cell: &mut Cell,
+    finger: Finger,
+    polarity: Polarity,
+    source: &str,
+    units: &[Unit],
+) -> Row {
+    let mut row = Row::default();
+    let supply = polarity.supply();
+    let dummy = [Unit::new(DUMMY, supply, supply)];
+
+    let left_end = island(cell, &mut row, finger, polarity, 0, supply, &dummy);
+    let start = left_end + DUMMY_GAP;
+    let end = island(cell, &mut row, finger, polarity, start, source, units);
+    let right_end = island(
+        cell,
+        &mut row,
+        finger,
+        polarity,
+        end + DUMMY_GAP,
+        supply,
+        &dummy,
+    );
+    row.array_x = (start, end);
+    row.full_x = (0, right_end);
+    row
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn finger_limits_and_the_narrow_trap() {
+        assert!(Finger::new(150, 130).is_ok());
+        assert!(Finger::new(4000, 2000).is_ok());
+        assert_eq!(Finger::new(145, 130).unwrap_err().param, "w");
+        assert_eq!(Finger::new(255, 130).unwrap_err().param, "w");
+        assert!(Finger::new(305, 130).is_ok());
+        assert_eq!(Finger::new(1000, 125).unwrap_err().param, "l");
+        assert_eq!(Finger::new(1002, 130).unwrap_err().param, "w");
+    }
+
+    #[test]
+    fn microns_are_written_short() {
+        assert_eq!(microns(4000), "4u");
+        assert_eq!(microns(150), "0.15u");
+        assert_eq!(microns(2125), "2.125u");
+    }
+
+    #[test]
+    fn row_keeps_contact_and_gate_spacing() {
+        for (w, l) in [(150, 130), (4000, 2000), (300, 130)] {
+            let finger = Finger::new(w, l).unwrap();
+            let mut cell = Cell::new("r");
+            let units = [Unit::new("A", "da", "ga"), Unit::new("B", "db", "gb")];
+            let row = row(&mut cell, finger, Polarity::Nmos, "s", &units);
+            let gates: Vec<Rect> = row.poly.iter().filter(|p| p.y1 > 0).copied().collect();
+            let cuts: Vec<Rect> = cell
+                .shapes
+                .iter()
+                .filter(|(l, _)| *l == layers::CONT)
+                .map(|(_, s)| s.bbox().unwrap())
+                .collect();
+            for c in cuts.iter().filter(|c| c.y0 >= finger.contact_activ().0) {
+                for g in &gates {
+                    let dx = (c.x0 - g.x1).max(g.x0 - c.x1);
+                    assert!(
+                        dx >= finger.gate_space(),
+                        "w {} contact {} gate {}",
+                        w,
+                        c,
+                        g
+                    );
+                }
+            }
+            // 2 units + 2 dummies, 2 fingers each
+            assert_eq!(row.fingers.len(), 8);
+            assert_eq!(row.fingers.iter().filter(|(l, _)| l == DUMMY).count(), 4);
+            assert!(row.array_x.0 > row.full_x.0 && row.array_x.1 < row.full_x.1);
+        }
+    }
+
+    #[test]
+    fn dummies_sit_on_the_supply() {
+        let finger = Finger::new(1000, 500).unwrap();
+        let mut cell = Cell::new("r");
+        let row = row(
+            &mut cell,
+            finger,
+            Polarity::Pmos,
+            "s",
+            &[Unit::new("A", "d", "g")],
+        );
+        for (label, device) in &row.fingers {
+            if label == DUMMY {
+                assert!(device.nodes.iter().all(|n| n == "vdd"), "{:?}", device);
+            } else {
+                assert_eq!(device.nodes, ["d", "g", "s", "vdd"]);
+            }
+        }
+    }
+}

@@ -1,0 +1,265 @@
+use std::collections::BTreeMap;
+
+use super::guard_ring::{substrate_ring, well_ring, DEFAULT_WIDTH};
+use super::Generated;
+use crate::devices::mos::{self, Finger, Polarity, Unit, TRACK, TRACK_PITCH};
+use crate::devices::via::via_array;
+use crate::devices::ParamError;
+use crate::geometry::{Point, Rect, Transform};
+use crate::layout::{Cell, Library};
+use crate::netlist::Subckt;
+use crate::tech::{layers, rules};
+
+const RING_GAP: i64 = 1000;
+/// clear space between the channel's level and the first track
+const TRACK_CLEARANCE: i64 = 400;
+const STRAP: i64 = 400;
+const STRAP_PITCH: i64 = 800;
+const STRAP_MIN_LENGTH: i64 = 500;
+const ROW_SPACE: i64 = 300;
+
+/// Rows of MOS units, bottom row first, with their tracks, Metal3 straps and guard ring.
+/// `ports` lists the signal nets in port order; the supply (vss or vdd) is added as the last port.
+#[derive(Clone, Debug)]
+pub struct Array<'a> {
+    pub name: &'a str,
+    pub polarity: Polarity,
+    pub finger: Finger,
+    pub source: &'a str,
+    pub rows: Vec<Vec<Unit>>,
+    pub ports: Vec<&'a str>,
+}
+
+/// nets in the order of first appearance
+fn ordered<'a>(nets: impl Iterator<Item = &'a str>) -> Vec<String> {
+    let mut out: Vec<String> = Vec::new();
+    for n in nets {
+        if !out.iter().any(|o| o == n) {
+            out.push(n.to_string());
+        }
+    }
+    out
+}
+
+pub fn generate(array: &Array) -> Result<Generated, ParamError> {
+    if array.rows.is_empty() || array.rows.iter().any(|r| r.is_empty()) {
+        return Err(ParamError::new(
+            "units",
+            "every row needs at least one unit",
+        ));
+    }
+    let finger = array.finger;
+    let supply = array.polarity.supply();
+    let mut library = Library::default();
+    let mut top = Cell::new(array.name);
+    let mut subckt = Subckt::new(array.name, &[]);
+    subckt.ports = array.ports.iter().map(|p| p.to_string()).collect();
+    subckt.ports.push(supply.to_string());
+
+    // tracks of every row: (net, rect); supply tracks are kept apart
+    let mut tracks: Vec<(String, Rect)> = Vec::new();
+    let mut supply_tracks: Vec<Rect> = Vec::new();
+    let mut counts: BTreeMap<String, usize> = BTreeMap::new();
+    let mut right_edge = 0;
+    let mut bounds: Option<Rect> = None;
+    let mut y = 0;
+    // every row gets the height of the busiest one, so the rows keep one pitch
+    let distinct = |nets: Vec<&str>| ordered(nets.into_iter()).len();
+    let tracks_above = array
+        .rows
+        .iter()
+        .map(|u| distinct(u.iter().map(|u| u.drain.as_str()).collect()) + 2)
+        .max()
+        .unwrap();
+    let tracks_below = array
+        .rows
+        .iter()
+        .map(|u| distinct(u.iter().map(|u| u.gate.as_str()).collect()) + 1)
+        .max()
+        .unwrap();
+    for (r, units) in array.rows.iter().enumerate() {
+        let mut cell = Cell::new(format!("{}_row{}", array.name, r + 1));
+        let row = mos::row(&mut cell, finger, array.polarity, array.source, units);
+        let above = ordered(
+            std::iter::once(array.source)
+                .chain(units.iter().map(|u| u.drain.as_str()))
+                .chain(std::iter::once(supply)),
+        );
+        let below = ordered(
+            units
+                .iter()
+                .map(|u| u.gate.as_str())
+                .chain(std::iter::once(supply)),
+        );
+        let above_base = finger.top() + TRACK_CLEARANCE;
+        let below_base = finger.pad_bottom() - TRACK_CLEARANCE;
+        let bottom = below_base - (tracks_below as i64 - 1) * TRACK_PITCH - TRACK;
+        let top_edge = above_base + (tracks_above as i64 - 1) * TRACK_PITCH + TRACK;
+        let dy = y - bottom;
+        y = dy + top_edge + ROW_SPACE;
+
+        // tracks: signal ones over the units, supply ones over the whole row
+        let track_rect = |net: &str, upper: bool| -> Rect {
+            let (list, base) = if upper {
+                (&above, above_base)
+            } else {
+                (&below, below_base)
+            };
+            let i = list.iter().position(|n| n == net).unwrap() as i64;
+            let (y0, y1) = if upper {
+                (base + i * TRACK_PITCH, base + i * TRACK_PITCH + TRACK)
+            } else {
+                (base - i * TRACK_PITCH - TRACK, base - i * TRACK_PITCH)
+            };
+            let (x0, x1) = if net == supply {
+                row.full_x
+            } else {
+                row.array_x
+            };
+            Rect::new(x0, y0 + dy, x1, y1 + dy)
+        };
+        for net in &above {
+            let rect = track_rect(net, true);
+            if net == supply {
+                supply_tracks.push(rect);
+            } else {
+                tracks.push((net.clone(), rect));
+            }
+        }
+        for net in &below {
+            let rect = track_rect(net, false);
+            if net == supply {
+                supply_tracks.push(rect);
+            } else {
+                tracks.push((net.clone(), rect));
+            }
+        }
+
+        // each strip and gate stub down or up to its track
+        for landing in &row.landings {
+            let track = track_rect(&landing.net, landing.above);
+            let half = landing.width / 2;
+            let reach = if landing.above {
+                Rect::new(
+                    landing.x - rules::CNT_A / 2,
+                    finger.top() + dy,
+                    landing.x + rules::CNT_A / 2,
+                    track.y1,
+                )
+            } else {
+                Rect::new(
+                    landing.x - half,
+                    track.y0,
+                    landing.x + half,
+                    finger.pad_bottom() + dy + rules::CNT_A,
+                )
+            };
+            top.rect(layers::METAL1, reach);
+            via_array(
+                &mut top,
+                0,
+                Rect::new(landing.x - half, track.y0, landing.x + half, track.y1),
+            );
+        }
+
+        // implant and fingers
+        let mut extent = Rect::new(row.full_x.0, bottom, row.full_x.1, top_edge);
+        if array.polarity == Polarity::Pmos {
+            let body = row
+                .activ
+                .iter()
+                .chain(row.poly.iter())
+                .fold(row.activ[0], |a, b| a.union(b));
+            let implant = body.grow(rules::PSD_I);
+            cell.rect(layers::PSD, implant);
+            extent = extent.union(&implant);
+        }
+        for (label, mut device) in row.fingers {
+            let n = counts.entry(label.clone()).or_insert(0);
+            *n += 1;
+            device.name = format!("XM{}_{}", label, n);
+            subckt.add(device);
+        }
+        top.place(&cell.name, Transform::translate(0, dy));
+        library
+            .add(cell)
+            .map_err(|e| ParamError::new("name", e.0))?;
+        let placed = extent.translate(0, dy);
+        bounds = Some(bounds.map_or(placed, |b| b.union(&placed)));
+        right_edge = right_edge.max(row.full_x.1);
+    }
+
+    // one Metal3 strap per signal net right of the rows, labelled with the net
+    let mut bounds = bounds.unwrap();
+    for (k, net) in array.ports.iter().enumerate() {
+        let mine: Vec<Rect> = tracks
+            .iter()
+            .filter(|(n, _)| n == net)
+            .map(|(_, r)| *r)
+            .collect();
+        if mine.is_empty() {
+            return Err(ParamError::new(
+                "ports",
+                format!("port {} has no device terminal", net),
+            ));
+        }
+        let x0 = right_edge + STRAP_PITCH + k as i64 * STRAP_PITCH;
+        let low = mine.iter().map(|r| r.y0).min().unwrap();
+        let high = mine.iter().map(|r| r.y1).max().unwrap();
+        // a strap over one track alone would miss M3.d (0.144 um2)
+        let short = (STRAP_MIN_LENGTH - (high - low)).max(0) / 2;
+        let strap = Rect::new(x0, low - short, x0 + STRAP, high + short);
+        top.rect(layers::METAL3, strap);
+        for track in &mine {
+            top.rect(
+                layers::METAL2,
+                Rect::new(track.x0, track.y0, strap.x1, track.y1),
+            );
+            via_array(
+                &mut top,
+                1,
+                Rect::new(strap.x0, track.y0, strap.x1, track.y1),
+            );
+        }
+        top.label(layers::METAL3.label(), *net, strap.center());
+        bounds = bounds.union(&strap);
+    }
+    if let Some((net, _)) = tracks
+        .iter()
+        .find(|(n, _)| !array.ports.contains(&n.as_str()))
+    {
+        return Err(ParamError::new(
+            "ports",
+            format!("net {} is not a port", net),
+        ));
+    }
+
+    // guard ring, and the supply tracks run out to its left arm
+    let outer = match array.polarity {
+        Polarity::Nmos => substrate_ring(&mut top, bounds, RING_GAP, DEFAULT_WIDTH)?,
+        Polarity::Pmos => well_ring(&mut top, bounds, RING_GAP, DEFAULT_WIDTH)?,
+    };
+    for track in &supply_tracks {
+        top.rect(
+            layers::METAL2,
+            Rect::new(outer.x0, track.y0, track.x1, track.y1),
+        );
+        via_array(
+            &mut top,
+            0,
+            Rect::new(outer.x0, track.y0, outer.x0 + DEFAULT_WIDTH, track.y1),
+        );
+    }
+    top.label(
+        layers::METAL1.label(),
+        supply,
+        Point::new(outer.x1 - DEFAULT_WIDTH / 2, outer.center().y),
+    );
+
+    library.add(top).map_err(|e| ParamError::new("name", e.0))?;
+    Ok(Generated {
+        top: array.name.to_string(),
+        library,
+        subckt,
+    })
+}
