@@ -463,6 +463,38 @@ mod tests {
     }
 
     #[test]
+    fn mos_parameters_are_read_in_microns_and_checked() {
+        let pair = |extra: &str| {
+            format!(
+                "[[cell]]\nname = \"p\"\nblock = \"ota\"\nprimitive = \"cc_pair\"\n\
+                 centroid = {{ matched = [\"A\", \"B\"], dummies = 4 }}\nunits = 2\nrows = 1\n{}",
+                extra
+            )
+        };
+        let good = "polarity = \"nmos\"\nw_um = 0.15\nl_um = 0.13\n";
+        let g = generate(&parse(&pair(good)).unwrap()[0]).unwrap();
+        assert!(g.subckt.devices[0]
+            .params
+            .contains(&("w".into(), "0.15u".into())));
+        for (extra, param) in [
+            ("polarity = \"nmos\"\nw_um = 0.155\nl_um = 0.13\n", "w"),
+            ("polarity = \"nmos\"\nw_um = 0.1504\nl_um = 0.13\n", "w_um"),
+            ("polarity = \"nfet\"\nw_um = 1.0\nl_um = 0.13\n", "polarity"),
+            ("polarity = \"nmos\"\nw_um = \"1u\"\nl_um = 0.13\n", "w_um"),
+            ("polarity = \"nmos\"\nw_um = 1.0\n", "l_um"),
+            ("polarity = \"nmos\"\nw_um = 1.0\nl_um = 0.12\n", "l"),
+        ] {
+            let err = generate(&parse(&pair(extra)).unwrap()[0]).unwrap_err();
+            assert!(
+                err.to_string().contains(&format!("parameter {}:", param)),
+                "{} gave {}",
+                extra,
+                err
+            );
+        }
+    }
+
+    #[test]
     fn garbled_catalogue_is_refused() {
         assert!(parse("[[cell]\nname=").is_err());
         assert!(parse("[[cell]]\nblock = \"vco\"\nprimitive = \"npn_quad\"\ncentroid = { matched = [\"Q1\", \"Q2\"], dummies = 0 }\n").is_err());

@@ -502,7 +502,7 @@ mod tests {
         let mut no_emitter = quad(0);
         no_emitter.shapes.remove(&layers::EMWIND);
         assert!(check(&no_emitter, &s).is_err());
-        assert!(check(&quad(0), &spec(&["Q1"])).is_err());
+        assert!(check(&quad(0), &spec(&[])).is_err());
         let mut stray = quad(0);
         stray
             .shapes
@@ -530,5 +530,43 @@ mod tests {
             at: Point::new(5, 5),
         });
         assert!(check(&doubled, &s).is_err());
+    }
+
+    #[test]
+    fn mos_gates_are_found_and_a_bent_gate_is_an_error() {
+        let mut flat = FlatLayout::default();
+        let activ = Rect::new(0, 0, 3000, 1000);
+        flat.shapes
+            .entry(layers::ACTIV)
+            .or_default()
+            .push(Polygon::from_rect(&activ));
+        for (x, name) in [(500, "A"), (1500, "B"), (2500, DUMMY)] {
+            let gate = Rect::new(x - 65, -180, x + 65, 1180);
+            flat.shapes
+                .entry(layers::GATPOLY)
+                .or_default()
+                .push(Polygon::from_rect(&gate));
+            flat.labels.push(Label {
+                layer: layers::TEXT,
+                text: name.into(),
+                at: Point::new(x, 500),
+            });
+        }
+        let report = check(&flat, &Spec::new(DeviceKind::Mos, &["A", "B"])).unwrap();
+        assert_eq!((report.worst_dx, report.worst_dy), (1000.0, 0.0));
+        assert_eq!(report.dummies, 1);
+        assert!(report.devices.iter().all(|d| d.area == 130.0 * 1000.0));
+
+        let bent = Polygon::new(vec![
+            Point::new(0, -500),
+            Point::new(130, -500),
+            Point::new(130, 1000),
+            Point::new(600, 1000),
+            Point::new(600, 1130),
+            Point::new(0, 1130),
+        ]);
+        flat.shapes.get_mut(&layers::GATPOLY).unwrap().push(bent);
+        let err = check(&flat, &Spec::new(DeviceKind::Mos, &["A", "B"])).unwrap_err();
+        assert!(err.0.contains("not a rectangle"), "{}", err);
     }
 }

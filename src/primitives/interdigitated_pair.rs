@@ -53,6 +53,28 @@ mod tests {
     }
 
     #[test]
+    fn centroids_meet_along_the_fingers_only() {
+        use crate::checks::centroid::{check, Axes, DeviceKind, Spec};
+        // l = 0.5 um: strip pitch 0.16 + 2 x 0.11 + 0.5 = 0.88 um, so B sits 1.76 um right of A
+        let g = generate("i", Polarity::Nmos, Finger::new(1000, 500).unwrap(), 3).unwrap();
+        let flat = g.library.flatten("i").unwrap();
+        let mut spec = Spec::new(DeviceKind::Mos, &["A", "B"]);
+        spec.min_dummies = 4;
+        spec.axes = Axes::Y;
+        let report = check(&flat, &spec).unwrap();
+        assert!(report.passed(), "{}", report);
+        assert!((report.worst_dx - 1760.0).abs() < 0.5, "{}", report);
+        assert_eq!(report.worst_dy, 0.0);
+        assert_eq!(report.dummies, 4);
+        assert!(report
+            .devices
+            .iter()
+            .all(|d| d.units == 6 && d.area == 6.0 * 1000.0 * 500.0));
+        spec.axes = Axes::Both;
+        assert!(!check(&flat, &spec).unwrap().passed());
+    }
+
+    #[test]
     fn no_units_is_refused() {
         let f = Finger::new(2000, 1000).unwrap();
         assert_eq!(
