@@ -5,7 +5,7 @@ BIN := target/release/amitilekit
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 cell_list = $(shell $(BIN) list --block $(1))
 
-.PHONY: all blocks check-centroid test signoff bench-build clean
+.PHONY: all blocks check-centroid check-guard-ring test signoff bench-build clean
 
 all: $(BIN)
 	@$(MAKE) --no-print-directory blocks
@@ -25,6 +25,9 @@ build/gds/vco.gds: $(foreach c,$(call cell_list,vco),build/gds/$(c).gds) scripts
 check-centroid: all
 	$(BIN) check centroid --all build/gds
 
+check-guard-ring: all
+	$(BIN) check guard-ring --all build/gds
+
 signoff: all
 	signoff run signoff/vco.toml
 
@@ -32,6 +35,7 @@ test:
 	$(CARGO) test --release --locked
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory check-centroid
+	$(MAKE) --no-print-directory check-guard-ring
 	signoff run signoff/vco.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -3,13 +3,16 @@ use std::process::ExitCode;
 
 use amitilekit::catalogue;
 use amitilekit::checks::centroid::{self, Axes, DeviceKind};
+use amitilekit::checks::guard_ring;
 use amitilekit::layout::FlatLayout;
 
 const USAGE: &str = "usage:
   amitilekit build [--catalogue FILE] [--out DIR] [CELL ...]
   amitilekit list [--catalogue FILE] [--block NAME]
   amitilekit check centroid --gds FILE [--cell NAME] --match A,B [--dummies N] [--axes xy|x|y]
-  amitilekit check centroid --all GDS_DIR [--catalogue FILE]";
+  amitilekit check centroid --all GDS_DIR [--catalogue FILE]
+  amitilekit check guard-ring --gds FILE [--cell NAME]
+  amitilekit check guard-ring --all GDS_DIR [--catalogue FILE]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -58,6 +61,57 @@ fn get<'a>(opts: &'a [(String, String)], key: &str) -> Option<&'a str> {
         .rev()
         .find(|(k, _)| k == key)
         .map(|(_, v)| v.as_str())
+}
+
+/// Each catalogue cell's GDS in `dir`, with its entry.
+fn catalogue_files(
+    dir: &str,
+    opts: &[(String, String)],
+) -> Result<Vec<(PathBuf, catalogue::Entry)>, String> {
+    let path = PathBuf::from(get(opts, "catalogue").unwrap_or("cells.toml"));
+    let entries = catalogue::load(&path).map_err(|e| e.to_string())?;
+    Ok(entries
+        .into_iter()
+        .map(|e| (PathBuf::from(dir).join(format!("{}.gds", e.name)), e))
+        .collect())
+}
+
+/// Reads and flattens each file, prints what `check` reports on it and a summary line;
+/// a file that cannot be read or checked counts as failed.
+fn check_files<T>(
+    name: &str,
+    jobs: &[(PathBuf, Option<String>, T)],
+    check: impl Fn(&FlatLayout, &T) -> Result<(String, bool), String>,
+) -> ExitCode {
+    let mut failed = 0;
+    for (gds, cell, spec) in jobs {
+        let outcome = FlatLayout::read(gds, cell.as_deref())
+            .map_err(|e| e.to_string())
+            .and_then(|flat| check(&flat, spec));
+        match outcome {
+            Ok((report, passed)) => {
+                println!("{} {}:\n{}", name, gds.display(), report);
+                if !passed {
+                    failed += 1;
+                }
+            }
+            Err(e) => {
+                println!("{} {}:\nERROR {}", name, gds.display(), e);
+                failed += 1;
+            }
+        }
+    }
+    println!(
+        "{}: {} passed, {} failed",
+        name,
+        jobs.len() - failed,
+        failed
+    );
+    if failed == 0 {
+        ExitCode::SUCCESS
+    } else {
+        ExitCode::from(1)
+    }
 }
 
 fn run(args: &[String]) -> Result<ExitCode, String> {
@@ -114,10 +168,8 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             }
             let mut jobs = Vec::new();
             if let Some(dir) = get(&opts, "all") {
-                let path = PathBuf::from(get(&opts, "catalogue").unwrap_or("cells.toml"));
-                for e in catalogue::load(&path).map_err(|e| e.to_string())? {
-                    let gds = PathBuf::from(dir).join(format!("{}.gds", e.name));
-                    jobs.push((gds, Some(e.name.clone()), e.centroid));
+                for (gds, e) in catalogue_files(dir, &opts)? {
+                    jobs.push((gds, Some(e.name), e.centroid));
                 }
             } else {
                 let gds = PathBuf::from(get(&opts, "gds").ok_or("--gds or --all is required")?);
@@ -138,34 +190,33 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
                     spec(&matched, dummies, get(&opts, "axes").unwrap_or("xy"))?,
                 ));
             }
-            let mut failed = 0;
-            for (gds, cell, spec) in &jobs {
-                let outcome = FlatLayout::read(gds, cell.as_deref())
-                    .map_err(|e| e.to_string())
-                    .and_then(|flat| centroid::check(&flat, spec).map_err(|e| e.to_string()));
-                match outcome {
-                    Ok(report) => {
-                        println!("centroid {}:\n{}", gds.display(), report);
-                        if !report.passed() {
-                            failed += 1;
-                        }
-                    }
-                    Err(e) => {
-                        println!("centroid {}:\nERROR {}", gds.display(), e);
-                        failed += 1;
-                    }
-                }
+            Ok(check_files("centroid", &jobs, |flat, spec| {
+                let report = centroid::check(flat, spec).map_err(|e| e.to_string())?;
+                Ok((report.to_string(), report.passed()))
+            }))
+        }
+        Some("check") if args.get(1).map(|s| s.as_str()) == Some("guard-ring") => {
+            let (opts, rest) = options(&args[2..], &["gds", "cell", "catalogue", "all"])?;
+            if !rest.is_empty() {
+                return Err(format!(
+                    "unexpected arguments {}\n{}",
+                    rest.join(" "),
+                    USAGE
+                ));
             }
-            println!(
-                "centroid: {} passed, {} failed",
-                jobs.len() - failed,
-                failed
-            );
-            Ok(if failed == 0 {
-                ExitCode::SUCCESS
+            let mut jobs = Vec::new();
+            if let Some(dir) = get(&opts, "all") {
+                for (gds, e) in catalogue_files(dir, &opts)? {
+                    jobs.push((gds, Some(e.name), ()));
+                }
             } else {
-                ExitCode::from(1)
-            })
+                let gds = PathBuf::from(get(&opts, "gds").ok_or("--gds or --all is required")?);
+                jobs.push((gds, get(&opts, "cell").map(str::to_string), ()));
+            }
+            Ok(check_files("guard_ring", &jobs, |flat, _| {
+                let report = guard_ring::check(flat).map_err(|e| e.to_string())?;
+                Ok((report.to_string(), report.passed()))
+            }))
         }
         _ => Err(USAGE.to_string()),
     }

@@ -1,1 +1,2 @@
 pub mod centroid;
+pub mod guard_ring;
