@@ -16,10 +16,13 @@ $(BIN): $(SOURCES)
 build/gds/%.gds build/spice/%.spice: $(BIN) cells.toml
 	$(BIN) build $*
 
-blocks: build/gds/vco.gds
+blocks: build/gds/vco.gds build/gds/ota.gds
 
-# the VCO top cell is not laid out yet, so its GDS holds the block's cells side by side
+# neither top cell is laid out yet, so each block's GDS holds its cells side by side
 build/gds/vco.gds: $(foreach c,$(call cell_list,vco),build/gds/$(c).gds) scripts/merge_gds.py
+	$(PYTHON_EXE) scripts/merge_gds.py $@ $(filter %.gds,$^)
+
+build/gds/ota.gds: $(foreach c,$(call cell_list,ota),build/gds/$(c).gds) scripts/merge_gds.py
 	$(PYTHON_EXE) scripts/merge_gds.py $@ $(filter %.gds,$^)
 
 check-centroid: all
@@ -30,6 +33,7 @@ check-guard-ring: all
 
 signoff: all
 	signoff run signoff/vco.toml
+	signoff run signoff/ota.toml
 
 test:
 	$(CARGO) test --release --locked
@@ -37,6 +41,7 @@ test:
 	$(MAKE) --no-print-directory check-centroid
 	$(MAKE) --no-print-directory check-guard-ring
 	signoff run signoff/vco.toml
+	signoff run signoff/ota.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

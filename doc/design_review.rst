@@ -46,7 +46,7 @@ The table below lists the failing cases found in the first release plan before d
      - The guard-ring list left out the mode switches, varactors, bank switches and tail enable switch. The clean VCO then fails the guard-ring check, so the missing_guard_ring fault cannot turn a pass into a fail.
      - medium
      - A ring surrounds every group of active devices, and the check's tests include the clean VCO and OTA as passing cases.
-     - The guard-ring check with its tests (clean blocks pass, each removed ring fails) and the missing_guard_ring fault. Not built yet. They come with the MOS primitives.
+     - The guard-ring check's tests in the guard_ring module (every catalogue cell passes; a ring with one gap, a ring removed, a ring without contacts or Metal1, arms touching at a corner, and a quad without its ring fail; an unreadable GDS and a GDS with no device fail) and the missing_guard_ring fault in signoff/vco.toml, caught by ``make check-guard-ring`` in the signoff run of 2026-12-22. The clean VCO and OTA are not laid out yet, so they are not yet passing cases.
    * - R8
      - The bank step grows by 10 % at cap wcs while the varactor swing drops about 15 % at slow_hot and about 40 % at the fast and hot crossing. A varactor that only just spans one bank step at tt leaves gaps near 190 MHz in the mid band.
      - medium

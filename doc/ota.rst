@@ -1,7 +1,7 @@
 OTA
 ===
 
-The OTA is a fully differential two-stage amplifier on 1.2 V sg13_lv devices. It is the amplifier of the loop filter that drives the VCO's tuning, so its outputs (vtp and vtn of the VCO) must work anywhere from 0.3 V to 0.9 V. The OTA is not built yet.
+The OTA is a fully differential two-stage amplifier on 1.2 V sg13_lv devices. It is the amplifier of the loop filter that drives the VCO's tuning, so its outputs (vtp and vtn of the VCO) must work anywhere from 0.3 V to 0.9 V. Its input pair is drawn (ota_input_pair), its other MOS cells are drawn at placeholder sizes, and ``signoff run signoff/ota.toml`` runs drc, lvs and pex on them. The schematic, the layout and the benches are not built yet.
 
 Stages
 ------

@@ -161,4 +161,4 @@ Loop substrate capacitance in one place
 Status
 ------
 
-The crate draws npn13G2 and the cross-coupled npn13G2 quad inside its guard ring, and ``signoff run signoff/vco.toml`` runs drc, lvs and pex on the quad cells. Everything else is not built yet: the inductor loops and their model, the switches, the bank, the varactor, the tail mirror, the block layout, the own extraction and every bench. The unmet and unbuilt rows are listed in signoff/pending.
+The crate draws npn13G2, the cross-coupled npn13G2 quad, the NMOS tail mirror (1 to 80) and MOS switch cells, each inside its guard ring, and ``signoff run signoff/vco.toml`` runs drc, lvs and pex on them. The missing_guard_ring fault is run in every signoff run. Everything else is not built yet: the inductor loops and their model, the mode-switch and bank units, the varactor, the tail enable switch, the block layout, the own extraction and every bench. The unmet and unbuilt rows are listed in signoff/pending.
