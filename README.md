@@ -39,7 +39,7 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 | pmos_interdigitated_4u, nmos_interdigitated_1u, nmos_interdigitated_min | interdigitated_pair | A B A B pairs |
 | nmos_mirror_1to4, nmos_mirror_min | current_mirror | a 1 to 4 mirror and a minimum-width 2 to 4 mirror |
 
-The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires. An MOS array's units are its gates, and an interdigitated pair is held along its fingers only. `amitilekit check guard-ring --all build/gds` fails where a MOS gate or an HBT lies outside a closed ring of ties (Activ with contacts under Metal1, with a tie's implant). Every MOS array has end dummies with every terminal on the supply and sits inside a substrate ring (NMOS) or an n-well ring (PMOS). The MOS primitives are described in `doc/mos_primitives.rst`.
+The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires. A MOS array's units are its gates, and an interdigitated pair is held along its fingers only. `amitilekit check guard-ring --all build/gds` fails where a MOS gate or an HBT lies outside a closed ring of ties (Activ with contacts under Metal1, with a tie's implant). Every MOS array has end dummies with every terminal on the supply and sits inside a substrate ring (NMOS) or an n-well ring (PMOS). The MOS primitives are described in `doc/mos_primitives.rst`.
 
 ## Build time
 
