@@ -1,6 +1,7 @@
 pub mod cc_pair;
 pub mod current_mirror;
 pub mod guard_ring;
+pub mod inductor_loop;
 pub mod interdigitated_pair;
 pub mod mos_array;
 pub mod mos_switch;
@@ -15,4 +16,6 @@ pub struct Generated {
     pub top: String,
     pub library: Library,
     pub subckt: Subckt,
+    /// the project's own parasitic netlist, written beside the others, for a cell that Magic cannot extract
+    pub extracted: Option<String>,
 }

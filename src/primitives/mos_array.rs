@@ -261,5 +261,6 @@ pub fn generate(array: &Array) -> Result<Generated, ParamError> {
         top: array.name.to_string(),
         library,
         subckt,
+        extracted: None,
     })
 }

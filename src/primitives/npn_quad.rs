@@ -209,6 +209,7 @@ pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
         top: name.to_string(),
         library,
         subckt,
+        extracted: None,
     })
 }
 
