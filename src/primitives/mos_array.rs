@@ -41,7 +41,44 @@ fn ordered<'a>(nets: impl Iterator<Item = &'a str>) -> Vec<String> {
     out
 }
 
+/// An array drawn into its own cell, without port labels, for a generator that places it.
+#[derive(Debug)]
+pub struct Drawn {
+    pub cell: Cell,
+    /// the Metal3 strap of each port, in port order
+    pub straps: Vec<(String, Rect)>,
+    /// outer edge of the guard ring
+    pub ring: Rect,
+    pub subckt: Subckt,
+}
+
 pub fn generate(array: &Array) -> Result<Generated, ParamError> {
+    let mut library = Library::default();
+    let mut drawn = draw(&mut library, array)?;
+    for (net, strap) in &drawn.straps {
+        drawn
+            .cell
+            .label(layers::METAL3.label(), net.as_str(), strap.center());
+    }
+    let supply = array.polarity.supply();
+    drawn.cell.label(
+        layers::METAL1.label(),
+        supply,
+        Point::new(drawn.ring.x1 - DEFAULT_WIDTH / 2, drawn.ring.center().y),
+    );
+    library
+        .add(drawn.cell)
+        .map_err(|e| ParamError::new("name", e.0))?;
+    Ok(Generated {
+        top: array.name.to_string(),
+        library,
+        subckt: drawn.subckt,
+        extracted: None,
+    })
+}
+
+/// Draws the array; its row cells go into `library`, the array cell is returned.
+pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
     if array.rows.is_empty() || array.rows.iter().any(|r| r.is_empty()) {
         return Err(ParamError::new(
             "units",
@@ -50,8 +87,8 @@ pub fn generate(array: &Array) -> Result<Generated, ParamError> {
     }
     let finger = array.finger;
     let supply = array.polarity.supply();
-    let mut library = Library::default();
     let mut top = Cell::new(array.name);
+    let mut straps = Vec::new();
     let mut subckt = Subckt::new(array.name, &[]);
     subckt.ports = array.ports.iter().map(|p| p.to_string()).collect();
     subckt.ports.push(supply.to_string());
@@ -221,7 +258,7 @@ pub fn generate(array: &Array) -> Result<Generated, ParamError> {
                 Rect::new(strap.x0, track.y0, strap.x1, track.y1),
             );
         }
-        top.label(layers::METAL3.label(), *net, strap.center());
+        straps.push((net.to_string(), strap));
         bounds = bounds.union(&strap);
     }
     if let Some((net, _)) = tracks
@@ -250,17 +287,10 @@ pub fn generate(array: &Array) -> Result<Generated, ParamError> {
             Rect::new(outer.x0, track.y0, outer.x0 + DEFAULT_WIDTH, track.y1),
         );
     }
-    top.label(
-        layers::METAL1.label(),
-        supply,
-        Point::new(outer.x1 - DEFAULT_WIDTH / 2, outer.center().y),
-    );
-
-    library.add(top).map_err(|e| ParamError::new("name", e.0))?;
-    Ok(Generated {
-        top: array.name.to_string(),
-        library,
+    Ok(Drawn {
+        cell: top,
+        straps,
+        ring: outer,
         subckt,
-        extracted: None,
     })
 }
