@@ -8,8 +8,10 @@ use crate::checks::centroid::{self, Axes, DeviceKind};
 use crate::devices::mos::{Finger, Polarity};
 use crate::devices::ParamError;
 use crate::netlist::spice_file;
+use crate::primitives::rppd_string::Connection;
 use crate::primitives::{
-    cc_pair, current_mirror, inductor_loop, interdigitated_pair, mos_switch, npn_quad, Generated,
+    cc_pair, current_mirror, inductor_loop, interdigitated_pair, mos_switch, npn_quad, rppd_string,
+    Generated,
 };
 
 /// One entry of the cell catalogue: a cell name, its generator and that generator's parameters.
@@ -22,14 +24,17 @@ pub struct Entry {
     pub params: toml::Table,
     /// what the centroid test holds the generated array to
     pub centroid: centroid::Spec,
+    /// a cell without any active device, which the guard-ring check then expects
+    pub passive: bool,
 }
 
 /// The centroid test's unit kind for a primitive.
 fn device_kind(primitive: &str) -> DeviceKind {
-    if primitive == "npn_quad" {
-        DeviceKind::Hbt
-    } else {
-        DeviceKind::Mos
+    match primitive {
+        "npn_quad" => DeviceKind::Hbt,
+        "rppd_string" => DeviceKind::Res,
+        "switched_capacitor" => DeviceKind::Cap,
+        _ => DeviceKind::Mos,
     }
 }
 
@@ -145,7 +150,17 @@ pub fn parse(text: &str) -> Result<Vec<Entry>, BuildError> {
         let primitive = text_of("primitive")?;
         let block = text_of("block")?;
         let mut params = table.clone();
-        for key in ["name", "primitive", "block", "centroid"] {
+        let passive = match table.get("passive") {
+            None => false,
+            Some(Value::Boolean(b)) => *b,
+            Some(v) => {
+                return Err(BuildError::Catalogue(format!(
+                    "cell {}: passive must be true or false, got {}",
+                    name, v
+                )))
+            }
+        };
+        for key in ["name", "primitive", "block", "centroid", "passive"] {
             params.remove(key);
         }
         let centroid = centroid_entry(&name, device_kind(&primitive), table.get("centroid"))?;
@@ -155,6 +170,7 @@ pub fn parse(text: &str) -> Result<Vec<Entry>, BuildError> {
             primitive,
             params,
             centroid,
+            passive,
         });
     }
     Ok(entries)
@@ -295,6 +311,20 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             let units = p.count("units")?;
             p.finish()?;
             mos_switch::generate(&entry.name, polarity, finger, units).map_err(wrap)
+        }
+        "rppd_string" => {
+            let mut p = Params::new(entry);
+            let w = p.length("w_um")?;
+            let l = p.length("l_um")?;
+            let segments = p.count("segments")?;
+            p.taken.insert("connection");
+            let connection = match entry.params.get("connection") {
+                Some(Value::String(c)) => Connection::from_name(c),
+                _ => None,
+            }
+            .ok_or_else(|| p.error("connection", "must be series or parallel".into()))?;
+            p.finish()?;
+            rppd_string::generate(&entry.name, w, l, segments, connection).map_err(wrap)
         }
         "inductor_loop" => {
             let mut p = Params::new(entry);

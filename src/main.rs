@@ -207,15 +207,30 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             let mut jobs = Vec::new();
             if let Some(dir) = get(&opts, "all") {
                 for (gds, e) in catalogue_files(dir, &opts)? {
-                    jobs.push((gds, Some(e.name), ()));
+                    jobs.push((gds, Some(e.name), e.passive));
                 }
             } else {
                 let gds = PathBuf::from(get(&opts, "gds").ok_or("--gds or --all is required")?);
-                jobs.push((gds, get(&opts, "cell").map(str::to_string), ()));
+                jobs.push((gds, get(&opts, "cell").map(str::to_string), false));
             }
-            Ok(check_files("guard_ring", &jobs, |flat, _| {
-                let report = guard_ring::check(flat).map_err(|e| e.to_string())?;
-                Ok((report.to_string(), report.passed()))
+            Ok(check_files("guard_ring", &jobs, |flat, passive| {
+                // a passive cell must hold no active device at all, which is checked, not assumed
+                match (guard_ring::check(flat), *passive) {
+                    (Err(e), true) if e.0 == guard_ring::NO_DEVICE => Ok((
+                        "no active device, as the catalogue states for this passive cell\nPASS"
+                            .to_string(),
+                        true,
+                    )),
+                    (Ok(report), true) => Err(format!(
+                        "the catalogue calls this cell passive, but it holds {} active devices",
+                        report.devices
+                    )),
+                    (result, false) => {
+                        let report = result.map_err(|e| e.to_string())?;
+                        Ok((report.to_string(), report.passed()))
+                    }
+                    (Err(e), true) => Err(e.to_string()),
+                }
             }))
         }
         _ => Err(USAGE.to_string()),

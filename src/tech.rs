@@ -35,16 +35,23 @@ pub mod layers {
     pub const PSD: Layer = Layer::new(14, 0);
     pub const VIA1: Layer = Layer::new(19, 0);
     pub const TRANS: Layer = Layer::new(26, 0);
+    pub const SALBLOCK: Layer = Layer::new(28, 0);
     pub const NWELL: Layer = Layer::new(31, 0);
     pub const VIA2: Layer = Layer::new(29, 0);
     pub const METAL3: Layer = Layer::new(30, 0);
     pub const EMWIND: Layer = Layer::new(33, 0);
+    pub const MIM: Layer = Layer::new(36, 0);
     pub const VIA3: Layer = Layer::new(49, 0);
     pub const METAL4: Layer = Layer::new(50, 0);
     pub const HEATTRANS: Layer = Layer::new(51, 0);
     pub const TEXT: Layer = Layer::new(63, 0);
     pub const VIA4: Layer = Layer::new(66, 0);
     pub const METAL5: Layer = Layer::new(67, 0);
+    pub const EXTBLOCK: Layer = Layer::new(111, 0);
+    pub const TOPVIA1: Layer = Layer::new(125, 0);
+    pub const TOPMETAL1: Layer = Layer::new(126, 0);
+    pub const POLYRES: Layer = Layer::new(128, 0);
+    pub const VMIM: Layer = Layer::new(129, 0);
 }
 
 /// Metal and via layers from Metal1 up to Metal5, bottom first.
@@ -97,6 +104,26 @@ pub mod rules {
     pub const M2_A: i64 = 200; // M2.a min width
     pub const M2_B: i64 = 210; // M2.b min space
     pub const M1_E: i64 = 220; // M1.e wide-line space
+
+    // MIM and the top vias
+    pub const MIM_A: i64 = 1140; // Mim.a min MIM width
+    pub const MIM_B: i64 = 600; // Mim.b min MIM space
+    pub const MIM_C: i64 = 600; // Mim.c Metal5 enclosure of MIM
+    pub const MIM_D: i64 = 360; // Mim.d MIM enclosure of Vmim
+    pub const MIM_E: i64 = 600; // Mim.e MIM space to TopVia1
+    pub const VMIM_SPACE: i64 = 840; // Vmim pitch less its width, as the kit's cells draw it
+    pub const TV1_A: i64 = 420; // TV1.a TopVia1 and Vmim width
+    pub const TV1_B: i64 = 420; // TV1.b TopVia1 space
+    pub const TV1_C: i64 = 100; // TV1.c Metal5 enclosure of TopVia1
+    pub const TV1_D: i64 = 420; // TV1.d TopMetal1 enclosure of TopVia1 and Vmim
+    pub const TM1_A: i64 = 1640; // TM1.a min TopMetal1 width
+    pub const TM1_B: i64 = 1640; // TM1.b min TopMetal1 space
+
+    // rppd
+    pub const RPPD_A: i64 = 500; // Rppd.a min width
+    pub const RPPD_B: i64 = 180; // Rppd.b pSD enclosure of the body
+    pub const SAL_C: i64 = 200; // Sal.c SalBlock extension over the body
+    pub const SAL_E: i64 = 200; // Sal.e Cont space to SalBlock
 
     // vias
     pub const VX_A: i64 = 190; // V1.a to V4.a

@@ -95,3 +95,49 @@ fn missing_garbled_or_deviceless_gds_fails() {
     assert_eq!(code, 2);
     std::fs::remove_dir_all(&dir).ok();
 }
+
+#[test]
+fn a_passive_cell_must_hold_no_device() {
+    let dir = scratch("passive");
+    std::fs::create_dir_all(&dir).unwrap();
+    let entry = |name: &str, primitive: &str, params: &str| {
+        format!(
+            "[[cell]]\nname = \"{}\"\nblock = \"vco\"\npassive = true\nprimitive = \"{}\"\n{}\n\
+             centroid = {{ matched = [\"R\"], dummies = 0 }}\n",
+            name, primitive, params
+        )
+    };
+    let text = entry(
+        "string",
+        "rppd_string",
+        "w_um = 0.5\nl_um = 2.0\nsegments = 1\nconnection = \"series\"",
+    ) + &entry("quad", "npn_quad", "unit_nx = 1");
+    let catalogue = dir.join("cells.toml");
+    std::fs::write(&catalogue, text).unwrap();
+    let catalogue = catalogue.to_str().unwrap();
+    let out = dir.to_str().unwrap();
+    let (code, text) = amitilekit(&["build", "--catalogue", catalogue, "--out", out]);
+    assert_eq!(code, 0, "{}", text);
+    let gds = dir.join("gds");
+    let (code, text) = amitilekit(&[
+        "check",
+        "guard-ring",
+        "--all",
+        gds.to_str().unwrap(),
+        "--catalogue",
+        catalogue,
+    ]);
+    assert_eq!(code, 1, "{}", text);
+    assert!(text.contains("as the catalogue states"), "{}", text);
+    assert!(
+        text.contains("calls this cell passive, but it holds 4"),
+        "{}",
+        text
+    );
+    assert!(
+        text.ends_with("guard_ring: 1 passed, 1 failed\n"),
+        "{}",
+        text
+    );
+    std::fs::remove_dir_all(&dir).ok();
+}

@@ -15,6 +15,10 @@ pub enum DeviceKind {
     Hbt,
     /// sg13_lv_nmos and sg13_lv_pmos: each gate (GatPoly over Activ) is a unit and is weighed
     Mos,
+    /// cap_cmim: each MIM plate is a unit and is weighed
+    Cap,
+    /// rppd: each body (PolyRes) is a unit and is weighed
+    Res,
 }
 
 impl DeviceKind {
@@ -22,6 +26,8 @@ impl DeviceKind {
         match self {
             DeviceKind::Hbt => layers::TRANS,
             DeviceKind::Mos => layers::GATPOLY,
+            DeviceKind::Cap => layers::MIM,
+            DeviceKind::Res => layers::POLYRES,
         }
     }
 
@@ -36,6 +42,10 @@ impl DeviceKind {
                 let gates = gates(flat)?;
                 Ok((gates.clone(), gates))
             }
+            DeviceKind::Cap | DeviceKind::Res => {
+                let units = flat.on(self.marker()).to_vec();
+                Ok((units.clone(), units))
+            }
         }
     }
 
@@ -43,7 +53,7 @@ impl DeviceKind {
     fn kit_texts(&self) -> &'static [&'static str] {
         match self {
             DeviceKind::Hbt => &["npn13G2", "E", "B", "C"],
-            DeviceKind::Mos => &[],
+            DeviceKind::Mos | DeviceKind::Cap | DeviceKind::Res => &[],
         }
     }
 }

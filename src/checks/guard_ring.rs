@@ -17,6 +17,9 @@ use crate::tech::{layers, Layer};
 
 pub use super::centroid::CheckError;
 
+/// The error of a layout without an active device, which a passive cell expects.
+pub const NO_DEVICE: &str = "no active device: nothing to check";
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
     Mos,
@@ -211,7 +214,7 @@ pub fn check(flat: &FlatLayout) -> Result<Report, CheckError> {
             )));
         }
     }
-    let no_device = || CheckError("no active device: nothing to check".into());
+    let no_device = || CheckError(NO_DEVICE.into());
 
     // grid lines at every vertex, and one line each side of the layout for the flood to start from
     let mut xs = Vec::new();
@@ -616,6 +619,10 @@ mod tests {
         for entry in catalogue::load(&path).unwrap() {
             let generated = catalogue::generate(&entry).unwrap();
             let flat = generated.library.flatten(&generated.top).unwrap();
+            if entry.passive {
+                assert_eq!(check(&flat).unwrap_err().0, NO_DEVICE, "{}", entry.name);
+                continue;
+            }
             let report = check(&flat).unwrap();
             assert!(report.passed(), "{}: {}", entry.name, report);
             assert!(report.devices > 0);

@@ -1,5 +1,7 @@
+pub mod cmim;
 pub mod mos;
 pub mod npn13g2;
+pub mod rppd;
 pub mod tie;
 pub mod via;
 

@@ -6,6 +6,7 @@ pub mod interdigitated_pair;
 pub mod mos_array;
 pub mod mos_switch;
 pub mod npn_quad;
+pub mod rppd_string;
 
 use crate::layout::Library;
 use crate::netlist::Subckt;
