@@ -11,7 +11,7 @@ use crate::netlist::spice_file;
 use crate::primitives::rppd_string::Connection;
 use crate::primitives::{
     cc_pair, current_mirror, inductor_loop, interdigitated_pair, mos_switch, npn_quad, rppd_string,
-    Generated,
+    switched_capacitor, Generated,
 };
 
 /// One entry of the cell catalogue: a cell name, its generator and that generator's parameters.
@@ -246,13 +246,18 @@ impl<'a> Params<'a> {
     /// polarity, finger width and gate length of a MOS primitive
     fn mos(&mut self) -> Result<(Polarity, Finger), BuildError> {
         let polarity = self.polarity()?;
+        Ok((polarity, self.finger()?))
+    }
+
+    /// finger width and gate length of a MOS device
+    fn finger(&mut self) -> Result<Finger, BuildError> {
         let w = self.length("w_um")?;
         let l = self.length("l_um")?;
         let finger = Finger::new(w, l).map_err(|e| BuildError::Param {
             cell: self.entry.name.clone(),
             error: e,
         })?;
-        Ok((polarity, finger))
+        Ok(finger)
     }
 
     fn finish(self) -> Result<(), BuildError> {
@@ -325,6 +330,31 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             .ok_or_else(|| p.error("connection", "must be series or parallel".into()))?;
             p.finish()?;
             rppd_string::generate(&entry.name, w, l, segments, connection).map_err(wrap)
+        }
+        "switched_capacitor" => {
+            let mut p = Params::new(entry);
+            p.taken.insert("bits");
+            let bits: Vec<&str> = match entry.params.get("bits") {
+                Some(Value::Array(list)) => list.iter().map(|v| v.as_str()).collect::<Option<_>>(),
+                _ => None,
+            }
+            .ok_or_else(|| p.error("bits", "must be a list of bit names".into()))?;
+            let lsb_units = p.count("lsb_units")?;
+            let rows = p.count("rows")?;
+            let plate = p.length("plate_um")?;
+            let switch = p.finger()?;
+            let switch_units = p.count("switch_units")?;
+            p.finish()?;
+            switched_capacitor::generate(&switched_capacitor::Spec {
+                name: &entry.name,
+                bits,
+                lsb_units,
+                rows,
+                plate,
+                switch,
+                switch_units,
+            })
+            .map_err(wrap)
         }
         "inductor_loop" => {
             let mut p = Params::new(entry);

@@ -7,6 +7,7 @@ pub mod mos_array;
 pub mod mos_switch;
 pub mod npn_quad;
 pub mod rppd_string;
+pub mod switched_capacitor;
 
 use crate::layout::Library;
 use crate::netlist::Subckt;

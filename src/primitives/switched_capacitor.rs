@@ -1,0 +1,528 @@
+use std::collections::BTreeMap;
+
+use super::guard_ring::DEFAULT_WIDTH;
+use super::mos_array::{self, Array};
+use super::Generated;
+use crate::devices::cmim::{self, Cap};
+use crate::devices::mos::microns;
+use crate::devices::mos::{Finger, Polarity, Unit};
+use crate::devices::rppd;
+use crate::devices::via::{via_array, via_stack};
+use crate::devices::ParamError;
+use crate::geometry::{Rect, Transform};
+use crate::layout::{Cell, Library};
+use crate::netlist::{Device, Subckt};
+use crate::tech::{layers, rules};
+
+/// clear space between a plate's TopMetal1 and the bus it does not join
+const PLATE_MARGIN: i64 = 2000;
+const BUS: i64 = 2000;
+/// Metal5 beyond the MIM enclosure, where the plate's Via4 (and a dummy's TopVia1) land
+const LANDING: i64 = 1200;
+const LINE: i64 = 600;
+const LINE_PITCH: i64 = 1200;
+const STRAP: i64 = 800;
+const BIAS_W: i64 = 500;
+/// x of the two bias resistors and of the switch's ring inside a unit
+const BIAS_X: [i64; 2] = [1000, 2500];
+const SWITCH_X: i64 = 4000;
+
+/// Grid positions of each device: the device with an odd count takes the centre, then every device takes
+/// pairs of positions mirrored through the centre, the smallest device the innermost pairs.
+pub fn arrangement(
+    rows: usize,
+    cols: usize,
+    counts: &[usize],
+) -> Result<Vec<Vec<usize>>, ParamError> {
+    let total: usize = counts.iter().sum();
+    if rows * cols != total || total == 0 {
+        return Err(ParamError::new(
+            "rows",
+            format!("{} units do not fill {} rows", total, rows),
+        ));
+    }
+    let odd: Vec<usize> = (0..counts.len()).filter(|&i| counts[i] % 2 == 1).collect();
+    let centre = rows % 2 == 1 && cols % 2 == 1;
+    if odd.len() > 1 || (odd.len() == 1) != centre {
+        return Err(ParamError::new(
+            "rows",
+            format!(
+                "units {:?} cannot all be centred on a {} x {} grid",
+                counts, rows, cols
+            ),
+        ));
+    }
+    let (mr, mc) = (rows - 1, cols - 1);
+    let mut grid = vec![vec![usize::MAX; cols]; rows];
+    let mut left = counts.to_vec();
+    if let Some(&i) = odd.first() {
+        grid[mr / 2][mc / 2] = i;
+        left[i] -= 1;
+    }
+    let mut pairs: Vec<(i64, usize, usize)> = Vec::new();
+    for r in 0..rows {
+        for c in 0..cols {
+            if (r, c) < (mr - r, mc - c) {
+                let dr = 2 * r as i64 - mr as i64;
+                let dc = 2 * c as i64 - mc as i64;
+                pairs.push((dr * dr + dc * dc, r, c));
+            }
+        }
+    }
+    pairs.sort();
+    let mut order: Vec<usize> = (0..counts.len()).collect();
+    order.sort_by_key(|&i| counts[i]);
+    let mut pairs = pairs.into_iter();
+    for i in order {
+        for _ in 0..left[i] / 2 {
+            let (_, r, c) = pairs.next().unwrap();
+            grid[r][c] = i;
+            grid[mr - r][mc - c] = i;
+        }
+    }
+    Ok(grid)
+}
+
+/// Sizes of a switched capacitor array.
+#[derive(Clone, Debug)]
+pub struct Spec<'a> {
+    pub name: &'a str,
+    /// the bits, least significant first; bit i has lsb_units x 2^i units
+    pub bits: Vec<&'a str>,
+    pub lsb_units: usize,
+    pub rows: usize,
+    /// side of each square MIM plate, nm
+    pub plate: i64,
+    pub switch: Finger,
+    /// units of two fingers in each switch
+    pub switch_units: usize,
+}
+
+/// Vertical positions inside one unit, from its bottom edge (the n bus lies below, the p bus above).
+struct Frame {
+    cap_n: Rect,
+    landing_n: i64,
+    switch_y: i64,
+    landing_p: i64,
+    cap_p: Rect,
+    height: i64,
+    width: i64,
+    lines: Vec<i64>,
+}
+
+/// Differential switched capacitor units (plate, switch, plate) between p and n in a common-centroid grid
+/// with a ring of dummy units. Each unit couples p and n through two cap_cmim plates to the channel of an
+/// sg13_lv_nmos switch, whose drain and source are held at vss through rppd and whose gate is its bit.
+pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
+    cmim::check_side("plate_um", spec.plate)?;
+    if spec.bits.is_empty() || spec.lsb_units == 0 {
+        return Err(ParamError::new(
+            "bits",
+            "at least one bit of one unit is needed",
+        ));
+    }
+    let counts: Vec<usize> = (0..spec.bits.len()).map(|i| spec.lsb_units << i).collect();
+    let total: usize = counts.iter().sum();
+    if spec.rows == 0 || total % spec.rows != 0 {
+        return Err(ParamError::new(
+            "rows",
+            format!("{} units do not fill {} rows", total, spec.rows),
+        ));
+    }
+    let core = arrangement(spec.rows, total / spec.rows, &counts)?;
+
+    // the switch, drawn once and placed in every active unit
+    let mut library = Library::default();
+    let switch = mos_array::draw(
+        &mut library,
+        &Array {
+            name: &format!("{}_switch", spec.name),
+            polarity: Polarity::Nmos,
+            finger: spec.switch,
+            source: "s",
+            rows: vec![vec![Unit::new("M", "d", "g"); spec.switch_units]],
+            ports: vec!["d", "g", "s"],
+        },
+    )?;
+    let ring = switch.ring;
+
+    // unit frame, bottom to top: n plate, its landing, the switch, the p landing, the p plate
+    let a = spec.plate;
+    let cap_n = Rect::new(0, PLATE_MARGIN, a, PLATE_MARGIN + a);
+    let landing_n = cap_n.y1 + rules::MIM_C + LANDING / 2;
+    let switch_y = cap_n.y1 + rules::MIM_C + LANDING + 1000;
+    // an even ring height keeps the vss line midway between the landings
+    let ring_height = (ring.height() + 5) / 10 * 10;
+    let middle = switch_y + ring_height / 2;
+    let landing_p = switch_y + ring_height + 1000 + LANDING / 2;
+    let cap_p_y = landing_p + LANDING / 2 + rules::MIM_C;
+    let height = cap_p_y + a + PLATE_MARGIN;
+    let width = (SWITCH_X + ring.width() + 1500).max(a + 2 * rules::MIM_C + 2000);
+    let cap_x = (width - a) / 2;
+    let nets = spec.bits.len() + 1;
+    let lines: Vec<i64> = (0..nets as i64)
+        .map(|i| middle + (i - (nets as i64 - 1) / 2) * LINE_PITCH)
+        .collect();
+    let frame = Frame {
+        cap_n: cap_n.translate(cap_x, 0),
+        landing_n,
+        switch_y,
+        landing_p,
+        cap_p: Rect::new(cap_x, cap_p_y, cap_x + a, cap_p_y + a),
+        height,
+        width,
+        lines,
+    };
+    // the bias resistors run from each landing to the vss line in the middle, so they match
+    let vss_line = frame.lines[(nets - 1) / 2];
+    let bias_length = frame.landing_p - vss_line - 2 * 280;
+    rppd::check_size(BIAS_W, bias_length)?;
+    let mut line_of: BTreeMap<&str, i64> = BTreeMap::new();
+    line_of.insert("vss", vss_line);
+    let mut others = frame.lines.iter().filter(|&&y| y != vss_line);
+    for bit in &spec.bits {
+        line_of.insert(bit, *others.next().unwrap());
+    }
+
+    let unit = |bit: &str, dy: i64| Active {
+        switch: &switch.cell.name,
+        ring,
+        straps: &switch.straps,
+        vss_y: vss_line + dy,
+        bit_y: line_of[bit] + dy,
+        bias_length,
+    };
+    let mut top = Cell::new(spec.name);
+    let mut ports: Vec<&str> = vec!["p", "n"];
+    ports.extend(spec.bits.iter());
+    ports.push("vss");
+    let mut subckt = Subckt::new(spec.name, &ports);
+    let rows = spec.rows + 2;
+    let cols = core[0].len() + 2;
+    let pitch_y = frame.height + 2 * BUS + rules::TM1_B + 60;
+    let mut active = 0;
+    let mut dummy_caps = 0;
+
+    for r in 0..rows {
+        for c in 0..cols {
+            let (dx, dy) = (c as i64 * frame.width, r as i64 * pitch_y);
+            let bit = if r == 0 || c == 0 || r == rows - 1 || c == cols - 1 {
+                None
+            } else {
+                Some(spec.bits[core[r - 1][c - 1]])
+            };
+            let label = bit.unwrap_or("dummy");
+            let caps =
+                [frame.cap_n, frame.cap_p].map(|m| cmim::draw(&mut top, m.translate(dx, dy)));
+            for cap in &caps {
+                top.label(layers::TEXT, label, cap.mim.center());
+            }
+            let landings = [frame.landing_n + dy, frame.landing_p + dy];
+            for (cap, y) in caps.iter().zip(landings) {
+                let pad = Rect::new(
+                    cap.bottom.x0,
+                    y - LANDING / 2,
+                    cap.bottom.x1,
+                    y + LANDING / 2,
+                );
+                top.rect(
+                    layers::METAL5,
+                    Rect::new(
+                        pad.x0,
+                        cap.bottom.y0.min(pad.y0),
+                        pad.x1,
+                        cap.bottom.y1.max(pad.y1),
+                    ),
+                );
+            }
+            match bit {
+                None => {
+                    draw_dummy(&mut top, &caps, landings, vss_line + dy);
+                    for _ in 0..2 {
+                        dummy_caps += 1;
+                        subckt.add(caps[0].device(
+                            &format!("XCdummy_{}", dummy_caps),
+                            "vss",
+                            "vss",
+                        ));
+                    }
+                }
+                Some(bit) => {
+                    active += 1;
+                    let (n1, n2) = (format!("n1_{}", active), format!("n2_{}", active));
+                    draw_active(&mut top, &unit(bit, dy), &caps, landings, &frame, (dx, dy));
+                    for (k, r) in [(1, &n1), (2, &n2)] {
+                        subckt.add(
+                            Device::new(
+                                &format!("XRB{}_{}", active, k),
+                                &[r, "vss", "vss"],
+                                "rppd",
+                            )
+                            .param("w", microns(BIAS_W))
+                            .param("l", microns(bias_length)),
+                        );
+                    }
+                    subckt.add(caps[1].device(&format!("XC{}_{}", bit, 2 * active - 1), "p", &n1));
+                    subckt.add(caps[0].device(&format!("XC{}_{}", bit, 2 * active), "n", &n2));
+                    for d in &switch.subckt.devices {
+                        let nodes: Vec<&str> = d
+                            .nodes
+                            .iter()
+                            .map(|n| match n.as_str() {
+                                "d" => n1.as_str(),
+                                "s" => n2.as_str(),
+                                "g" => bit,
+                                other => other,
+                            })
+                            .collect();
+                        let mut line = Device::new(
+                            &format!("XS{}_{}", active, &d.name[1..]),
+                            &nodes,
+                            &d.model,
+                        );
+                        line.params = d.params.clone();
+                        subckt.add(line);
+                    }
+                }
+            }
+        }
+    }
+
+    // buses: p above and n below every row on TopMetal1, joined by a strap at each side
+    let grid_x1 = cols as i64 * frame.width;
+    let p_strap = Rect::new(
+        -rules::TM1_B - BUS,
+        -BUS,
+        -rules::TM1_B,
+        (rows as i64 - 1) * pitch_y + frame.height + BUS,
+    );
+    let n_strap = Rect::new(
+        grid_x1 + rules::TM1_B,
+        -BUS,
+        grid_x1 + rules::TM1_B + BUS,
+        p_strap.y1,
+    );
+    for r in 0..rows as i64 {
+        let y = r * pitch_y;
+        top.rect(
+            layers::TOPMETAL1,
+            Rect::new(
+                p_strap.x0,
+                y + frame.height,
+                grid_x1,
+                y + frame.height + BUS,
+            ),
+        );
+        top.rect(layers::TOPMETAL1, Rect::new(0, y - BUS, n_strap.x1, y));
+    }
+    top.rect(layers::TOPMETAL1, p_strap);
+    top.rect(layers::TOPMETAL1, n_strap);
+    top.label(layers::TOPMETAL1.label(), "p", p_strap.center());
+    top.label(layers::TOPMETAL1.label(), "n", n_strap.center());
+
+    // Metal4 lines through every row, joined by a Metal3 strap each beyond the n strap
+    let mut line_nets: Vec<(&str, i64)> = line_of.iter().map(|(n, y)| (*n, *y)).collect();
+    line_nets.sort_by_key(|(n, _)| ports.iter().position(|p| p == n));
+    for (k, (net, y)) in line_nets.iter().enumerate() {
+        let x0 = n_strap.x1 + 1000 + k as i64 * (STRAP + 800);
+        let strap = Rect::new(
+            x0,
+            y - LINE / 2,
+            x0 + STRAP,
+            y + (rows as i64 - 1) * pitch_y + LINE / 2,
+        );
+        top.rect(layers::METAL3, strap);
+        for r in 0..rows as i64 {
+            let line = Rect::new(
+                0,
+                y + r * pitch_y - LINE / 2,
+                strap.x1,
+                y + r * pitch_y + LINE / 2,
+            );
+            top.rect(layers::METAL4, line);
+            via_array(&mut top, 2, Rect::new(strap.x0, line.y0, strap.x1, line.y1));
+        }
+        top.label(layers::METAL3.label(), *net, strap.center());
+    }
+
+    library
+        .add(switch.cell)
+        .map_err(|e| ParamError::new("name", e.0))?;
+    library.add(top).map_err(|e| ParamError::new("name", e.0))?;
+    Ok(Generated {
+        top: spec.name.to_string(),
+        library,
+        subckt,
+        extracted: None,
+    })
+}
+
+/// A dummy unit: each plate's TopMetal1 drops through TopVia1 to its own Metal5, and a Metal3 riser takes
+/// both Metal5 landings to the vss line.
+fn draw_dummy(cell: &mut Cell, caps: &[Cap; 2], landings: [i64; 2], vss_y: i64) {
+    let x = (caps[0].mim.x0 + caps[0].mim.x1) / 2;
+    for (cap, y) in caps.iter().zip(landings) {
+        let via = Rect::centered(x, y, rules::TV1_A, rules::TV1_A);
+        cell.rect(layers::TOPVIA1, via);
+        let drop = Rect::centered(x, y, rules::TM1_A, rules::TM1_A);
+        let plate = cap.top;
+        cell.rect(
+            layers::TOPMETAL1,
+            Rect::new(
+                drop.x0,
+                drop.y0.min(plate.y0),
+                drop.x1,
+                drop.y1.max(plate.y1),
+            ),
+        );
+        via_array(cell, 3, Rect::centered(x, y, 1000, 800));
+    }
+    via_stack(cell, 2, 3, Rect::centered(x, landings[0], 800, 800));
+    via_stack(cell, 2, 3, Rect::centered(x, landings[1], 800, 800));
+    cell.rect(
+        layers::METAL3,
+        Rect::new(x - 400, landings[0] - 400, x + 400, landings[1] + 400),
+    );
+    via_array(
+        cell,
+        2,
+        Rect::new(x - 400, vss_y - LINE / 2, x + 400, vss_y + LINE / 2),
+    );
+}
+
+/// Where an active unit wires to: its switch, its nets and the rows' lines.
+struct Active<'a> {
+    switch: &'a str,
+    /// the switch's ring and straps in the switch cell's own coordinates
+    ring: Rect,
+    straps: &'a [(String, Rect)],
+    vss_y: i64,
+    bit_y: i64,
+    bias_length: i64,
+}
+
+/// An active unit: the switch between the plates' Metal5, the bias resistors to the vss line, the gate
+/// strap down to the bit's line, and each plate's TopMetal1 out to its bus.
+fn draw_active(
+    cell: &mut Cell,
+    unit: &Active,
+    caps: &[Cap; 2],
+    landings: [i64; 2],
+    frame: &Frame,
+    (dx, dy): (i64, i64),
+) {
+    let (tx, ty) = (
+        dx + SWITCH_X - unit.ring.x0,
+        dy + frame.switch_y - unit.ring.y0,
+    );
+    cell.place(unit.switch, Transform::translate(tx, ty));
+    let strap = |net: &str| {
+        unit.straps
+            .iter()
+            .find(|(n, _)| n == net)
+            .map(|(_, r)| r.translate(tx, ty))
+            .unwrap()
+    };
+    let (drain, gate, source) = (strap("d"), strap("g"), strap("s"));
+
+    // plates out to the buses
+    let (plate_n, plate_p) = (caps[0].top, caps[1].top);
+    cell.rect(
+        layers::TOPMETAL1,
+        Rect::new(plate_n.x0, dy, plate_n.x1, plate_n.y0),
+    );
+    cell.rect(
+        layers::TOPMETAL1,
+        Rect::new(plate_p.x0, plate_p.y1, plate_p.x1, dy + frame.height),
+    );
+
+    // plate Metal5 down to Metal4 stubs, which reach the drain and source straps and the resistors
+    let centre = (caps[0].mim.x0 + caps[0].mim.x1) / 2;
+    for (cap_y, terminal) in [(landings[0], source), (landings[1], drain)] {
+        via_array(cell, 3, Rect::centered(centre, cap_y, 2000, 800));
+        let stub = Rect::new(
+            dx + BIAS_X[0],
+            cap_y - 400,
+            terminal.x1.max(centre + 1000),
+            cap_y + 400,
+        );
+        cell.rect(layers::METAL4, stub);
+        cell.rect(
+            layers::METAL3,
+            Rect::new(
+                terminal.x0,
+                terminal.y0.min(stub.y0),
+                terminal.x1,
+                terminal.y1.max(stub.y1),
+            ),
+        );
+        via_array(
+            cell,
+            2,
+            Rect::new(terminal.x0, stub.y0, terminal.x1, stub.y1),
+        );
+    }
+
+    // gate strap to its bit's line, ring to the vss line
+    let (low, high) = (unit.bit_y - LINE / 2, unit.bit_y + LINE / 2);
+    cell.rect(
+        layers::METAL3,
+        Rect::new(gate.x0, gate.y0.min(low), gate.x1, gate.y1.max(high)),
+    );
+    via_array(cell, 2, Rect::new(gate.x0, low, gate.x1, high));
+    let arm = dx + SWITCH_X;
+    via_stack(
+        cell,
+        0,
+        3,
+        Rect::new(
+            arm,
+            unit.vss_y - LINE / 2,
+            arm + DEFAULT_WIDTH,
+            unit.vss_y + LINE / 2,
+        ),
+    );
+
+    // bias resistors, each between a stub and the vss line
+    let head = 280;
+    let upper = rppd::draw(
+        cell,
+        dx + BIAS_X[0],
+        unit.vss_y + head,
+        BIAS_W,
+        unit.bias_length,
+    );
+    let lower = rppd::draw(
+        cell,
+        dx + BIAS_X[1],
+        landings[0] + head,
+        BIAS_W,
+        unit.bias_length,
+    );
+    // a head alone is too small for the Metal2 and Metal3 of its via stack (M2.d, M3.d)
+    for r in [upper, lower] {
+        for end in [r.low, r.high] {
+            via_stack(
+                cell,
+                0,
+                3,
+                Rect::centered(end.center().x, end.center().y, 500, 400),
+            );
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn arrangement_centres_every_bit() {
+        let grid = arrangement(1, 3, &[1, 2]).unwrap();
+        assert_eq!(grid, [vec![1, 0, 1]]);
+        let grid = arrangement(2, 2, &[4]).unwrap();
+        assert!(grid.iter().flatten().all(|&i| i == 0));
+        assert!(arrangement(1, 4, &[1, 3]).is_err());
+        assert!(arrangement(2, 2, &[1, 2]).is_err());
+    }
+}
