@@ -344,6 +344,7 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             let plate = p.length("plate_um")?;
             let switch = p.finger()?;
             let switch_units = p.count("switch_units")?;
+            let bias_segments = p.count("bias_segments")?;
             p.finish()?;
             switched_capacitor::generate(&switched_capacitor::Spec {
                 name: &entry.name,
@@ -353,6 +354,7 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
                 plate,
                 switch,
                 switch_units,
+                bias_segments,
             })
             .map_err(wrap)
         }

@@ -23,9 +23,9 @@ const LINE: i64 = 600;
 const LINE_PITCH: i64 = 1200;
 const STRAP: i64 = 800;
 const BIAS_W: i64 = 500;
-/// x of the two bias resistors and of the switch's ring inside a unit
-const BIAS_X: [i64; 2] = [1000, 2500];
-const SWITCH_X: i64 = 4000;
+/// x of the first bias segment inside a unit, and the pitch of the segments
+const BIAS_X: i64 = 1000;
+const BIAS_PITCH: i64 = 1500;
 
 /// Grid positions of each device: the device with an odd count takes the centre, then every device takes
 /// pairs of positions mirrored through the centre, the smallest device the innermost pairs.
@@ -96,6 +96,8 @@ pub struct Spec<'a> {
     pub switch: Finger,
     /// units of two fingers in each switch
     pub switch_units: usize,
+    /// rppd segments in series in each bias resistor, an odd count
+    pub bias_segments: usize,
 }
 
 /// Vertical positions inside one unit, from its bottom edge (the n bus lies below, the p bus above).
@@ -108,6 +110,7 @@ struct Frame {
     height: i64,
     width: i64,
     lines: Vec<i64>,
+    switch_x: i64,
 }
 
 /// Differential switched capacitor units (plate, switch, plate) between p and n in a common-centroid grid
@@ -157,7 +160,17 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     let landing_p = switch_y + ring_height + 1000 + LANDING / 2;
     let cap_p_y = landing_p + LANDING / 2 + rules::MIM_C;
     let height = cap_p_y + a + PLATE_MARGIN;
-    let width = (SWITCH_X + ring.width() + 1500).max(a + 2 * rules::MIM_C + 2000);
+    if spec.bias_segments % 2 == 0 {
+        return Err(ParamError::new(
+            "bias_segments",
+            format!(
+                "must be odd, so each meander ends across from where it starts, got {}",
+                spec.bias_segments
+            ),
+        ));
+    }
+    let switch_x = BIAS_X + 2 * spec.bias_segments as i64 * BIAS_PITCH + 500;
+    let width = (switch_x + ring.width() + 1500).max(a + 2 * rules::MIM_C + 2000);
     let cap_x = (width - a) / 2;
     let nets = spec.bits.len() + 1;
     let lines: Vec<i64> = (0..nets as i64)
@@ -172,6 +185,7 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
         height,
         width,
         lines,
+        switch_x,
     };
     // the bias resistors run from each landing to the vss line in the middle, so they match
     let vss_line = frame.lines[(nets - 1) / 2];
@@ -191,6 +205,7 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
         vss_y: vss_line + dy,
         bit_y: line_of[bit] + dy,
         bias_length,
+        bias_segments: spec.bias_segments,
     };
     let mut top = Cell::new(spec.name);
     let mut ports: Vec<&str> = vec!["p", "n"];
@@ -251,16 +266,23 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
                     active += 1;
                     let (n1, n2) = (format!("n1_{}", active), format!("n2_{}", active));
                     draw_active(&mut top, &unit(bit, dy), &caps, landings, &frame, (dx, dy));
-                    for (k, r) in [(1, &n1), (2, &n2)] {
-                        subckt.add(
-                            Device::new(
-                                &format!("XRB{}_{}", active, k),
-                                &[r, "vss", "vss"],
-                                "rppd",
-                            )
-                            .param("w", microns(BIAS_W))
-                            .param("l", microns(bias_length)),
-                        );
+                    for (side, end) in [(1, &n1), (2, &n2)] {
+                        let node = |j: usize| match j {
+                            0 => end.to_string(),
+                            j if j == spec.bias_segments => "vss".to_string(),
+                            j => format!("r{}_{}_{}", active, side, j),
+                        };
+                        for j in 0..spec.bias_segments {
+                            subckt.add(
+                                Device::new(
+                                    &format!("XRB{}_{}_{}", active, side, j + 1),
+                                    &[&node(j), &node(j + 1), "vss"],
+                                    "rppd",
+                                )
+                                .param("w", microns(BIAS_W))
+                                .param("l", microns(bias_length)),
+                            );
+                        }
                     }
                     subckt.add(caps[1].device(&format!("XC{}_{}", bit, 2 * active - 1), "p", &n1));
                     subckt.add(caps[0].device(&format!("XC{}_{}", bit, 2 * active), "n", &n2));
@@ -399,6 +421,7 @@ struct Active<'a> {
     vss_y: i64,
     bit_y: i64,
     bias_length: i64,
+    bias_segments: usize,
 }
 
 /// An active unit: the switch between the plates' Metal5, the bias resistors to the vss line, the gate
@@ -412,7 +435,7 @@ fn draw_active(
     (dx, dy): (i64, i64),
 ) {
     let (tx, ty) = (
-        dx + SWITCH_X - unit.ring.x0,
+        dx + frame.switch_x - unit.ring.x0,
         dy + frame.switch_y - unit.ring.y0,
     );
     cell.place(unit.switch, Transform::translate(tx, ty));
@@ -441,7 +464,7 @@ fn draw_active(
     for (cap_y, terminal) in [(landings[0], source), (landings[1], drain)] {
         via_array(cell, 3, Rect::centered(centre, cap_y, 2000, 800));
         let stub = Rect::new(
-            dx + BIAS_X[0],
+            dx + BIAS_X,
             cap_y - 400,
             terminal.x1.max(centre + 1000),
             cap_y + 400,
@@ -470,7 +493,7 @@ fn draw_active(
         Rect::new(gate.x0, gate.y0.min(low), gate.x1, gate.y1.max(high)),
     );
     via_array(cell, 2, Rect::new(gate.x0, low, gate.x1, high));
-    let arm = dx + SWITCH_X;
+    let arm = dx + frame.switch_x;
     via_stack(
         cell,
         0,
@@ -483,25 +506,29 @@ fn draw_active(
         ),
     );
 
-    // bias resistors, each between a stub and the vss line
+    // bias meanders, the upper from the p-side stub down to the vss line, the lower from there down to
+    // the n-side stub; only their end heads drop to Metal4
     let head = 280;
-    let upper = rppd::draw(
-        cell,
-        dx + BIAS_X[0],
-        unit.vss_y + head,
-        BIAS_W,
-        unit.bias_length,
-    );
-    let lower = rppd::draw(
-        cell,
-        dx + BIAS_X[1],
-        landings[0] + head,
-        BIAS_W,
-        unit.bias_length,
-    );
-    // a head alone is too small for the Metal2 and Metal3 of its via stack (M2.d, M3.d)
-    for r in [upper, lower] {
-        for end in [r.low, r.high] {
+    let count = unit.bias_segments;
+    for (side, bottom) in [(0, unit.vss_y + head), (1, landings[0] + head)] {
+        let segments: Vec<_> = (0..count)
+            .map(|i| {
+                let x = dx + BIAS_X + (side * count + i) as i64 * BIAS_PITCH;
+                rppd::draw(cell, x, bottom, BIAS_W, unit.bias_length)
+            })
+            .collect();
+        for pair in 0..count - 1 {
+            let (left, right) = (&segments[pair], &segments[pair + 1]);
+            let (a, b) = if pair % 2 == 0 {
+                (left.low, right.low)
+            } else {
+                (left.high, right.high)
+            };
+            let y = a.center().y;
+            cell.rect(layers::METAL1, Rect::new(a.x0, y - 150, b.x1, y + 150));
+        }
+        // a head alone is too small for the Metal2 and Metal3 of its via stack (M2.d, M3.d)
+        for end in [segments[0].high, segments[count - 1].low] {
             via_stack(
                 cell,
                 0,
@@ -524,5 +551,56 @@ mod tests {
         assert!(grid.iter().flatten().all(|&i| i == 0));
         assert!(arrangement(1, 4, &[1, 3]).is_err());
         assert!(arrangement(2, 2, &[1, 2]).is_err());
+    }
+
+    fn bank(bias_segments: usize) -> Result<Generated, ParamError> {
+        generate(&Spec {
+            name: "bank",
+            bits: vec!["b0", "b1"],
+            lsb_units: 1,
+            rows: 1,
+            plate: 5000,
+            switch: Finger::new(3500, 130).unwrap(),
+            switch_units: 1,
+            bias_segments,
+        })
+    }
+
+    #[test]
+    fn bank_netlist_counts_units_dummies_and_bias() {
+        let g = bank(3).unwrap();
+        assert_eq!(g.subckt.ports, ["p", "n", "b0", "b1", "vss"]);
+        let named = |prefix: &str| {
+            g.subckt
+                .devices
+                .iter()
+                .filter(|d| d.name.starts_with(prefix))
+                .count()
+        };
+        // 3 units in a 1 x 3 core, 12 dummy units around it, two plates each
+        assert_eq!(named("XCb0_"), 2);
+        assert_eq!(named("XCb1_"), 4);
+        assert_eq!(named("XCdummy_"), 24);
+        assert_eq!(g.subckt.count("rppd"), 3 * 2 * 3);
+        let gates: Vec<&str> = g
+            .subckt
+            .devices
+            .iter()
+            .filter(|d| d.name.starts_with("XS") && d.name.contains("MM"))
+            .map(|d| d.nodes[1].as_str())
+            .collect();
+        assert_eq!(gates, ["b1", "b1", "b0", "b0", "b1", "b1"]);
+        let plate = g
+            .subckt
+            .devices
+            .iter()
+            .find(|d| d.name == "XCb0_3")
+            .unwrap();
+        assert_eq!(plate.nodes, ["p", "n1_2"]);
+    }
+
+    #[test]
+    fn even_meander_is_refused() {
+        assert_eq!(bank(4).unwrap_err().param, "bias_segments");
     }
 }
