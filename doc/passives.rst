@@ -1,0 +1,108 @@
+Capacitor and resistor primitives
+=================================
+
+The crate draws cap_cmim and rppd itself from the kit's rules. Two primitives use them: the switched capacitor array (``switched_capacitor``), which gives the VCO's 2-bit bank and its mode capacitor, and the rppd string (``rppd_string``). Each writes its netlist from the same placement as its layout, and dummies are netlisted with every terminal on vss.
+
+Devices
+-------
+
+A cap_cmim is a square MIM plate over a Metal5 bottom plate (MINUS) that encloses it by 0.6 µm (Mim.c), with Vmim of 0.42 µm on a 1.26 µm pitch at least 0.36 µm inside the MIM (Mim.d) and a TopMetal1 top plate (PLUS) 0.42 µm around the vias. Its area capacitance is 1.5 fF/µm² at the typical corner and moves by 10 % at the cap corners.
+
+An rppd is a poly body of width w (at least 0.5 µm) and length l under PolyRes, with a 0.43 µm poly head at each end that carries a contact bar and Metal1. SalBlock covers the body and reaches 0.2 µm beyond its sides, and pSD covers everything, 0.18 µm beyond the sides and 0.61 µm beyond the ends. EXTBlock is drawn over the pSD and the SalBlock, as the kit's own cells draw it. The body is 260 Ω per square at the typical corner.
+
+Switched capacitor array
+------------------------
+
+Each unit is differential (plate, switch, plate). The p plate couples p to the drain of an sg13_lv_nmos switch (node n1) and the n plate couples n to its source (node n2), so the plates' top plates face the collectors and their bottom plates face the switch. The switch is a mos_switch array with its end dummies inside its own substrate guard ring, and its gate is the unit's bit. n1 and n2 are each held at vss by an rppd meander, so a gate at vdd turns the switch fully on although both collectors sit at vdd. The two meanders run from the plates' Metal5 landings to a vss line midway between them, so they have the same length.
+
+The units sit on a grid whose core is arranged as in the current mirror. The bit with an odd number of units takes the centre, and every bit takes pairs of positions mirrored through the centre, the smallest bit the innermost pairs. A ring of dummy units surrounds the core. A dummy unit carries both plates, each with its TopMetal1 dropped through TopVia1 onto its own Metal5 and taken to vss.
+
+The p plates of every row join a TopMetal1 bus above the row and the n plates a bus below it, and the buses meet TopMetal1 straps at the left (p) and right (n) of the array. Each row also carries a Metal4 line for every bit and for vss, joined across the rows by Metal3 straps right of the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - p, n
+     - TopMetal1 (left and right straps)
+     - the two collectors of one core, or the two cores' collectors for the mode capacitor
+   * - bits (b0, b1, band)
+     - Metal3
+     - switch gates, 1 adds the bit's capacitance
+   * - vss
+     - Metal3
+     - bias resistors, switch rings and dummies
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Bits (units)
+     - Plate
+     - Switch
+     - Bias meander
+     - Size (µm)
+     - Area (µm²)
+     - Wiring (fF)
+   * - vco_bank
+     - b0 (1), b1 (2)
+     - 5 µm x 5 µm
+     - 7 µm / 0.13 µm
+     - 5 x 6.145 µm, 16.0 kΩ
+     - 154.1 x 104.8
+     - 16152
+     - 298.8
+   * - vco_mode_capacitor
+     - band (4)
+     - 7.75 µm x 7.75 µm
+     - 16 µm / 0.13 µm
+     - 5 x 6.39 µm, 16.6 kΩ
+     - 128.2 x 164.3
+     - 21063
+     - 317.6
+
+The switch sizes are those the first release names, and the meander length follows from the unit's height. The bank cell holds one core's bank, so the VCO places it twice. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
+
+The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 5 µm plate is 38.3 fF, so b0 adds 19.2 fF and b1 38.3 fF. A 7.75 µm plate is 91.3 fF, so the mode capacitor adds 183 fF across the two collectors it joins, near the 180 fF of the first cut. These values are not simulated yet, and the switch's own capacitance in the off state is left out of them.
+
+A bias resistor loads its plate node when the switch is off, and at 28 GHz a 5 µm plate (about 150 Ω) passes nearly all of that load to the collector. A single 6 µm rppd (3.2 kΩ) would have put about 1 kΩ from each collector to vss through the bank's three plates, against a differential tank resistance near 170 Ω (Q of 12 at 80 pH), which costs about 8 % of the tank's parallel resistance. Each bias resistor is therefore a meander of five segments (16 kΩ), which brings that to under 2 % by the same hand estimate. The meanders and the dummy ring make the arrays large. Both are kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
+
+rppd string
+-----------
+
+An rppd string places its segments side by side at a 1 µm clear space, joined in series as a meander or in parallel by Metal1 bridges between the heads. A dummy segment at each end has both heads on the substrate guard ring (vss), which surrounds the string at 1 µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Segments
+     - w / l (µm)
+     - Body resistance
+     - Area (µm²)
+   * - rppd_bias_8u
+     - 1
+     - 0.5 / 8
+     - 4.16 kΩ
+     - 88.2
+   * - rppd_series_4x10u
+     - 4 in series
+     - 1 / 10
+     - 10.4 kΩ
+     - 210.5
+   * - rppd_parallel_min
+     - 2 in parallel
+     - 0.5 / 0.5
+     - 130 Ω
+     - 42.3
+
+The body resistance is the sheet resistance times the squares, without the heads. Areas come from the signoff runs of 2026-12-22 named above and ``signoff run signoff/ota.toml --only drc,lvs,pex``, in which all three strings passed drc, lvs and pex. The strings hold no active device, and the guard-ring check confirms that for every cell the catalogue marks passive.
+
+Checks
+------
+
+The centroid test weighs each MIM plate of a capacitor array and each rppd body of a string, labelled with its bit or with R, and counts the dummies. The guard-ring check finds every switch inside its ring. The bank_unit_shorted fault joins the p plate of the first unit of each switched array to its own Metal5 in the layout only, and signoff's lvs fails on it.
+
+The tail capacitor (2 pF between the shared emitter and vss) needs a plain, unswitched array of the same plates, which is not built yet.
