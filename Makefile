@@ -31,6 +31,11 @@ check-centroid: all
 check-guard-ring: all
 	$(BIN) check guard-ring --all build/gds
 
+.PHONY: check-inductor
+check-inductor:
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_inductor_ac.py'
+	$(PYTHON_EXE) scripts/inductor_ac.py benches/inductor_ac.sp build/inductor_ac
+
 signoff: all
 	signoff run signoff/vco.toml
 	signoff run signoff/ota.toml
@@ -40,6 +45,7 @@ test:
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory check-centroid
 	$(MAKE) --no-print-directory check-guard-ring
+	$(MAKE) --no-print-directory check-inductor
 	signoff run signoff/vco.toml
 	signoff run signoff/ota.toml
 	@echo "signoff/pending:"

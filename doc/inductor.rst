@@ -1,0 +1,273 @@
+Dual-path inductor
+==================
+
+The dual-path inductor of the VCO is a star of six one-turn inductor2 loops on TopMetal2. Four inner loops (L1) join the collectors to the symmetry nodes x1 and x2, and two outer loops (Lh) join x1 and x2 to vdd. In the odd mode x1 and x2 are virtual grounds and each core sees Lo = 2 L1. In the even mode both cores drive the outer loops in series and each core sees Le = 2 L1 + 4 Lh. The first cut takes Lo = 80 pH and Le = 320 pH from "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-A), so L1 is 40 pH and Lh is 60 pH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loops
+     - Ends (LA, LB)
+     - d (µm)
+     - Inductance (pH)
+     - Resistance at 28 GHz (Ω)
+     - Capacitance to sub (fF)
+     - Q at 28 GHz
+   * - inner_ap, inner_bp, inner_an, inner_bn
+     - ap and x1, bp and x1, an and x2, bn and x2
+     - 17.23
+     - 40.00
+     - 0.956
+     - 8.28
+     - 7.4
+   * - outer_1, outer_2
+     - x1 and vdd, vdd and x2
+     - 24.22
+     - 59.99
+     - 1.135
+     - 10.21
+     - 9.3
+
+Every loop has w = 2 µm, s = 2.1 µm and nr_r = 1. Each diameter is the value nearest its target in steps of 10 nm, which keeps the half diameter on the 5 nm grid as in the kit's own cell. The values in the table follow from the expressions below.
+
+Model
+-----
+
+``models/inductor.lib`` describes inductor2 as a series inductance and a series resistance between LA and LB, with half of the loop's capacitance to the substrate terminal at each end. The terminals are in the order of the kit's LVS deck, which numbers the two ports from left to right (LA, then LB in the kit's cell) and adds the substrate terminal last. No field solver is used, so every element follows a closed-form expression in the instance parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - w
+     - 2 µm
+     - conductor width
+   * - s
+     - 2.1 µm
+     - spacing between turns
+   * - d
+     - 15.48 µm
+     - inner diameter across the flats of the octagon
+   * - nr_r
+     - 1
+     - number of turns
+   * - freq
+     - 28 GHz
+     - frequency of the skin-effect factor
+   * - substrate_cap
+     - 1
+     - 1 places the capacitance to sub in the model, 0 leaves it to the netlist
+
+The LVS deck measures w, s, d and nr_r from the layout, compares w, s and d within 5 % and reads no other parameter, so freq and substrate_cap may be set on a schematic line without changing LVS. A netlist that carries the loop capacitance as explicit capacitors, such as the own extraction of the VCO, sets substrate_cap = 0.
+
+Inductance
+----------
+
+The inductance is the current-sheet expression for an octagonal spiral with the coefficients of Table II of "Simple Accurate Expressions for Planar Spiral Inductances" (c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19). It was chosen because it uses exactly the parameters that the LVS deck measures. The kit's cell holds a fixed estimate for its default geometry and no expression.
+
+.. math::
+
+   d_{out} = d + 2 n w + 2 (n - 1) s, \qquad
+   d_{avg} = \frac{d + d_{out}}{2}, \qquad
+   \rho = \frac{d_{out} - d}{d_{out} + d}
+
+   L = \frac{\mu_0 n^2 d_{avg} c_1}{2} \left( \ln \frac{c_2}{\rho} + c_3 \rho + c_4 \rho^2 \right)
+
+Here n is nr_r. For the kit's default loop (w = 2 µm, s = 2.1 µm, d = 15.48 µm, one turn) the expression gives 35.24 pH, which is 5.8 % above the kit's estimate of 33.30 pH.
+
+The expression treats the turn as a thin current sheet and leaves out the two feed leads. A hand estimate with the turn replaced by a circle of the same area shows that the 3 µm thickness of TopMetal2 lowers the turn's inductance by about 10 pH, while the lead pair (two leads of 30 µm at a pitch of 4.1 µm) adds about 14 pH. With both effects the default loop comes to 39 pH, 10 % above the expression, so the model's inductance is uncertain by at least that much until a field solution or a measured loop is available.
+
+Resistance
+----------
+
+The series resistance is the TopMetal2 sheet resistance times the number of squares of the turn and the two leads, times a skin-effect factor.
+
+.. math::
+
+   R = R_s \, \frac{8 (\sqrt{2} - 1) \, n \, d_{avg} + 2 l_{lead}}{w} \, k_{skin}
+
+The turn's length is the perimeter of the octagon at the mean diameter, and each lead runs l_lead = 30 µm from the edge of the keep-out square to the turn, as in the kit's cell. The gap between the ends of the turn is not subtracted. R_s is the typical value of RSTM2, 11 mΩ (7.5 mΩ to 14.5 mΩ), and the model applies the temperature coefficient TC1RSTM2 of 3800 ppm/K to the whole resistance, both from "SG13G2 Process Specification" Rev. 1.2 (Section 2.13). At 125 °C the resistance is 37 % above its value at 27 °C.
+
+The skin-effect factor assumes that the current flows in a shell one skin depth deep around the section of w by t, where t = 3 µm is the TopMetal2 thickness TTM2 (Section 2.16) and the resistivity is R_s t.
+
+.. math::
+
+   k_{skin} = \frac{w t}{w t - (w - 2 \delta)(t - 2 \delta)}, \qquad
+   \delta = \sqrt{\frac{R_s t}{\pi f \mu_0}}
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Skin depth (µm)
+     - k_skin
+   * - 19 GHz
+     - 0.66
+     - 1.23
+   * - 28 GHz
+     - 0.55
+     - 1.41
+   * - 36 GHz
+     - 0.48
+     - 1.54
+
+The factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC the kit's default loop comes to 0.649 Ω against the kit's estimate of 0.578 Ω. The inner loops' Q at 28 GHz is therefore well below the Q of 12 assumed in the core_modes_ideal planning run, and the leads, 60 µm of the 124 µm of an inner loop, carry about half of its loss.
+
+Capacitance
+-----------
+
+The capacitance per unit length to the substrate is the expression for a line over a ground plane from "Simple Formulas for Two- and Three-Dimensional Capacitances" (Sakurai and Tamaru). Its first term is the area part and its second the fringe.
+
+.. math::
+
+   C' = \varepsilon \left( 1.15 \frac{w}{h} + 2.80 \left( \frac{t}{h} \right)^{0.222} \right)
+
+The height h = 11.23 µm is the sum of the layer thicknesses in Section 2.16 of the process specification from the silicon under the shallow trench isolation to the bottom of TopMetal2, because the keep-out square blocks Activ and every fill. The permittivity of 4.11 ε0 follows from the TopMetal2 to TopMetal1 area capacitance CATOPMET2 of 13 aF/µm² (Section 2.17) over their spacing TILTM2 of 2.8 µm. The turn takes C' at width w, which is 83.5 aF/µm with 7.5 aF/µm of area. The two leads run 2.1 µm apart and are counted as one strip of width 2w + s (98.7 aF/µm). The total is split equally between LA and LB.
+
+The sub terminal is taken as an ideal ground. The substrate resistance under the loop is not modelled.
+
+Coupling between loops
+----------------------
+
+Each loop is a separate device inside its own keep-out square of 79.5 µm, so two abutting loops are at least 79.5 µm apart from centre to centre. At that distance each turn acts as a magnetic dipole of area π r², where r = (d + 2w) / (2 cos 22.5°) is the radius of the circle through the outer corners of the turn (11.49 µm for an inner loop and 15.27 µm for an outer loop). Two coplanar dipoles at a distance D couple by
+
+.. math::
+
+   |M| = \frac{\mu_0 A_1 A_2}{4 \pi D^3}
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - M (fH)
+     - k
+   * - inner and inner
+     - 34
+     - 0.09 %
+   * - inner and outer
+     - 60
+     - 0.12 %
+   * - outer and outer
+     - 107
+     - 0.18 %
+
+With every pair at the smallest spacing and every sign adverse, the couplings change Lo by at most 0.69 pH (0.9 %) and Le by at most 1.60 pH (0.5 %). Both are small against the model's own uncertainty and well inside the limit of the AC bench, so k_odd, k_even,1 and k_even,2 of equations (6) and (7) of the reference (Section II-B) are stated as zero.
+
+The dipole estimate covers the turns. The two leads of a loop carry opposite currents 4.1 µm apart and couple weakly to anything but the leads of a neighbouring loop running end to end with them, which happens when two loops face each other port to port. For that case the mutual inductance of parallel straight filaments gives 0.78 pH at zero gap (k near 2 % for two inner loops) and 0.05 pH at a gap of 10 µm. Loops that face each other port to port are therefore placed with a gap of at least 10 µm between their keep-out squares.
+
+Comparison with the reference
+-----------------------------
+
+The reference models its four-port inductor with the elements of its Table I (Section II-C), fitted to a field solution. The star realises the inductances with separate loops and leaves out the couplings and the substrate network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Reference, odd and even mode
+     - This design
+     - Realised by
+   * - Lo, Le (Section II-A)
+     - 80 pH, 320 pH
+     - 2 L1 and 2 L1 + 4 Lh
+     - the star, checked by the AC bench
+   * - L_S,PP = L_S,NN
+     - 53.53 pH, 159.63 pH
+     - L1 and L1 + 2 Lh (159.97 pH)
+     - one inner loop, or one inner loop and an outer loop carrying both cores' current
+   * - R_S,PP = R_S,NN
+     - 0.092 Ω, 0.26 Ω
+     - R1 and R1 + 2 Rh (3.23 Ω) at 28 GHz
+     - series resistance of the same loops
+   * - L_S,PN
+     - 218 pH, 375 pH
+     - not modelled
+     - no substrate-coupled path between separate loops
+   * - R_S,PN
+     - 0.93 Ω, 0.85 Ω
+     - not modelled
+     - as L_S,PN
+   * - C_c
+     - 8×10⁻⁵ fF, 10⁻⁴ fF
+     - not modelled
+     - negligible in the reference
+   * - C_P = C_N
+     - 5.3 fF, 15 fF
+     - 4.14 fF in both modes
+     - half of an inner loop's capacitance at each collector
+   * - C_X
+     - 25 fF, 47 fF
+     - 13.4 fF in both modes
+     - half of two inner loops and one outer loop at x1 and at x2
+   * - C_XP = C_XN
+     - 10 aF, 10 aF
+     - not modelled
+     - no capacitance between ends of separate loops
+   * - R_XP = R_XN
+     - 71 kΩ, 80 kΩ
+     - not modelled
+     - as C_XP
+   * - C_PN
+     - 1.23 fF, 3.25 fF
+     - not modelled
+     - as C_XP
+   * - R_PN
+     - 600 kΩ, 1 MΩ
+     - not modelled
+     - as C_XP
+   * - C_P,sub = C_N,sub
+     - 3.8 fF, 15 fF
+     - not modelled
+     - sub is the substrate net itself
+   * - R_P,sub = R_N,sub
+     - 3 kΩ, 1 kΩ
+     - not modelled
+     - as C_P,sub
+   * - C_X,sub
+     - 8.7 fF, 22 fF
+     - not modelled
+     - as C_P,sub
+   * - R_X,sub
+     - 1.5 kΩ, 700 Ω
+     - not modelled
+     - as C_P,sub
+   * - K_m,1 = K_m,2
+     - 0.34, 0.66
+     - 0
+     - separate loops, bounded under Coupling between loops
+   * - K_PN
+     - 0.01, 0.01
+     - 0
+     - as K_m,1
+
+AC bench
+--------
+
+``benches/inductor_ac.sp`` places two copies of the star with vdd and every sub terminal on ground. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.1 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
+
+``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the inductance expression independently in Python for each loop of the deck and fails unless both figures agree with the hand values within 5 %. The figures below are from ``make check-inductor`` of 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench (pH)
+     - Hand (pH)
+     - Deviation
+   * - lo_ph
+     - 79.992
+     - 79.999
+     - −0.009 %
+   * - le_ph
+     - 319.810
+     - 319.950
+     - −0.044 %
+
+The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run and a missing ngspice. Each of these must fail.
+
+Layout
+------
+
+The loops are drawn by the crate's inductor_loop primitive in the kit's one-turn geometry.

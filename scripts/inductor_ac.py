@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+LIMIT = 0.05
+LOOPS = ("inner_ap", "inner_bp", "inner_an", "inner_bn", "outer_1", "outer_2")
+FIGURES = ("lo_ph", "le_ph")
+LOOP_PARAMETERS = ("w", "s", "d", "nr_r")
+SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
+            ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12))
+
+
+class CheckError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.strip().lower())
+    if not match:
+        raise CheckError(f"not a number: {text!r}")
+    value, suffix = float(match.group(1)), match.group(2)
+    for name, scale in SUFFIXES:
+        if suffix.startswith(name):
+            return value * scale
+    if suffix:
+        raise CheckError(f"unknown suffix in {text!r}")
+    return value
+
+
+# current-sheet expression for an octagon, coefficients from Table II of
+# "Simple Accurate Expressions for Planar Spiral Inductances"
+def loop_inductance(w, s, d, turns):
+    outer = d + 2 * turns * w + 2 * (turns - 1) * s
+    mean = (d + outer) / 2
+    fill = (outer - d) / (outer + d)
+    return 4e-7 * math.pi * turns**2 * mean * 1.07 / 2 * (math.log(2.29 / fill) + 0.19 * fill**2)
+
+
+def read_loops(deck):
+    loops = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if len(fields) < 5 or fields[0].lower() not in {"x" + name for name in LOOPS}:
+            continue
+        name = fields[0][1:].lower()
+        if fields[4].lower() != "inductor2":
+            raise CheckError(f"loop {name} is not an inductor2: {line.strip()}")
+        if name in loops:
+            raise CheckError(f"loop {name} appears twice in the bench")
+        parameters = {}
+        for field in fields[5:]:
+            key, _, value = field.partition("=")
+            parameters[key.lower()] = value
+        missing = [key for key in LOOP_PARAMETERS if key not in parameters]
+        if missing:
+            raise CheckError(f"loop {name} does not state {', '.join(missing)}")
+        loops[name] = {key: spice_number(parameters[key]) for key in LOOP_PARAMETERS}
+    absent = [name for name in LOOPS if name not in loops]
+    if absent:
+        raise CheckError(f"loops missing from the bench: {', '.join(absent)}")
+    return loops
+
+
+def hand_values(loops):
+    inductance = {name: loop_inductance(p["w"], p["s"], p["d"], p["nr_r"]) * 1e12
+                  for name, p in loops.items()}
+
+    # the odd mode leaves x1 and x2 at vdd, the even mode carries 2 I in each outer loop
+    lo = inductance["inner_ap"] + inductance["inner_an"]
+    le = lo + 2 * (inductance["outer_1"] + inductance["outer_2"])
+    return {"lo_ph": lo, "le_ph": le}, inductance
+
+
+def read_figures(output):
+    figures = {}
+    for line in output.splitlines():
+        text = line.strip()
+        if re.match(r"\**\s*error\b", text, re.IGNORECASE) or "fatal error" in text.lower():
+            raise CheckError(f"ngspice reported: {text}")
+        name = text.split("=")[0].strip().lower()
+        if name not in FIGURES:
+            continue
+        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", text)
+        if not match:
+            raise CheckError(f"unreadable line: {text}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise CheckError(f"unreadable value: {text}") from None
+        if not math.isfinite(value):
+            raise CheckError(f"value is not finite: {text}")
+        if name in figures:
+            raise CheckError(f"{name} printed twice")
+        figures[name] = value
+    absent = [name for name in FIGURES if name not in figures]
+    if absent:
+        raise CheckError(f"ngspice printed no {', '.join(absent)}")
+    return figures
+
+
+def compare(bench, hand):
+    rows = []
+    for name in FIGURES:
+        deviation = bench[name] / hand[name] - 1
+        rows.append((name, bench[name], hand[name], deviation, abs(deviation) <= LIMIT))
+    return rows
+
+
+def run_ngspice(deck_path, run_dir, ngspice):
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise CheckError(f"ngspice not found: {ngspice}")
+    os.makedirs(run_dir, exist_ok=True)
+    result = subprocess.run([executable, "-b", os.path.abspath(deck_path)], cwd=run_dir,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(run_dir, "ngspice.log"), "w") as log:
+        log.write(output)
+    if result.returncode != 0:
+        raise CheckError(f"ngspice exited with {result.returncode}, see {run_dir}/ngspice.log")
+    return output
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare the inductor AC bench with the hand values.")
+    parser.add_argument("deck")
+    parser.add_argument("run_dir")
+    parser.add_argument("--ngspice", default="ngspice")
+    args = parser.parse_args(argv)
+
+    try:
+        with open(args.deck) as deck:
+            loops = read_loops(deck.read())
+        hand, inductance = hand_values(loops)
+        bench = read_figures(run_ngspice(args.deck, args.run_dir, args.ngspice))
+    except (CheckError, OSError) as error:
+        print(f"inductor_ac: FAIL: {error}")
+        return 1
+
+    for name in LOOPS:
+        print(f"{name:9} d = {loops[name]['d'] * 1e6:.3f} um  L = {inductance[name]:.2f} pH")
+    print(f"{'figure':9} {'bench':>10} {'hand':>10} {'deviation':>10}  limit {LIMIT:.0%}")
+    rows = compare(bench, hand)
+    for name, measured, expected, deviation, passed in rows:
+        verdict = "pass" if passed else "FAIL"
+        print(f"{name:9} {measured:10.3f} {expected:10.3f} {deviation:+10.3%}  {verdict}")
+    if all(row[4] for row in rows):
+        print("inductor_ac: pass")
+        return 0
+    print("inductor_ac: FAIL")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

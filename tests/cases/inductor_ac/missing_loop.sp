@@ -1,0 +1,38 @@
+dual-path inductor of six inductor2 loops, even and odd mode inductance at 1 GHz
+.include ../models/inductor.lib
+
+.subckt dual_path ap an bp bn vdd sub
+Xinner_ap ap x1 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
+Xinner_bp bp x1 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
+Xinner_an an x2 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
+Xinner_bn bn x2 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
+Xouter_1 x1 vdd sub inductor2 w=2u s=2.1u d=24.22u nr_r=1
+.ends dual_path
+
+* even mode, bp in phase with ap
+Xeven ap_even an_even bp_even bn_even 0 0 dual_path
+Iap_even 0 ap_even dc 0 ac 1
+Ibp_even 0 bp_even dc 0 ac 1
+Ian_even 0 an_even dc 0 ac 1 180
+Ibn_even 0 bn_even dc 0 ac 1 180
+
+* odd mode, bp in antiphase with ap
+Xodd ap_odd an_odd bp_odd bn_odd 0 0 dual_path
+Iap_odd 0 ap_odd dc 0 ac 1
+Ibp_odd 0 bp_odd dc 0 ac 1 180
+Ian_odd 0 an_odd dc 0 ac 1 180
+Ibn_odd 0 bn_odd dc 0 ac 1
+
+.control
+set num_threads=1
+set numdgt=7
+ac lin 1 1g 1g
+
+* each collector takes 1 A, so v(ap) - v(an) is the differential impedance.
+* at 1 GHz the loop capacitance lowers either reading by less than 0.1 %.
+let lo_ph = imag(v(ap_odd) - v(an_odd))/(2*3.14159265358979*1e9)*1e12
+let le_ph = imag(v(ap_even) - v(an_even))/(2*3.14159265358979*1e9)*1e12
+print lo_ph
+print le_ph
+.endc
+.end
