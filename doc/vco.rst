@@ -61,7 +61,7 @@ The kit's LVS deck extracts a two-terminal loop (inductor2) and a center-tapped 
 
 In the odd mode x1 and x2 are virtual grounds and the outer loops carry no current, so Lo = 2 L1. In the even mode both cores drive the outer loops in series and each core sees Le = 2 L1 + L2, where L2 = 4 Lh and Lh is one outer loop. This is the form of equations (6) and (7) of the reference (Sections II-B and II-C) with the couplings k_odd, k_even,1 and k_even,2 set to zero. The loops are separate devices placed at least one loop diameter apart, and the remaining coupling is bounded once by a hand calculation of the mutual inductance of two coplanar loops.
 
-No field solver is used. The model of inductor2 is a series inductance, a series resistance and a capacitance to its substrate terminal. The inductance follows a closed-form expression in the parameters that the kit's deck measures (w, s, d and nr_r) and is anchored to the kit's estimate of 33.3 pH at w = 2 µm, d = 15.48 µm and one turn. The resistance follows the TopMetal2 sheet resistance with a stated skin-effect factor. The inductor document lists every parameter beside Table I of the reference.
+No field solver is used. The model of inductor2 is a series inductance, a series resistance and a capacitance to its substrate terminal. The inductance follows a closed-form expression in the parameters that the kit's deck measures (w, s, d and nr_r) and is checked against the kit's estimate of 33.3 pH at w = 2 µm, d = 15.48 µm and one turn (it gives 35.2 pH there, 5.8 % high, as the inductor document shows). The resistance follows the TopMetal2 sheet resistance with a stated skin-effect factor. The inductor document lists every parameter beside Table I of the reference.
 
 The first cut takes the reference's Lo = 80 pH and Le = 320 pH, so L1 is near 40 pH and Lh near 60 pH. With these values, four npn13G2 at Nx = 4, an 8 mA tail and 150 fF per collector, the core_modes_ideal planning run oscillated at 25.8 GHz, 33.4 GHz and 46.1 GHz. The three bands need the ratios 1 : 1.47 : 1.89, so Lh, Cs and the fixed capacitance are resized in the first design iteration.
 
