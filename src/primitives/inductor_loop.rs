@@ -248,6 +248,7 @@ pub fn generate(name: &str, w: i64, s: i64, d: i64) -> Result<Generated, ParamEr
 
     // Magic reads the loop as a plain wire and finds little of its capacitance inside the PWell
     // block, so the own extraction keeps the device and puts half the estimate at each lead.
+    // substrate_cap = 0 keeps the model from counting that capacitance a second time.
     let farads = substrate_capacitance(&Polygon::new(
         loop_metal.iter().map(|&(x, y)| Point::new(x, y)).collect(),
     ));
@@ -256,7 +257,7 @@ pub fn generate(name: &str, w: i64, s: i64, d: i64) -> Result<Generated, ParamEr
         name,
         name,
         PORTS.join(" "),
-        spice_line(&device)
+        spice_line(&device.param("substrate_cap", 0))
     );
     extracted.push_str(&format!(
         "* TopMetal2 to substrate at {} aF/um2 of area and {} aF/um of edge\n",
@@ -467,9 +468,9 @@ mod tests {
         let g = generate("loop", 2000, 2100, 18_080).unwrap();
         assert_eq!(g.subckt.ports, PORTS);
         assert_eq!(g.subckt.devices.len(), 1);
-        let line = "XL1 LA LB sub inductor2 w=2u s=2.1u d=18.08u nr_r=1\n";
+        let line = "XL1 LA LB sub inductor2 w=2u s=2.1u d=18.08u nr_r=1";
         let schematic = g.subckt.to_spice();
-        assert!(schematic.contains(line), "{}", schematic);
+        assert!(schematic.contains(&format!("{}\n", line)), "{}", schematic);
         assert!(!schematic.contains(" m="));
         let extracted = g.extracted.unwrap();
         assert!(
@@ -477,7 +478,11 @@ mod tests {
             "{}",
             extracted
         );
-        assert!(extracted.contains(line), "{}", extracted);
+        assert!(
+            extracted.contains(&format!("{} substrate_cap=0\n", line)),
+            "{}",
+            extracted
+        );
         assert!(extracted.ends_with(".ends loop\n"));
     }
 
