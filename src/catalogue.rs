@@ -22,8 +22,8 @@ pub struct Entry {
     pub block: String,
     pub primitive: String,
     pub params: toml::Table,
-    /// what the centroid test holds the generated array to
-    pub centroid: centroid::Spec,
+    /// what the centroid test holds the generated array to; none for a single device that is no array
+    pub centroid: Option<centroid::Spec>,
     /// a cell without any active device, which the guard-ring check then expects
     pub passive: bool,
 }
@@ -163,7 +163,16 @@ pub fn parse(text: &str) -> Result<Vec<Entry>, BuildError> {
         for key in ["name", "primitive", "block", "centroid", "passive"] {
             params.remove(key);
         }
-        let centroid = centroid_entry(&name, device_kind(&primitive), table.get("centroid"))?;
+        // an inductor loop is one device, with nothing to match
+        let centroid = if primitive == "inductor_loop" && !table.contains_key("centroid") {
+            None
+        } else {
+            Some(centroid_entry(
+                &name,
+                device_kind(&primitive),
+                table.get("centroid"),
+            )?)
+        };
         entries.push(Entry {
             name,
             block,
@@ -528,11 +537,9 @@ mod tests {
             head
         ))
         .unwrap()[0];
-        assert_eq!(entry.centroid.matched, ["Q1", "Q2"]);
-        assert_eq!(
-            (entry.centroid.min_dummies, entry.centroid.axes),
-            (2, Axes::X)
-        );
+        let spec = entry.centroid.as_ref().unwrap();
+        assert_eq!(spec.matched, ["Q1", "Q2"]);
+        assert_eq!((spec.min_dummies, spec.axes), (2, Axes::X));
         for bad in [
             "centroid = { matched = [], dummies = 0 }",
             "centroid = { matched = [\"Q1\", \"Q2\"] }",
@@ -575,6 +582,15 @@ mod tests {
                 err
             );
         }
+    }
+
+    #[test]
+    fn only_an_inductor_loop_may_go_without_a_centroid_table() {
+        let loop_entry = "[[cell]]\nname = \"l\"\nblock = \"vco\"\nprimitive = \"inductor_loop\"\n\
+                          w_um = 2.0\ns_um = 2.1\nd_um = 17.23\n";
+        assert!(parse(loop_entry).unwrap()[0].centroid.is_none());
+        let quad = loop_entry.replace("inductor_loop", "npn_quad");
+        assert!(parse(&quad).is_err());
     }
 
     #[test]

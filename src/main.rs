@@ -169,7 +169,14 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             let mut jobs = Vec::new();
             if let Some(dir) = get(&opts, "all") {
                 for (gds, e) in catalogue_files(dir, &opts)? {
-                    jobs.push((gds, Some(e.name), e.centroid));
+                    match e.centroid {
+                        Some(spec) => jobs.push((gds, Some(e.name), spec)),
+                        None => println!(
+                            "centroid {}:\nnot checked: {} is a single device, not an array",
+                            gds.display(),
+                            e.name
+                        ),
+                    }
                 }
             } else {
                 let gds = PathBuf::from(get(&opts, "gds").ok_or("--gds or --all is required")?);
