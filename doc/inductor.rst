@@ -270,4 +270,32 @@ The check's tests include figures just past 5 % on either side, swapped modes, a
 Layout
 ------
 
-The loops are drawn by the crate's inductor_loop primitive in the kit's one-turn geometry.
+The loops are drawn by the crate's inductor_loop primitive in the kit's one-turn geometry. Each is a single TopMetal2 polygon, a regular octagon of width w around an inner diameter d across the flats, open at the bottom between two leads of width w that are s apart. Each lead runs 30 µm through the keep-out and 1 µm beyond it, LA on the left and LB on the right. The keep-out is an octagon 30 µm larger than the loop on every side and carries the IND marker, the PWell block, NoRCX and the no-fill purposes of every layer from Activ to TopMetal2, with the text inductor2 inside it. The TopMetal2 and IND pins straddle the marker's edge and carry the IND texts LA and LB, and the port labels LA and LB sit on TopMetal2 on the leads outside the marker. A ring of p+ substrate ties, 0.5 µm wide and 1 µm outside the keep-out and the lead ends, gives the substrate terminal its net through a Metal1 label sub. The ring is open for 2 µm at the top, so the loop's field drives no current around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - d (µm)
+     - Loop across the flats (µm)
+     - Marker across the flats (µm)
+     - Cell with its tie ring (µm)
+   * - inductor_loop_kit
+     - 15.48
+     - 19.48
+     - 79.48
+     - 82.48 x 83.48
+   * - inductor_loop_inner
+     - 17.23
+     - 21.23
+     - 81.23
+     - 84.23 x 85.23
+   * - inductor_loop_outer
+     - 24.22
+     - 28.22
+     - 88.22
+     - 91.22 x 92.22
+
+For the kit's geometry the drawn TopMetal2 differs from the kit's own cell by 0.11 µm² of area, and its marker is 79.48 µm across against the kit's 79.50 µm. In ``signoff run signoff/vco.toml`` of 2026-12-22 all three loops passed drc, passed lvs in the kit's KLayout deck (one inductor2 with w, s and d as drawn) and passed pex with their own extracted netlists.
+
+Magic reads a loop as a plain wire and finds about 1 fF on it, so the loop's parasitic netlist is the project's own. It holds the inductor2 device with ``substrate_cap=0`` and half of the loop's capacitance to sub at each lead, from the drawn TopMetal2 polygon at 3.233 aF/µm² of area and 31.175 aF/µm of edge, the values of the kit's Magic extraction. That gives 8.23 fF for the kit's loop, 8.63 fF for the inner loop and 10.23 fF for the outer loop, against 7.80 fF, 8.28 fF and 10.21 fF from the model's own expression above. The capacitance is therefore held once, in the explicit capacitors, and never again in the model.
