@@ -5,7 +5,7 @@ BIN := target/release/amitilekit
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 cell_list = $(shell $(BIN) list --block $(1))
 
-.PHONY: all blocks check-centroid check-guard-ring test signoff bench-build clean
+.PHONY: all blocks check-centroid check-guard-ring check-inductor test signoff bench-build clean
 
 all: $(BIN)
 	@$(MAKE) --no-print-directory blocks
@@ -31,7 +31,6 @@ check-centroid: all
 check-guard-ring: all
 	$(BIN) check guard-ring --all build/gds
 
-.PHONY: check-inductor
 check-inductor:
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_inductor_ac.py'
 	$(PYTHON_EXE) scripts/inductor_ac.py benches/inductor_ac.sp build/inductor_ac

@@ -31,7 +31,7 @@ The table below lists the failing cases found in the first release plan before d
      - The smallest center-tapped coil of the kit (inductor3, two turns) is 221.5 pH, more than five times the 40 pH L1 segment of the first cut. A coil that passes LVS would put every band far below its target.
      - high
      - The inductor is six one-turn inductor2 loops in a star, four as L1 segments and two as the outer halves. The kit's one-turn loop is near 33 pH.
-     - One crate-drawn loop through signoff DRC and LVS, and the inductor AC bench against hand values of Lo and Le. Not built yet.
+     - The inductor_loop cells (the kit's loop, L1 and Lh), which pass drc, lvs in the kit's KLayout deck and pex with their own extraction in ``signoff run signoff/vco.toml`` of 2026-12-22, and ``make check-inductor``, which compares the AC bench's Lo and Le with hand values (79.99 pH against 80.00 pH, 319.81 pH against 319.95 pH).
    * - R5
      - Magic reads a loop's TopMetal2 as ordinary metal and merges ap, bp, x1, an, bn, x2 and vdd into one net, so collector capacitance taken from its netlist lands on vdd. Losing 10 fF per collector raises the bands by 0.17 to 0.37 GHz while a comparison of totals still passes.
      - high
@@ -71,7 +71,7 @@ The table below lists the failing cases found in the first release plan before d
      - The reference draws the dual-path inductor as one four-port structure, which the kit's deck does not extract as a device, so it fails LVS whatever its geometry.
      - medium
      - Six separate loops give the same even and odd inductances, with the couplings of equations (6) and (7) of the reference set to zero and bounded by a hand calculation of the mutual inductance at the drawn spacing.
-     - Inductor AC bench, and the inductor document listing each model parameter beside Table I of the reference. Not built yet.
+     - ``make check-inductor`` (the six-loop AC bench against hand values, with tests for a figure just past 5 %, swapped modes and missing or garbled output), and the inductor document, which lists each model parameter beside Table I of the reference and bounds the coupling by 0.9 % of Lo.
    * - S1
      - The wiring between the six loops and the cores is in no netlist, yet each loop needs a keep-out near 80 µm, so the wires from collector to loop and from loop to x1 or x2 run tens of µm. At about 0.7 pH/µm, 20 µm per inner path adds 14 pH, L1 becomes 54 pH and the high band falls from 36 GHz to about 31 GHz, while the mid band moves with it, the low band moves less and an extracted bands bench still reports 36 GHz.
      - high
@@ -91,6 +91,22 @@ The table below lists the failing cases found in the first release plan before d
      - The own extraction of the VCO would count each loop's substrate capacitance twice, in the inductor model and again as explicit capacitors. About 3 fF extra per collector against 488 fF lowers the high band by about 0.1 GHz, enough for a failing lowest point of 36.05 GHz to read as a passing 35.95 GHz.
      - medium
      - The loop capacitance is kept in one place, by a model parameter that sets the model's substrate capacitance to zero when the extracted netlist carries explicit capacitors. The total per loop is checked once by AC simulation.
-     - Inductor AC bench and the own-extraction check. Not built yet.
+     - The model's ``substrate_cap`` parameter, which each loop cell's own extraction sets to zero beside its explicit capacitors. The block's own extraction and its check are not built yet.
 
-Of the tests and runs above, only these exist now. The crate draws npn13G2 and the cross-coupled npn13G2 quad inside a guard ring, ``signoff run signoff/vco.toml`` runs drc, lvs and pex on the quad cells, and the centroid test runs on every generated array. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+   * - I1
+     - The feed leads of two loops that face each other port to port run end to end and couple by about 0.78 pH at no gap (k near 2 %), which the dipole bound for the turns leaves out.
+     - medium
+     - Facing loops keep 10 µm between their keep-out squares, where the lead coupling falls to 0.05 pH. The block layout must respect it.
+     - Hand calculation in the inductor document. The block layout is not built yet.
+   * - I2
+     - The model gives the inner loop a Q of 7.4 at 28 GHz (9.3 for the outer loop), against the Q of 12 in the core_modes_ideal planning run, and the 30 µm leads carry about half of the loss. Resistance rises 37 % at 125 °C.
+     - medium
+     - Loop gain and start-up are judged with this Q in the bands and startup benches, and the leads are kept as short as the keep-out allows.
+     - Bands and startup benches. Not built yet.
+   * - I3
+     - The rppd that holds a switched plate's bottom node at vss loads the collector through the plate when the switch is off. A single 6 µm rppd (3.2 kΩ) on each of a core's three bank plates costs about 8 % of a 170 Ω differential tank resistance.
+     - medium
+     - Each bias resistor is a meander of five rppd segments (16 kΩ), under 2 % by the same hand estimate.
+     - Hand calculation in the passives document. The bands bench, which will show it, is not built yet.
+
+Rows I1 to I3 came from building the inductor model, the loops and the switched capacitor array. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included) and ``make check-inductor``. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

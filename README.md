@@ -7,7 +7,8 @@ amitilekit is a Rust crate that compiles matched analog layout for the IHP SG13G
 On a machine with the kit under `$PDK_ROOT` and the tools below:
 
     make            # builds every layout and netlist into build/, and merges the GDS per block
-    make test       # cargo test, the build, the centroid test, signoff run signoff/vco.toml, then prints signoff/pending
+    make test       # cargo test, the build, the centroid and guard-ring checks, the inductor bench,
+                    # signoff run on signoff/vco.toml and signoff/ota.toml, then prints signoff/pending
 
 `.ci/run` installs what is missing and runs `make test`.
 
@@ -18,7 +19,8 @@ On a machine with the kit under `$PDK_ROOT` and the tools below:
 | `signoff` | the project's sign-off: DRC, LVS and extraction of every generated cell, the specification's rows, the faults |
 | cargo and rustc | the crate |
 | KLayout's Python module (`$PYTHON_EXE`) | merging the cell GDS files per block |
-| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| ngspice | the inductor AC bench, and called by `signoff` |
+| Magic, Netgen, KLayout | called by `signoff` |
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`, which lists every binding row not yet met and every row, cell and fault of the specification not built yet (keys starting with `unbuilt:`).
 
@@ -38,8 +40,12 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 | ota_load_pair, nmos_pair_min | cc_pair | PMOS pair of 16 µm / 2 µm per device, and a minimum-width NMOS pair |
 | pmos_interdigitated_4u, nmos_interdigitated_1u, nmos_interdigitated_min | interdigitated_pair | A B A B pairs |
 | nmos_mirror_1to4, nmos_mirror_min | current_mirror | a 1 to 4 mirror and a minimum-width 2 to 4 mirror |
+| vco_bank | switched_capacitor | one core's 2-bit bank (b0 one unit, b1 two), plate-switch-plate units with rppd bias, dummy ring |
+| vco_mode_capacitor | switched_capacitor | the mode capacitor Cs, four units switched by band |
+| rppd_bias_8u, rppd_series_4x10u, rppd_parallel_min | rppd_string | rppd strings with end dummies in a substrate ring |
+| inductor_loop_kit, inductor_loop_inner, inductor_loop_outer | inductor_loop | one-turn inductor2 loops at the kit's geometry, L1 (40 pH) and Lh (60 pH), with their own extracted netlists |
 
-The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires. A MOS array's units are its gates, and an interdigitated pair is held along its fingers only. `amitilekit check guard-ring --all build/gds` fails where a MOS gate or an HBT lies outside a closed ring of ties (Activ with contacts under Metal1, with a tie's implant). Every MOS array has end dummies with every terminal on the supply and sits inside a substrate ring (NMOS) or an n-well ring (PMOS). The MOS primitives are described in `doc/mos_primitives.rst`.
+The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires. A MOS array's units are its gates, and an interdigitated pair is held along its fingers only. `amitilekit check guard-ring --all build/gds` fails where a MOS gate or an HBT lies outside a closed ring of ties (Activ with contacts under Metal1, with a tie's implant). Every MOS array has end dummies with every terminal on the supply and sits inside a substrate ring (NMOS) or an n-well ring (PMOS). The MOS primitives are described in `doc/mos_primitives.rst`, the capacitor and resistor primitives in `doc/passives.rst`, and the inductor loops, their model (`models/inductor.lib`) and the six-loop AC bench (`benches/inductor_ac.sp`, run by `make check-inductor`) in `doc/inductor.rst`. A cell marked passive in `cells.toml` must hold no active device, which the guard-ring check confirms.
 
 ## Build time
 
@@ -51,7 +57,8 @@ The cells are listed in `cells.toml`, with the devices that the centroid test ho
 |---|---|
 | `src/` | `tech`, `geometry`, `layout`, `netlist`, `devices/`, `primitives/` (one file per primitive), `blocks/`, `checks/`, the catalogue and the command |
 | `cells.toml` | the generated cells and their parameters |
-| `scripts/` | the KLayout merge script and the build benchmark |
+| `scripts/` | the KLayout merge script, the build benchmark and the inductor bench's check |
 | `signoff/` | `vco.toml`, `ota.toml`, the locked limits copies, `pending` |
-| `doc/` | design descriptions, the datasheets of the quad and the MOS primitives, and the design review |
+| `doc/` | design descriptions, the datasheets of the primitives and the inductor, and the design review |
+| `models/`, `benches/` | the inductor2 model and the ngspice benches |
 | `tests/` | integration tests, `cases/` (inputs written here), `fixtures/`, `faults/` |
