@@ -31,9 +31,10 @@ check-centroid: all
 check-guard-ring: all
 	$(BIN) check guard-ring --all build/gds
 
-check-inductor:
-	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_inductor_ac.py'
+check-inductor: all
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_*.py'
 	$(PYTHON_EXE) scripts/inductor_ac.py benches/inductor_ac.sp build/inductor_ac
+	$(PYTHON_EXE) scripts/loop_capacitance.py build/loop_capacitance $(filter inductor_loop%,$(call cell_list,vco))
 
 signoff: all
 	signoff run signoff/vco.toml
