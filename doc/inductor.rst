@@ -267,6 +267,8 @@ AC bench
 
 The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run and a missing ngspice. Each of these must fail.
 
+The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. In ``make check-inductor`` of 2026-12-22 the own netlists held 8.233 fF, 8.632 fF and 10.226 fF against the model's 7.797 fF, 8.281 fF and 10.214 fF (kit, inner and outer loop).
+
 Layout
 ------
 
