@@ -1,7 +1,7 @@
 Capacitor and resistor primitives
 =================================
 
-The crate draws cap_cmim and rppd itself from the kit's rules. Two primitives use them: the switched capacitor array (``switched_capacitor``), which gives the VCO's 2-bit bank and its mode capacitor, and the rppd string (``rppd_string``). Each writes its netlist from the same placement as its layout, and dummies are netlisted with every terminal on vss.
+The crate draws cap_cmim and rppd itself from the kit's rules. Three primitives use them: the switched capacitor array (``switched_capacitor``), which gives the VCO's 2-bit bank and its mode capacitor, the unswitched capacitor array (``cap_array``), which gives the tail capacitor, and the rppd string (``rppd_string``). Each writes its netlist from the same placement as its layout, and dummies are netlisted with every terminal on vss.
 
 Devices
 -------
@@ -69,6 +69,35 @@ The differential capacitance of a unit with its switch on is half a plate. By ha
 
 A bias resistor loads its plate node when the switch is off, and at 28 GHz a 5 µm plate (about 150 Ω) passes nearly all of that load to the collector. A single 6 µm rppd (3.2 kΩ) would have put about 1 kΩ from each collector to vss through the bank's three plates, against a differential tank resistance near 170 Ω (Q of 12 at 80 pH), which costs about 8 % of the tank's parallel resistance. Each bias resistor is therefore a meander of five segments (16 kΩ), which brings that to under 2 % by the same hand estimate. The meanders and the dummy ring make the arrays large. Both are kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
 
+Unswitched capacitor array
+--------------------------
+
+The unswitched array (``cap_array``) holds binary-weighted cap_cmim units between one or two top nets and a common bottom net, on the same common-centroid grid with a ring of dummy units. Every bottom plate lies on one Metal5 sheet, which carries the common net. Each top plate rises through TopVia2 to a TopMetal2 bus of its net over its row, and the buses of the first net meet a TopMetal2 strap on the left, those of the second net one on the right, so no bus crosses another. A dummy's top plate drops through TopVia1 onto the sheet, so every dummy has both plates on the common net. Two nets need plates of at least 8 µm, to carry two buses across each plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nets (units)
+     - Plate
+     - Size (µm)
+     - Area (µm²)
+     - Wiring (fF)
+   * - vco_tail_capacitor
+     - e (8), common vss
+     - 13 µm x 13 µm
+     - 105.9 x 66.6
+     - 7056
+     - 110.3
+   * - cap_array_2bit
+     - c0 (1), c1 (2), common vss
+     - 8 µm x 8 µm
+     - 70.4 x 35.1
+     - 2472
+     - 47.7
+
+By hand the tail capacitor holds 8 x (253.5 fF + 2.1 fF of edge) = 2.045 pF between e and vss. An ngspice AC run of 2026-12-22 on its generated netlist with the kit's typical cap_cmim model read 2.0446 pF. Both cells passed drc, lvs and pex in the signoff runs of 2026-12-22 named above.
+
 rppd string
 -----------
 
@@ -105,4 +134,3 @@ Checks
 
 The centroid test weighs each MIM plate of a capacitor array and each rppd body of a string, labelled with its bit or with R, and counts the dummies. The guard-ring check finds every switch inside its ring. The bank_unit_shorted fault joins the p plate of the first unit of each switched array to its own Metal5 in the layout only, and signoff's lvs fails on it.
 
-The tail capacitor (2 pF between the shared emitter and vss) needs a plain, unswitched array of the same plates, which is not built yet.

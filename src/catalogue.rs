@@ -10,8 +10,8 @@ use crate::devices::ParamError;
 use crate::netlist::spice_file;
 use crate::primitives::rppd_string::Connection;
 use crate::primitives::{
-    cc_pair, current_mirror, inductor_loop, interdigitated_pair, mos_switch, npn_quad, rppd_string,
-    switched_capacitor, Generated,
+    cap_array, cc_pair, current_mirror, inductor_loop, interdigitated_pair, mos_switch, npn_quad,
+    rppd_string, switched_capacitor, Generated,
 };
 
 /// One entry of the cell catalogue: a cell name, its generator and that generator's parameters.
@@ -33,7 +33,7 @@ fn device_kind(primitive: &str) -> DeviceKind {
     match primitive {
         "npn_quad" => DeviceKind::Hbt,
         "rppd_string" => DeviceKind::Res,
-        "switched_capacitor" => DeviceKind::Cap,
+        "switched_capacitor" | "cap_array" => DeviceKind::Cap,
         _ => DeviceKind::Mos,
     }
 }
@@ -339,6 +339,34 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             .ok_or_else(|| p.error("connection", "must be series or parallel".into()))?;
             p.finish()?;
             rppd_string::generate(&entry.name, w, l, segments, connection).map_err(wrap)
+        }
+        "cap_array" => {
+            let mut p = Params::new(entry);
+            p.taken.insert("bits");
+            let bits: Vec<&str> = match entry.params.get("bits") {
+                Some(Value::Array(list)) => list.iter().map(|v| v.as_str()).collect::<Option<_>>(),
+                _ => None,
+            }
+            .ok_or_else(|| p.error("bits", "must be a list of net names".into()))?;
+            p.taken.insert("common");
+            let common = match entry.params.get("common") {
+                Some(Value::String(c)) => Some(c.as_str()),
+                _ => None,
+            }
+            .ok_or_else(|| p.error("common", "must name the bottom-plate net".into()))?;
+            let lsb_units = p.count("lsb_units")?;
+            let rows = p.count("rows")?;
+            let plate = p.length("plate_um")?;
+            p.finish()?;
+            cap_array::generate(&cap_array::Spec {
+                name: &entry.name,
+                bits,
+                common,
+                lsb_units,
+                rows,
+                plate,
+            })
+            .map_err(wrap)
         }
         "switched_capacitor" => {
             let mut p = Params::new(entry);

@@ -52,6 +52,8 @@ pub mod layers {
     pub const TOPMETAL1: Layer = Layer::new(126, 0);
     pub const POLYRES: Layer = Layer::new(128, 0);
     pub const VMIM: Layer = Layer::new(129, 0);
+    pub const TOPVIA2: Layer = Layer::new(133, 0);
+    pub const TOPMETAL2: Layer = Layer::new(134, 0);
 }
 
 /// Metal and via layers from Metal1 up to Metal5, bottom first.
@@ -118,6 +120,12 @@ pub mod rules {
     pub const TV1_D: i64 = 420; // TV1.d TopMetal1 enclosure of TopVia1 and Vmim
     pub const TM1_A: i64 = 1640; // TM1.a min TopMetal1 width
     pub const TM1_B: i64 = 1640; // TM1.b min TopMetal1 space
+    pub const TV2_A: i64 = 900; // TV2.a TopVia2 width
+    pub const TV2_B: i64 = 1060; // TV2.b TopVia2 space
+    pub const TV2_C: i64 = 500; // TV2.c TopMetal1 enclosure of TopVia2
+    pub const TV2_D: i64 = 500; // TV2.d TopMetal2 enclosure of TopVia2
+    pub const TM2_A: i64 = 2000; // TM2.a min TopMetal2 width
+    pub const TM2_B: i64 = 2000; // TM2.b min TopMetal2 space
 
     // rppd
     pub const RPPD_A: i64 = 500; // Rppd.a min width

@@ -1,3 +1,4 @@
+pub mod cap_array;
 pub mod cc_pair;
 pub mod current_mirror;
 pub mod guard_ring;

@@ -42,6 +42,7 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 | nmos_mirror_1to4, nmos_mirror_min | current_mirror | a 1 to 4 mirror and a minimum-width 2 to 4 mirror |
 | vco_bank | switched_capacitor | one core's 2-bit bank (b0 one unit, b1 two), plate-switch-plate units with rppd bias, dummy ring |
 | vco_mode_capacitor | switched_capacitor | the mode capacitor Cs, four units switched by band |
+| vco_tail_capacitor, cap_array_2bit | cap_array | the 2 pF tail capacitor, and a 1 + 2 unit array of two nets |
 | rppd_bias_8u, rppd_series_4x10u, rppd_parallel_min | rppd_string | rppd strings with end dummies in a substrate ring |
 | inductor_loop_kit, inductor_loop_inner, inductor_loop_outer | inductor_loop | one-turn inductor2 loops at the kit's geometry, L1 (40 pH) and Lh (60 pH), with their own extracted netlists |
 
