@@ -5,7 +5,7 @@ BIN := target/release/amitilekit
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 cell_list = $(shell $(BIN) list --block $(1))
 
-.PHONY: all blocks check-centroid check-guard-ring check-inductor test signoff bench-build clean
+.PHONY: all blocks check-centroid check-guard-ring check-inductor check-capacitors test signoff bench-build clean
 
 all: $(BIN)
 	@$(MAKE) --no-print-directory blocks
@@ -32,9 +32,14 @@ check-guard-ring: all
 	$(BIN) check guard-ring --all build/gds
 
 check-inductor: all
-	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_*.py'
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_inductor_ac.py'
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_loop_capacitance.py'
 	$(PYTHON_EXE) scripts/inductor_ac.py benches/inductor_ac.sp build/inductor_ac
-	$(PYTHON_EXE) scripts/loop_capacitance.py build/loop_capacitance $(filter inductor_loop%,$(call cell_list,vco))
+	$(PYTHON_EXE) scripts/loop_capacitance.py build/loop_capacitance $(shell $(BIN) list --primitive inductor_loop)
+
+check-capacitors: all
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_switched_capacitor_ac.py'
+	$(PYTHON_EXE) scripts/switched_capacitor_ac.py build/switched_capacitor_ac $(shell $(BIN) list --primitive switched_capacitor)
 
 signoff: all
 	signoff run signoff/vco.toml
@@ -46,6 +51,7 @@ test:
 	$(MAKE) --no-print-directory check-centroid
 	$(MAKE) --no-print-directory check-guard-ring
 	$(MAKE) --no-print-directory check-inductor
+	$(MAKE) --no-print-directory check-capacitors
 	signoff run signoff/vco.toml
 	signoff run signoff/ota.toml
 	@echo "signoff/pending:"

@@ -108,5 +108,10 @@ The table below lists the failing cases found in the first release plan before d
      - medium
      - Each bias resistor is a meander of five rppd segments (16 kΩ), under 2 % by the same hand estimate.
      - Hand calculation in the passives document. The bands bench, which will show it, is not built yet.
+   * - I4
+     - A bank unit of two 5 µm plates switched by a 7 µm / 0.13 µm NMOS has a Q of 3.3 at 28 GHz with the switch on, so a bank of such units would dominate the tank's loss.
+     - high
+     - The bank's switches are 32 µm and the mode capacitor's 80 µm, near a Q of 15, and the extra off capacitance is counted in the fixed capacitance.
+     - ``make check-capacitors``, which prints each array's off and on capacitance and its Q and holds the on capacitance to the hand value.
 
-Rows I1 to I3 came from building the inductor model, the loops and the switched capacitor array. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included) and ``make check-inductor``. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included) ``make check-inductor`` and ``make check-capacitors``. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

@@ -97,7 +97,7 @@ W is per finger, and every unit has two fingers. Area and wiring capacitance are
      - nmos
      - 3.5 / 0.13
      - 1 (7 µm)
-     - VCO switch
+     - the 7 µm switch named for the VCO, placed by its schematic
      - 109.9
      - 4.7
    * - nmos_switch_min

@@ -49,23 +49,44 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
    * - vco_bank
      - b0 (1), b1 (2)
      - 5 µm x 5 µm
-     - 7 µm / 0.13 µm
-     - 5 x 6.145 µm, 16.0 kΩ
-     - 154.1 x 104.8
-     - 16152
-     - 298.8
+     - 32 µm / 0.13 µm
+     - 5 x 6.39 µm, 16.6 kΩ
+     - 169.4 x 106.3
+     - 18005
+     - 339.1
    * - vco_mode_capacitor
      - band (4)
      - 7.75 µm x 7.75 µm
-     - 16 µm / 0.13 µm
+     - 80 µm / 0.13 µm
      - 5 x 6.39 µm, 16.6 kΩ
-     - 128.2 x 164.3
-     - 21063
-     - 317.6
+     - 160.8 x 164.3
+     - 26426
+     - 425.3
 
-The switch sizes are those the first release names, and the meander length follows from the unit's height. The bank cell holds one core's bank, so the VCO places it twice. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
+Each switch is made of 4 µm fingers (eight per bank unit, twenty per mode-capacitor unit), and the meander length follows from the unit's height. The bank cell holds one core's bank, so the VCO places it twice. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
 
-The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 5 µm plate is 38.3 fF, so b0 adds 19.2 fF and b1 38.3 fF. A 7.75 µm plate is 91.3 fF, so the mode capacitor adds 183 fF across the two collectors it joins, near the 180 fF of the first cut. These values are not simulated yet, and the switch's own capacitance in the off state is left out of them.
+The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 5 µm plate is 38.3 fF and a 7.75 µm plate 91.3 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Off (fF)
+     - On (fF)
+     - Hand, on (fF)
+     - Q, on
+   * - vco_bank
+     - 26.59
+     - 56.95
+     - 57.45
+     - 15.1
+   * - vco_mode_capacitor
+     - 86.01
+     - 181.19
+     - 182.67
+     - 15.7
+
+The switch width sets the on-state Q against the off-state capacitance. The 7 µm switch first drawn for the bank unit gave a Q of only 3.3 at 28 GHz in a run of the same deck on 2026-12-22 (9.8 fF off, 51.7 fF on), which would have dominated the tank's loss, so the bank's switches are 32 µm and the mode capacitor's 80 µm, each near a Q of 15. The off capacitance that this costs is part of the fixed capacitance of the tank, and the sizes are set again from the VCO's bands bench.
 
 A bias resistor loads its plate node when the switch is off, and at 28 GHz a 5 µm plate (about 150 Ω) passes nearly all of that load to the collector. A single 6 µm rppd (3.2 kΩ) would have put about 1 kΩ from each collector to vss through the bank's three plates, against a differential tank resistance near 170 Ω (Q of 12 at 80 pH), which costs about 8 % of the tank's parallel resistance. Each bias resistor is therefore a meander of five segments (16 kΩ), which brings that to under 2 % by the same hand estimate. The meanders and the dummy ring make the arrays large. Both are kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
 

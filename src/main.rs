@@ -8,7 +8,7 @@ use amitilekit::layout::FlatLayout;
 
 const USAGE: &str = "usage:
   amitilekit build [--catalogue FILE] [--out DIR] [CELL ...]
-  amitilekit list [--catalogue FILE] [--block NAME]
+  amitilekit list [--catalogue FILE] [--block NAME] [--primitive NAME]
   amitilekit check centroid --gds FILE [--cell NAME] --match A,B [--dummies N] [--axes xy|x|y]
   amitilekit check centroid --all GDS_DIR [--catalogue FILE]
   amitilekit check guard-ring --gds FILE [--cell NAME]
@@ -136,11 +136,14 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             Ok(ExitCode::SUCCESS)
         }
         Some("list") => {
-            let (opts, _) = options(&args[1..], &["catalogue", "block"])?;
+            let (opts, _) = options(&args[1..], &["catalogue", "block", "primitive"])?;
             let path = PathBuf::from(get(&opts, "catalogue").unwrap_or("cells.toml"));
             let block = get(&opts, "block");
+            let primitive = get(&opts, "primitive");
             for e in catalogue::load(&path).map_err(|e| e.to_string())? {
-                if block.map_or(true, |b| b == e.block) {
+                if block.map_or(true, |b| b == e.block)
+                    && primitive.map_or(true, |p| p == e.primitive)
+                {
                     println!("{}", e.name);
                 }
             }
