@@ -114,4 +114,4 @@ The table below lists the failing cases found in the first release plan before d
      - The bank's switches are 32 µm and the mode capacitor's 80 µm, near a Q of 15, and the extra off capacitance is counted in the fixed capacitance.
      - ``make check-capacitors``, which prints each array's off and on capacitance and its Q and holds the on capacitance to the hand value.
 
-Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included) ``make check-inductor`` and ``make check-capacitors``. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included), ``make check-inductor`` and ``make check-capacitors``. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
