@@ -76,14 +76,15 @@ def hand_values(loops):
     return {"lo_ph": lo, "le_ph": le}, inductance
 
 
-def read_figures(output):
+def read_figures(output, names=FIGURES):
+    """each named figure, printed once as "name = value"; an ngspice error or a bad line fails"""
     figures = {}
     for line in output.splitlines():
         text = line.strip()
         if re.match(r"\**\s*error\b", text, re.IGNORECASE) or "fatal error" in text.lower():
             raise CheckError(f"ngspice reported: {text}")
         name = text.split("=")[0].strip().lower()
-        if name not in FIGURES:
+        if name not in names:
             continue
         match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", text)
         if not match:
@@ -97,10 +98,18 @@ def read_figures(output):
         if name in figures:
             raise CheckError(f"{name} printed twice")
         figures[name] = value
-    absent = [name for name in FIGURES if name not in figures]
+    absent = [name for name in names if name not in figures]
     if absent:
         raise CheckError(f"ngspice printed no {', '.join(absent)}")
     return figures
+
+
+def within(measured, expected, limit):
+    """the deviation of a positive figure from its expected value, and whether it lies within limit"""
+    if not measured > 0 or not expected > 0:
+        raise CheckError(f"figures must be positive, got {measured} and {expected}")
+    deviation = measured / expected - 1
+    return deviation, abs(deviation) <= limit
 
 
 def compare(bench, hand):

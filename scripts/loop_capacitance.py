@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import sys
 
-from inductor_ac import CheckError, run_ngspice, spice_number
+import inductor_ac
+from inductor_ac import CheckError, run_ngspice
 
 LIMIT = 0.20
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -41,22 +41,11 @@ def loop_sizes(extracted):
 
 
 def read_figures(output):
-    figures = {}
-    for name in ("own_ff", "model_ff"):
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", output, re.M)
-        if len(found) != 1:
-            raise CheckError(f"{name} printed {len(found)} times")
-        figures[name] = spice_number(found[0])
-    if re.search(r"^\s*error", output, re.M | re.I):
-        raise CheckError("ngspice reported an error")
-    return figures
+    return inductor_ac.read_figures(output, ("own_ff", "model_ff"))
 
 
-def compare(own, model):
-    if not model > 0 or not own > 0:
-        raise CheckError(f"capacitances must be positive, got {own} and {model}")
-    deviation = own / model - 1
-    return deviation, abs(deviation) <= LIMIT
+def compare(measured, expected):
+    return inductor_ac.within(measured, expected, LIMIT)
 
 
 def check(name, run_dir, ngspice, extracted_dir=os.path.join(ROOT, "build", "extracted")):

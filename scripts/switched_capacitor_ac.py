@@ -4,6 +4,7 @@ import os
 import re
 import sys
 
+import inductor_ac
 from inductor_ac import CheckError, run_ngspice, spice_number
 
 LIMIT = 0.10
@@ -75,22 +76,11 @@ def hand_on_ff(plates):
 
 
 def read_figures(output):
-    figures = {}
-    for name in ("c_off_ff", "c_on_ff", "q_on"):
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", output, re.M)
-        if len(found) != 1:
-            raise CheckError(f"{name} printed {len(found)} times")
-        figures[name] = spice_number(found[0])
-    if re.search(r"^\s*error", output, re.M | re.I):
-        raise CheckError("ngspice reported an error")
-    return figures
+    return inductor_ac.read_figures(output, ("c_off_ff", "c_on_ff", "q_on"))
 
 
-def compare(simulated, hand):
-    if not hand > 0 or not simulated > 0:
-        raise CheckError(f"capacitances must be positive, got {simulated} and {hand}")
-    deviation = simulated / hand - 1
-    return deviation, abs(deviation) <= LIMIT
+def compare(measured, expected):
+    return inductor_ac.within(measured, expected, LIMIT)
 
 
 def check(cell, run_dir, ngspice, pdk_root):
