@@ -269,6 +269,16 @@ impl<'a> Params<'a> {
         Ok(finger)
     }
 
+    /// a list of net names
+    fn names(&mut self, key: &'static str) -> Result<Vec<&'a str>, BuildError> {
+        self.taken.insert(key);
+        match self.entry.params.get(key) {
+            Some(Value::Array(list)) => list.iter().map(|v| v.as_str()).collect::<Option<_>>(),
+            _ => None,
+        }
+        .ok_or_else(|| self.error(key, "must be a list of net names".into()))
+    }
+
     fn finish(self) -> Result<(), BuildError> {
         for key in self.entry.params.keys() {
             if !self.taken.contains(key.as_str()) {
@@ -342,12 +352,7 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
         }
         "cap_array" => {
             let mut p = Params::new(entry);
-            p.taken.insert("bits");
-            let bits: Vec<&str> = match entry.params.get("bits") {
-                Some(Value::Array(list)) => list.iter().map(|v| v.as_str()).collect::<Option<_>>(),
-                _ => None,
-            }
-            .ok_or_else(|| p.error("bits", "must be a list of net names".into()))?;
+            let bits = p.names("bits")?;
             p.taken.insert("common");
             let common = match entry.params.get("common") {
                 Some(Value::String(c)) => Some(c.as_str()),
@@ -370,12 +375,7 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
         }
         "switched_capacitor" => {
             let mut p = Params::new(entry);
-            p.taken.insert("bits");
-            let bits: Vec<&str> = match entry.params.get("bits") {
-                Some(Value::Array(list)) => list.iter().map(|v| v.as_str()).collect::<Option<_>>(),
-                _ => None,
-            }
-            .ok_or_else(|| p.error("bits", "must be a list of bit names".into()))?;
+            let bits = p.names("bits")?;
             let lsb_units = p.count("lsb_units")?;
             let rows = p.count("rows")?;
             let plate = p.length("plate_um")?;

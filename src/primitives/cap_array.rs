@@ -1,4 +1,4 @@
-use super::switched_capacitor::arrangement;
+use super::switched_capacitor::binary_grid;
 use super::Generated;
 use crate::devices::cmim::{self, Cap};
 use crate::devices::ParamError;
@@ -63,15 +63,7 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
             format!("{} top nets need plates of at least {} nm", lanes, bus_room),
         ));
     }
-    let counts: Vec<usize> = (0..spec.bits.len()).map(|i| spec.lsb_units << i).collect();
-    let total: usize = counts.iter().sum();
-    if spec.rows == 0 || total % spec.rows != 0 {
-        return Err(ParamError::new(
-            "rows",
-            format!("{} units do not fill {} rows", total, spec.rows),
-        ));
-    }
-    let core = arrangement(spec.rows, total / spec.rows, &counts)?;
+    let core = binary_grid(spec.bits.len(), spec.lsb_units, spec.rows)?;
     let (rows, cols) = (spec.rows + 2, core[0].len() + 2);
     let pitch = spec.plate + PLATE_GAP;
 

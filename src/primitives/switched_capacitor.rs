@@ -83,6 +83,23 @@ pub fn arrangement(
     Ok(grid)
 }
 
+/// The common-centroid core of a binary-weighted array: `bits` bits of lsb_units x 2^i units on `rows` rows.
+pub fn binary_grid(
+    bits: usize,
+    lsb_units: usize,
+    rows: usize,
+) -> Result<Vec<Vec<usize>>, ParamError> {
+    let counts: Vec<usize> = (0..bits).map(|i| lsb_units << i).collect();
+    let total: usize = counts.iter().sum();
+    if rows == 0 || total % rows != 0 {
+        return Err(ParamError::new(
+            "rows",
+            format!("{} units do not fill {} rows", total, rows),
+        ));
+    }
+    arrangement(rows, total / rows, &counts)
+}
+
 /// Sizes of a switched capacitor array.
 #[derive(Clone, Debug)]
 pub struct Spec<'a> {
@@ -124,15 +141,7 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
             "at least one bit of one unit is needed",
         ));
     }
-    let counts: Vec<usize> = (0..spec.bits.len()).map(|i| spec.lsb_units << i).collect();
-    let total: usize = counts.iter().sum();
-    if spec.rows == 0 || total % spec.rows != 0 {
-        return Err(ParamError::new(
-            "rows",
-            format!("{} units do not fill {} rows", total, spec.rows),
-        ));
-    }
-    let core = arrangement(spec.rows, total / spec.rows, &counts)?;
+    let core = binary_grid(spec.bits.len(), spec.lsb_units, spec.rows)?;
 
     // the switch, drawn once and placed in every active unit
     let mut library = Library::default();
