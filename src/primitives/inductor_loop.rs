@@ -12,7 +12,6 @@ use crate::tech::{layers, Layer};
 
 pub const PORTS: [&str; 3] = ["LA", "LB", "sub"];
 
-pub const TOP_METAL2: Layer = Layer::new(134, 0);
 /// the kit's inductor marker; its pin and text purposes name the ports for the LVS deck
 pub const IND: Layer = Layer::new(27, 0);
 pub const PWELL_BLOCK: Layer = Layer::new(46, 21);
@@ -196,7 +195,7 @@ pub fn generate(name: &str, w: i64, s: i64, d: i64) -> Result<Generated, ParamEr
 
     // loop and leads
     let loop_metal = metal(w, s, d, lead_end);
-    top.polygon(TOP_METAL2, &loop_metal);
+    top.polygon(layers::TOPMETAL2, &loop_metal);
 
     // marker, keep-out and no-fill on one octagon
     let marker = octagon_points(marker_across, true);
@@ -214,11 +213,11 @@ pub fn generate(name: &str, w: i64, s: i64, d: i64) -> Result<Generated, ParamEr
             x + w / 2,
             marker_edge + LEAD_OUTSIDE,
         );
-        top.rect(TOP_METAL2.pin(), pin);
+        top.rect(layers::TOPMETAL2.pin(), pin);
         top.rect(IND.pin(), pin);
         top.label(IND.label(), port, Point::new(x, marker_edge));
         top.label(
-            TOP_METAL2.label(),
+            layers::TOPMETAL2.label(),
             port,
             Point::new(x, marker_edge - LEAD_OUTSIDE / 2),
         );
@@ -296,7 +295,7 @@ mod tests {
     }
 
     fn loop_metal(flat: &FlatLayout) -> Polygon {
-        let metal = flat.on(TOP_METAL2);
+        let metal = flat.on(layers::TOPMETAL2);
         assert_eq!(metal.len(), 1);
         metal[0].clone()
     }
@@ -405,7 +404,7 @@ mod tests {
         );
         for (port, left) in [("LA", true), ("LB", false)] {
             let on_metal: Vec<_> = flat
-                .labels_on(TOP_METAL2.label())
+                .labels_on(layers::TOPMETAL2.label())
                 .filter(|l| l.text == port)
                 .collect();
             assert_eq!(on_metal.len(), 1, "{}", port);
@@ -418,7 +417,7 @@ mod tests {
                 .filter(|l| l.text == port)
                 .collect();
             assert_eq!(on_marker.len(), 1, "{}", port);
-            for pin in [TOP_METAL2.pin(), IND.pin()] {
+            for pin in [layers::TOPMETAL2.pin(), IND.pin()] {
                 let boxes: Vec<Rect> = flat
                     .on(pin)
                     .iter()
