@@ -49,6 +49,19 @@ fn options(
     Ok((opts, plain))
 }
 
+/// Options only; any plain argument is refused.
+fn only_options(args: &[String], keys: &[&str]) -> Result<Vec<(String, String)>, String> {
+    let (opts, rest) = options(args, keys)?;
+    if !rest.is_empty() {
+        return Err(format!(
+            "unexpected arguments {}\n{}",
+            rest.join(" "),
+            USAGE
+        ));
+    }
+    Ok(opts)
+}
+
 fn spec(matched: &[&str], dummies: usize, axes: &str) -> Result<centroid::Spec, String> {
     let mut spec = centroid::Spec::new(DeviceKind::Hbt, matched);
     spec.min_dummies = dummies;
@@ -150,7 +163,7 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             Ok(ExitCode::SUCCESS)
         }
         Some("check") if args.get(1).map(|s| s.as_str()) == Some("centroid") => {
-            let (opts, rest) = options(
+            let opts = only_options(
                 &args[2..],
                 &[
                     "gds",
@@ -162,13 +175,6 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
                     "all",
                 ],
             )?;
-            if !rest.is_empty() {
-                return Err(format!(
-                    "unexpected arguments {}\n{}",
-                    rest.join(" "),
-                    USAGE
-                ));
-            }
             let mut jobs = Vec::new();
             if let Some(dir) = get(&opts, "all") {
                 for (gds, e) in catalogue_files(dir, &opts)? {
@@ -206,14 +212,7 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             }))
         }
         Some("check") if args.get(1).map(|s| s.as_str()) == Some("guard-ring") => {
-            let (opts, rest) = options(&args[2..], &["gds", "cell", "catalogue", "all"])?;
-            if !rest.is_empty() {
-                return Err(format!(
-                    "unexpected arguments {}\n{}",
-                    rest.join(" "),
-                    USAGE
-                ));
-            }
+            let opts = only_options(&args[2..], &["gds", "cell", "catalogue", "all"])?;
             let mut jobs = Vec::new();
             if let Some(dir) = get(&opts, "all") {
                 for (gds, e) in catalogue_files(dir, &opts)? {
