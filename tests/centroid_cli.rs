@@ -1,22 +1,10 @@
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
 
-fn amitilekit(args: &[&str]) -> (i32, String) {
-    let out = Command::new(env!("CARGO_BIN_EXE_amitilekit"))
-        .args(args)
-        .output()
-        .unwrap();
-    let text =
-        String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-    (out.status.code().unwrap_or(-1), text)
-}
+use common::amitilekit;
+use std::path::PathBuf;
 
 fn case(name: &str) -> String {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases/centroid")
-        .join(name)
-        .display()
-        .to_string()
+    common::case("centroid", name)
 }
 
 #[test]

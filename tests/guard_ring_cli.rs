@@ -1,26 +1,14 @@
+mod common;
+
+use common::amitilekit;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use amitilekit::geometry::Rect;
 use amitilekit::layout::{Cell, Library};
 use amitilekit::tech::layers;
 
-fn amitilekit(args: &[&str]) -> (i32, String) {
-    let out = Command::new(env!("CARGO_BIN_EXE_amitilekit"))
-        .args(args)
-        .output()
-        .unwrap();
-    let text =
-        String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-    (out.status.code().unwrap_or(-1), text)
-}
-
 fn case(name: &str) -> String {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases/guard_ring")
-        .join(name)
-        .display()
-        .to_string()
+    common::case("guard_ring", name)
 }
 
 fn scratch(tag: &str) -> PathBuf {
