@@ -2,12 +2,12 @@ dual-path inductor of six inductor2 loops, even and odd mode inductance at 1 GHz
 .include ../models/inductor.lib
 
 .subckt dual_path ap an bp bn vdd sub
-Xinner_ap ap x1 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
-Xinner_bp bp x1 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
-Xinner_an an x2 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
-Xinner_bn bn x2 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
-Xouter_1 x1 vdd sub inductor2 w=2u s=2.1u d=24.22u nr_r=1
-Xouter_2 vdd x2 sub inductor2 w=2u s=2.1u d=24.22u nr_r=1
+Xinner_ap ap x1 sub inductor2 w=6u s=2.1u d=17.3u nr_r=1
+Xinner_bp bp x1 sub inductor2 w=6u s=2.1u d=17.3u nr_r=1
+Xinner_an an x2 sub inductor2 w=6u s=2.1u d=17.3u nr_r=1
+Xinner_bn bn x2 sub inductor2 w=6u s=2.1u d=17.3u nr_r=1
+Xouter_1 x1 vdd sub inductor2 w=2u s=2.1u d=17.5u nr_r=1
+Xouter_2 vdd x2 sub inductor2 w=2u s=2.1u d=17.5u nr_r=1
 .ends dual_path
 
 * even mode, bp in phase with ap

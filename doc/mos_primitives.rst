@@ -71,11 +71,11 @@ W is per finger, and every unit has two fingers. Area and wiring capacitance are
    * - vco_tail_mirror
      - current_mirror
      - nmos
-     - 5 / 0.5
-     - 1 to 80, 3 rows of 27
-     - VCO tail, 8 mA from 100 µA
-     - 1855.7
-     - 245.0
+     - 2.5 / 0.5
+     - 1 to 160, 23 rows of 7
+     - VCO tail, the schematic's XMref (5 µm) and XMtail (800 µm)
+     - 3879.1
+     - 454.6
    * - nmos_mirror_1to4
      - current_mirror
      - nmos
@@ -165,4 +165,4 @@ W is per finger, and every unit has two fingers. Area and wiring capacitance are
      - 134.0
      - 10.7
 
-The tail mirror cell measures 58.5 µm x 31.7 µm, so no diffusion lies more than about 15 µm from the guard ring (LU.b allows 20 µm). Its reference unit sits at the centre of the middle row. The sizes of the OTA loads, output stage and sinks are placeholders until the OTA schematic fixes them, and the tail mirror's unit size is set again from the VCO's benches.
+The tail mirror cell measures 23.3 µm x 166.2 µm, so no diffusion lies more than about 12 µm from the guard ring (LU.b allows 20 µm). Seven rows of 23 units would be nearly square, but would leave the middle of the array about 25 µm from the ring. The kit's LU.b check would not flag that, because it only finds diffusion islands that lie wholly beyond 20 µm, and every row reaches the ring at its ends. Its reference unit sits at the centre of the middle row. The schematic's XMref is a single 5 µm finger and a unit has two fingers, so the mirror's fingers are 2.5 µm wide. The reference unit then holds the schematic's 5 µm and the 160 output units its 800 µm. The sizes of the OTA loads, output stage and sinks are placeholders until the OTA schematic fixes them, and the tail mirror's unit size is set again from the VCO's benches.

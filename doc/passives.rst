@@ -48,24 +48,24 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
      - Wiring (fF)
    * - vco_bank
      - b0 (1), b1 (2)
-     - 5 µm x 5 µm
-     - 32 µm / 0.13 µm
+     - 6.3 µm x 6.3 µm
+     - 48 µm / 0.13 µm
      - 5 x 6.39 µm, 16.6 kΩ
-     - 169.4 x 106.3
-     - 18005
-     - 339.1
+     - 179.6 x 114.1
+     - 20490
+     - 371.8
    * - vco_mode_capacitor
-     - band (4)
-     - 7.75 µm x 7.75 µm
-     - 80 µm / 0.13 µm
+     - band (2)
+     - 11.4 µm x 11.4 µm
+     - 176 µm / 0.13 µm
      - 5 x 6.39 µm, 16.6 kΩ
-     - 160.8 x 164.3
-     - 26426
-     - 425.3
+     - 160.0 x 193.5
+     - 30964
+     - 399.3
 
-Each switch is made of 4 µm fingers (eight per bank unit, twenty per mode-capacitor unit), and the meander length follows from the unit's height. The bank cell holds one core's bank, so the VCO places it twice. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
+The sizes are those of the VCO schematic's bank and mode-capacitor units. Each switch is made of 4 µm fingers (twelve per bank unit, forty-four per mode-capacitor unit), and the meander length follows from the unit's height. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Its two units sit in a column, which keeps the array closer to square than a row would. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
 
-The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 5 µm plate is 38.3 fF and a 7.75 µm plate 91.3 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 gave:
+The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.4 µm plate 196.8 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 gave:
 
 .. list-table::
    :header-rows: 1
@@ -76,19 +76,19 @@ The differential capacitance of a unit with its switch on is half a plate. By ha
      - Hand, on (fF)
      - Q, on
    * - vco_bank
-     - 26.59
-     - 56.95
-     - 57.45
-     - 15.1
+     - 40.67
+     - 89.96
+     - 90.81
+     - 14.3
    * - vco_mode_capacitor
-     - 86.01
-     - 181.19
-     - 182.67
-     - 15.7
+     - 93.41
+     - 195.19
+     - 196.76
+     - 15.8
 
-The switch width sets the on-state Q against the off-state capacitance. The 7 µm switch first drawn for the bank unit gave a Q of only 3.3 at 28 GHz in a run of the same deck on 2026-12-22 (9.8 fF off, 51.7 fF on), which would have dominated the tank's loss, so the bank's switches are 32 µm and the mode capacitor's 80 µm, each near a Q of 15. The off capacitance that this costs is part of the fixed capacitance of the tank, and the sizes are set again from the VCO's bands bench.
+The switch width sets the on-state Q against the off-state capacitance. The 7 µm switch first drawn for the bank unit gave a Q of only 3.3 at 28 GHz in a run of the same deck on 2026-12-22 (9.8 fF off, 51.7 fF on), which would have dominated the tank's loss, so the first cut's switches were 32 µm in the bank and 80 µm in the mode capacitor, each near a Q of 15. The schematic's units keep about the same ratio of switch width to plate area, and their Q is 14.3 (bank) and 15.8 (mode capacitor) in the run above. The off capacitance that this costs is part of the fixed capacitance of the tank.
 
-A bias resistor loads its plate node when the switch is off, and at 28 GHz a 5 µm plate (about 150 Ω) passes nearly all of that load to the collector. A single 6 µm rppd (3.2 kΩ) would have put about 1 kΩ from each collector to vss through the bank's three plates, against a differential tank resistance near 170 Ω (Q of 12 at 80 pH), which costs about 8 % of the tank's parallel resistance. Each bias resistor is therefore a meander of five segments (16 kΩ), which brings that to under 2 % by the same hand estimate. The meanders and the dummy ring make the arrays large. Both are kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
+A bias resistor loads its plate node when the switch is off, and at 28 GHz a 6.3 µm plate (about 94 Ω) passes nearly all of that load to the collector. A single 6 µm rppd (3.2 kΩ) would put about 1 kΩ from each collector to vss through the bank's three plates, against a differential tank resistance near 145 Ω (Q of 12 at the schematic's Lo of 68.9 pH), which costs about 7 % of the tank's parallel resistance. Each bias resistor is therefore a meander of five segments (16 kΩ), which brings that to under 2 % by the same hand estimate. The meanders and the dummy ring make the arrays large. Both are kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
 
 Unswitched capacitor array
 --------------------------

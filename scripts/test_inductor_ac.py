@@ -33,10 +33,10 @@ class Expression(unittest.TestCase):
         inductance = inductor_ac.loop_inductance(2e-6, 2.1e-6, 15.48e-6, 1) * 1e12
         self.assertAlmostEqual(inductance, 35.24, places=2)
 
-    def test_first_cut_loops(self):
+    def test_schematic_loops(self):
         hand, inductance = bench_hand()
-        self.assertAlmostEqual(inductance["inner_ap"], 40.00, places=2)
-        self.assertAlmostEqual(inductance["outer_1"], 59.99, places=2)
+        self.assertAlmostEqual(inductance["inner_ap"], 34.43, places=2)
+        self.assertAlmostEqual(inductance["outer_1"], 40.74, places=2)
         self.assertAlmostEqual(hand["lo_ph"], 2 * inductance["inner_ap"])
         self.assertAlmostEqual(hand["le_ph"], 2 * inductance["inner_ap"] + 4 * inductance["outer_1"])
 

@@ -34,17 +34,17 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 | npn_quad_u2 | npn_quad | the same with units of Nx = 2 (first cut of the VCO core) |
 | npn_quad_u3 | npn_quad | the same with units of Nx = 3 |
 | npn_quad_u4 | npn_quad | the same with units of Nx = 4 |
-| vco_tail_mirror | current_mirror | sg13_lv_nmos 1 to 80 mirror, 5 µm / 0.5 µm fingers, reference at the centre of three rows |
+| vco_tail_mirror | current_mirror | sg13_lv_nmos 1 to 160 mirror, 2.5 µm / 0.5 µm fingers, reference at the centre of 23 rows of seven units |
 | nmos_switch_7u, nmos_switch_min, pmos_switch_32u | mos_switch | one switch device of 7 µm, 0.15 µm (NMOS) and 32 µm (PMOS) at L = 0.13 µm |
 | ota_input_pair | cc_pair | sg13_lv_nmos pair, 32 µm / 2 µm per device, A B B A over B A A B |
 | ota_load_pair, nmos_pair_min | cc_pair | PMOS pair of 16 µm / 2 µm per device, and a minimum-width NMOS pair |
 | pmos_interdigitated_4u, nmos_interdigitated_1u, nmos_interdigitated_min | interdigitated_pair | A B A B pairs |
 | nmos_mirror_1to4, nmos_mirror_min | current_mirror | a 1 to 4 mirror and a minimum-width 2 to 4 mirror |
 | vco_bank | switched_capacitor | one core's 2-bit bank (b0 one unit, b1 two), plate-switch-plate units with rppd bias, dummy ring |
-| vco_mode_capacitor | switched_capacitor | the mode capacitor Cs, four units switched by band |
+| vco_mode_capacitor | switched_capacitor | half of the mode capacitor Cs, two units switched by band between one pair of collectors |
 | vco_tail_capacitor, cap_array_2bit | cap_array | the 2 pF tail capacitor, and a 1 + 2 unit array of two nets |
 | rppd_bias_8u, rppd_series_4x10u, rppd_parallel_min | rppd_string | rppd strings with end dummies in a substrate ring |
-| inductor_loop_kit, inductor_loop_inner, inductor_loop_outer | inductor_loop | one-turn inductor2 loops at the kit's geometry, L1 (40 pH) and Lh (60 pH), with their own extracted netlists |
+| inductor_loop_kit, inductor_loop_inner, inductor_loop_outer | inductor_loop | one-turn inductor2 loops at the kit's geometry, the first cut's L1 (40 pH) and the schematic's Lh (40.7 pH), with their own extracted netlists |
 
 The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires. A MOS array's units are its gates, and an interdigitated pair is held along its fingers only. `amitilekit check guard-ring --all build/gds` fails where a MOS gate or an HBT lies outside a closed ring of ties (Activ with contacts under Metal1, with a tie's implant). Every MOS array has end dummies with every terminal on the supply and sits inside a substrate ring (NMOS) or an n-well ring (PMOS). The MOS primitives are described in `doc/mos_primitives.rst`, the capacitor and resistor primitives in `doc/passives.rst`, and the inductor loops, their model (`models/inductor.lib`) and the six-loop AC bench (`benches/inductor_ac.sp`, run by `make check-inductor`) in `doc/inductor.rst`. A cell marked passive in `cells.toml` must hold no active device, which the guard-ring check confirms.
 
