@@ -243,7 +243,6 @@ class Startup(unittest.TestCase):
         pieces = [(frequency, amplitude * (index + 1) / (grown + 2)) for index in range(grown)]
         pieces += [(frequency, amplitude)] * settled
         ends = draw(os.path.join(self.folder, f"startup_{band}.txt"), pieces, START_EDGE + 0.1e-9, columns)
-        self.record_end = (ends[-1] - START_EDGE) * 1e9
         return (ends[max(grown - 1, 0)] - START_EDGE) * 1e9
 
     def run_bench(self):
@@ -284,15 +283,15 @@ class Startup(unittest.TestCase):
         self.assertAlmostEqual(figures["low_t_start_ns"], expected, places=6)
 
     def test_reference_frequency(self):
-        for factor, passes in ((1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)):
+        for factor, passes in ((1.099, True), (1.101, False), (0.901, True), (0.899, False)):
             expected = self.draw("mid", 9, frequency=REFERENCE["mid"] * factor)
             figures, notes = self.run_bench()
             if passes:
                 self.assertAlmostEqual(figures["mid_t_start_ns"], expected, places=6, msg=factor)
                 self.assertEqual(notes, [])
             else:
-                self.assertAlmostEqual(figures["mid_t_start_ns"], self.record_end, places=6, msg=factor)
-                self.assertAlmostEqual(figures["t_start_ns"], self.record_end, places=6)
+                self.assertNotIn("mid_t_start_ns", figures, msg=factor)
+                self.assertNotIn("t_start_ns", figures)
                 self.assertEqual(len(notes), 1)
                 self.assertIn("mid band start-up: the settled frequency", notes[0])
 
@@ -302,13 +301,11 @@ class Startup(unittest.TestCase):
             shutil.copy(os.path.join(CASES, "startup.out"), os.path.join(self.folder, "run.log"))
             edit(self.folder, f"run band={band}", {"ratio": ratio})
             figures, notes = self.run_bench()
-            expected = self.expected[band] if passes else self.record_end_of(band)
-            self.assertAlmostEqual(figures[f"{band}_t_start_ns"], expected, places=6, msg=(band, ratio))
+            if passes:
+                self.assertAlmostEqual(figures[f"{band}_t_start_ns"], self.expected[band], places=6, msg=(band, ratio))
+            else:
+                self.assertNotIn(f"{band}_t_start_ns", figures, msg=(band, ratio))
             self.assertEqual(len(notes), 0 if passes else 1)
-
-    def record_end_of(self, band):
-        time, _ = read_wave(os.path.join(self.folder, f"startup_{band}.txt"))
-        return (time[-1] - START_EDGE) * 1e9
 
     def test_cycle_count(self):
         expected = self.draw("high", 0, settled=25)
@@ -316,13 +313,13 @@ class Startup(unittest.TestCase):
         self.assertAlmostEqual(figures["high_t_start_ns"], expected, places=6)
         self.draw("high", 0, settled=24)
         figures, notes = self.run_bench()
-        self.assertAlmostEqual(figures["high_t_start_ns"], self.record_end, places=6)
+        self.assertNotIn("high_t_start_ns", figures)
         self.assertIn("only 24 cycles", notes[0])
 
     def test_never_settles(self):
         self.draw("low", 20, settled=10)
         figures, notes = self.run_bench()
-        self.assertAlmostEqual(figures["low_t_start_ns"], self.record_end, places=6)
+        self.assertNotIn("low_t_start_ns", figures)
         self.assertIn("among the last 20 cycles", notes[0])
 
     def test_least_amplitude(self):
@@ -331,7 +328,7 @@ class Startup(unittest.TestCase):
         self.assertAlmostEqual(figures["low_t_start_ns"], expected, places=6)
         self.draw("low", 3, amplitude=0.0499)
         figures, notes = self.run_bench()
-        self.assertAlmostEqual(figures["low_t_start_ns"], self.record_end, places=6)
+        self.assertNotIn("low_t_start_ns", figures)
         self.assertIn("settled amplitude", notes[0])
 
     def test_run_log_missing(self):
@@ -393,7 +390,6 @@ class Bandswitch(unittest.TestCase):
         pieces = [(old, 0.5)] * 12 + [(new * 1.015, 0.3)] + [(new * 1.015, 0.45)] * extra
         pieces += list(late) + [(new, 0.45)] * 30
         ends = draw(os.path.join(self.folder, f"switch_{start}_{target}.txt"), pieces, CHANGE_EDGE - 11.5 / old)
-        self.record_end = (ends[-1] - CHANGE_EDGE) * 1e9
         self.ends = [(end - CHANGE_EDGE) * 1e9 for end in ends[12:]]
         return self.ends[extra]
 
@@ -447,8 +443,8 @@ class Bandswitch(unittest.TestCase):
     def test_change_that_never_happens(self):
         self.draw("low", "high", 0, frequency=REFERENCE["low"])
         figures, notes = self.run_bench()
-        self.assertAlmostEqual(figures["low_to_high_t_settle_ns"], self.record_end, places=6)
-        self.assertAlmostEqual(figures["t_settle_ns"], self.record_end, places=6)
+        self.assertNotIn("low_to_high_t_settle_ns", figures)
+        self.assertNotIn("t_settle_ns", figures)
         self.assertEqual(len(notes), 1)
         self.assertIn("low to high band change: the settled frequency", notes[0])
 
@@ -456,13 +452,11 @@ class Bandswitch(unittest.TestCase):
         for ratio, passes in ((0.199, True), (0.201, False)):
             edit(self.folder, "run from=mid to=low", {"ratio": ratio})
             figures, notes = self.run_bench()
-            expected = self.expected["mid", "low"] if passes else self.record_end_of("mid", "low")
-            self.assertAlmostEqual(figures["mid_to_low_t_settle_ns"], expected, places=6, msg=ratio)
+            if passes:
+                self.assertAlmostEqual(figures["mid_to_low_t_settle_ns"], self.expected["mid", "low"], places=6, msg=ratio)
+            else:
+                self.assertNotIn("mid_to_low_t_settle_ns", figures, msg=ratio)
             self.assertEqual(len(notes), 0 if passes else 1)
-
-    def record_end_of(self, start, target):
-        time, _ = read_wave(os.path.join(self.folder, f"switch_{start}_{target}.txt"))
-        return (time[-1] - CHANGE_EDGE) * 1e9
 
     def test_change_to_itself(self):
         edit(self.folder, "run from=mid to=high", {"to": "mid"})

@@ -10,6 +10,11 @@ from vco_settle import FREQUENCY_TOLERANCE, Unsettled, cycles, plain_number, rea
 AMPLITUDE_MIN = 0.05
 EVEN_RATIO_MAX = 0.2
 ODD_RATIO_MIN = 0.8
+
+# the npn13G2 self-heating settles over nanoseconds after the enable edge and moves the
+# frequency by up to about 5 %, so start-up only has to land near its band; the bands
+# are at least 28 % apart
+START_BAND_TOLERANCE = 0.10
 BANDS = ("low", "mid", "high")
 MODES = {"low": "even", "mid": "odd", "high": "odd"}
 CODES = ("0", "1", "2", "3")
@@ -134,15 +139,15 @@ def bands(folder, text):
     return lines
 
 
-def settling(folder, run, reference, band, check_frequency):
-    """settling time in ns after the run's edge, and why it is a failing time if it is one"""
+def settling(folder, run, reference, band, check_frequency, band_tolerance):
+    """settling time in ns after the run's edge, or None and the reason that it has none"""
     time, values = read_wave(os.path.join(folder, run["wave"]))
     edge = run["edge_ns"] * 1e-9
     if not time[0] <= edge < time[-1]:
         raise CheckError(f"the edge at {run['edge_ns']:g} ns lies outside the record in {run['wave']}")
     if not reference["f_ghz"] > 0:
         raise CheckError(f"the {band} band's reference frequency {reference['f_ghz']:g} GHz is not positive")
-    failing = (time[-1] - edge) * 1e9
+    failing = None
 
     try:
         seconds, settled_frequency, amplitude = settle_time(cycles(time, values, edge), edge, check_frequency)
@@ -153,7 +158,7 @@ def settling(folder, run, reference, band, check_frequency):
     if amplitude < AMPLITUDE_MIN:
         return failing, f"the settled amplitude {amplitude:g} V is below {AMPLITUDE_MIN:g} V"
     deviation = settled_frequency / (reference["f_ghz"] * 1e9) - 1
-    if abs(deviation) > FREQUENCY_TOLERANCE:
+    if abs(deviation) > band_tolerance:
         return failing, (f"the settled frequency {settled_frequency * 1e-9:.4f} GHz is {deviation:+.2%} off "
                          f"the {band} band's {reference['f_ghz']:g} GHz")
     if not in_mode(band, run["ratio"]):
@@ -168,12 +173,15 @@ def startup(folder, text):
 
     lines, times = [], []
     for band in BANDS:
-        time, reason = settling(folder, runs[band,], references[band,], band, check_frequency=False)
+        time, reason = settling(folder, runs[band,], references[band,], band, check_frequency=False,
+                                band_tolerance=START_BAND_TOLERANCE)
         if reason:
-            lines.append(f"{band} band start-up: {reason}; failing time {time:.3f} ns, the record after the edge")
+            lines.append(f"{band} band start-up: {reason}; no time is given, so the row fails")
+            continue
         lines.append(figure(f"{band}_t_start_ns", time))
         times.append(time)
-    lines.append(figure("t_start_ns", max(times)))
+    if len(times) == len(BANDS):
+        lines.append(figure("t_start_ns", max(times)))
     lines.append(figure("vce_peak_v", max(run["vce_v"] for run in runs.values())))
     return lines
 
@@ -185,13 +193,15 @@ def bandswitch(folder, text):
 
     lines, times = [], []
     for start, target in CHANGES:
-        time, reason = settling(folder, runs[start, target], references[target,], target, check_frequency=True)
+        time, reason = settling(folder, runs[start, target], references[target,], target, check_frequency=True,
+                                band_tolerance=FREQUENCY_TOLERANCE)
         if reason:
-            lines.append(f"{start} to {target} band change: {reason}; "
-                         f"failing time {time:.3f} ns, the record after the edge")
+            lines.append(f"{start} to {target} band change: {reason}; no time is given, so the row fails")
+            continue
         lines.append(figure(f"{start}_to_{target}_t_settle_ns", time))
         times.append(time)
-    lines.append(figure("t_settle_ns", max(times)))
+    if len(times) == len(CHANGES):
+        lines.append(figure("t_settle_ns", max(times)))
     lines.append(figure("vce_peak_v", max(run["vce_v"] for run in runs.values())))
     return lines
 
