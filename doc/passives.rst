@@ -13,7 +13,7 @@ An rppd is a poly body of width w (at least 0.5 µm) and length l under PolyRes,
 Switched capacitor array
 ------------------------
 
-Each unit is differential (plate, switch, plate). The p plate couples p to the drain of an sg13_lv_nmos switch (node n1) and the n plate couples n to its source (node n2), so the plates' top plates face the collectors and their bottom plates face the switch. The switch is a mos_switch array with its end dummies inside its own substrate guard ring, and its gate is the unit's bit. n1 and n2 are each held at vss by an rppd meander, so a gate at vdd turns the switch fully on although both collectors sit at vdd. The two meanders run from the plates' Metal5 landings to a vss line midway between them, so they have the same length.
+Each unit is differential (plate, switch, plate). The p plate couples p to the drain of an sg13_lv_nmos switch (node n1) and the n plate couples n to its source (node n2), so the plates' top plates face the collectors and their bottom plates face the switch. The switch is a mos_switch array with its end dummies inside its own substrate guard ring, and its gate is the unit's bit. n1 and n2 are each held at vss by an rppd resistor, so a gate at vdd turns the switch fully on although both collectors sit at vdd. Each resistor is bias_segments segments in series, a meander when there are more than one. It lies against its plate's Metal5 landing, and a Metal1 riser takes its far end to a vss line midway between the two landings, so both resistors of a unit have the same length. A segment fills the span from landing to vss line unless bias_length_um sets a shorter one.
 
 The units sit on a grid whose core is arranged as in the current mirror. The bit with an odd number of units takes the centre, and every bit takes pairs of positions mirrored through the centre, the smallest bit the innermost pairs. A ring of dummy units surrounds the core. A dummy unit carries both plates, each with its TopMetal1 dropped through TopVia1 onto its own Metal5 and taken to vss.
 
@@ -42,7 +42,7 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
      - Bits (units)
      - Plate
      - Switch
-     - Bias meander
+     - Bias resistor
      - Size (µm)
      - Area (µm²)
      - Wiring (fF)
@@ -50,45 +50,48 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
      - b0 (1), b1 (2)
      - 6.3 µm x 6.3 µm
      - 48 µm / 0.13 µm
-     - 5 x 6.39 µm, 16.6 kΩ
-     - 179.6 x 114.1
-     - 20490
-     - 371.8
+     - 1 x 6.39 µm, 3.32 kΩ
+     - 119.6 x 114.1
+     - 13644
+     - 267.1
    * - vco_mode_capacitor
      - band (2)
      - 11.4 µm x 11.4 µm
      - 176 µm / 0.13 µm
-     - 5 x 6.39 µm, 16.6 kΩ
-     - 160.0 x 193.5
-     - 30964
-     - 399.3
+     - 1 x 1.92 µm, 998 Ω
+     - 124.0 x 193.5
+     - 23998
+     - 333.4
 
-The sizes are those of the VCO schematic's bank and mode-capacitor units. Each switch is made of 4 µm fingers (twelve per bank unit, forty-four per mode-capacitor unit), and the meander length follows from the unit's height. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Its two units sit in a column, which keeps the array closer to square than a row would. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
+The sizes are those of the VCO schematic's bank and mode-capacitor units. Each switch is made of 4 µm fingers (twelve per bank unit, forty-four per mode-capacitor unit), and each bias resistor is one rppd segment 0.5 µm wide, 6.39 µm long in the bank and 1.92 µm long in the mode capacitor. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Its two units sit in a column, which keeps the array closer to square than a row would. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
 
-The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.4 µm plate 196.8 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 gave:
+The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.4 µm plate 196.8 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Off (fF)
+     - Q, off
      - On (fF)
      - Hand, on (fF)
      - Q, on
    * - vco_bank
-     - 40.67
-     - 89.96
+     - 40.46
+     - 51.5
+     - 89.97
      - 90.81
      - 14.3
    * - vco_mode_capacitor
-     - 93.41
-     - 195.19
+     - 93.23
+     - 62.3
+     - 195.20
      - 196.76
      - 15.8
 
 The switch width sets the on-state Q against the off-state capacitance. The 7 µm switch first drawn for the bank unit gave a Q of only 3.3 at 28 GHz in a run of the same deck on 2026-12-22 (9.8 fF off, 51.7 fF on), which would have dominated the tank's loss, so the first cut's switches were 32 µm in the bank and 80 µm in the mode capacitor, each near a Q of 15. The schematic's units keep about the same ratio of switch width to plate area, and their Q is 14.3 (bank) and 15.8 (mode capacitor) in the run above. The off capacitance that this costs is part of the fixed capacitance of the tank.
 
-A bias resistor loads its plate node when the switch is off, and at 28 GHz a 6.3 µm plate (about 94 Ω) passes nearly all of that load to the collector. A single 6 µm rppd (3.2 kΩ) would put about 1 kΩ from each collector to vss through the bank's three plates, against a differential tank resistance near 145 Ω (Q of 12 at the schematic's Lo of 68.9 pH), which costs about 7 % of the tank's parallel resistance. Each bias resistor is therefore a meander of five segments (16 kΩ), which brings that to under 2 % by the same hand estimate. The meanders and the dummy ring make the arrays large. Both are kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
+A bias resistor loads the collector through its plate when the switch is off. The VCO schematic holds each channel node through a single rppd segment, 3.32 kΩ in the bank and 998 Ω in the mode capacitor, instead of a meander of five segments (16.6 kΩ), so that the node settles within a band change. The capacitance of the switch at the channel node shunts the resistor, so the collector sees a parallel resistance well above the bias resistors' own value divided among the plates. The off-state Q in the table above covers every loss of the array with every bit off, in the bias resistors, the switches and the plates. For the bank it amounts to a parallel resistance of 7.2 kΩ between the collectors, which costs about 2 % of a differential tank resistance near 145 Ω (Q of 12 at the schematic's Lo of 68.6 pH). For the mode capacitor with band off it amounts to 3.8 kΩ between the two cores' collectors, which in the odd mode costs about 4 % by the same estimate. In the even mode the mode capacitor carries no differential voltage, and its resistors then load both collectors together, which the check does not cover. The dummy ring makes the arrays large. It is kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
 
 Unswitched capacitor array
 --------------------------

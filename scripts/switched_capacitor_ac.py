@@ -30,7 +30,8 @@ set num_threads=1
 ac lin 1 28g 28g
 let y = i(vp)/(v(p) - v(n))
 let c_off_ff = -imag(y)/(2*pi*28e9)*1e15
-print c_off_ff
+let q_off = imag(y)/real(y)
+print c_off_ff q_off
 alterparam bits=1.2
 reset
 ac lin 1 28g 28g
@@ -76,7 +77,7 @@ def hand_on_ff(plates):
 
 
 def read_figures(output):
-    return inductor_ac.read_figures(output, ("c_off_ff", "c_on_ff", "q_on"))
+    return inductor_ac.read_figures(output, ("c_off_ff", "q_off", "c_on_ff", "q_on"))
 
 
 def compare(measured, expected):
@@ -109,7 +110,8 @@ def main(argv=None):
     pdk_root = os.environ.get("PDK_ROOT")
 
     failed = 0
-    print(f"{'cell':20} {'off (fF)':>9} {'on (fF)':>9} {'hand (fF)':>10} {'deviation':>10} {'Q on':>6}  limit {LIMIT:.0%}")
+    print(f"{'cell':20} {'off (fF)':>9} {'Q off':>6} {'on (fF)':>9} {'hand (fF)':>10} {'deviation':>10} "
+          f"{'Q on':>6}  limit {LIMIT:.0%}")
     for cell in args.cells:
         try:
             if not pdk_root:
@@ -120,7 +122,7 @@ def main(argv=None):
             print(f"{cell:20} FAIL: {error}")
             failed += 1
             continue
-        print(f"{cell:20} {figures['c_off_ff']:9.2f} {figures['c_on_ff']:9.2f} {hand:10.2f} "
+        print(f"{cell:20} {figures['c_off_ff']:9.2f} {figures['q_off']:6.1f} {figures['c_on_ff']:9.2f} {hand:10.2f} "
               f"{deviation:+10.1%} {figures['q_on']:6.1f}  {'pass' if passed else 'FAIL'}")
         failed += not passed
     print(f"switched_capacitor_ac: {len(args.cells) - failed} passed, {failed} failed")

@@ -52,13 +52,15 @@ class Compare(unittest.TestCase):
 
 
 class Output(unittest.TestCase):
-    GOOD = "c_off_ff = 26.6\nc_on_ff = 57.0\nq_on = 15.1\n"
+    GOOD = "c_off_ff = 26.6\nq_off = 48.2\nc_on_ff = 57.0\nq_on = 15.1\n"
 
     def test_figures_are_read(self):
-        self.assertEqual(sc.read_figures(self.GOOD), {"c_off_ff": 26.6, "c_on_ff": 57.0, "q_on": 15.1})
+        self.assertEqual(sc.read_figures(self.GOOD),
+                         {"c_off_ff": 26.6, "q_off": 48.2, "c_on_ff": 57.0, "q_on": 15.1})
 
     def test_missing_twice_garbled_or_error_fails(self):
-        for text in ["c_on_ff = 57.0\nq_on = 15.1\n", self.GOOD + "q_on = 15.1\n",
+        for text in ["c_on_ff = 57.0\nq_on = 15.1\n", self.GOOD.replace("q_off = 48.2\n", ""),
+                     self.GOOD + "q_on = 15.1\n",
                      self.GOOD.replace("57.0", "abc"), self.GOOD + "Error: no such vector\n"]:
             with self.assertRaises(CheckError):
                 sc.read_figures(text)

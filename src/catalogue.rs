@@ -242,6 +242,15 @@ impl<'a> Params<'a> {
         Ok(nm as i64)
     }
 
+    /// a length in um that may be left out, in nm
+    fn optional_length(&mut self, key: &'static str) -> Result<Option<i64>, BuildError> {
+        if self.entry.params.contains_key(key) {
+            self.length(key).map(Some)
+        } else {
+            Ok(None)
+        }
+    }
+
     fn polarity(&mut self) -> Result<Polarity, BuildError> {
         self.taken.insert("polarity");
         match self.entry.params.get("polarity") {
@@ -382,6 +391,7 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             let switch = p.finger()?;
             let switch_units = p.count("switch_units")?;
             let bias_segments = p.count("bias_segments")?;
+            let bias_length = p.optional_length("bias_length_um")?;
             p.finish()?;
             switched_capacitor::generate(&switched_capacitor::Spec {
                 name: &entry.name,
@@ -392,6 +402,7 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
                 switch,
                 switch_units,
                 bias_segments,
+                bias_length,
             })
             .map_err(wrap)
         }

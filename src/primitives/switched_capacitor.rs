@@ -26,6 +26,8 @@ const BIAS_W: i64 = 500;
 /// x of the first bias segment inside a unit, and the pitch of the segments
 const BIAS_X: i64 = 1000;
 const BIAS_PITCH: i64 = 1500;
+/// from a body end to the centre of its head's Metal1
+const BIAS_HEAD: i64 = 280;
 
 /// Grid positions of each device: the device with an odd count takes the centre, then every device takes
 /// pairs of positions mirrored through the centre, the smallest device the innermost pairs.
@@ -115,6 +117,8 @@ pub struct Spec<'a> {
     pub switch_units: usize,
     /// rppd segments in series in each bias resistor, an odd count
     pub bias_segments: usize,
+    /// length of each bias segment, nm; none fills the span from a landing to the vss line
+    pub bias_length: Option<i64>,
 }
 
 /// Vertical positions inside one unit, from its bottom edge (the n bus lies below, the p bus above).
@@ -198,8 +202,19 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     };
     // the bias resistors run from each landing to the vss line in the middle, so they match
     let vss_line = frame.lines[(nets - 1) / 2];
-    let bias_length = frame.landing_p - vss_line - 2 * 280;
-    rppd::check_size(BIAS_W, bias_length)?;
+    let span = frame.landing_p - vss_line - 2 * BIAS_HEAD;
+    let bias_length = spec.bias_length.unwrap_or(span);
+    rppd::check_size(BIAS_W, bias_length)
+        .map_err(|e| ParamError::new("bias_length_um", e.reason))?;
+    if bias_length > span {
+        return Err(ParamError::new(
+            "bias_length_um",
+            format!(
+                "{} nm is longer than the {} nm from a plate landing to the vss line",
+                bias_length, span
+            ),
+        ));
+    }
     let mut line_of: BTreeMap<&str, i64> = BTreeMap::new();
     line_of.insert("vss", vss_line);
     let mut others = frame.lines.iter().filter(|&&y| y != vss_line);
@@ -515,11 +530,11 @@ fn draw_active(
         ),
     );
 
-    // bias meanders, the upper from the p-side stub down to the vss line, the lower from there down to
-    // the n-side stub; only their end heads drop to Metal4
-    let head = 280;
+    // bias resistors, the upper against the p-side landing and the lower against the n-side landing,
+    // each with a Metal1 riser from its far end to the vss line; only their end heads drop to Metal4
     let count = unit.bias_segments;
-    for (side, bottom) in [(0, unit.vss_y + head), (1, landings[0] + head)] {
+    let reach = BIAS_HEAD + unit.bias_length;
+    for (side, bottom) in [(0, landings[1] - reach), (1, landings[0] + BIAS_HEAD)] {
         let segments: Vec<_> = (0..count)
             .map(|i| {
                 let x = dx + BIAS_X + (side * count + i) as i64 * BIAS_PITCH;
@@ -536,14 +551,16 @@ fn draw_active(
             let y = a.center().y;
             cell.rect(layers::METAL1, Rect::new(a.x0, y - 150, b.x1, y + 150));
         }
+        let (top, low) = (segments[0].high, segments[count - 1].low);
+        let (near, far) = if side == 0 { (top, low) } else { (low, top) };
+        let y = unit.vss_y;
+        cell.rect(
+            layers::METAL1,
+            Rect::new(far.x0, far.y0.min(y), far.x1, far.y1.max(y)),
+        );
         // a head alone is too small for the Metal2 and Metal3 of its via stack (M2.d, M3.d)
-        for end in [segments[0].high, segments[count - 1].low] {
-            via_stack(
-                cell,
-                0,
-                3,
-                Rect::centered(end.center().x, end.center().y, 500, 400),
-            );
+        for (x, y) in [(near.center().x, near.center().y), (far.center().x, y)] {
+            via_stack(cell, 0, 3, Rect::centered(x, y, 500, 400));
         }
     }
 }
@@ -562,7 +579,7 @@ mod tests {
         assert!(arrangement(2, 2, &[1, 2]).is_err());
     }
 
-    fn bank(bias_segments: usize) -> Result<Generated, ParamError> {
+    fn bank(bias_segments: usize, bias_length: Option<i64>) -> Result<Generated, ParamError> {
         generate(&Spec {
             name: "bank",
             bits: vec!["b0", "b1"],
@@ -572,12 +589,13 @@ mod tests {
             switch: Finger::new(3500, 130).unwrap(),
             switch_units: 1,
             bias_segments,
+            bias_length,
         })
     }
 
     #[test]
     fn bank_netlist_counts_units_dummies_and_bias() {
-        let g = bank(3).unwrap();
+        let g = bank(3, None).unwrap();
         assert_eq!(g.subckt.ports, ["p", "n", "b0", "b1", "vss"]);
         let named = |prefix: &str| {
             g.subckt
@@ -610,6 +628,50 @@ mod tests {
 
     #[test]
     fn even_meander_is_refused() {
-        assert_eq!(bank(4).unwrap_err().param, "bias_segments");
+        assert_eq!(bank(4, None).unwrap_err().param, "bias_segments");
+    }
+
+    fn bodies(g: &Generated) -> Vec<Rect> {
+        let flat = g.library.flatten(&g.top).unwrap();
+        let mut bodies: Vec<Rect> = flat
+            .on(layers::POLYRES)
+            .iter()
+            .filter_map(|p| p.bbox())
+            .collect();
+        bodies.sort_by_key(|r| (r.x0, r.y0));
+        bodies
+    }
+
+    #[test]
+    fn bias_length_sets_every_segment_and_keeps_its_landing_end() {
+        let full = bodies(&bank(1, None).unwrap());
+        let span = full[0].height();
+        assert!(full.iter().all(|b| b.height() == span));
+
+        let g = bank(1, Some(1920)).unwrap();
+        assert_eq!(g.subckt.count("rppd"), 3 * 2);
+        assert!(g
+            .subckt
+            .devices
+            .iter()
+            .filter(|d| d.model == "rppd")
+            .all(|d| d.params.contains(&("l".into(), "1.92u".into()))));
+        let short = bodies(&g);
+        assert_eq!(short.len(), full.len());
+        // per unit the upper resistor comes first, against the p-side landing
+        for (i, (s, f)) in short.iter().zip(&full).enumerate() {
+            assert_eq!(s.height(), 1920);
+            if i % 2 == 0 {
+                assert_eq!(s.y1, f.y1, "{:?}", s);
+            } else {
+                assert_eq!(s.y0, f.y0, "{:?}", s);
+            }
+        }
+
+        assert!(bank(1, Some(span)).is_ok());
+        for length in [span + 5, 1922, 495] {
+            let err = bank(1, Some(length)).unwrap_err();
+            assert_eq!(err.param, "bias_length_um", "{}: {}", length, err);
+        }
     }
 }
