@@ -1,7 +1,7 @@
 Dual-path inductor
 ==================
 
-The dual-path inductor of the VCO is a star of six one-turn inductor2 loops on TopMetal2. Four inner loops (L1) join the collectors to the symmetry nodes x1 and x2, and two outer loops (Lh) join x1 and x2 to vdd. In the odd mode x1 and x2 are virtual grounds and each core sees Lo = 2 L1. In the even mode both cores drive the outer loops in series and each core sees Le = 2 L1 + 4 Lh. The first cut took Lo = 80 pH and Le = 320 pH from "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-A), so L1 was 40 pH and Lh 60 pH. The VCO schematic (``sch/vco.spice``) sizes the inner loops at w = 6 µm and d = 17.3 µm and the outer loops at w = 2 µm and d = 17.5 µm, which gives L1 = 34.43 pH and Lh = 40.74 pH, so Lo is 68.86 pH and Le is 231.83 pH.
+The dual-path inductor of the VCO is a star of ten one-turn inductor2 loops on TopMetal2. Four inner segments join the collectors to the symmetry nodes x1 and x2, each made of two inner loops (L1) in parallel, and two outer loops (Lh) join x1 and x2 to vdd. In the odd mode x1 and x2 are virtual grounds and each core sees Lo = 2 (L1/2) = L1. In the even mode both cores drive the outer loops in series and each core sees Le = 2 (L1/2) + 4 Lh. The first cut took Lo = 80 pH and Le = 320 pH from "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-A), so each inner segment was 40 pH and Lh 60 pH. The VCO schematic (``sch/vco.spice``) sizes the inner loops at w = 5.5 µm and d = 31.7 µm and the outer loops at the kit's geometry, w = 2 µm and d = 15.48 µm, which gives L1 = 68.63 pH and Lh = 35.24 pH, so Lo is 68.63 pH and Le is 209.61 pH.
 
 .. list-table::
    :header-rows: 1
@@ -14,24 +14,24 @@ The dual-path inductor of the VCO is a star of six one-turn inductor2 loops on T
      - Resistance at 28 GHz (Ω)
      - Capacitance to sub (fF)
      - Q at 28 GHz
-   * - inner_ap, inner_bp, inner_an, inner_bn
-     - ap and x1, bp and x1, an and x2, bn and x2
-     - 6
-     - 17.3
-     - 34.43
-     - 0.524
-     - 11.45
-     - 11.6
+   * - inner_ap_1, inner_ap_2, inner_bp_1, inner_bp_2, inner_an_1, inner_an_2, inner_bn_1, inner_bn_2
+     - ap and x1, bp and x1, an and x2, bn and x2, two loops each
+     - 5.5
+     - 31.7
+     - 68.63
+     - 0.747
+     - 15.64
+     - 16.2
    * - outer_1, outer_2
      - x1 and vdd, vdd and x2
      - 2
-     - 17.5
-     - 40.74
-     - 0.963
-     - 8.36
-     - 7.4
+     - 15.48
+     - 35.24
+     - 0.911
+     - 7.80
+     - 6.8
 
-Every loop has s = 2.1 µm and nr_r = 1. Each diameter is a multiple of 10 nm, which keeps the half diameter on the 5 nm grid as in the kit's own cell. The values in the table follow from the expressions below. The inner loop lies below the kit's smallest diameter for its width, so its cell is not drawn at these sizes (see Layout).
+Every loop has s = 2.1 µm and nr_r = 1. Each diameter is a multiple of 10 nm, which keeps the half diameter on the 5 nm grid as in the kit's own cell. The values in the table follow from the expressions below. The inner loop's diameter lies just above the smallest that the kit's geometry allows at its width (see Layout).
 
 Model
 -----
@@ -106,21 +106,21 @@ The skin-effect factor assumes that the current flows in a shell one skin depth 
    * - Frequency
      - Skin depth (µm)
      - k_skin at w = 2 µm
-     - k_skin at w = 6 µm
+     - k_skin at w = 5.5 µm
    * - 19 GHz
      - 0.66
      - 1.23
-     - 1.77
+     - 1.73
    * - 28 GHz
      - 0.55
      - 1.41
-     - 2.08
+     - 2.04
    * - 36 GHz
      - 0.48
      - 1.54
-     - 2.32
+     - 2.27
 
-The factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC the kit's default loop comes to 0.649 Ω against the kit's estimate of 0.578 Ω. At 28 GHz the inner loops, at w = 6 µm, come to a Q of 11.6, near the Q of 12 assumed in the core_modes_ideal planning run, and the outer loops, at w = 2 µm, to a Q of 7.4. The leads are 60 µm of the 137 µm of an inner loop and of the 125 µm of an outer loop, and they carry 44 % and 48 % of the loss.
+The factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC the kit's default loop comes to 0.649 Ω against the kit's estimate of 0.578 Ω. At 28 GHz the inner loops, at w = 5.5 µm, come to a Q of 16.2, above the Q of 12 assumed in the core_modes_ideal planning run, and the outer loops, at w = 2 µm, to a Q of 6.8. The leads are 60 µm of the 183 µm of an inner loop and of the 118 µm of an outer loop, and they carry 33 % and 51 % of the loss.
 
 Capacitance
 -----------
@@ -131,14 +131,14 @@ The capacitance per unit length to the substrate is the expression for a line ov
 
    C' = \varepsilon \left( 1.15 \frac{w}{h} + 2.80 \left( \frac{t}{h} \right)^{0.222} \right)
 
-The height h = 11.23 µm is the sum of the layer thicknesses in Section 2.16 of the process specification from the silicon under the shallow trench isolation to the bottom of TopMetal2, because the keep-out square blocks Activ and every fill. The permittivity of 4.11 ε0 follows from the TopMetal2 to TopMetal1 area capacitance CATOPMET2 of 13 aF/µm² (Section 2.17) over their spacing TILTM2 of 2.8 µm. The turn takes C' at width w, which is 83.5 aF/µm with 7.5 aF/µm of area at w = 2 µm and 98.4 aF/µm with 22.4 aF/µm of area at w = 6 µm. The two leads run 2.1 µm apart and are counted as one strip of width 2w + s (98.7 aF/µm at w = 2 µm, 128.6 aF/µm at w = 6 µm). The total is split equally between LA and LB.
+The height h = 11.23 µm is the sum of the layer thicknesses in Section 2.16 of the process specification from the silicon under the shallow trench isolation to the bottom of TopMetal2, because the keep-out square blocks Activ and every fill. The permittivity of 4.11 ε0 follows from the TopMetal2 to TopMetal1 area capacitance CATOPMET2 of 13 aF/µm² (Section 2.17) over their spacing TILTM2 of 2.8 µm. The turn takes C' at width w, which is 83.5 aF/µm with 7.5 aF/µm of area at w = 2 µm and 96.5 aF/µm with 20.5 aF/µm of area at w = 5.5 µm. The two leads run 2.1 µm apart and are counted as one strip of width 2w + s (98.7 aF/µm at w = 2 µm, 124.8 aF/µm at w = 5.5 µm). The total is split equally between LA and LB.
 
 The sub terminal is taken as an ideal ground. The substrate resistance under the loop is not modelled.
 
 Coupling between loops
 ----------------------
 
-Each loop is a separate device inside its own keep-out square, 60 µm wider than the loop and at least 79.5 µm across, so two abutting loops are at least 79.5 µm apart from centre to centre. At that distance each turn acts as a magnetic dipole of area π r², where r = (d + 2w) / (2 cos 22.5°) is the radius of the circle through the outer corners of the turn (15.86 µm for an inner loop and 11.64 µm for an outer loop). Two coplanar dipoles at a distance D couple by
+Each loop is a separate device inside its own keep-out square, 60 µm wider than the loop, which makes it 102.7 µm across for an inner loop and 79.5 µm for an outer loop. Two abutting loops are half the sum of their keep-out widths apart from centre to centre, which is 102.7 µm for two inner loops, 91.1 µm for an inner and an outer loop and 79.5 µm for two outer loops. At that distance each turn acts as a magnetic dipole of area π r², where r = (d + 2w) / (2 cos 22.5°) is the radius of the circle through the outer corners of the turn (23.11 µm for an inner loop and 10.54 µm for an outer loop). Two coplanar dipoles at a distance D couple by
 
 .. math::
 
@@ -151,18 +151,18 @@ Each loop is a separate device inside its own keep-out square, 60 µm wider than
      - M (fH)
      - k
    * - inner and inner
-     - 124
-     - 0.36 %
+     - 260
+     - 0.38 %
    * - inner and outer
-     - 67
-     - 0.18 %
+     - 78
+     - 0.16 %
    * - outer and outer
-     - 36
-     - 0.09 %
+     - 24
+     - 0.07 %
 
-With every pair at the smallest spacing and every sign adverse, the couplings change Lo by at most 1.28 pH (1.9 %) and Le by at most 1.96 pH (0.8 %). Both are small against the model's own uncertainty and well inside the limit of the AC bench, so k_odd, k_even,1 and k_even,2 of equations (6) and (7) of the reference (Section II-B) are stated as zero.
+With every pair at the smallest spacing and every sign adverse, the two loops of each inner segment included, the couplings change Lo by at most 2.44 pH (3.6 %) and Le by at most 3.16 pH (1.5 %). Both are small against the model's own uncertainty and inside the limit of the AC bench, so k_odd, k_even,1 and k_even,2 of equations (6) and (7) of the reference (Section II-B) are stated as zero.
 
-The dipole estimate covers the turns. The two leads of a loop carry opposite currents w + s apart (4.1 µm at w = 2 µm, 8.1 µm at w = 6 µm) and couple weakly to anything but the leads of a neighbouring loop running end to end with them, which happens when two loops face each other port to port. For that case the mutual inductance of parallel straight filaments gives 0.78 pH at zero gap (k near 2 % for two outer loops) and 0.05 pH at a gap of 10 µm for leads at w = 2 µm, and 1.46 pH (k near 4 % for two inner loops) and 0.19 pH for leads at w = 6 µm. Loops that face each other port to port are therefore placed with a gap of at least 10 µm between their keep-out squares.
+The dipole estimate covers the turns. The two leads of a loop carry opposite currents w + s apart (4.1 µm at w = 2 µm, 7.6 µm at w = 5.5 µm) and couple weakly to anything but the leads of a neighbouring loop running end to end with them, which happens when two loops face each other port to port. For that case the mutual inductance of parallel straight filaments gives 0.78 pH at zero gap (k near 2 % for two outer loops) and 0.05 pH at a gap of 10 µm for leads at w = 2 µm, and 1.38 pH (k near 2 % for two inner loops) and 0.17 pH for leads at w = 5.5 µm. Loops that face each other port to port are therefore placed with a gap of at least 10 µm between their keep-out squares.
 
 Comparison with the reference
 -----------------------------
@@ -178,15 +178,15 @@ The reference models its four-port inductor with the elements of its Table I (Se
      - Realised by
    * - Lo, Le (Section II-A)
      - 80 pH, 320 pH
-     - 2 L1 and 2 L1 + 4 Lh (68.86 pH, 231.83 pH)
+     - L1 and L1 + 4 Lh (68.63 pH, 209.61 pH)
      - the star, checked by the AC bench
    * - L_S,PP = L_S,NN
      - 53.53 pH, 159.63 pH
-     - L1 and L1 + 2 Lh (115.91 pH)
-     - one inner loop, or one inner loop and an outer loop carrying both cores' current
+     - L1/2 and L1/2 + 2 Lh (34.32 pH, 104.80 pH)
+     - one inner segment, or one inner segment and an outer loop carrying both cores' current
    * - R_S,PP = R_S,NN
      - 0.092 Ω, 0.26 Ω
-     - R1 and R1 + 2 Rh (2.45 Ω) at 28 GHz
+     - R1/2 and R1/2 + 2 Rh (0.37 Ω, 2.20 Ω) at 28 GHz
      - series resistance of the same loops
    * - L_S,PN
      - 218 pH, 375 pH
@@ -202,12 +202,12 @@ The reference models its four-port inductor with the elements of its Table I (Se
      - negligible in the reference
    * - C_P = C_N
      - 5.3 fF, 15 fF
-     - 5.73 fF in both modes
-     - half of an inner loop's capacitance at each collector
+     - 15.64 fF in both modes
+     - half of each of the two inner loops at each collector
    * - C_X
      - 25 fF, 47 fF
-     - 15.6 fF in both modes
-     - half of two inner loops and one outer loop at x1 and at x2
+     - 35.2 fF in both modes
+     - half of four inner loops and one outer loop at x1 and at x2
    * - C_XP = C_XN
      - 10 aF, 10 aF
      - not modelled
@@ -252,9 +252,9 @@ The reference models its four-port inductor with the elements of its Table I (Se
 AC bench
 --------
 
-``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.1 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
+``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
 
-``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the inductance expression independently in Python for each loop of the deck and fails unless both figures agree with the hand values within 5 %. The figures below are from ``make check-inductor`` of 2026-12-22.
+``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the inductance expression independently in Python for each loop of the deck, takes the two loops of each inner segment in parallel and fails unless both figures agree with the hand values within 5 %. The figures below are from ``make check-inductor`` of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -264,17 +264,17 @@ AC bench
      - Hand (pH)
      - Deviation
    * - lo_ph
-     - 68.854
-     - 68.857
+     - 68.630
+     - 68.633
      - −0.004 %
    * - le_ph
-     - 231.712
-     - 231.829
-     - −0.050 %
+     - 209.358
+     - 209.605
+     - −0.118 %
 
-The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run and a missing ngspice. Each of these must fail.
+The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, the loops of each inner segment in series instead of in parallel, a deck without one loop of a pair, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run and a missing ngspice. Each of these must fail.
 
-The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. In ``make check-inductor`` of 2026-12-22 the own netlists held 8.233 fF, 8.632 fF and 8.694 fF against the model's 7.797 fF, 8.281 fF and 8.355 fF (kit, inner and outer loop).
+The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. In ``make check-inductor`` of 2026-12-22 the own netlists held 8.233 fF, 15.021 fF and 8.233 fF against the model's 7.797 fF, 15.641 fF and 7.797 fF (kit, inner and outer loop).
 
 Layout
 ------
@@ -285,28 +285,32 @@ The loops are drawn by the crate's inductor_loop primitive in the kit's one-turn
    :header-rows: 1
 
    * - Cell
+     - w (µm)
      - d (µm)
      - Loop across the flats (µm)
      - Marker across the flats (µm)
      - Cell with its tie ring (µm)
    * - inductor_loop_kit
+     - 2
      - 15.48
      - 19.48
      - 79.48
      - 82.48 x 83.48
    * - inductor_loop_inner
-     - 17.23
-     - 21.23
-     - 81.23
-     - 84.23 x 85.23
+     - 5.5
+     - 31.7
+     - 42.7
+     - 102.7
+     - 105.7 x 106.7
    * - inductor_loop_outer
-     - 17.5
-     - 21.5
-     - 81.5
-     - 84.5 x 85.5
+     - 2
+     - 15.48
+     - 19.48
+     - 79.48
+     - 82.48 x 83.48
 
-inductor_loop_outer is the schematic's outer loop (w = 2 µm, d = 17.5 µm). inductor_loop_inner stays at the first cut's w = 2 µm and d = 17.23 µm (40.00 pH), because the schematic's inner loop cannot be drawn in the kit's geometry. Both leads and the space between them, 2w + s = 14.1 µm at w = 6 µm, must fit on the inner bottom flat of the octagon, which is d (√2 − 1) long, so a loop 6 µm wide needs d of at least 34.04 µm. The kit's inductor2 PCell raises a smaller d to 34.08 µm for that width, and the primitive refuses d = 17.3 µm with the parameter's name (34.06 µm is the smallest it draws on the 5 nm grid). The open row unbuilt:vco:cell:inner_loop in signoff/pending records this.
+inductor_loop_inner is the schematic's inner loop (w = 5.5 µm, d = 31.7 µm), of which the schematic holds eight. Both leads and the space between them, 2w + s = 13.1 µm, must fit on the inner bottom flat of the octagon, which is d (√2 − 1) long, so a loop 5.5 µm wide needs d of at least 31.63 µm, and the primitive refuses a smaller d with the parameter's name. inductor_loop_outer is the schematic's outer loop, which is the kit's geometry, so it holds the same layout as inductor_loop_kit under the name that the block layout will use for Lh. Each is a top cell of its own in the block GDS and is checked on its own.
 
 For the kit's geometry the drawn TopMetal2 differs from the kit's own cell by 0.11 µm² of area, and its marker is 79.48 µm across against the kit's 79.50 µm. In ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22 all three loops passed drc, passed lvs in the kit's KLayout deck (one inductor2 with w, s and d as drawn) and passed pex with their own extracted netlists.
 
-Magic reads a loop as a plain wire and finds about 1 fF on it, so the loop's parasitic netlist is the project's own. It holds the inductor2 device with ``substrate_cap=0`` and half of the loop's capacitance to sub at each lead, from the drawn TopMetal2 polygon at 3.233 aF/µm² of area and 31.175 aF/µm of edge, the values of the kit's Magic extraction. That gives 8.23 fF for the kit's loop, 8.63 fF for the inner loop and 8.69 fF for the outer loop, against 7.80 fF, 8.28 fF and 8.36 fF from the model's own expression above. The capacitance is therefore held once, in the explicit capacitors, and never again in the model.
+Magic reads a loop as a plain wire and finds about 1 fF on it, so the loop's parasitic netlist is the project's own. It holds the inductor2 device with ``substrate_cap=0`` and half of the loop's capacitance to sub at each lead, from the drawn TopMetal2 polygon at 3.233 aF/µm² of area and 31.175 aF/µm of edge, the values of the kit's Magic extraction. That gives 8.23 fF for the kit's loop and the outer loop and 15.02 fF for the inner loop, against 7.80 fF and 15.64 fF from the model's own expression above. The capacitance is therefore held once, in the explicit capacitors, and never again in the model.

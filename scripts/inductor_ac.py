@@ -8,7 +8,8 @@ import subprocess
 import sys
 
 LIMIT = 0.05
-LOOPS = ("inner_ap", "inner_bp", "inner_an", "inner_bn", "outer_1", "outer_2")
+SEGMENTS = ("inner_ap", "inner_bp", "inner_an", "inner_bn")
+LOOPS = tuple(f"{segment}_{i}" for segment in SEGMENTS for i in (1, 2)) + ("outer_1", "outer_2")
 FIGURES = ("lo_ph", "le_ph")
 LOOP_PARAMETERS = ("w", "s", "d", "nr_r")
 SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
@@ -70,8 +71,12 @@ def hand_values(loops):
     inductance = {name: loop_inductance(p["w"], p["s"], p["d"], p["nr_r"]) * 1e12
                   for name, p in loops.items()}
 
+    # each inner segment is two loops in parallel without coupling
+    segment = {name: 1 / (1 / inductance[f"{name}_1"] + 1 / inductance[f"{name}_2"])
+               for name in SEGMENTS}
+
     # the odd mode leaves x1 and x2 at vdd, the even mode carries 2 I in each outer loop
-    lo = inductance["inner_ap"] + inductance["inner_an"]
+    lo = segment["inner_ap"] + segment["inner_an"]
     le = lo + 2 * (inductance["outer_1"] + inductance["outer_2"])
     return {"lo_ph": lo, "le_ph": le}, inductance
 
@@ -152,12 +157,12 @@ def main(argv=None):
         return 1
 
     for name in LOOPS:
-        print(f"{name:9} d = {loops[name]['d'] * 1e6:.3f} um  L = {inductance[name]:.2f} pH")
-    print(f"{'figure':9} {'bench':>10} {'hand':>10} {'deviation':>10}  limit {LIMIT:.0%}")
+        print(f"{name:11} d = {loops[name]['d'] * 1e6:.3f} um  L = {inductance[name]:.2f} pH")
+    print(f"{'figure':11} {'bench':>10} {'hand':>10} {'deviation':>10}  limit {LIMIT:.0%}")
     rows = compare(bench, hand)
     for name, measured, expected, deviation, passed in rows:
         verdict = "pass" if passed else "FAIL"
-        print(f"{name:9} {measured:10.3f} {expected:10.3f} {deviation:+10.3%}  {verdict}")
+        print(f"{name:11} {measured:10.3f} {expected:10.3f} {deviation:+10.3%}  {verdict}")
     if all(row[4] for row in rows):
         print("inductor_ac: pass")
         return 0

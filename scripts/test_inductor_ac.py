@@ -35,10 +35,21 @@ class Expression(unittest.TestCase):
 
     def test_schematic_loops(self):
         hand, inductance = bench_hand()
-        self.assertAlmostEqual(inductance["inner_ap"], 34.43, places=2)
-        self.assertAlmostEqual(inductance["outer_1"], 40.74, places=2)
-        self.assertAlmostEqual(hand["lo_ph"], 2 * inductance["inner_ap"])
-        self.assertAlmostEqual(hand["le_ph"], 2 * inductance["inner_ap"] + 4 * inductance["outer_1"])
+        self.assertEqual(len(inductance), 10)
+        self.assertAlmostEqual(inductance["inner_ap_1"], 68.63, places=2)
+        self.assertAlmostEqual(inductance["outer_1"], 35.24, places=2)
+        # two loops of L1 in parallel on each side of the core
+        self.assertAlmostEqual(hand["lo_ph"], inductance["inner_ap_1"])
+        self.assertAlmostEqual(hand["le_ph"], inductance["inner_ap_1"] + 4 * inductance["outer_1"])
+
+    def test_unequal_pair_is_taken_in_parallel(self):
+        with open(BENCH) as deck:
+            loops = inductor_ac.read_loops(deck.read())
+        loops["inner_ap_2"]["d"] = 40e-6
+        hand, inductance = inductor_ac.hand_values(loops)
+        a, b = inductance["inner_ap_1"], inductance["inner_ap_2"]
+        self.assertGreater(b, a)
+        self.assertAlmostEqual(hand["lo_ph"], a * b / (a + b) + a / 2)
 
     def test_spice_numbers(self):
         self.assertAlmostEqual(inductor_ac.spice_number("15.48u"), 15.48e-6)
@@ -50,26 +61,33 @@ class Expression(unittest.TestCase):
 
 
 class Limits(unittest.TestCase):
-    hand = {"lo_ph": 80.0, "le_ph": 320.0}
+    def setUp(self):
+        self.hand = bench_hand()[0]
+        self.lo, self.le = self.hand["lo_ph"], self.hand["le_ph"]
 
     def verdicts(self, lo, le):
         return [row[4] for row in inductor_ac.compare({"lo_ph": lo, "le_ph": le}, self.hand)]
 
     def test_inside_limit(self):
-        self.assertEqual(self.verdicts(80.0 * 1.0499, 320.0 * 0.9501), [True, True])
+        self.assertEqual(self.verdicts(self.lo * 1.0499, self.le * 0.9501), [True, True])
 
     def test_just_past_limit_each_side(self):
-        self.assertEqual(self.verdicts(80.0 * 1.0501, 320.0), [False, True])
-        self.assertEqual(self.verdicts(80.0 * 0.9499, 320.0), [False, True])
-        self.assertEqual(self.verdicts(80.0, 320.0 * 1.0501), [True, False])
-        self.assertEqual(self.verdicts(80.0, 320.0 * 0.9499), [True, False])
+        lo, le = self.lo, self.le
+        self.assertEqual(self.verdicts(lo * 1.0501, le), [False, True])
+        self.assertEqual(self.verdicts(lo * 0.9499, le), [False, True])
+        self.assertEqual(self.verdicts(lo, le * 1.0501), [True, False])
+        self.assertEqual(self.verdicts(lo, le * 0.9499), [True, False])
 
     def test_swapped_modes(self):
-        self.assertEqual(self.verdicts(320.0, 80.0), [False, False])
+        self.assertEqual(self.verdicts(self.le, self.lo), [False, False])
 
     def test_factor_of_two(self):
-        self.assertEqual(self.verdicts(160.0, 640.0), [False, False])
-        self.assertEqual(self.verdicts(40.0, 160.0), [False, False])
+        self.assertEqual(self.verdicts(2 * self.lo, 2 * self.le), [False, False])
+        self.assertEqual(self.verdicts(self.lo / 2, self.le / 2), [False, False])
+
+    def test_inner_pairs_in_series(self):
+        # each inner segment 2 L1 instead of L1 / 2
+        self.assertEqual(self.verdicts(4 * self.lo, self.le + 3 * self.lo), [False, False])
 
 
 class Figures(unittest.TestCase):
@@ -95,6 +113,12 @@ class Deck(unittest.TestCase):
     def test_missing_loop(self):
         with self.assertRaisesRegex(CheckError, "outer_2"):
             inductor_ac.read_loops(case("missing_loop.sp"))
+
+    def test_missing_partner_loop(self):
+        with open(BENCH) as deck:
+            lines = [line for line in deck if not line.startswith("Xinner_bn_2 ")]
+        with self.assertRaisesRegex(CheckError, "inner_bn_2"):
+            inductor_ac.read_loops("".join(lines))
 
     def test_unstated_diameter(self):
         deck = case("missing_loop.sp") + "Xouter_2 vdd x2 sub inductor2 w=2u s=2.1u nr_r=1\n"

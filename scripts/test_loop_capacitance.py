@@ -7,7 +7,7 @@ from contextlib import redirect_stdout
 import loop_capacitance as lc
 from inductor_ac import CheckError
 
-LINE = "XL1 LA LB sub inductor2 w=2u s=2.1u d=17.23u nr_r=1 substrate_cap=0\n"
+LINE = "XL1 LA LB sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 substrate_cap=0\n"
 
 
 def run_main(*argv):
@@ -35,13 +35,13 @@ class Compare(unittest.TestCase):
 
 class Inputs(unittest.TestCase):
     def test_sizes_come_from_the_inductor2_line(self):
-        self.assertEqual(lc.loop_sizes(".subckt l LA LB sub\n" + LINE), "w=2u s=2.1u d=17.23u nr_r=1")
+        self.assertEqual(lc.loop_sizes(".subckt l LA LB sub\n" + LINE), "w=5.5u s=2.1u d=31.7u nr_r=1")
 
     def test_missing_line_or_size_is_an_error(self):
         with self.assertRaises(CheckError):
             lc.loop_sizes("CLA LA sub 4f\n")
         with self.assertRaises(CheckError):
-            lc.loop_sizes(LINE.replace(" d=17.23u", ""))
+            lc.loop_sizes(LINE.replace(" d=31.7u", ""))
 
     def test_figures_missing_twice_or_garbled_are_errors(self):
         good = "own_ff = 8.2\nmodel_ff = 7.8\n"

@@ -513,7 +513,12 @@ mod tests {
     #[test]
     fn sizes_outside_the_family_are_refused_by_name() {
         let (w, s, d) = KIT;
-        for (w, s, d) in [KIT, (MIN_WIDTH, s, 14_730), (MAX_WIDTH, s, 150_000)] {
+        for (w, s, d) in [
+            KIT,
+            (MIN_WIDTH, s, 14_730),
+            (5500, s, 31_630),
+            (MAX_WIDTH, s, 150_000),
+        ] {
             assert!(generate("loop", w, s, d).is_ok(), "w {} s {} d {}", w, s, d);
         }
         assert!(generate("loop", w, s, MAX_DIAMETER).is_ok());
@@ -526,6 +531,7 @@ mod tests {
             (w, 2105, d, "s"),
             (w, -2100, d, "s"),
             (w, s, 14_720, "d"),
+            (5500, s, 31_620, "d"),
             (w, s, 15_485, "d"),
             (w, s, 0, "d"),
             (w, s, -20_000, "d"),

@@ -1,12 +1,17 @@
-dual-path inductor of six inductor2 loops, even and odd mode inductance at 1 GHz
+dual-path inductor of ten inductor2 loops, even and odd mode inductance at 1 GHz
 .include ../models/inductor.lib
 
+* each inner segment is two loops in parallel
 .subckt dual_path ap an bp bn vdd sub
-Xinner_ap ap x1 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
-Xinner_bp bp x1 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
-Xinner_an an x2 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
-Xinner_bn bn x2 sub inductor2 w=2u s=2.1u d=17.23u nr_r=1
-Xouter_1 x1 vdd sub inductor2 w=2u s=2.1u d=24.22u nr_r=1
+Xinner_ap_1 ap x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
+Xinner_ap_2 ap x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
+Xinner_bp_1 bp x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
+Xinner_bp_2 bp x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
+Xinner_an_1 an x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
+Xinner_an_2 an x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
+Xinner_bn_1 bn x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
+Xinner_bn_2 bn x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
+Xouter_1 x1 vdd sub inductor2 w=2u s=2.1u d=15.48u nr_r=1
 .ends dual_path
 
 * even mode, bp in phase with ap
@@ -29,7 +34,7 @@ set numdgt=7
 ac lin 1 1g 1g
 
 * each collector takes 1 A, so v(ap) - v(an) is the differential impedance.
-* at 1 GHz the loop capacitance lowers either reading by less than 0.1 %.
+* at 1 GHz the loop capacitance lowers either reading by less than 0.2 %.
 let lo_ph = imag(v(ap_odd) - v(an_odd))/(2*3.14159265358979*1e9)*1e12
 let le_ph = imag(v(ap_even) - v(an_even))/(2*3.14159265358979*1e9)*1e12
 print lo_ph
