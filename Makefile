@@ -5,7 +5,7 @@ BIN := target/release/amitilekit
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 cell_list = $(shell $(BIN) list --block $(1))
 
-.PHONY: all blocks check-centroid check-guard-ring check-inductor check-capacitors test signoff bench-build clean
+.PHONY: all blocks check-centroid check-guard-ring check-inductor check-capacitors vco-units test signoff bench-build clean
 
 all: $(BIN)
 	@$(MAKE) --no-print-directory blocks
@@ -40,6 +40,24 @@ check-inductor: all
 check-capacitors: all
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_switched_capacitor_ac.py'
 	$(PYTHON_EXE) scripts/switched_capacitor_ac.py build/switched_capacitor_ac $(shell $(BIN) list --primitive switched_capacitor)
+
+# capacitance of the vco schematic's switched and tuned parts at tt, for the datasheet
+NGSPICE_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+vco-units:
+	mkdir -p build/vco_units
+	{ echo "* vco units at tt"; \
+	  echo ".lib $(NGSPICE_KIT)/models/cornerMOSlv.lib mos_tt"; \
+	  echo ".lib $(NGSPICE_KIT)/models/cornerRES.lib res_typ"; \
+	  echo ".lib $(NGSPICE_KIT)/models/cornerCAP.lib cap_typ"; \
+	  echo ".param vdd=1.2"; \
+	  echo ".include ../../sch/vco.spice"; \
+	  echo ".control"; \
+	  echo "pre_osdi $(NGSPICE_KIT)/osdi/psp103.osdi"; \
+	  echo "pre_osdi $(NGSPICE_KIT)/osdi/r3_cmc.osdi"; \
+	  echo ".endc"; \
+	  tail -n +2 benches/vco_units.sp; } > build/vco_units/run.sp
+	cd build/vco_units && ngspice -b run.sp > run.out 2>&1
+	grep -E '^[a-z_]+ = ' build/vco_units/run.out
 
 signoff: all
 	signoff run signoff/vco.toml

@@ -16,7 +16,7 @@ The table below lists the failing cases found in the first release plan before d
      - Every collector sits at vdd, so an NMOS mode switch placed straight between two collectors has no gate drive. A 7 µm / 0.13 µm sg13_lv_nmos there reads about 1e10 Ω at tt and 7e8 Ω at slow_hot, the core stays in the even mode and the mid and high bands never appear.
      - high
      - Each mode switch is a differential unit (plate, switch, plate) whose channel is biased to vss through rppd, with a PMOS switch near 31 µm as the alternative. The switch and plate capacitance is counted in the fixed budget.
-     - Pre-layout bench with transistor switches at the three corners, printing the selected mode and the mode margin, then the bands bench on the extracted VCO. Not built yet.
+     - The bands bench (benches/vco_bands.sp) on the schematic at tt, slow_hot and fast_cold, which checks the mode of every state, and the mode margin printed by the startup bench (benches/vco_startup.sp), both in ``signoff run signoff/vco.toml``. The bands bench on the extracted VCO is not built yet.
    * - R2
      - The OTA input pair was sized from one device's threshold sigma instead of the pair difference. At 16 µm × 1 µm the pair alone gives 1.38 mV sigma, or 4.1 mV at 3 sigma, which is past the 3 mV limit before the loads are counted.
      - high
@@ -30,18 +30,18 @@ The table below lists the failing cases found in the first release plan before d
    * - R4
      - The smallest center-tapped coil of the kit (inductor3, two turns) is 221.5 pH, more than five times the 40 pH L1 segment of the first cut. A coil that passes LVS would put every band far below its target.
      - high
-     - The inductor is six one-turn inductor2 loops in a star, four as L1 segments and two as the outer halves. The kit's one-turn loop is near 33 pH.
-     - The inductor_loop cells (the kit's loop, L1 and Lh), which pass drc, lvs in the kit's KLayout deck and pex with their own extraction in ``signoff run signoff/vco.toml`` of 2026-12-22, and ``make check-inductor``, which compares the AC bench's Lo and Le with hand values (79.99 pH against 80.00 pH, 319.81 pH against 319.95 pH).
+     - The inductor is one-turn inductor2 loops in a star, L1 segments and two outer halves. The kit's one-turn loop is near 33 pH. Since row V1 each L1 segment is two loops in parallel, ten loops in all.
+     - The inductor_loop cells (the kit's loop, L1 and Lh), which pass drc, lvs in the kit's KLayout deck and pex with their own extraction in ``signoff run signoff/vco.toml`` of 2026-12-22, and ``make check-inductor``, which compares the AC bench's Lo and Le with hand values (68.630 pH against 68.633 pH for Lo, 209.358 pH against 209.605 pH for Le, with the loops of the schematic).
    * - R5
      - Magic reads a loop's TopMetal2 as ordinary metal and merges ap, bp, x1, an, bn, x2 and vdd into one net, so collector capacitance taken from its netlist lands on vdd. Losing 10 fF per collector raises the bands by 0.17 to 0.37 GHz while a comparison of totals still passes.
      - high
-     - The own extraction runs Magic on a copy of the block GDS with the loops' TopMetal2 removed and their ports labelled. It then adds the six loop devices and their substrate capacitance.
+     - The own extraction runs Magic on a copy of the block GDS with the loops' TopMetal2 removed and their ports labelled. It then adds the loop devices and their substrate capacitance.
      - Collector capacitance of the own extraction compared once with a hand estimate of the collector bus, and signoff pex accepting the netlist. Not built yet. ``signoff run signoff/vco.toml`` runs pex on the quad cells only.
    * - R6
      - The bank and varactor are in Ct for every band while Cs is added in the mid band only, so the mid band's fractional span is 244/404 of the high band's. Tuning capacitance sized for 12 % in the low band (52 fF) leaves the mid band 1.81 GHz at tt and fails mid_band_tuning.
      - high
      - The tuning capacitance is sized from the mid band with corner margin, at least 65 fF at the first-cut values. The span of each band is stated.
-     - bands bench at every corner. Not built yet.
+     - The bands bench at tt, slow_hot and fast_cold on the schematic, whose spans are stated in the VCO document (least span 2.53 GHz in the low band, 3.05 GHz in the mid band and 5.01 GHz in the high band, all at fast_cold).
    * - R7
      - The guard-ring list left out the mode switches, varactors, bank switches and tail enable switch. The clean VCO then fails the guard-ring check, so the missing_guard_ring fault cannot turn a pass into a fail.
      - medium
@@ -51,17 +51,17 @@ The table below lists the failing cases found in the first release plan before d
      - The bank step grows by 10 % at cap wcs while the varactor swing drops about 15 % at slow_hot and about 40 % at the fast and hot crossing. A varactor that only just spans one bank step at tt leaves gaps near 190 MHz in the mid band.
      - medium
      - The varactor swing is 1.3 to 1.5 bank steps at tt, confirmed on the bands bench at the corners and crossings. A varactor bias that tracks the threshold voltage is the fallback.
-     - Overlap figures of the bands bench at every corner, and at the crossings outside CI. Not built yet.
+     - Overlap figures of the bands bench at tt, slow_hot and fast_cold on the schematic (least overlap 411 MHz, in the low band at fast_cold). The crossings are not run yet.
    * - P1
      - In the core_modes_ideal planning run, a bipolar core with loop gain near 10 stayed in the even mode with odd switches of 500 Ω, the on-resistance chosen in "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-D).
      - high
      - The switches are sized for 100 Ω at slow_hot, and the mode margin is a bench figure.
-     - As for R1. Not built yet.
+     - The mode margin of the startup bench (the odd mode holds up to 2.6 times the odd switches' on-resistance of 92 Ω at slow_hot) and the mode check of every state of the bands bench, both in ``signoff run signoff/vco.toml``.
    * - P2
      - In a symmetric circuit the new mode after a band change grows from rounding error, taking 1.27 ns in the band_change_ideal planning run against 0.70 ns with the tank's thermal noise as a seed. trnoise does not repeat under a fixed seed in this ngspice, so a gate built on it would not repeat either.
      - high
      - Every VCO transient bench is seeded with trrandom Gaussian sources sized to the tank's thermal noise. Phase noise uses trrandom sources sized against .noise, stated as a stand-in for trnoise.
-     - Two runs of each transient bench at one corner giving identical figures, and the phase-noise method compared once with Leeson's expression. Not built yet.
+     - Two runs of the bands, startup and bandswitch benches at tt gave identical figures, as the VCO document records. The phase-noise bench and its comparison with Leeson's expression are not built yet.
    * - P3
      - The quad_hbt_shrunk fault (one HBT of the quad at Nx = 1) does not stop start-up in an ideal-element planning run, 0.33 ns against 0.36 ns intact. The tail current divides by emitter area and the loop gain stays near 10.
      - medium
@@ -71,17 +71,17 @@ The table below lists the failing cases found in the first release plan before d
      - The reference draws the dual-path inductor as one four-port structure, which the kit's deck does not extract as a device, so it fails LVS whatever its geometry.
      - medium
      - Six separate loops give the same even and odd inductances, with the couplings of equations (6) and (7) of the reference set to zero and bounded by a hand calculation of the mutual inductance at the drawn spacing.
-     - ``make check-inductor`` (the six-loop AC bench against hand values, with tests for a figure just past 5 %, swapped modes and missing or garbled output), and the inductor document, which lists each model parameter beside Table I of the reference and bounds the coupling by 0.9 % of Lo.
+     - ``make check-inductor`` (the ten-loop AC bench against hand values, with tests for a figure just past 5 %, swapped modes and missing or garbled output), and the inductor document, which lists each model parameter beside Table I of the reference and bounds the coupling's effect by 3.6 % of Lo and 1.5 % of Le.
    * - S1
      - The wiring between the six loops and the cores is in no netlist, yet each loop needs a keep-out near 80 µm, so the wires from collector to loop and from loop to x1 or x2 run tens of µm. At about 0.7 pH/µm, 20 µm per inner path adds 14 pH, L1 becomes 54 pH and the high band falls from 36 GHz to about 31 GHz, while the mid band moves with it, the low band moves less and an extracted bands bench still reports 36 GHz.
      - high
      - Each routed tank segment (HBT terminal to loop, x1, x2 and vdd) carries a closed-form series inductance in both the schematic and the extracted netlists. The loops are sized from the total, and Lo and Le are checked with it.
-     - Inductor AC bench and bands bench with segment inductance. Not built yet.
+     - The schematic's tank_wire element on each routed segment (sch/vco.spice), simulated by every VCO bench, and the inductor AC bench. The extracted netlist is not built yet.
    * - S2
      - The bandswitch bench times frequency and amplitude against their own settled values, so a band change that never happens (odd switches too weak, VCO left at the low-band frequency) passes with a time near zero. The startup bench checks amplitude only, so start-up in the wrong mode also passes, and no bench prints the mode margin.
      - high
      - Both benches require the settled frequency to match the selected band's frequency from the bands bench at the same corner, bank code and tuning, and report a failing time otherwise. The mode margin is printed as a figure.
-     - Bandswitch and startup benches. Not built yet.
+     - The startup and bandswitch benches, whose scripts (scripts/vco_post.py) give no time when the settled frequency is off the band's reference from the same deck or the mode ratio is wrong, with tests for a frequency just inside and just past the tolerance, a change that never happens and each mode just past its limit. The mode margin is printed by the startup bench.
    * - S3
      - In unity feedback or with a discharged loop filter the OTA can stay off at power-up, and no dc, offset or loop bench ramps the supply to show it. Inputs near 0 V keep the NMOS input pair off, the PMOS loads and the output PMOS devices that copy them carry no current, and the common-mode loop can only lower the NMOS sink current, so nothing pulls the outputs up.
      - high
@@ -101,17 +101,38 @@ The table below lists the failing cases found in the first release plan before d
    * - I2
      - The model gives the inner loop a Q of 7.4 at 28 GHz (9.3 for the outer loop), against the Q of 12 in the core_modes_ideal planning run, and the 30 µm leads carry about half of the loss. Resistance rises 37 % at 125 °C.
      - medium
-     - Loop gain and start-up are judged with this Q in the bands and startup benches, and the leads are kept as short as the keep-out allows.
-     - Bands and startup benches. Not built yet.
+     - Loop gain and start-up are judged with this Q in the bands and startup benches, and the leads are kept as short as the keep-out allows. Row V1 records the change that followed.
+     - Bands and startup benches at the three corners on the schematic.
    * - I3
      - The rppd that holds a switched plate's bottom node at vss loads the collector through the plate when the switch is off. A single 6 µm rppd (3.2 kΩ) on each of a core's three bank plates costs about 8 % of a 170 Ω differential tank resistance.
      - medium
-     - Each bias resistor is a meander of five rppd segments (16 kΩ), under 2 % by the same hand estimate.
-     - Hand calculation in the passives document. The bands bench, which will show it, is not built yet.
+     - Each bias resistor was first a meander of five rppd segments (16 kΩ). Row V3 later shortened the bank's to one segment (3.3 kΩ) and the mode capacitor's to 1 kΩ, whose loading ``make check-capacitors`` now shows as the off-state Q (51.5 and 62.3).
+     - Hand calculation in the passives document. Row V3 shortened the bias resistors of the bank and the mode capacitor, whose channel nodes sit at a virtual ground when the switch is on, and check-capacitors prints the resulting off-state Q.
    * - I4
      - A bank unit of two 5 µm plates switched by a 7 µm / 0.13 µm NMOS has a Q of 3.3 at 28 GHz with the switch on, so a bank of such units would dominate the tank's loss.
      - high
-     - The bank's switches are 32 µm and the mode capacitor's 80 µm, near a Q of 15, and the extra off capacitance is counted in the fixed capacitance.
+     - The bank's switches are 48 µm and the mode capacitor's 176 µm, near a Q of 15, and the extra off capacitance is counted in the fixed capacitance.
      - ``make check-capacitors``, which prints each array's off and on capacitance and its Q and holds the on capacitance to the hand value.
 
-Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included), ``make check-inductor`` and ``make check-capacitors``. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+   * - V1
+     - With inner loops of w = 2 µm (Q near 7 at 28 GHz), an 8 mA tail and Nx = 2 units, the mid band did not start at slow_hot: the small-signal conductance across the collectors stayed positive at the oscillation frequency, because the switched mode capacitor (Q near 8 there) adds its loss to the loops'.
+     - high
+     - The tail is 16 mA (a 1 to 160 mirror) and each inner segment is two loops of w = 5.5 µm and d = 31.7 µm in parallel (34.3 pH, Q near 16 by the model), ten loops in all. A single loop of w = 6 µm at the needed d = 17.3 µm cannot be drawn, because both leads must fit on the octagon's inner flat, which needs d of at least (2w + s)/(√2 − 1).
+     - Bands and startup benches at the three corners (least amplitude 0.42 V in the mid band at slow_hot) and the inductor_loop_inner cell through signoff drc and lvs.
+   * - V2
+     - The startup bench measured a settled frequency 2 % to 5 % below the bands reference at tt and fast_cold, because the npn13G2 self-heating (a thermal node near 9 K above ambient at 16 mA) settles over several nanoseconds after the enable edge, while the bands reference starts from the heated operating point.
+     - medium
+     - The startup band check holds the settled frequency within 10 % of the band's reference, which still tells the bands apart (at least 28 % apart), together with the mode ratio. The bandswitch check keeps 1 %, because the devices stay heated through a band change.
+     - ``START_BAND_TOLERANCE`` in scripts/vco_post.py with tests just inside and just past 10 %, and the startup bench at the three corners.
+   * - V3
+     - With every switched plate biased through 16.6 kΩ, the channel nodes recovered over several nanoseconds after a control edge (1 pF plates of the NMOS mode-switch units, 0.4 pF of the mode capacitor), so after a change from the low band to the mid band the frequency was still 1.1 % off its reference 2.2 ns after the edge and band_change_settling failed.
+     - high
+     - The mode switches are 32 µm sg13_lv_pmos devices straight between the collectors (the architecture's stated alternative), with no plates or bias. The mode capacitor's channel nodes are biased through 1 kΩ and the bank's through 3.3 kΩ, which costs little because those nodes sit at a virtual ground when the switch is on. Smaller mode-switch plates (216 fF) were tried and made the mode change itself slower.
+     - The bandswitch bench at the three corners. The worst change, low to mid at slow_hot, settles in 0.999 ns against the limit of 1 ns, so this row has almost no margin left for layout parasitics.
+   * - V4
+     - The schematic's routed segments (tank_wire, an inductance with its resistance and capacitance) are no device of the layout, so an LVS of the block against sch/vco.spice as it stands will report them.
+     - medium
+     - Open. The block's LVS needs the segments shorted out of the compared netlist, or the schematic split into an LVS netlist and a simulation netlist that includes it. The choice is made with the block layout.
+     - Not built yet, listed in signoff/pending with the block layout.
+
+Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, and rows V1 to V4 from sizing the VCO schematic against its benches. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included), ``make check-inductor``, ``make check-capacitors``, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

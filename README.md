@@ -19,7 +19,7 @@ On a machine with the kit under `$PDK_ROOT` and the tools below:
 | `signoff` | the project's sign-off: DRC, LVS and extraction of every generated cell, the specification's rows, the faults |
 | cargo and rustc | the crate |
 | KLayout's Python module (`$PYTHON_EXE`) | merging the cell GDS files per block |
-| ngspice | the inductor AC bench, and called by `signoff` |
+| ngspice | the inductor, capacitor and VCO unit benches, and called by `signoff` for the VCO benches |
 | Magic, Netgen, KLayout | called by `signoff` |
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`, which lists every binding row not yet met and every row, cell and fault of the specification not built yet (keys starting with `unbuilt:`).
@@ -46,7 +46,7 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 | rppd_bias_8u, rppd_series_4x10u, rppd_parallel_min | rppd_string | rppd strings with end dummies in a substrate ring |
 | inductor_loop_kit, inductor_loop_inner, inductor_loop_outer | inductor_loop | one-turn inductor2 loops at the kit's geometry, the schematic's inner loop L1 (68.6 pH at w = 5.5 µm, two in parallel per inner segment) and its outer loop Lh (35.2 pH, the kit's geometry again), with their own extracted netlists |
 
-The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires. A MOS array's units are its gates, and an interdigitated pair is held along its fingers only. `amitilekit check guard-ring --all build/gds` fails where a MOS gate or an HBT lies outside a closed ring of ties (Activ with contacts under Metal1, with a tie's implant). Every MOS array has end dummies with every terminal on the supply and sits inside a substrate ring (NMOS) or an n-well ring (PMOS). The MOS primitives are described in `doc/mos_primitives.rst`, the capacitor and resistor primitives in `doc/passives.rst`, and the inductor loops, their model (`models/inductor.lib`) and the ten-loop AC bench (`benches/inductor_ac.sp`, run by `make check-inductor`) in `doc/inductor.rst`. A cell marked passive in `cells.toml` must hold no active device, which the guard-ring check confirms.
+The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires. A MOS array's units are its gates, and an interdigitated pair is held along its fingers only. `amitilekit check guard-ring --all build/gds` fails where a MOS gate or an HBT lies outside a closed ring of ties (Activ with contacts under Metal1, with a tie's implant). Every MOS array has end dummies with every terminal on the supply and sits inside a substrate ring (NMOS) or an n-well ring (PMOS). The MOS primitives are described in `doc/mos_primitives.rst`, the capacitor and resistor primitives in `doc/passives.rst`, and the inductor loops, their model (`models/inductor.lib`) and the ten-loop AC bench (`benches/inductor_ac.sp`, run by `make check-inductor`) in `doc/inductor.rst`. The VCO schematic (`sch/vco.spice`), its bands, startup and bandswitch benches, which `signoff run` judges at tt, slow_hot and fast_cold, and `make vco-units` (the capacitance of its switched and tuned parts) are described in `doc/vco.rst`. A cell marked passive in `cells.toml` must hold no active device, which the guard-ring check confirms.
 
 ## Build time
 
@@ -58,8 +58,9 @@ The cells are listed in `cells.toml`, with the devices that the centroid test ho
 |---|---|
 | `src/` | `tech`, `geometry`, `layout`, `netlist`, `devices/`, `primitives/` (one file per primitive), `blocks/`, `checks/`, the catalogue and the command |
 | `cells.toml` | the generated cells and their parameters |
-| `scripts/` | the KLayout merge script, the build benchmark and the inductor bench's check |
+| `scripts/` | the KLayout merge script, the build benchmark, the checks of the inductor and capacitor benches, and the figures of the VCO benches (`vco_post.py`) |
 | `signoff/` | `vco.toml`, `ota.toml`, the locked limits copies, `pending` |
 | `doc/` | design descriptions, the datasheets of the primitives and the inductor, and the design review |
+| `sch/` | the VCO block schematic, written apart from the generator |
 | `models/`, `benches/` | the inductor2 model and the ngspice benches |
 | `tests/` | integration tests, `cases/` (inputs written here), `fixtures/`, `faults/` |
