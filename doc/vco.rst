@@ -221,7 +221,7 @@ A symmetric circuit has no differential excitation, so every transient bench inj
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` and ``bandswitch`` with ``--schematic`` at all three corners, run on 2026-12-22 with the schematic and decks of this document. Every row of the specification is met on the schematic at every corner.
+The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` and ``bandswitch`` with ``--schematic`` at all three corners, run on 2026-12-22 with the schematic and decks of this document, and ``signoff run signoff/vco.toml`` of the same day printed the same worst figures for every row. Every row of the specification is met on the schematic at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +281,7 @@ The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` a
      - 91.7, 2.62
      - 42.0, 7.80
 
-The band change from low to mid at slow_hot settles in 0.999 ns, so the band_change_settling row is met with almost no margin. The layout's own capacitance and resistance will lower every band and slow that change. The upper ends leave 3 % (high band, fast_cold) to 7 % (mid band, slow_hot) of frequency for the layout, and the mid band's lowest point lies 0.9 GHz under 28 GHz at fast_cold.
+The band change from low to mid at slow_hot settles in 0.999 ns, so the band_change_settling row is met with almost no margin. The layout's own capacitance and resistance will lower every band and slow that change. The highest points leave 0.9 % (high band, fast_cold), 4.9 % (mid band, slow_hot) and 6.2 % (low band, fast_cold) above the centre frequencies for the layout to take, so the high band has the least room, and the mid band's lowest point lies 0.9 GHz under 28 GHz at fast_cold.
 
 Two runs of the three benches at tt, the second with ``--out build/repeat_tt``, printed identical records, and their waveform files were identical byte for byte (P2).
 
