@@ -1,15 +1,14 @@
-import io
 import math
 import os
 import re
 import shutil
 import tempfile
 import unittest
-from contextlib import redirect_stderr, redirect_stdout
 
 import vco_post
 import vco_settle
 from inductor_ac import CheckError
+from test_vco_post import run_main, split
 from vco_settle import Unsettled, cycles, plain_number, read_wave, settle_time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,8 +18,6 @@ START_EDGE = 0.5e-9
 CHANGE_EDGE = 0.6e-9
 SAMPLES = 16
 PERIOD = 50e-12
-FIGURE = re.compile(r"(\w+) = (\S+)")
-LOOKS_LIKE_FIGURE = re.compile(r"\s*[A-Za-z_]\w*\s*=")
 
 
 def draw(path, pieces, start, columns=2):
@@ -66,25 +63,6 @@ def drop(folder, record):
         lines = [line for line in handle.read().split("\n") if not line.strip().startswith(record + " ")]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
-
-
-def run_main(*argv):
-    with redirect_stdout(io.StringIO()) as printed, redirect_stderr(io.StringIO()) as complained:
-        status = vco_post.main(list(argv))
-    return status, printed.getvalue(), complained.getvalue()
-
-
-def split(printed):
-    """figures and the other lines; no other line may look like a figure to signoff"""
-    figures, notes = {}, []
-    for line in printed.splitlines():
-        match = FIGURE.fullmatch(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-        else:
-            assert not LOOKS_LIKE_FIGURE.match(line), line
-            notes.append(line)
-    return figures, notes
 
 
 class Numbers(unittest.TestCase):
