@@ -5,7 +5,7 @@ BIN := target/release/amitilekit
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 cell_list = $(shell $(BIN) list --block $(1))
 
-.PHONY: all blocks check-centroid check-guard-ring check-inductor check-capacitors vco-units test signoff bench-build clean
+.PHONY: all blocks check-centroid check-guard-ring check-inductor check-capacitors check-vco-post vco-units test signoff bench-build clean
 
 all: $(BIN)
 	@$(MAKE) --no-print-directory blocks
@@ -41,6 +41,9 @@ check-capacitors: all
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_switched_capacitor_ac.py'
 	$(PYTHON_EXE) scripts/switched_capacitor_ac.py build/switched_capacitor_ac $(shell $(BIN) list --primitive switched_capacitor)
 
+check-vco-post:
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_vco_*.py'
+
 # capacitance of the vco schematic's switched and tuned parts at tt, for the datasheet
 NGSPICE_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 vco-units:
@@ -70,6 +73,7 @@ test:
 	$(MAKE) --no-print-directory check-guard-ring
 	$(MAKE) --no-print-directory check-inductor
 	$(MAKE) --no-print-directory check-capacitors
+	$(MAKE) --no-print-directory check-vco-post
 	signoff run signoff/vco.toml
 	signoff run signoff/ota.toml
 	@echo "signoff/pending:"

@@ -8,7 +8,7 @@ On a machine with the kit under `$PDK_ROOT` and the tools below:
 
     make            # builds every layout and netlist into build/, and merges the GDS per block
     make test       # cargo test, the build, the centroid and guard-ring checks, the inductor and capacitor benches,
-                    # signoff run on signoff/vco.toml and signoff/ota.toml, then prints signoff/pending
+                    # the tests of the VCO bench scripts, signoff run on signoff/vco.toml and signoff/ota.toml, then prints signoff/pending
 
 `.ci/run` installs what is missing and runs `make test`.
 
