@@ -166,44 +166,39 @@ def settling(folder, run, reference, band, check_frequency, band_tolerance):
     return seconds * 1e9, None
 
 
+def timed(folder, cases, runs, references, worst, check_frequency, band_tolerance):
+    """per-case times and the worst; cases are (key, target band, figure name, what it is)"""
+    lines, times = [], []
+    for key, target, name, what in cases:
+        time, reason = settling(folder, runs[key], references[target,], target, check_frequency, band_tolerance)
+        if reason:
+            lines.append(f"{what}: {reason}; no time is given, so the row fails")
+            continue
+        lines.append(figure(name, time))
+        times.append(time)
+    if len(times) == len(cases):
+        lines.append(figure(worst, max(times)))
+    lines.append(figure("vce_peak_v", max(run["vce_v"] for run in runs.values())))
+    return lines
+
+
 def startup(folder, text):
     records = read_records(text, {"ref": REF, "run": START_RUN})
     references = keyed(records["ref"], ("band",), [(band,) for band in BANDS])
     runs = keyed(records["run"], ("band",), [(band,) for band in BANDS])
-
-    lines, times = [], []
-    for band in BANDS:
-        time, reason = settling(folder, runs[band,], references[band,], band, check_frequency=False,
-                                band_tolerance=START_BAND_TOLERANCE)
-        if reason:
-            lines.append(f"{band} band start-up: {reason}; no time is given, so the row fails")
-            continue
-        lines.append(figure(f"{band}_t_start_ns", time))
-        times.append(time)
-    if len(times) == len(BANDS):
-        lines.append(figure("t_start_ns", max(times)))
-    lines.append(figure("vce_peak_v", max(run["vce_v"] for run in runs.values())))
-    return lines
+    cases = [((band,), band, f"{band}_t_start_ns", f"{band} band start-up") for band in BANDS]
+    return timed(folder, cases, runs, references, "t_start_ns",
+                 check_frequency=False, band_tolerance=START_BAND_TOLERANCE)
 
 
 def bandswitch(folder, text):
     records = read_records(text, {"ref": REF, "run": CHANGE_RUN})
     references = keyed(records["ref"], ("band",), [(band,) for band in BANDS])
     runs = keyed(records["run"], ("from", "to"), CHANGES)
-
-    lines, times = [], []
-    for start, target in CHANGES:
-        time, reason = settling(folder, runs[start, target], references[target,], target, check_frequency=True,
-                                band_tolerance=FREQUENCY_TOLERANCE)
-        if reason:
-            lines.append(f"{start} to {target} band change: {reason}; no time is given, so the row fails")
-            continue
-        lines.append(figure(f"{start}_to_{target}_t_settle_ns", time))
-        times.append(time)
-    if len(times) == len(CHANGES):
-        lines.append(figure("t_settle_ns", max(times)))
-    lines.append(figure("vce_peak_v", max(run["vce_v"] for run in runs.values())))
-    return lines
+    cases = [((start, target), target, f"{start}_to_{target}_t_settle_ns", f"{start} to {target} band change")
+             for start, target in CHANGES]
+    return timed(folder, cases, runs, references, "t_settle_ns",
+                 check_frequency=True, band_tolerance=FREQUENCY_TOLERANCE)
 
 
 BENCHES = {"bands": bands, "startup": startup, "bandswitch": bandswitch}
