@@ -135,4 +135,4 @@ The table below lists the failing cases found in the first release plan before d
      - Open. The block's LVS needs the segments shorted out of the compared netlist, or the schematic split into an LVS netlist and a simulation netlist that includes it. The choice is made with the block layout.
      - Not built yet, listed in signoff/pending with the block layout.
 
-Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, and rows V1 to V4 from sizing the VCO schematic against its benches. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included), ``make check-inductor``, ``make check-capacitors``, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, and rows V1 to V4 from sizing the VCO schematic against its benches. The failing cases of V1 to V3 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included), ``make check-inductor``, ``make check-capacitors``, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

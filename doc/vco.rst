@@ -72,7 +72,7 @@ Every routed segment between a collector, a loop, x1, x2 and vdd is a 10 µm Top
 
    * - Quantity
      - Value
-   * - L1, one inner loop (model)
+   * - L1, one inner loop (model, as in ``make check-inductor``)
      - 68.6 pH
    * - Lh, one outer loop (model)
      - 35.2 pH
@@ -184,7 +184,7 @@ Bias and control
      - output
      - collectors of core A, loaded by 10 fF each in every bench
 
-The tail current source is a 1 to 160 NMOS mirror of 5 µm / 0.5 µm units, so 100 µA gives 16 mA. Its gate stays biased, and en drives a 160 µm / 0.13 µm switch in series with the tail leg, so start-up does not wait for the mirror gate to charge. The supply current is 13 mA to 18 mA over the three corners.
+The tail current source is a 1 to 160 NMOS mirror of 5 µm / 0.5 µm units, so 100 µA gives 16 mA. Its gate stays biased, and en drives a 160 µm / 0.13 µm switch in series with the tail leg, so start-up does not wait for the mirror gate to charge.
 
 Benches
 -------
@@ -214,7 +214,7 @@ The bands bench runs every bank code at both tuning ends in each band, 24 transi
 
 The startup bench enables the tail 200 ps after a disabled operating point and runs 3.4 ns per band at bank code 1 and the low tuning end. The start-up time is the end of the last cycle whose amplitude lies more than 10 % from the amplitude settled over the last 20 cycles. The bandswitch bench changes mode and band 1 ns after the start, for each of the six ordered pairs, and the settling time also needs every later cycle's frequency within 1 % of the settled frequency.
 
-Both decks first run the bands procedure at the same code and tuning for each band, and the scripts require the settled frequency to lie near that reference and the mode ratio to show the selected mode, because a core left in the wrong mode would otherwise settle at once and pass. A band change must match within 1 %. A start-up must match within 10 %, because the npn13G2 self-heating (a thermal node near 9 K above ambient) settles over several nanoseconds after the enable edge and moves the frequency by 2 % to 5 % in that time, while the reference starts from the heated operating point (design review row V2).
+Both decks first run the bands procedure at the same code and tuning for each band, and the scripts require the settled frequency to lie near that reference and the mode ratio to show the selected mode, because a core left in the wrong mode would otherwise settle at once and pass. A band change must match within 1 %. A start-up must match within 10 %, because the npn13G2 self-heating (a thermal node near 9 K above ambient at tt, read from an operating point of the schematic outside the benches) settles over several nanoseconds after the enable edge and moves the frequency by 2 % to 5 % in that time, while the reference starts from the heated operating point (design review row V2).
 
 A symmetric circuit has no differential excitation, so every transient bench injects the tank's thermal noise as trrandom Gaussian current sources on outp and outn, 12.9 µA rms with a hold time of 1 ps, which is 4kT/R of 50 Ω per collector at 300 K. The bench cannot reach bp and bn, which are inside the block, so core B is excited through the inductor and the switches. trrandom repeats under ``.options seed``, which signoff sets, and trnoise, which does not, is used in no bench.
 
