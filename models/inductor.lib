@@ -1,4 +1,5 @@
 .subckt inductor2 LA LB sub w=2u s=2.1u d=15.48u nr_r=1 freq=28g substrate_cap=1
++ lead=31u wire_l=0 wire_w=5u wire_pitch=7.1u wire_paths=1
 
 * current-sheet expression for an octagon, coefficients from Table II of
 * "Simple Accurate Expressions for Planar Spiral Inductances"
@@ -6,23 +7,43 @@
 .param outer_diameter = {d + 2*nr_r*w + 2*(nr_r - 1)*s}
 .param mean_diameter = {(d + outer_diameter)/2}
 .param fill_ratio = {(outer_diameter - d)/(outer_diameter + d)}
-.param inductance = {4e-7*pi*nr_r*nr_r*mean_diameter*1.07/2*(ln(2.29/fill_ratio) + 0.19*fill_ratio*fill_ratio)}
+.param turn_inductance = {4e-7*pi*nr_r*nr_r*mean_diameter*1.07/2*(ln(2.29/fill_ratio) + 0.19*fill_ratio*fill_ratio)}
 
-* topmetal2, "SG13G2 Process Specification" sections 2.13 and 2.16
-.param sheet_resistance = 11m
+* topmetal2, "SG13G2 Process Specification" sections 2.13 and 2.16.
+* rsh_rppd comes from the kit's cornerRES.lib section, 234, 260 and 286 at
+* res_bcs, res_typ and res_wcs, which maps onto RSTM2 7.5m, 11m and 14.5m.
+.param sheet_resistance = {11m + (rsh_rppd - 260)*3.5m/26}
 .param thickness = 3u
 .param ring = {8*(sqrt(2) - 1)*nr_r*mean_diameter}
-.param lead = 30u
+
+* partial inductance of a bar and of two parallel filaments, Grover,
+* "Inductance Calculations". Lengths are held above zero so that no
+* expression takes ln(0), and a factor of 0 or 1 removes a term of zero length.
+.func bar_inductance(length, width) {2e-7*length*(ln(2*length/(width + thickness)) + 0.5 + 0.2235*(width + thickness)/length)}
+.func filament_mutual(length, pitch) {2e-7*length*(ln(length/pitch + sqrt(1 + pwr(length/pitch, 2))) - sqrt(1 + pwr(pitch/length, 2)) + pitch/length)}
+
+* lead pair, w wide at a pitch of w + s
+.param lead_on = {lead > 0 ? 1 : 0}
+.param lead_length = {max(lead, 1n)}
+.param lead_inductance = {lead_on*2*(bar_inductance(lead_length, w) - filament_mutual(lead_length, w + s))}
+
+* topmetal2 feed and return pair carried by this loop, wire_paths times
+.param wire_on = {wire_l > 0 ? 1 : 0}
+.param wire_length = {max(wire_l, 1n)}
+.param wire_inductance = {wire_on*wire_paths*2*(bar_inductance(wire_length, wire_w) - filament_mutual(wire_length, wire_pitch))}
+.param inductance = {turn_inductance + lead_inductance + wire_inductance}
 
 * skin effect, current in a shell one skin depth deep around the section
 .param skin_depth = {sqrt(sheet_resistance*thickness/(pi*freq*4e-7*pi))}
-.param core = {max(w - 2*skin_depth, 0)*max(thickness - 2*skin_depth, 0)}
-.param skin_factor = {w*thickness/(w*thickness - core)}
-.param resistance = {sheet_resistance*(ring + 2*lead)/w*skin_factor}
+.func skin_factor(width) {width*thickness/(width*thickness - max(width - 2*skin_depth, 0)*max(thickness - 2*skin_depth, 0))}
+.param loop_resistance = {sheet_resistance*(ring + 2*lead_on*lead_length)/w*skin_factor(w)}
+.param wire_resistance = {wire_on*wire_paths*sheet_resistance*2*wire_length/wire_w*skin_factor(wire_w)}
+.param resistance = {loop_resistance + wire_resistance}
 
 * capacitance to the substrate, area and fringe, from "Simple Formulas for
-* Two- and Three-Dimensional Capacitances" with the stack of sections 2.16 and 2.17
-* the two leads run s apart and are counted as one strip of width 2w + s
+* Two- and Three-Dimensional Capacitances" with the stack of sections 2.16 and 2.17.
+* the two leads run s apart and are counted as one strip of width 2w + s.
+* the wire's capacitance belongs to the extraction of the drawn metal.
 .param height = 11.23u
 .param permittivity = {4.11*8.854e-12}
 .param fringe = {2.80*pwr(thickness/height, 0.222)}

@@ -10,6 +10,7 @@ LIMIT = 0.20
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 DECK = """* loop capacitance: own extraction of {name} against the inductor2 model
+.lib {kit}/cornerRES.lib res_typ
 .include {model}
 .include {extracted}
 vown own 0 dc 0 ac 1
@@ -28,7 +29,7 @@ print own_ff model_ff
 
 
 def loop_sizes(extracted):
-    """the w, s, d and nr_r of the loop's inductor2 line"""
+    """the w, s, d and nr_r of the loop's inductor2 line, and its lead where stated"""
     for line in extracted.splitlines():
         fields = line.split()
         if len(fields) > 4 and fields[0].upper().startswith("X") and fields[4] == "inductor2":
@@ -36,7 +37,10 @@ def loop_sizes(extracted):
             missing = [k for k in ("w", "s", "d", "nr_r") if k not in sizes]
             if missing:
                 raise CheckError(f"the inductor2 line lacks {', '.join(missing)}")
-            return " ".join(f"{k}={sizes[k]}" for k in ("w", "s", "d", "nr_r"))
+            keys = ("w", "s", "d", "nr_r") + (("lead",) if "lead" in sizes else ())
+            for key in keys:
+                inductor_ac.spice_number(sizes[key])
+            return " ".join(f"{k}={sizes[k]}" for k in keys)
     raise CheckError("no inductor2 line in the extracted netlist")
 
 
@@ -52,10 +56,11 @@ def check(name, run_dir, ngspice, extracted_dir=os.path.join(ROOT, "build", "ext
     extracted = os.path.join(extracted_dir, f"{name}.spice")
     with open(extracted) as handle:
         sizes = loop_sizes(handle.read())
+    kit = inductor_ac.kit_models()
     os.makedirs(run_dir, exist_ok=True)
     deck = os.path.join(run_dir, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(DECK.format(name=name, sizes=sizes, extracted=extracted,
+        handle.write(DECK.format(name=name, sizes=sizes, extracted=extracted, kit=kit,
                                  model=os.path.join(ROOT, "models", "inductor.lib")))
     figures = read_figures(run_ngspice(deck, run_dir, ngspice))
     return figures["own_ff"], figures["model_ff"]

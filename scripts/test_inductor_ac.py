@@ -3,6 +3,7 @@ import os
 import tempfile
 import unittest
 from contextlib import redirect_stdout
+from unittest import mock
 
 import inductor_ac
 from inductor_ac import CheckError
@@ -17,9 +18,18 @@ def case(name):
         return handle.read()
 
 
-def bench_hand():
+def bench_loops():
     with open(BENCH) as deck:
-        return inductor_ac.hand_values(inductor_ac.read_loops(deck.read()))
+        return inductor_ac.read_loops(deck.read())
+
+
+def bench_hand():
+    return inductor_ac.hand_values(bench_loops())
+
+
+def loop_line(parameters):
+    fields = ("w=5.5u", "s=2.1u", "d=31.7u", "nr_r=1") + tuple(parameters)
+    return inductor_ac.loop_parameters("inner_ap_1", fields)
 
 
 def run_main(*argv):
@@ -30,21 +40,50 @@ def run_main(*argv):
 
 class Expression(unittest.TestCase):
     def test_kit_geometry(self):
-        inductance = inductor_ac.loop_inductance(2e-6, 2.1e-6, 15.48e-6, 1) * 1e12
+        inductance = inductor_ac.turn_inductance(2e-6, 2.1e-6, 15.48e-6, 1) * 1e12
         self.assertAlmostEqual(inductance, 35.24, places=2)
+
+    def test_lead_pairs(self):
+        self.assertAlmostEqual(inductor_ac.pair_inductance(31e-6, 2e-6, 4.1e-6) * 1e12, 15.000, places=3)
+        self.assertAlmostEqual(inductor_ac.pair_inductance(6e-6, 5.5e-6, 7.6e-6) * 1e12, 1.882, places=3)
+        self.assertAlmostEqual(inductor_ac.pair_inductance(6e-6, 2e-6, 4.1e-6) * 1e12, 2.197, places=3)
 
     def test_schematic_loops(self):
         hand, inductance = bench_hand()
         self.assertEqual(len(inductance), 10)
-        self.assertAlmostEqual(inductance["inner_ap_1"], 68.63, places=2)
-        self.assertAlmostEqual(inductance["outer_1"], 35.24, places=2)
+        self.assertAlmostEqual(inductance["inner_ap_1"], 68.633 + 1.882 + 14.610, places=3)
+        self.assertAlmostEqual(inductance["outer_1"], 35.243 + 2.197 + 3.874, places=3)
         # two loops of L1 in parallel on each side of the core
         self.assertAlmostEqual(hand["lo_ph"], inductance["inner_ap_1"])
         self.assertAlmostEqual(hand["le_ph"], inductance["inner_ap_1"] + 4 * inductance["outer_1"])
 
+    def test_defaults_are_the_kit_leads_and_no_wire(self):
+        p = loop_line(())
+        self.assertEqual((p["lead"], p["wire_l"], p["wire_paths"]), (31e-6, 0.0, 1.0))
+        terms = inductor_ac.loop_terms(p)
+        self.assertAlmostEqual(terms["leads"], inductor_ac.pair_inductance(31e-6, 5.5e-6, 7.6e-6))
+        self.assertEqual(terms["wire"], 0.0)
+
+    def test_missing_wire_length_means_no_wire(self):
+        terms = inductor_ac.loop_terms(loop_line(("lead=6u", "wire_w=5u", "wire_pitch=7.1u", "wire_paths=2")))
+        self.assertEqual(terms["wire"], 0.0)
+        self.assertEqual(inductor_ac.loop_terms(loop_line(("wire_l=0",)))["wire"], 0.0)
+
+    def test_wire_paths_double_the_wire(self):
+        one = inductor_ac.loop_terms(loop_line(("wire_l=30u",)))["wire"]
+        two = inductor_ac.loop_terms(loop_line(("wire_l=30u", "wire_paths=2")))["wire"]
+        self.assertAlmostEqual(one * 1e12, 14.610, places=3)
+        self.assertAlmostEqual(two, 2 * one)
+
+    def test_garbled_loop_parameters(self):
+        for fields in (("wire_l=30q",), ("wire_l",), ("wire_l=",), ("wire_w=0",), ("wire_l=-1u",),
+                       ("wire_pitch=4u",), ("wire_paths=1.5",), ("wire_paths=0",), ("lead=-6u",),
+                       ("wire_len=30u",), ("wire_l=30u", "wire_l=10u"), ("wire_l={wl}",)):
+            with self.assertRaises(CheckError, msg=fields):
+                loop_line(fields)
+
     def test_unequal_pair_is_taken_in_parallel(self):
-        with open(BENCH) as deck:
-            loops = inductor_ac.read_loops(deck.read())
+        loops = bench_loops()
         loops["inner_ap_2"]["d"] = 40e-6
         hand, inductance = inductor_ac.hand_values(loops)
         a, b = inductance["inner_ap_1"], inductance["inner_ap_2"]
@@ -89,6 +128,30 @@ class Limits(unittest.TestCase):
         # each inner segment 2 L1 instead of L1 / 2
         self.assertEqual(self.verdicts(4 * self.lo, self.le + 3 * self.lo), [False, False])
 
+    def figures_with(self, pair):
+        with mock.patch.object(inductor_ac, "pair_inductance", pair):
+            return bench_hand()[0]
+
+    def test_dropped_mutual_term(self):
+        def pair(length, width, pitch):
+            return 2 * inductor_ac.bar_inductance(length, width) if length else 0.0
+        wrong = self.figures_with(pair)
+        self.assertEqual(self.verdicts(wrong["lo_ph"], wrong["le_ph"]), [False, False])
+
+    def test_wire_term_doubled(self):
+        loops = bench_loops()
+        for p in loops.values():
+            p["wire_paths"] = 2
+        wrong = inductor_ac.hand_values(loops)[0]
+        self.assertEqual(self.verdicts(wrong["lo_ph"], wrong["le_ph"]), [False, False])
+
+    def test_wire_on_one_loop_of_each_pair_only(self):
+        loops = bench_loops()
+        for segment in inductor_ac.SEGMENTS:
+            loops[f"{segment}_2"]["wire_l"] = 0.0
+        wrong = inductor_ac.hand_values(loops)[0]
+        self.assertEqual(self.verdicts(wrong["lo_ph"], wrong["le_ph"]), [False, True])
+
 
 class Figures(unittest.TestCase):
     def test_good_output(self):
@@ -132,6 +195,30 @@ class Run(unittest.TestCase):
             status, printed = run_main(BENCH, run_dir)
         self.assertEqual(status, 0, printed)
         self.assertIn("inductor_ac: pass", printed)
+
+    def test_wire_on_one_loop_of_a_pair_is_followed(self):
+        with open(BENCH) as deck:
+            text = deck.read()
+        line = next(line for line in text.splitlines() if line.startswith("Xinner_ap_2 "))
+        text = text.replace(line, line.replace(" wire_l=30u", ""))
+        text = text.replace("../models/inductor.lib", os.path.join(ROOT, "models", "inductor.lib"))
+        with tempfile.TemporaryDirectory() as run_dir:
+            deck = os.path.join(run_dir, "inductor_ac.sp")
+            with open(deck, "w") as handle:
+                handle.write(text)
+            status, printed = run_main(deck, run_dir)
+        self.assertEqual(status, 0, printed)
+        self.assertIn("inner_ap_2  d = 31.700 um  L = 70.515 pH", printed)
+
+    def test_kit_missing(self):
+        with tempfile.TemporaryDirectory() as run_dir:
+            with mock.patch.dict(os.environ):
+                os.environ.pop("PDK_ROOT", None)
+                status, printed = run_main(BENCH, run_dir)
+                with self.assertRaisesRegex(CheckError, "exited with 1"):
+                    inductor_ac.run_ngspice(BENCH, run_dir, "ngspice")
+        self.assertEqual(status, 1)
+        self.assertIn("PDK_ROOT is not set", printed)
 
     def test_ngspice_missing(self):
         with tempfile.TemporaryDirectory() as run_dir:

@@ -3,6 +3,7 @@ import os
 import tempfile
 import unittest
 from contextlib import redirect_stdout
+from unittest import mock
 
 import loop_capacitance as lc
 from inductor_ac import CheckError
@@ -37,11 +38,20 @@ class Inputs(unittest.TestCase):
     def test_sizes_come_from_the_inductor2_line(self):
         self.assertEqual(lc.loop_sizes(".subckt l LA LB sub\n" + LINE), "w=5.5u s=2.1u d=31.7u nr_r=1")
 
+    def test_lead_is_carried_where_stated(self):
+        self.assertEqual(lc.loop_sizes(LINE.replace(" nr_r=1", " nr_r=1 lead=6u")),
+                         "w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u")
+
     def test_missing_line_or_size_is_an_error(self):
         with self.assertRaises(CheckError):
             lc.loop_sizes("CLA LA sub 4f\n")
         with self.assertRaises(CheckError):
             lc.loop_sizes(LINE.replace(" d=31.7u", ""))
+
+    def test_garbled_size_is_an_error(self):
+        for line in (LINE.replace("d=31.7u", "d=31.7q"), LINE.replace(" nr_r=1", " nr_r=1 lead=six")):
+            with self.assertRaises(CheckError, msg=line):
+                lc.loop_sizes(line)
 
     def test_figures_missing_twice_or_garbled_are_errors(self):
         good = "own_ff = 8.2\nmodel_ff = 7.8\n"
@@ -56,6 +66,15 @@ class Inputs(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("no_such_loop", printed)
         self.assertIn("0 passed, 1 failed", printed)
+
+    def test_kit_missing_is_an_error(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "l.spice"), "w") as handle:
+                handle.write(".subckt l LA LB sub\n" + LINE + ".ends l\n")
+            with mock.patch.dict(os.environ):
+                os.environ.pop("PDK_ROOT", None)
+                with self.assertRaisesRegex(CheckError, "PDK_ROOT"):
+                    lc.check("l", os.path.join(folder, "run"), "ngspice", folder)
 
     def test_ngspice_missing_is_an_error(self):
         with tempfile.TemporaryDirectory() as folder:
