@@ -34,7 +34,9 @@ check-guard-ring: all
 check-inductor: all
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_inductor_ac.py'
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_loop_capacitance.py'
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_wire_pair.py'
 	$(PYTHON_EXE) scripts/inductor_ac.py benches/inductor_ac.sp build/inductor_ac
+	$(PYTHON_EXE) scripts/wire_pair.py build/wire_pair
 	$(PYTHON_EXE) scripts/loop_capacitance.py build/loop_capacitance $(shell $(BIN) list --primitive inductor_loop)
 
 check-capacitors: all

@@ -1,0 +1,155 @@
+import io
+import os
+import stat
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+from unittest import mock
+
+import inductor_ac
+import wire_pair as wp
+from inductor_ac import CheckError
+
+GOOD = "plain_ph = 70.5\nwire_ph = 85.1\nplain_ohm = 0.55\nwire_ohm = 0.81\n"
+
+
+def run_main(*argv):
+    with redirect_stdout(io.StringIO()) as printed:
+        status = wp.main(list(argv))
+    return status, printed.getvalue()
+
+
+def expected_corners():
+    return {section: (wp.loop_resistance(sheet), wp.wire_resistance(sheet)) for section, sheet in wp.CORNERS}
+
+
+class Filaments(unittest.TestCase):
+    def test_drawn_wire(self):
+        self.assertAlmostEqual(wp.filament_pair(30e-6, 5e-6, 7.1e-6) * 1e12, 14.258, places=3)
+
+    def test_converged_at_twelve(self):
+        coarse = wp.filament_pair(30e-6, 5e-6, 7.1e-6, filaments=8)
+        fine = wp.filament_pair(30e-6, 5e-6, 7.1e-6, filaments=20)
+        self.assertLess(abs(coarse / fine - 1), 0.001)
+
+    def test_below_the_centre_filament_expression(self):
+        # the filament sum sees the near edges of the two sections, so its mutual is larger
+        self.assertLess(wp.filament_pair(30e-6, 5e-6, 7.1e-6), inductor_ac.pair_inductance(30e-6, 5e-6, 7.1e-6))
+
+
+class Wire(unittest.TestCase):
+    hand = wp.filament_pair(30e-6, 5e-6, 7.1e-6)
+
+    def test_just_inside_and_just_past_each_side(self):
+        self.assertTrue(wp.compare_wire(self.hand * 1.0499, self.hand)[1])
+        self.assertTrue(wp.compare_wire(self.hand * 0.9501, self.hand)[1])
+        self.assertFalse(wp.compare_wire(self.hand * 1.0501, self.hand)[1])
+        self.assertFalse(wp.compare_wire(self.hand * 0.9499, self.hand)[1])
+
+    def test_factor_of_two(self):
+        model = inductor_ac.pair_inductance(30e-6, 5e-6, 7.1e-6)
+        self.assertTrue(wp.compare_wire(model, self.hand)[1])
+        self.assertFalse(wp.compare_wire(2 * model, self.hand)[1])
+        self.assertFalse(wp.compare_wire(model / 2, self.hand)[1])
+
+    def test_dropped_mutual(self):
+        self.assertFalse(wp.compare_wire(2 * inductor_ac.bar_inductance(30e-6, 5e-6), self.hand)[1])
+
+    def test_no_wire_is_an_error(self):
+        for model in (0.0, -self.hand, float("nan")):
+            with self.assertRaises(CheckError):
+                wp.compare_wire(model, self.hand)
+
+
+class Corners(unittest.TestCase):
+    def verdicts(self, measured):
+        return [row[-1] for row in wp.compare_corners(measured)]
+
+    def test_expected_values_pass(self):
+        self.assertEqual(self.verdicts(expected_corners()), [True, True, True])
+
+    def test_just_past_each_side(self):
+        for scale in (1.0101, 0.9899):
+            for part in (0, 1):
+                measured = expected_corners()
+                values = list(measured["res_wcs"])
+                values[part] *= scale
+                measured["res_wcs"] = tuple(values)
+                self.assertEqual(self.verdicts(measured), [True, True, False], (scale, part))
+        measured = expected_corners()
+        measured["res_bcs"] = tuple(value * 1.0099 for value in measured["res_bcs"])
+        self.assertEqual(self.verdicts(measured), [True, True, True])
+
+    def test_swapped_corners(self):
+        measured = expected_corners()
+        measured["res_bcs"], measured["res_wcs"] = measured["res_wcs"], measured["res_bcs"]
+        self.assertEqual(self.verdicts(measured), [False, True, False])
+
+    def test_corner_ignored(self):
+        measured = expected_corners()
+        measured = {section: measured["res_typ"] for section in measured}
+        self.assertEqual(self.verdicts(measured), [False, True, False])
+
+    def test_skin_factor_held_at_typical(self):
+        typical = expected_corners()["res_typ"]
+        measured = {section: tuple(value * sheet / 11e-3 for value in typical) for section, sheet in wp.CORNERS}
+        self.assertEqual(self.verdicts(measured), [False, True, False])
+
+    def test_missing_corner(self):
+        measured = expected_corners()
+        del measured["res_wcs"]
+        with self.assertRaisesRegex(CheckError, "res_wcs"):
+            wp.compare_corners(measured)
+
+    def test_sheet_ratio_without_skin(self):
+        # at 1 GHz the skin depth exceeds half the thickness at every corner
+        ratios = [sheet * wp.skin_factor(5.5e-6, sheet, 1e9) for _, sheet in wp.CORNERS]
+        self.assertEqual(ratios, [7.5e-3, 11e-3, 14.5e-3])
+
+
+class Figures(unittest.TestCase):
+    def test_good_output(self):
+        self.assertEqual(wp.read_figures(GOOD)["wire_ph"], 85.1)
+
+    def test_bad_outputs(self):
+        for text in ("", GOOD.replace("wire_ph = 85.1\n", ""), GOOD.replace("85.1", "8x5"),
+                     GOOD.replace("85.1", "nan"), GOOD + "Error: no such vector wire_ph\n",
+                     GOOD + "plain_ph = 70.5\n"):
+            with self.assertRaises(CheckError, msg=text):
+                wp.read_figures(text)
+
+
+class Run(unittest.TestCase):
+    def test_passes(self):
+        with tempfile.TemporaryDirectory() as run_dir:
+            status, printed = run_main(run_dir)
+        self.assertEqual(status, 0, printed)
+        self.assertIn("wire_pair: pass", printed)
+
+    def test_failing_ngspice(self):
+        with tempfile.TemporaryDirectory() as run_dir:
+            fake = os.path.join(run_dir, "ngspice")
+            with open(fake, "w") as handle:
+                handle.write("#!/bin/sh\necho 'plain_ph = 70.5'\nexit 1\n")
+            os.chmod(fake, os.stat(fake).st_mode | stat.S_IXUSR)
+            status, printed = run_main(run_dir, "--ngspice", fake)
+        self.assertEqual(status, 1)
+        self.assertIn("exited with 1", printed)
+
+    def test_ngspice_missing(self):
+        with tempfile.TemporaryDirectory() as run_dir:
+            status, printed = run_main(run_dir, "--ngspice", os.path.join(run_dir, "ngspice"))
+        self.assertEqual(status, 1)
+        self.assertIn("ngspice not found", printed)
+
+    def test_kit_missing(self):
+        with tempfile.TemporaryDirectory() as run_dir:
+            with mock.patch.dict(os.environ):
+                os.environ.pop("PDK_ROOT", None)
+                status, printed = run_main(run_dir)
+        self.assertEqual(status, 1)
+        self.assertIn("PDK_ROOT is not set", printed)
+
+
+if __name__ == "__main__":
+    unittest.main()
