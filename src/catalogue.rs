@@ -411,8 +411,11 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             let w = p.length("w_um")?;
             let s = p.length("s_um")?;
             let d = p.length("d_um")?;
+            let keep_out = p
+                .optional_length("keep_out_um")?
+                .unwrap_or(inductor_loop::KEEP_OUT);
             p.finish()?;
-            inductor_loop::generate(&entry.name, w, s, d).map_err(wrap)
+            inductor_loop::generate(&entry.name, w, s, d, keep_out).map_err(wrap)
         }
         other => Err(BuildError::Param {
             cell: entry.name.clone(),
@@ -630,6 +633,47 @@ mod tests {
         assert!(parse(loop_entry).unwrap()[0].centroid.is_none());
         let quad = loop_entry.replace("inductor_loop", "npn_quad");
         assert!(parse(&quad).is_err());
+    }
+
+    #[test]
+    fn inductor_keep_out_is_read_in_microns_and_checked() {
+        let loop_entry = |extra: &str| {
+            format!(
+                "[[cell]]\nname = \"l\"\nblock = \"vco\"\nprimitive = \"inductor_loop\"\n\
+                 w_um = 2.0\ns_um = 2.1\nd_um = 15.48\n{}",
+                extra
+            )
+        };
+        for (extra, lead) in [
+            ("", "31u"),
+            ("keep_out_um = 5\n", "6u"),
+            ("keep_out_um = 2.5\n", "3.5u"),
+        ] {
+            let g = generate(&parse(&loop_entry(extra)).unwrap()[0]).unwrap();
+            assert!(
+                g.subckt.devices[0]
+                    .params
+                    .contains(&("lead".into(), lead.into())),
+                "{}",
+                extra
+            );
+        }
+        for (extra, param) in [
+            ("keep_out_um = 0.995\n", "keep_out"),
+            ("keep_out_um = 5.002\n", "keep_out"),
+            ("keep_out_um = 0\n", "keep_out_um"),
+            ("keep_out_um = -5.0\n", "keep_out_um"),
+            ("keep_out_um = 5.0001\n", "keep_out_um"),
+            ("keep_out_um = \"5u\"\n", "keep_out_um"),
+        ] {
+            let err = generate(&parse(&loop_entry(extra)).unwrap()[0]).unwrap_err();
+            assert!(
+                err.to_string().contains(&format!("parameter {}:", param)),
+                "{} gave {}",
+                extra,
+                err
+            );
+        }
     }
 
     #[test]

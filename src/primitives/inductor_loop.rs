@@ -37,8 +37,10 @@ pub const MAX_WIDTH: i64 = 30_000;
 pub const MIN_SPACE: i64 = 2100;
 /// keeps every coordinate far inside the 32-bit range of GDS
 pub const MAX_DIAMETER: i64 = 1_000_000;
-/// clear space from the loop's outer edge to the marker's edge, as the kit's inductor2 keeps
+/// the default clear space from the loop's outer edge to the marker's edge, as the kit's inductor2 keeps
 pub const KEEP_OUT: i64 = 30_000;
+/// the pins reach LEAD_OUTSIDE into the marker and must lie on the lead, while drc and lvs passed down to 5 nm
+pub const MIN_KEEP_OUT: i64 = LEAD_OUTSIDE;
 /// lead length beyond the marker, where the level above connects; the pins reach as far inside
 pub const LEAD_OUTSIDE: i64 = 1000;
 const RING_GAP: i64 = 1000;
@@ -75,7 +77,7 @@ fn octagon_points(across: i64, round_up: bool) -> Vec<(i64, i64)> {
     ]
 }
 
-fn check(w: i64, s: i64, d: i64) -> Result<(), ParamError> {
+fn check(w: i64, s: i64, d: i64, keep_out: i64) -> Result<(), ParamError> {
     let step = 2 * GRID;
     for (param, value) in [("w", w), ("s", s), ("d", d)] {
         if value % step != 0 {
@@ -104,6 +106,21 @@ fn check(w: i64, s: i64, d: i64) -> Result<(), ParamError> {
         return Err(ParamError::new(
             "d",
             format!("must be at most {} nm, got {}", MAX_DIAMETER, d),
+        ));
+    }
+    if keep_out % GRID != 0 {
+        return Err(ParamError::new(
+            "keep_out",
+            format!("{} nm is not a multiple of the {} nm grid", keep_out, GRID),
+        ));
+    }
+    if !(MIN_KEEP_OUT..=MAX_DIAMETER).contains(&keep_out) {
+        return Err(ParamError::new(
+            "keep_out",
+            format!(
+                "must be {} to {} nm, got {}",
+                MIN_KEEP_OUT, MAX_DIAMETER, keep_out
+            ),
         ));
     }
     let (_, inner_half_side) = octagon(d, false);
@@ -185,10 +202,17 @@ fn spice_line(device: &Device) -> String {
     text
 }
 
-/// A one-turn inductor2 loop of width `w`, spacing `s` and inner diameter `d`, all in nm.
-pub fn generate(name: &str, w: i64, s: i64, d: i64) -> Result<Generated, ParamError> {
-    check(w, s, d)?;
-    let marker_across = d + 2 * w + 2 * KEEP_OUT;
+/// A one-turn inductor2 loop of width `w`, spacing `s` and inner diameter `d`, with `keep_out`
+/// from the loop's outer edge to the marker's edge, all in nm.
+pub fn generate(
+    name: &str,
+    w: i64,
+    s: i64,
+    d: i64,
+    keep_out: i64,
+) -> Result<Generated, ParamError> {
+    check(w, s, d, keep_out)?;
+    let marker_across = d + 2 * w + 2 * keep_out;
     let marker_edge = -marker_across / 2;
     let lead_end = marker_edge - LEAD_OUTSIDE;
     let mut top = Cell::new(name);
@@ -242,7 +266,8 @@ pub fn generate(name: &str, w: i64, s: i64, d: i64) -> Result<Generated, ParamEr
         .param("w", microns(w))
         .param("s", microns(s))
         .param("d", microns(d))
-        .param("nr_r", 1);
+        .param("nr_r", 1)
+        .param("lead", microns(keep_out + LEAD_OUTSIDE));
     subckt.add(device.clone());
 
     // Magic reads the loop as a plain wire and finds little of its capacitance inside the PWell
@@ -289,8 +314,8 @@ mod tests {
 
     const KIT: (i64, i64, i64) = (2000, 2100, 15_480);
 
-    fn flat(w: i64, s: i64, d: i64) -> FlatLayout {
-        let g = generate("loop", w, s, d).unwrap();
+    fn flat(w: i64, s: i64, d: i64, keep_out: i64) -> FlatLayout {
+        let g = generate("loop", w, s, d, keep_out).unwrap();
         g.library.flatten(&g.top).unwrap()
     }
 
@@ -339,7 +364,7 @@ mod tests {
     #[test]
     fn octagon_keeps_width_and_inner_diameter() {
         for (w, s, d) in [KIT, (2000, 2100, 18_080), (3000, 2500, 40_000)] {
-            let metal = loop_metal(&flat(w, s, d));
+            let metal = loop_metal(&flat(w, s, d, KEEP_OUT));
             assert_eq!(
                 crossings_at_y(&metal, 0),
                 vec![-d / 2 - w, -d / 2, d / 2, d / 2 + w]
@@ -357,7 +382,7 @@ mod tests {
 
     #[test]
     fn vertices_on_grid_and_edges_at_multiples_of_45_degrees() {
-        let flat = flat(2010, 2130, 20_000);
+        let flat = flat(2010, 2130, 20_000, 5005);
         for polygons in flat.shapes.values() {
             for p in polygons {
                 let n = p.points.len();
@@ -374,30 +399,39 @@ mod tests {
     #[test]
     fn marker_keeps_the_keep_out_and_carries_every_block() {
         let (w, s, d) = KIT;
-        let flat = flat(w, s, d);
-        let marker = &flat.on(IND)[0];
-        let outline = marker.bbox().unwrap();
-        assert_eq!(outline.width(), d + 2 * w + 2 * KEEP_OUT);
-        assert_eq!(outline.height(), outline.width());
-        for layer in [PWELL_BLOCK, NO_RCX].iter().chain(NO_FILL.iter()) {
-            assert_eq!(flat.on(*layer), [marker.clone()], "{:?}", layer);
+        for keep_out in [KEEP_OUT, 5000, MIN_KEEP_OUT] {
+            let flat = flat(w, s, d, keep_out);
+            let marker = &flat.on(IND)[0];
+            let outline = marker.bbox().unwrap();
+            assert_eq!(outline.width(), d + 2 * w + 2 * keep_out);
+            assert_eq!(outline.height(), outline.width());
+            for layer in [PWELL_BLOCK, NO_RCX].iter().chain(NO_FILL.iter()) {
+                assert_eq!(flat.on(*layer), [marker.clone()], "{:?}", layer);
+            }
+            let metal = loop_metal(&flat).bbox().unwrap();
+            assert_eq!(metal.x0 - outline.x0, keep_out);
+            assert_eq!(outline.y1 - metal.y1, keep_out);
+            assert_eq!(outline.y0 - metal.y0, LEAD_OUTSIDE);
+            assert!(flat
+                .labels_on(layers::TEXT)
+                .any(|l| l.text == "inductor2" && marker.contains(l.at)));
         }
-        let metal = loop_metal(&flat).bbox().unwrap();
-        assert_eq!(metal.x0 - outline.x0, KEEP_OUT);
-        assert_eq!(outline.y1 - metal.y1, KEEP_OUT);
-        assert_eq!(outline.y0 - metal.y0, LEAD_OUTSIDE);
-        assert!(flat
-            .labels_on(layers::TEXT)
-            .any(|l| l.text == "inductor2" && marker.contains(l.at)));
     }
 
     #[test]
     fn both_leads_exist_and_are_labelled() {
         let (w, s, d) = KIT;
-        let flat = flat(w, s, d);
+        for keep_out in [KEEP_OUT, MIN_KEEP_OUT] {
+            both_leads_at(w, s, d, keep_out);
+        }
+    }
+
+    fn both_leads_at(w: i64, s: i64, d: i64, keep_out: i64) {
+        let flat = flat(w, s, d, keep_out);
         let metal = loop_metal(&flat);
         let marker = &flat.on(IND)[0];
         let edge = marker.bbox().unwrap().y0;
+        let turn = edge + keep_out;
         assert_eq!(
             crossings_at_y(&metal, edge),
             vec![-s / 2 - w, -s / 2, s / 2, s / 2 + w]
@@ -426,6 +460,7 @@ mod tests {
                     .collect();
                 assert_eq!(boxes.len(), 1, "{} on {:?}", port, pin);
                 assert!(boxes[0].y0 < edge && boxes[0].y1 > edge);
+                assert!(boxes[0].y1 <= turn, "{} reaches the turn", port);
                 assert_eq!(boxes[0].width(), w);
             }
         }
@@ -433,8 +468,14 @@ mod tests {
 
     #[test]
     fn substrate_ties_stay_clear_of_the_pwell_block_and_leave_the_ring_open() {
+        for keep_out in [KEEP_OUT, MIN_KEEP_OUT] {
+            ties_at(keep_out);
+        }
+    }
+
+    fn ties_at(keep_out: i64) {
         let (w, s, d) = KIT;
-        let flat = flat(w, s, d);
+        let flat = flat(w, s, d, keep_out);
         let block = &flat.on(PWELL_BLOCK)[0];
         let ties: Vec<Rect> = flat
             .on(layers::ACTIV)
@@ -464,36 +505,44 @@ mod tests {
 
     #[test]
     fn netlist_lines_carry_the_drawn_sizes() {
-        let g = generate("loop", 2000, 2100, 18_080).unwrap();
-        assert_eq!(g.subckt.ports, PORTS);
-        assert_eq!(g.subckt.devices.len(), 1);
-        let line = "XL1 LA LB sub inductor2 w=2u s=2.1u d=18.08u nr_r=1";
-        let schematic = g.subckt.to_spice();
-        assert!(schematic.contains(&format!("{}\n", line)), "{}", schematic);
-        assert!(!schematic.contains(" m="));
-        let extracted = g.extracted.unwrap();
-        assert!(
-            extracted.contains(".subckt loop LA LB sub\n"),
-            "{}",
-            extracted
-        );
-        assert!(
-            extracted.contains(&format!("{} substrate_cap=0\n", line)),
-            "{}",
-            extracted
-        );
-        assert!(extracted.ends_with(".ends loop\n"));
+        for (keep_out, lead) in [(KEEP_OUT, "31u"), (5000, "6u"), (MIN_KEEP_OUT, "2u")] {
+            let g = generate("loop", 2000, 2100, 18_080, keep_out).unwrap();
+            assert_eq!(g.subckt.ports, PORTS);
+            assert_eq!(g.subckt.devices.len(), 1);
+            let line = format!(
+                "XL1 LA LB sub inductor2 w=2u s=2.1u d=18.08u nr_r=1 lead={}",
+                lead
+            );
+            let schematic = g.subckt.to_spice();
+            assert!(schematic.contains(&format!("{}\n", line)), "{}", schematic);
+            assert!(!schematic.contains(" m="));
+            let extracted = g.extracted.unwrap();
+            assert!(
+                extracted.contains(".subckt loop LA LB sub\n"),
+                "{}",
+                extracted
+            );
+            assert!(
+                extracted.contains(&format!("{} substrate_cap=0\n", line)),
+                "{}",
+                extracted
+            );
+            assert!(extracted.ends_with(".ends loop\n"));
+        }
     }
 
     #[test]
     fn extracted_capacitance_follows_the_estimate() {
         // the kit's geometry: 235.68 um2 and 239.65 um of edge, 0.762 fF + 7.471 fF
         let (w, s, d) = KIT;
-        let metal = loop_metal(&flat(w, s, d));
+        let metal = loop_metal(&flat(w, s, d, KEEP_OUT));
         assert!((metal.area() / 1e6 - 235.68).abs() < 0.01);
         let farads = substrate_capacitance(&metal);
         assert!((farads * 1e15 - 8.233).abs() < 0.001, "{}", farads);
-        let text = generate("loop", w, s, d).unwrap().extracted.unwrap();
+        let text = generate("loop", w, s, d, KEEP_OUT)
+            .unwrap()
+            .extracted
+            .unwrap();
         let capacitors: Vec<(String, f64)> = text
             .lines()
             .filter(|l| l.starts_with('C'))
@@ -519,9 +568,15 @@ mod tests {
             (5500, s, 31_630),
             (MAX_WIDTH, s, 150_000),
         ] {
-            assert!(generate("loop", w, s, d).is_ok(), "w {} s {} d {}", w, s, d);
+            assert!(
+                generate("loop", w, s, d, KEEP_OUT).is_ok(),
+                "w {} s {} d {}",
+                w,
+                s,
+                d
+            );
         }
-        assert!(generate("loop", w, s, MAX_DIAMETER).is_ok());
+        assert!(generate("loop", w, s, MAX_DIAMETER, KEEP_OUT).is_ok());
         for (w, s, d, param) in [
             (1990, s, d, "w"),
             (MAX_WIDTH + 10, s, 150_000, "w"),
@@ -538,8 +593,15 @@ mod tests {
             (w, s, MAX_DIAMETER + 10, "d"),
             (MAX_WIDTH, s, 140_000, "d"),
         ] {
-            let err = generate("loop", w, s, d).unwrap_err();
+            let err = generate("loop", w, s, d, KEEP_OUT).unwrap_err();
             assert_eq!(err.param, param, "w {} s {} d {}: {}", w, s, d, err);
+        }
+        for keep_out in [MIN_KEEP_OUT, 5000, KEEP_OUT, MAX_DIAMETER] {
+            assert!(generate("loop", w, s, d, keep_out).is_ok(), "{}", keep_out);
+        }
+        for keep_out in [MIN_KEEP_OUT - GRID, 0, -5000, 5002, MAX_DIAMETER + GRID] {
+            let err = generate("loop", w, s, d, keep_out).unwrap_err();
+            assert_eq!(err.param, "keep_out", "{}: {}", keep_out, err);
         }
     }
 }
