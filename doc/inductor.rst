@@ -62,13 +62,32 @@ Model
    * - substrate_cap
      - 1
      - 1 places the capacitance to sub in the model, 0 leaves it to the netlist
+   * - lead
+     - 31 µm
+     - length of each of the two leads from the turn to the lead end
+   * - wire_l
+     - 0
+     - length of the TopMetal2 feed and return pair that the loop carries
+   * - wire_w
+     - 5 µm
+     - width of each conductor of the wire pair
+   * - wire_pitch
+     - 7.1 µm
+     - centre-to-centre pitch of the wire pair
+   * - wire_paths
+     - 1
+     - number of times the wire pair is counted on this loop
 
-The LVS deck measures w, s, d and nr_r from the layout, compares w, s and d within 5 % and reads no other parameter, so freq and substrate_cap may be set on a schematic line without changing LVS. A netlist that carries the loop capacitance as explicit capacitors, such as the own extraction of the VCO, sets substrate_cap = 0.
+The LVS deck measures w, s, d and nr_r from the layout, compares w, s and d within 5 % and reads no other parameter, so the other parameters may be set on a schematic line without changing LVS. A netlist that carries the loop capacitance as explicit capacitors, such as the own extraction of the VCO, sets substrate_cap = 0.
+
+Neither the LVS schematic nor an own extracted netlist may hold an inductor element, so the TopMetal2 wiring that feeds a loop rides on the inductor2 that it feeds, as the wire parameters. The wire adds inductance and resistance but no capacitance, because the wire's capacitance comes once from the extraction of its drawn metal. A wire that feeds two loops in parallel carries twice the current of each, so each of the two loops counts it at wire_paths = 2. The default lead is the kit's cell, 30 µm through the keep-out and 1 µm beyond it.
+
+The sheet resistance follows the kit's resistor corner through the parameter rsh_rppd (see Resistance), so every deck that includes the model must define rsh_rppd, normally by loading a section of the kit's ``cornerRES.lib``. ngspice stops on an undefined parameter otherwise. signoff loads the section of each corner before the project's model. The AC bench and the checks of ``make check-inductor`` load res_typ and fail when PDK_ROOT is not set.
 
 Inductance
 ----------
 
-The inductance is the current-sheet expression for an octagonal spiral with the coefficients of Table II of "Simple Accurate Expressions for Planar Spiral Inductances" (c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19). It was chosen because it uses exactly the parameters that the LVS deck measures. The kit's cell holds a fixed estimate for its default geometry and no expression.
+The inductance is the sum of the turn, the lead pair and the wire pair. The turn takes the current-sheet expression for an octagonal spiral with the coefficients of Table II of "Simple Accurate Expressions for Planar Spiral Inductances" (c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19). It was chosen because it uses exactly the parameters that the LVS deck measures. The kit's cell holds a fixed estimate for its default geometry and no expression.
 
 .. math::
 
@@ -80,18 +99,65 @@ The inductance is the current-sheet expression for an octagonal spiral with the 
 
 Here n is nr_r. For the kit's default loop (w = 2 µm, s = 2.1 µm, d = 15.48 µm, one turn) the expression gives 35.24 pH, which is 5.8 % above the kit's estimate of 33.30 pH.
 
-The expression treats the turn as a thin current sheet and leaves out the two feed leads. A hand estimate with the turn replaced by a circle of the same area shows that the 3 µm thickness of TopMetal2 lowers the turn's inductance by about 10 pH, while the lead pair (two leads of 30 µm at a pitch of 4.1 µm) adds about 14 pH. With both effects the default loop comes to 39 pH, 10 % above the expression, so the model's inductance is uncertain by at least that much until a field solution or a measured loop is available.
+The lead pair and the wire pair are each a go and return pair of straight bars of length l and width b at a centre-to-centre pitch p. A pair takes twice the partial self-inductance of one bar of thickness t = 3 µm less the mutual inductance of two filaments at the pitch, both from "Inductance Calculations" (Grover).
+
+.. math::
+
+   L_{bar}(l, b) = \frac{\mu_0 l}{2 \pi} \left( \ln \frac{2 l}{b + t} + \frac{1}{2} + 0.2235 \, \frac{b + t}{l} \right)
+
+   M(l, p) = \frac{\mu_0 l}{2 \pi} \left( \ln \left( \frac{l}{p} + \sqrt{1 + \frac{l^2}{p^2}} \right) - \sqrt{1 + \frac{p^2}{l^2}} + \frac{p}{l} \right)
+
+   L_{pair}(l, b, p) = 2 \left( L_{bar}(l, b) - M(l, p) \right)
+
+The leads take l = lead, b = w and p = w + s. The wire takes l = wire_l, b = wire_w and p = wire_pitch, times wire_paths. A pair of zero length adds nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - w (µm)
+     - lead (µm)
+     - Lead pair (pH)
+     - Turn and leads (pH)
+   * - kit's loop
+     - 2
+     - 31
+     - 15.00
+     - 50.24
+   * - inner loop
+     - 5.5
+     - 6
+     - 1.88
+     - 70.52
+   * - outer loop
+     - 2
+     - 6
+     - 2.20
+     - 37.44
+
+The kit's cell states no expression for its estimate, so it cannot be told whether the estimate includes the leads. At a lead of 6 µm the bars are about as long as they are wide, where the bar expression is least accurate, but the lead pair is then 2.7 % of the inner loop and 5.9 % of the outer loop.
+
+The turn's expression treats the turn as a thin current sheet. A hand estimate with the turn replaced by a circle of the same area shows that the 3 µm thickness of TopMetal2 lowers the kit's turn by about 10 pH, which the model leaves out, so the model's inductance is uncertain by at least that much until a field solution or a measured loop is available.
 
 Resistance
 ----------
 
-The series resistance is the TopMetal2 sheet resistance times the number of squares of the turn and the two leads, times a skin-effect factor.
+The series resistance is the TopMetal2 sheet resistance times the number of squares of the turn, the two leads and the wire pair, each times a skin-effect factor at its own width.
 
 .. math::
 
-   R = R_s \, \frac{8 (\sqrt{2} - 1) \, n \, d_{avg} + 2 l_{lead}}{w} \, k_{skin}
+   R = R_s \left( \frac{8 (\sqrt{2} - 1) \, n \, d_{avg} + 2 \, l_{lead}}{w} \, k_{skin}(w)
+       + n_{paths} \, \frac{2 \, l_{wire}}{w_{wire}} \, k_{skin}(w_{wire}) \right)
 
-The turn's length is the perimeter of the octagon at the mean diameter, and each lead runs l_lead = 30 µm from the edge of the keep-out square to the turn, as in the kit's cell. The gap between the ends of the turn is not subtracted. R_s is the typical value of RSTM2, 11 mΩ (7.5 mΩ to 14.5 mΩ), and the model applies the temperature coefficient TC1RSTM2 of 3800 ppm/K to the whole resistance, both from "SG13G2 Process Specification" Rev. 1.2 (Section 2.13). At 125 °C the resistance is 37 % above its value at 27 °C.
+The turn's length is the perimeter of the octagon at the mean diameter, and l_lead is the parameter lead. The gap between the ends of the turn is not subtracted. The model applies the temperature coefficient TC1RSTM2 of 3800 ppm/K to the whole resistance, from "SG13G2 Process Specification" Rev. 1.2 (Section 2.13). At 125 °C the resistance is 37 % above its value at 27 °C.
+
+R_s follows the kit's resistor corner. The sections res_bcs, res_typ and res_wcs of the kit's ``cornerRES.lib`` set rsh_rppd to 234 Ω, 260 Ω and 286 Ω, and Section 2.13 of the process specification gives RSTM2 as 7.5 mΩ, 11 mΩ and 14.5 mΩ (minimum, typical and maximum). The model takes
+
+.. math::
+
+   R_s = 11 \, \text{m}\Omega + (r_{sh,rppd} - 260 \, \Omega) \, \frac{3.5 \, \text{m}\Omega}{26 \, \Omega}
+
+which meets RSTM2 at all three corners.
 
 The skin-effect factor assumes that the current flows in a shell one skin depth deep around the section of w by t, where t = 3 µm is the TopMetal2 thickness TTM2 (Section 2.16) and the resistivity is R_s t.
 
@@ -99,6 +165,8 @@ The skin-effect factor assumes that the current flows in a shell one skin depth 
 
    k_{skin} = \frac{w t}{w t - (w - 2 \delta)(t - 2 \delta)}, \qquad
    \delta = \sqrt{\frac{R_s t}{\pi f \mu_0}}
+
+The table below is at the typical R_s.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +188,35 @@ The skin-effect factor assumes that the current flows in a shell one skin depth 
      - 1.54
      - 2.27
 
-The factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC the kit's default loop comes to 0.649 Ω against the kit's estimate of 0.578 Ω. At 28 GHz the inner loops, at w = 5.5 µm, come to a Q of 16.2, above the Q of 12 assumed in the core_modes_ideal planning run, and the outer loops, at w = 2 µm, to a Q of 6.8. The leads are 60 µm of the 183 µm of an inner loop and of the 118 µm of an outer loop, and they carry 33 % and 51 % of the loss.
+The skin depth grows with R_s, so at 28 GHz the resistance moves less than the sheet resistance between corners. The figures below are from the wire check of ``make check-inductor`` of 2026-12-22 (see AC bench), for the inner loop at lead = 6 µm without a wire and for a wire pair of 30 µm at wire_w = 5 µm, both at 28 GHz and 27 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rsh_rppd (Ω)
+     - R_s (mΩ)
+     - Inner loop (Ω)
+     - Wire pair (Ω)
+   * - res_bcs
+     - 234
+     - 7.5
+     - 0.4440
+     - 0.2108
+   * - res_typ
+     - 260
+     - 11
+     - 0.5515
+     - 0.2623
+   * - res_wcs
+     - 286
+     - 14.5
+     - 0.6473
+     - 0.3084
+
+The inner loop's resistance is 0.805 and 1.174 times its typical value at res_bcs and res_wcs, against 0.682 and 1.318 for the sheet resistance.
+
+The skin-effect factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC and the typical R_s the kit's default loop comes to 0.660 Ω against the kit's estimate of 0.578 Ω. At 28 GHz, the typical R_s and lead = 6 µm, without a wire, the inner loops (w = 5.5 µm) come to a Q of 22.5, above the Q of 12 assumed in the core_modes_ideal planning run, and the outer loops (w = 2 µm) come to 0.540 Ω and a Q of 12.2. Their leads carry 9 % and 17 % of the loss.
 
 Capacitance
 -----------
@@ -252,9 +348,9 @@ The reference models its four-port inductor with the elements of its Table I (Se
 AC bench
 --------
 
-``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
+``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. Every loop has lead = 6 µm and a wire pair 5 µm wide at a pitch of 7.1 µm, 30 µm long on the inner loops and 10 µm long on the outer loops, which stand in for the floorplan's lengths until it is drawn. The deck loads the kit's res_typ section. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
 
-``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the inductance expression independently in Python for each loop of the deck, takes the two loops of each inner segment in parallel and fails unless both figures agree with the hand values within 5 %. The figures below are from ``make check-inductor`` of 2026-12-22.
+``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the turn, lead pair and wire pair independently in Python for each loop of the deck, takes the two loops of each inner segment in parallel and fails unless both figures agree with the hand values within 5 %. The check reads lead and the wire parameters from each loop line, with the model's defaults where a line leaves one out, and refuses a parameter that inductor2 does not have, a value that is not a number and a wire narrower than its pitch allows. The hand values of each loop are 68.633 pH, 1.882 pH and 14.610 pH (turn, leads and wire) for an inner loop and 35.243 pH, 2.197 pH and 3.874 pH for an outer loop. The figures below are from ``make check-inductor`` of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -264,22 +360,24 @@ AC bench
      - Hand (pH)
      - Deviation
    * - lo_ph
-     - 68.630
-     - 68.633
-     - −0.004 %
+     - 85.123
+     - 85.125
+     - −0.003 %
    * - le_ph
-     - 209.358
-     - 209.605
-     - −0.118 %
+     - 250.291
+     - 250.382
+     - −0.036 %
 
-The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, the loops of each inner segment in series instead of in parallel, a deck without one loop of a pair, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run and a missing ngspice. Each of these must fail.
+The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, the loops of each inner segment in series instead of in parallel, a deck without one loop of a pair, hand values without the mutual term of the pairs, with each wire counted twice and with the wire on only one loop of each inner segment, garbled and unknown loop parameters, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail. A line without wire_l must give no wire, and a deck with the wire on one loop of a pair only must pass with that loop's own value. The 5 % bar does not see the lead pairs left out (2.2 % of lo_ph and 4.3 % of le_ph) or the wire left off a single inner loop (4.7 % of lo_ph).
 
-The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. In ``make check-inductor`` of 2026-12-22 the own netlists held 8.233 fF, 15.021 fF and 8.233 fF against the model's 7.797 fF, 15.641 fF and 7.797 fF (kit, inner and outer loop).
+The wire term has a hand check of its own by a second method. One inner loop at lead = 6 µm and substrate_cap = 0 runs at 1 GHz without a wire and with a wire pair of 30 µm, 5 µm wide at a pitch of 7.1 µm, and the difference of the imaginary impedance over ω is the model's wire inductance. The hand value splits each conductor's 5 µm by 3 µm section into 12 by 12 filaments and takes the mutual inductance between the conductors as the mean of M(l, p) over every pair of filaments, with the same L_bar. The check fails beyond 5 %. The same runs at res_bcs, res_typ and res_wcs give the loop's and the wire's resistance, which must lie within 1 % of the resistance expression evaluated in Python at RSTM2 of the process specification. In ``make check-inductor`` of 2026-12-22 the model's wire pair came to 14.610 pH against 14.258 pH from the filaments, 2.47 % above, and every resistance (see Resistance) agreed within 0.001 %. The filament sum finds the larger mutual term because M rises more toward the facing edges of the two conductors, 2.1 µm apart, than it falls toward their far edges. The check's tests include figures just past 5 % on either side, a factor of two either way, the mutual term left out, resistances just past 1 % on either side, swapped and ignored corners, a skin factor held at its typical value, a missing corner, missing, garbled, repeated and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail.
+
+The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. The model takes the lead of the loop's own netlist. In ``make check-inductor`` of 2026-12-22, with every loop still drawn at the kit's keep-out and lead = 31 µm, the own netlists held 8.233 fF, 15.021 fF and 8.233 fF against the model's 7.896 fF, 15.766 fF and 7.896 fF (kit, inner and outer loop).
 
 Layout
 ------
 
-The loops are drawn by the crate's inductor_loop primitive in the kit's one-turn geometry. Each is a single TopMetal2 polygon, a regular octagon of width w around an inner diameter d across the flats, open at the bottom between two leads of width w that are s apart. Each lead runs 30 µm through the keep-out and 1 µm beyond it, LA on the left and LB on the right. The keep-out is an octagon 30 µm larger than the loop on every side and carries the IND marker, the PWell block, NoRCX and the no-fill purposes of every layer from Activ to TopMetal2, with the text inductor2 inside it. The TopMetal2 and IND pins straddle the marker's edge and carry the IND texts LA and LB, and the port labels LA and LB sit on TopMetal2 on the leads outside the marker. A ring of p+ substrate ties, 0.5 µm wide and 1 µm outside the keep-out and the lead ends, gives the substrate terminal its net through a Metal1 label sub. The ring is open for 2 µm at the top, so the loop's field drives no current around it.
+The loops are drawn by the crate's inductor_loop primitive in the kit's one-turn geometry. Each is a single TopMetal2 polygon, a regular octagon of width w around an inner diameter d across the flats, open at the bottom between two leads of width w that are s apart. Each lead runs through the keep-out and 1 µm beyond it, LA on the left and LB on the right. The keep-out is an octagon larger than the loop on every side by keep_out_um of ``cells.toml``, 30 µm by default as in the kit's cell, and carries the IND marker, the PWell block, NoRCX and the no-fill purposes of every layer from Activ to TopMetal2, with the text inductor2 inside it. The TopMetal2 and IND pins straddle the marker's edge and carry the IND texts LA and LB, and the port labels LA and LB sit on TopMetal2 on the leads outside the marker. A ring of p+ substrate ties, 0.5 µm wide and 1 µm outside the keep-out and the lead ends, gives the substrate terminal its net through a Metal1 label sub. The ring is open for 2 µm at the top, so the loop's field drives no current around it.
 
 .. list-table::
    :header-rows: 1
@@ -300,17 +398,19 @@ The loops are drawn by the crate's inductor_loop primitive in the kit's one-turn
      - 5.5
      - 31.7
      - 42.7
-     - 102.7
-     - 105.7 x 106.7
+     - 52.7
+     - 55.7 x 56.7
    * - inductor_loop_outer
      - 2
      - 15.48
      - 19.48
-     - 79.48
-     - 82.48 x 83.48
+     - 29.48
+     - 32.48 x 33.48
 
-inductor_loop_inner is the schematic's inner loop (w = 5.5 µm, d = 31.7 µm), of which the schematic holds eight. Both leads and the space between them, 2w + s = 13.1 µm, must fit on the inner bottom flat of the octagon, which is d (√2 − 1) long, so a loop 5.5 µm wide needs d of at least 31.63 µm, and the primitive refuses a smaller d with the parameter's name. inductor_loop_outer is the schematic's outer loop, which is the kit's geometry, so it holds the same layout as inductor_loop_kit under the name that the block layout will use for Lh. Each is a top cell of its own in the block GDS and is checked on its own.
+inductor_loop_inner is the schematic's inner loop (w = 5.5 µm, d = 31.7 µm), of which the schematic holds eight. Both leads and the space between them, 2w + s = 13.1 µm, must fit on the inner bottom flat of the octagon, which is d (√2 − 1) long, so a loop 5.5 µm wide needs d of at least 31.63 µm, and the primitive refuses a smaller d with the parameter's name. inductor_loop_outer is the schematic's outer loop, which is the kit's geometry, under the name that the block layout will use for Lh. Both are drawn with a keep-out of 5 µm, which makes the inner loop's marker 52.7 µm across instead of 102.7 µm and the outer loop's 29.48 µm instead of 79.48 µm, and inductor_loop_kit keeps the kit's 30 µm. Each is a top cell of its own in the block GDS and is checked on its own.
 
-For the kit's geometry the drawn TopMetal2 differs from the kit's own cell by 0.11 µm² of area, and its marker is 79.48 µm across against the kit's 79.50 µm. In ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22 all three loops passed drc, passed lvs in the kit's KLayout deck (one inductor2 with w, s and d as drawn) and passed pex with their own extracted netlists.
+Both netlists of a loop carry the drawn length of each lead, the keep-out and the 1 µm outside it, as the instance parameter lead of inductor2, 31 µm for inductor_loop_kit and 6 µm for the inner and outer loops. The LVS deck reads no lead length and ignores the parameter. The primitive refuses a keep-out under 1 µm with the parameter's name, because the pins reach 1 µm into the marker and must lie on the leads. No rule of the kit's decks bounds it further. Both loop sizes drawn in a separate catalogue at keep-outs of 5, 2.5, 2, 1.5, 1, 0.5, 0.25, 0.05 and 0.005 µm passed ``signoff run --only drc,lvs,pex`` of 2026-12-22, with w, s and d measured as drawn. The PWell block shrinks with the marker, so the substrate ties stay 1 µm from it at any keep-out.
 
-Magic reads a loop as a plain wire and finds about 1 fF on it, so the loop's parasitic netlist is the project's own. It holds the inductor2 device with ``substrate_cap=0`` and half of the loop's capacitance to sub at each lead, from the drawn TopMetal2 polygon at 3.233 aF/µm² of area and 31.175 aF/µm of edge, the values of the kit's Magic extraction. That gives 8.23 fF for the kit's loop and the outer loop and 15.02 fF for the inner loop, against 7.80 fF and 15.64 fF from the model's own expression above. The capacitance is therefore held once, in the explicit capacitors, and never again in the model.
+The TopMetal2 of inductor_loop_kit differs from the kit's own cell by 0.11 µm² of area, and its marker is 79.48 µm across against the kit's 79.50 µm. In ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, with the inner and outer loops at a keep-out of 5 µm, all three loops passed drc, passed lvs in the kit's KLayout deck (one inductor2 with w, s and d as drawn) and passed pex with their own extracted netlists.
+
+Magic reads a loop as a plain wire and finds about 1 fF on it, so the loop's parasitic netlist is the project's own. It holds the inductor2 device with ``substrate_cap=0`` and half of the loop's capacitance to sub at each lead, from the drawn TopMetal2 polygon at 3.233 aF/µm² of area and 31.175 aF/µm of edge, the values of the kit's Magic extraction. That gives 8.23 fF for the kit's loop, 11.01 fF for the inner loop and 4.79 fF for the outer loop, against 7.90 fF, 12.65 fF and 5.43 fF from the model at the same lead length in ``make check-inductor`` of 2026-12-22. The capacitance is therefore held once, in the explicit capacitors, and never again in the model.
