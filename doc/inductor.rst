@@ -80,9 +80,9 @@ Model
 
 The LVS deck measures w, s, d and nr_r from the layout, compares w, s and d within 5 % and reads no other parameter, so the other parameters may be set on a schematic line without changing LVS. A netlist that carries the loop capacitance as explicit capacitors, such as the own extraction of the VCO, sets substrate_cap = 0.
 
-Neither the LVS schematic nor an own extracted netlist may hold an inductor element, so the TopMetal2 wiring that feeds a loop rides on the inductor2 that it feeds, as the wire parameters. The wire adds inductance and resistance but no capacitance, because the wire's capacitance comes once from the extraction of its drawn metal. A wire that feeds two loops in parallel carries twice the current of each, so each of the two loops counts it at wire_paths = 2. The default lead is the kit's cell, 30 µm through the keep-out and 1 µm beyond it.
+Neither the LVS schematic nor an own extracted netlist may hold an inductor element, so the TopMetal2 wiring that feeds a loop rides on the inductor2 that it feeds, as the wire parameters. The wire adds inductance and resistance but no capacitance, because the wire's capacitance comes once from the extraction of its drawn metal. A wire that feeds two loops in parallel carries twice the current of each, so each of the two loops counts it at wire_paths = 2. The default lead is that of the kit's cell, 30 µm through the keep-out and 1 µm beyond it.
 
-The sheet resistance follows the kit's resistor corner through the parameter rsh_rppd (see Resistance), so every deck that includes the model must define rsh_rppd, normally by loading a section of the kit's ``cornerRES.lib``. ngspice stops on an undefined parameter otherwise. signoff loads the section of each corner before the project's model. The AC bench and the checks of ``make check-inductor`` load res_typ and fail when PDK_ROOT is not set.
+The sheet resistance follows the kit's resistor corner through the parameter rsh_rppd (see Resistance), so every deck that includes the model must define rsh_rppd, normally by loading a section of the kit's ``cornerRES.lib``. ngspice stops on an undefined parameter otherwise. signoff loads the section of each corner before the project's model. The AC bench and the loop capacitance check load res_typ and the wire check loads all three sections. Each fails when PDK_ROOT is not set.
 
 Inductance
 ----------
@@ -372,7 +372,7 @@ The check's tests include figures just past 5 % on either side, swapped modes, a
 
 The wire term has a hand check of its own by a second method. One inner loop at lead = 6 µm and substrate_cap = 0 runs at 1 GHz without a wire and with a wire pair of 30 µm, 5 µm wide at a pitch of 7.1 µm, and the difference of the imaginary impedance over ω is the model's wire inductance. The hand value splits each conductor's 5 µm by 3 µm section into 12 by 12 filaments and takes the mutual inductance between the conductors as the mean of M(l, p) over every pair of filaments, with the same L_bar. The check fails beyond 5 %. The same runs at res_bcs, res_typ and res_wcs give the loop's and the wire's resistance, which must lie within 1 % of the resistance expression evaluated in Python at RSTM2 of the process specification. In ``make check-inductor`` of 2026-12-22 the model's wire pair came to 14.610 pH against 14.258 pH from the filaments, 2.47 % above, and every resistance (see Resistance) agreed within 0.001 %. The filament sum finds the larger mutual term because M rises more toward the facing edges of the two conductors, 2.1 µm apart, than it falls toward their far edges. The check's tests include figures just past 5 % on either side, a factor of two either way, the mutual term left out, resistances just past 1 % on either side, swapped and ignored corners, a skin factor held at its typical value, a missing corner, missing, garbled, repeated and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail.
 
-The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. The model takes the lead of the loop's own netlist. In ``make check-inductor`` of 2026-12-22, with every loop still drawn at the kit's keep-out and lead = 31 µm, the own netlists held 8.233 fF, 15.021 fF and 8.233 fF against the model's 7.896 fF, 15.766 fF and 7.896 fF (kit, inner and outer loop).
+The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. The model takes the lead of the loop's own netlist. In ``make check-inductor`` of 2026-12-22 all three loops passed with the figures given under Layout, the inner and outer loops 12.9 % and 11.7 % below the model at lead = 6 µm and the kit's loop 4.3 % above it at lead = 31 µm.
 
 Layout
 ------
