@@ -1,7 +1,7 @@
 Dual-path inductor
 ==================
 
-The dual-path inductor of the VCO is a star of ten one-turn inductor2 loops on TopMetal2. Four inner segments join the collectors to the symmetry nodes x1 and x2, each made of two inner loops (L1) in parallel, and two outer loops (Lh) join x1 and x2 to vdd. In the odd mode x1 and x2 are virtual grounds and each core sees Lo = 2 (L1/2) = L1. In the even mode both cores drive the outer loops in series and each core sees Le = 2 (L1/2) + 4 Lh. The first cut took Lo = 80 pH and Le = 320 pH from "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-A), so each inner segment was 40 pH and Lh 60 pH. The VCO schematic (``sch/vco.spice``) sizes the inner loops at w = 5.5 µm and d = 31.7 µm and the outer loops at the kit's geometry, w = 2 µm and d = 15.48 µm, which gives L1 = 68.63 pH and Lh = 35.24 pH, so Lo is 68.63 pH and Le is 209.61 pH.
+The dual-path inductor of the VCO is a star of ten one-turn inductor2 loops on TopMetal2. Four inner segments join the collectors to the symmetry nodes x1 and x2, each made of two inner loops (L1) in parallel, and two outer loops (Lh) join x1 and x2 to vdd. In the odd mode x1 and x2 are virtual grounds and each core sees Lo = 2 (L1/2) = L1. In the even mode both cores drive the outer loops in series and each core sees Le = 2 (L1/2) + 4 Lh. The first cut took Lo = 80 pH and Le = 320 pH from "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-A), so each inner segment was 40 pH and Lh 60 pH. The VCO schematic (``sch/vco.spice``) sizes the inner loops at w = 5.5 µm and d = 31.7 µm and the outer loops at the kit's geometry, w = 2 µm and d = 15.48 µm. Each loop is drawn with a lead pair of 6 µm and carries the TopMetal2 feed and return pair that joins it to the star, 30 µm long on an inner loop and 10 µm on an outer loop. With the turn, the leads and the wire, L1 and Lh are the inductances in the table below, so Lo is 86.50 pH and Le is 256.44 pH.
 
 .. list-table::
    :header-rows: 1
@@ -10,6 +10,8 @@ The dual-path inductor of the VCO is a star of ten one-turn inductor2 loops on T
      - Ends (LA, LB)
      - w (µm)
      - d (µm)
+     - Lead (µm)
+     - Wire (µm)
      - Inductance (pH)
      - Resistance at 28 GHz (Ω)
      - Capacitance to sub (fF)
@@ -18,20 +20,24 @@ The dual-path inductor of the VCO is a star of ten one-turn inductor2 loops on T
      - ap and x1, bp and x1, an and x2, bn and x2, two loops each
      - 5.5
      - 31.7
-     - 68.63
-     - 0.747
-     - 15.64
-     - 16.2
+     - 6
+     - 30
+     - 86.50
+     - 0.796
+     - 12.65
+     - 19.1
    * - outer_1, outer_2
      - x1 and vdd, vdd and x2
      - 2
      - 15.48
-     - 35.24
-     - 0.911
-     - 7.80
-     - 6.8
+     - 6
+     - 10
+     - 42.48
+     - 0.695
+     - 5.43
+     - 10.8
 
-Every loop has s = 2.1 µm and nr_r = 1. Each diameter is a multiple of 10 nm, which keeps the half diameter on the 5 nm grid as in the kit's own cell. The values in the table follow from the expressions below. The inner loop's diameter lies just above the smallest that the kit's geometry allows at its width (see Layout).
+Every loop has s = 2.1 µm and nr_r = 1, and its wire has the width and the pitch of its leads (wire_w = w, wire_pitch = w + s). Each diameter is a multiple of 10 nm, which keeps the half diameter on the 5 nm grid as in the kit's own cell. The values in the table follow from the expressions below at the typical sheet resistance and 27 °C, and Q is ωL/R. The inner loop's diameter lies just above the smallest that the kit's geometry allows at its width (see Layout).
 
 Model
 -----
@@ -67,7 +73,7 @@ Model
      - length of each of the two leads from the turn to the lead end
    * - wire_l
      - 0
-     - length of the TopMetal2 feed and return pair that the loop carries
+     - length of the TopMetal2 feed and return pair that runs on from the leads
    * - wire_w
      - 5 µm
      - width of each conductor of the wire pair
@@ -97,7 +103,7 @@ The inductance is the sum of the turn, the lead pair and the wire pair. The turn
 
    L = \frac{\mu_0 n^2 d_{avg} c_1}{2} \left( \ln \frac{c_2}{\rho} + c_3 \rho + c_4 \rho^2 \right)
 
-Here n is nr_r. For the kit's default loop (w = 2 µm, s = 2.1 µm, d = 15.48 µm, one turn) the expression gives 35.24 pH, which is 5.8 % above the kit's estimate of 33.30 pH.
+Here n is nr_r. For the kit's default loop (w = 2 µm, s = 2.1 µm, d = 15.48 µm, one turn) the expression gives 35.24 pH, which is 5.8 % above the kit's estimate of 33.30 pH. The inner loop's turn comes to 68.63 pH.
 
 The lead pair and the wire pair are each a go and return pair of straight bars of length l and width b at a centre-to-centre pitch p. A pair takes twice the partial self-inductance of one bar of thickness t = 3 µm less the mutual inductance of two filaments at the pitch, both from "Inductance Calculations" (Grover).
 
@@ -109,7 +115,13 @@ The lead pair and the wire pair are each a go and return pair of straight bars o
 
    L_{pair}(l, b, p) = 2 \left( L_{bar}(l, b) - M(l, p) \right)
 
-The leads take l = lead, b = w and p = w + s. The wire takes l = wire_l, b = wire_w and p = wire_pitch, times wire_paths. A pair of zero length adds nothing.
+The leads take l = lead, b = w and p = w + s. The wire runs on straight from the leads, so it adds what a pair at the wire's width and pitch gains from the length of the leads to the length of the leads and the wire together, times wire_paths.
+
+.. math::
+
+   L_{wire} = n_{paths} \left( L_{pair}(l_{lead} + l_{wire}, w_{wire}, p_{wire}) - L_{pair}(l_{lead}, w_{wire}, p_{wire}) \right)
+
+Counted as a pair of its own, the wire would miss the mutual inductance between the lead and the wire. For the inner loop the leads and the wire come to 16.45 pH as two separate pairs and to 17.87 pH as one pair of 36 µm. A pair of zero length adds nothing, so a loop without leads takes its wire as a pair of its own.
 
 .. list-table::
    :header-rows: 1
@@ -117,25 +129,29 @@ The leads take l = lead, b = w and p = w + s. The wire takes l = wire_l, b = wir
    * - Loop
      - w (µm)
      - lead (µm)
+     - wire_l (µm)
      - Lead pair (pH)
-     - Turn and leads (pH)
+     - Wire pair (pH)
    * - kit's loop
      - 2
      - 31
+     - 0
      - 15.00
-     - 50.24
+     - 0
    * - inner loop
      - 5.5
      - 6
+     - 30
      - 1.88
-     - 70.52
+     - 15.99
    * - outer loop
      - 2
      - 6
+     - 10
      - 2.20
-     - 37.44
+     - 5.04
 
-The kit's cell states no expression for its estimate, so it cannot be told whether the estimate includes the leads. At a lead of 6 µm the bars are about as long as they are wide, where the bar expression is least accurate, but the lead pair is then 2.7 % of the inner loop and 5.9 % of the outer loop.
+With its leads and no wire the kit's loop comes to 50.24 pH. The kit's cell states no expression for its estimate, so it cannot be told whether the estimate includes the leads. At a lead of 6 µm the bars are about as long as they are wide, where the bar expression is least accurate. On both loops of the schematic the wire has the width and the pitch of the leads, so the leads and the wire together are one pair of 36 µm or 16 µm, and the pair of 6 µm drops out of the loop's inductance.
 
 The turn's expression treats the turn as a thin current sheet. A hand estimate with the turn replaced by a circle of the same area shows that the 3 µm thickness of TopMetal2 lowers the kit's turn by about 10 pH, which the model leaves out, so the model's inductance is uncertain by at least that much until a field solution or a measured loop is available.
 
@@ -188,7 +204,7 @@ The table below is at the typical R_s.
      - 1.54
      - 2.27
 
-The skin depth grows with R_s, so at 28 GHz the resistance moves less than the sheet resistance between corners. The figures below are from the wire check of ``make check-inductor`` of 2026-12-22 (see AC bench), for the inner loop at lead = 6 µm without a wire and for a wire pair of 30 µm at wire_w = 5 µm, both at 28 GHz and 27 °C.
+The skin depth grows with R_s, so at 28 GHz the resistance moves less than the sheet resistance between corners. The figures below are from the wire check of ``make check-inductor`` of 2026-12-22 (see AC bench), for the inner loop at lead = 6 µm without a wire and for its wire pair of 30 µm at wire_w = 5.5 µm, both at 28 GHz and 27 °C.
 
 .. list-table::
    :header-rows: 1
@@ -202,21 +218,21 @@ The skin depth grows with R_s, so at 28 GHz the resistance moves less than the s
      - 234
      - 7.5
      - 0.4440
-     - 0.2108
+     - 0.1969
    * - res_typ
      - 260
      - 11
      - 0.5515
-     - 0.2623
+     - 0.2446
    * - res_wcs
      - 286
      - 14.5
      - 0.6473
-     - 0.3084
+     - 0.2871
 
 The inner loop's resistance is 0.805 and 1.174 times its typical value at res_bcs and res_wcs, against 0.682 and 1.318 for the sheet resistance.
 
-The skin-effect factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC and the typical R_s the kit's default loop comes to 0.660 Ω against the kit's estimate of 0.578 Ω. At 28 GHz, the typical R_s and lead = 6 µm, without a wire, the inner loops (w = 5.5 µm) come to a Q of 22.5, above the Q of 12 assumed in the core_modes_ideal planning run, and the outer loops (w = 2 µm) come to 0.540 Ω and a Q of 12.2. Their leads carry 9 % and 17 % of the loss.
+The skin-effect factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC and the typical R_s the kit's default loop comes to 0.660 Ω against the kit's estimate of 0.578 Ω. At 28 GHz the leads carry 6 % and the wire 31 % of an inner loop's loss, and 13 % and 22 % of an outer loop's. The inner loops' Q lies above the Q of 12 assumed in the core_modes_ideal planning run and the outer loops' below it.
 
 Capacitance
 -----------
@@ -274,15 +290,15 @@ The reference models its four-port inductor with the elements of its Table I (Se
      - Realised by
    * - Lo, Le (Section II-A)
      - 80 pH, 320 pH
-     - L1 and L1 + 4 Lh (68.63 pH, 209.61 pH)
+     - L1 and L1 + 4 Lh (86.50 pH, 256.44 pH)
      - the star, checked by the AC bench
    * - L_S,PP = L_S,NN
      - 53.53 pH, 159.63 pH
-     - L1/2 and L1/2 + 2 Lh (34.32 pH, 104.80 pH)
+     - L1/2 and L1/2 + 2 Lh (43.25 pH, 128.22 pH)
      - one inner segment, or one inner segment and an outer loop carrying both cores' current
    * - R_S,PP = R_S,NN
      - 0.092 Ω, 0.26 Ω
-     - R1/2 and R1/2 + 2 Rh (0.37 Ω, 2.20 Ω) at 28 GHz
+     - R1/2 and R1/2 + 2 Rh (0.40 Ω, 1.79 Ω) at 28 GHz
      - series resistance of the same loops
    * - L_S,PN
      - 218 pH, 375 pH
@@ -298,11 +314,11 @@ The reference models its four-port inductor with the elements of its Table I (Se
      - negligible in the reference
    * - C_P = C_N
      - 5.3 fF, 15 fF
-     - 15.64 fF in both modes
+     - 12.65 fF in both modes
      - half of each of the two inner loops at each collector
    * - C_X
      - 25 fF, 47 fF
-     - 35.2 fF in both modes
+     - 28.0 fF in both modes
      - half of four inner loops and one outer loop at x1 and at x2
    * - C_XP = C_XN
      - 10 aF, 10 aF
@@ -348,9 +364,9 @@ The reference models its four-port inductor with the elements of its Table I (Se
 AC bench
 --------
 
-``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. Every loop has lead = 6 µm and a wire pair 5 µm wide at a pitch of 7.1 µm, 30 µm long on the inner loops and 10 µm long on the outer loops, which stand in for the floorplan's lengths until it is drawn. The deck loads the kit's res_typ section. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
+``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. Every loop has the lead and the wire that the VCO schematic gives it. The deck loads the kit's res_typ section. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
 
-``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the turn, lead pair and wire pair independently in Python for each loop of the deck, takes the two loops of each inner segment in parallel and fails unless both figures agree with the hand values within 5 %. The check reads lead and the wire parameters from each loop line, with the model's defaults where a line leaves one out, and refuses a parameter that inductor2 does not have, a value that is not a number and a wire narrower than its pitch allows. The hand values of each loop are 68.633 pH, 1.882 pH and 14.610 pH (turn, leads and wire) for an inner loop and 35.243 pH, 2.197 pH and 3.874 pH for an outer loop. The figures below are from ``make check-inductor`` of 2026-12-22.
+``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the turn, lead pair and wire pair independently in Python for each loop of the deck, takes the two loops of each inner segment in parallel and fails unless both figures agree with the hand values within 5 %. The check reads lead and the wire parameters from each loop line, with the model's defaults where a line leaves one out, and refuses a parameter that inductor2 does not have, a value that is not a number and a wire narrower than its pitch allows. The hand values of each loop are the turn and the pairs given under Inductance. The figures below are from ``make check-inductor`` of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -360,17 +376,17 @@ AC bench
      - Hand (pH)
      - Deviation
    * - lo_ph
-     - 85.123
-     - 85.125
-     - −0.003 %
+     - 86.499
+     - 86.501
+     - −0.002 %
    * - le_ph
-     - 250.291
-     - 250.382
-     - −0.036 %
+     - 256.327
+     - 256.438
+     - −0.043 %
 
-The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, the loops of each inner segment in series instead of in parallel, a deck without one loop of a pair, hand values without the mutual term of the pairs, with each wire counted twice and with the wire on only one loop of each inner segment, garbled and unknown loop parameters, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail. A line without wire_l must give no wire, and a deck with the wire on one loop of a pair only must pass with that loop's own value. The 5 % bar does not see the lead pairs left out (2.2 % of lo_ph and 4.3 % of le_ph) or the wire left off a single inner loop (4.7 % of lo_ph).
+The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, the loops of each inner segment in series instead of in parallel, a deck without one loop of a pair, hand values without the mutual term of the pairs, with each wire counted twice, with the wire on only one loop of each inner segment and with the wire left off a single inner loop, garbled and unknown loop parameters, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail. The wire left off a single inner loop lowers lo_ph by 5.1 %, just past the bar. A line without wire_l must give no wire, a line with lead = 0 must take its wire as a pair of its own, and a deck with the wire on one loop of a pair only must pass with that loop's own value. The 5 % bar does not see the lead pairs left out (2.2 % of lo_ph and 4.2 % of le_ph) or the wire counted as a pair of its own, which drops the mutual inductance between the lead and the wire (1.6 % of lo_ph and 1.9 % of le_ph). Both stay in the tests as expected failures, and the wire check below catches the second.
 
-The wire term has a hand check of its own by a second method. One inner loop at lead = 6 µm and substrate_cap = 0 runs at 1 GHz without a wire and with a wire pair of 30 µm, 5 µm wide at a pitch of 7.1 µm, and the difference of the imaginary impedance over ω is the model's wire inductance. The hand value splits each conductor's 5 µm by 3 µm section into 12 by 12 filaments and takes the mutual inductance between the conductors as the mean of M(l, p) over every pair of filaments, with the same L_bar. The check fails beyond 5 %. The same runs at res_bcs, res_typ and res_wcs give the loop's and the wire's resistance, which must lie within 1 % of the resistance expression evaluated in Python at RSTM2 of the process specification. In ``make check-inductor`` of 2026-12-22 the model's wire pair came to 14.610 pH against 14.258 pH from the filaments, 2.47 % above, and every resistance (see Resistance) agreed within 0.001 %. The filament sum finds the larger mutual term because M rises more toward the facing edges of the two conductors, 2.1 µm apart, than it falls toward their far edges. The check's tests include figures just past 5 % on either side, a factor of two either way, the mutual term left out, resistances just past 1 % on either side, swapped and ignored corners, a skin factor held at its typical value, a missing corner, missing, garbled, repeated and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail.
+The wire term has a hand check of its own by a second method. One inner loop at lead = 6 µm and substrate_cap = 0 runs at 1 GHz without a wire and with the schematic's wire pair of 30 µm, 5.5 µm wide at a pitch of 7.6 µm, and the difference of the imaginary impedance over ω is the model's wire inductance. The hand value is the difference between a pair of 36 µm and a pair of 6 µm. For each of the two it splits each conductor's 5.5 µm by 3 µm section into 12 by 12 filaments and takes the mutual inductance between the conductors as the mean of M(l, p) over every pair of filaments, with the same L_bar. The check fails beyond 5 %. The same runs at res_bcs, res_typ and res_wcs give the loop's and the wire's resistance, which must lie within 1 % of the resistance expression evaluated in Python at RSTM2 of the process specification. In ``make check-inductor`` of 2026-12-22 the model's wire pair came to 15.986 pH against 15.561 pH from the filaments, 2.73 % above, and every resistance (see Resistance) agreed within 0.001 %. The filament sum finds the larger mutual term because M rises more toward the facing edges of the two conductors, 2.1 µm apart, than it falls toward their far edges. The wire counted as a pair of its own would come to 6.4 % below the filament value. The check's tests include figures just past 5 % on either side, a factor of two either way, the mutual term left out, the wire counted as a pair of its own, a hand value taken over the wire alone, resistances just past 1 % on either side, swapped and ignored corners, a skin factor held at its typical value, a missing corner, missing, garbled, repeated and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail.
 
 The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. The model takes the lead of the loop's own netlist. In ``make check-inductor`` of 2026-12-22 all three loops passed with the figures given under Layout, the inner and outer loops 12.9 % and 11.7 % below the model at lead = 6 µm and the kit's loop 4.3 % above it at lead = 31 µm.
 

@@ -21,16 +21,19 @@
 * expression takes ln(0), and a factor of 0 or 1 removes a term of zero length.
 .func bar_inductance(length, width) {2e-7*length*(ln(2*length/(width + thickness)) + 0.5 + 0.2235*(width + thickness)/length)}
 .func filament_mutual(length, pitch) {2e-7*length*(ln(length/pitch + sqrt(1 + pwr(length/pitch, 2))) - sqrt(1 + pwr(pitch/length, 2)) + pitch/length)}
+.func pair_inductance(length, width, pitch) {2*(bar_inductance(length, width) - filament_mutual(length, pitch))}
 
 * lead pair, w wide at a pitch of w + s
 .param lead_on = {lead > 0 ? 1 : 0}
 .param lead_length = {max(lead, 1n)}
-.param lead_inductance = {lead_on*2*(bar_inductance(lead_length, w) - filament_mutual(lead_length, w + s))}
+.param lead_inductance = {lead_on*pair_inductance(lead_length, w, w + s)}
 
-* topmetal2 feed and return pair carried by this loop, wire_paths times
+* topmetal2 feed and return pair carried by this loop, wire_paths times.
+* it runs on straight from the leads, so it adds what the pair gains from lead to
+* lead + wire_l, which holds the mutual inductance between the lead and the wire.
 .param wire_on = {wire_l > 0 ? 1 : 0}
 .param wire_length = {max(wire_l, 1n)}
-.param wire_inductance = {wire_on*wire_paths*2*(bar_inductance(wire_length, wire_w) - filament_mutual(wire_length, wire_pitch))}
+.param wire_inductance = {wire_on*wire_paths*(pair_inductance(lead_on*lead_length + wire_length, wire_w, wire_pitch) - lead_on*pair_inductance(lead_length, wire_w, wire_pitch))}
 .param inductance = {turn_inductance + lead_inductance + wire_inductance}
 
 * skin effect, current in a shell one skin depth deep around the section

@@ -74,11 +74,18 @@ def pair_inductance(length, width, pitch):
     return 2 * (bar_inductance(length, width) - filament_mutual(length, pitch))
 
 
+def wire_inductance(lead, length, width, pitch):
+    """what a pair running on straight from the leads gains from lead to lead + length"""
+    if length == 0:
+        return 0.0
+    return pair_inductance(lead + length, width, pitch) - pair_inductance(lead, width, pitch)
+
+
 def loop_terms(p):
     """the turn, lead pair and wire pair inductance of one loop line"""
     return {"turn": turn_inductance(p["w"], p["s"], p["d"], p["nr_r"]),
             "leads": pair_inductance(p["lead"], p["w"], p["w"] + p["s"]),
-            "wire": p["wire_paths"] * pair_inductance(p["wire_l"], p["wire_w"], p["wire_pitch"])}
+            "wire": p["wire_paths"] * wire_inductance(p["lead"], p["wire_l"], p["wire_w"], p["wire_pitch"])}
 
 
 def loop_inductance(p):

@@ -51,8 +51,8 @@ class Expression(unittest.TestCase):
     def test_schematic_loops(self):
         hand, inductance = bench_hand()
         self.assertEqual(len(inductance), 10)
-        self.assertAlmostEqual(inductance["inner_ap_1"], 68.633 + 1.882 + 14.610, places=3)
-        self.assertAlmostEqual(inductance["outer_1"], 35.243 + 2.197 + 3.874, places=3)
+        self.assertAlmostEqual(inductance["inner_ap_1"], 68.633 + 1.882 + 15.986, places=3)
+        self.assertAlmostEqual(inductance["outer_1"], 35.243 + 2.197 + 5.044, places=3)
         # two loops of L1 in parallel on each side of the core
         self.assertAlmostEqual(hand["lo_ph"], inductance["inner_ap_1"])
         self.assertAlmostEqual(hand["le_ph"], inductance["inner_ap_1"] + 4 * inductance["outer_1"])
@@ -70,10 +70,25 @@ class Expression(unittest.TestCase):
         self.assertEqual(inductor_ac.loop_terms(loop_line(("wire_l=0",)))["wire"], 0.0)
 
     def test_wire_paths_double_the_wire(self):
-        one = inductor_ac.loop_terms(loop_line(("wire_l=30u",)))["wire"]
-        two = inductor_ac.loop_terms(loop_line(("wire_l=30u", "wire_paths=2")))["wire"]
-        self.assertAlmostEqual(one * 1e12, 14.610, places=3)
+        inner = ("lead=6u", "wire_l=30u", "wire_w=5.5u", "wire_pitch=7.6u")
+        one = inductor_ac.loop_terms(loop_line(inner))["wire"]
+        two = inductor_ac.loop_terms(loop_line(inner + ("wire_paths=2",)))["wire"]
+        self.assertAlmostEqual(one * 1e12, 15.986, places=3)
         self.assertAlmostEqual(two, 2 * one)
+
+    def test_wire_runs_on_from_the_leads(self):
+        # at the lead's width and pitch, leads and wire are one pair of 36 um
+        terms = inductor_ac.loop_terms(loop_line(("lead=6u", "wire_l=30u", "wire_w=5.5u", "wire_pitch=7.6u")))
+        whole = inductor_ac.pair_inductance(36e-6, 5.5e-6, 7.6e-6)
+        apart = inductor_ac.pair_inductance(6e-6, 5.5e-6, 7.6e-6) + inductor_ac.pair_inductance(30e-6, 5.5e-6, 7.6e-6)
+        self.assertAlmostEqual((terms["leads"] + terms["wire"]) * 1e12, whole * 1e12, places=9)
+        self.assertAlmostEqual(whole * 1e12, 17.868, places=3)
+        self.assertAlmostEqual(apart * 1e12, 16.450, places=3)
+
+    def test_wire_without_leads_is_a_pair_of_its_own(self):
+        terms = inductor_ac.loop_terms(loop_line(("lead=0", "wire_l=30u", "wire_w=5.5u", "wire_pitch=7.6u")))
+        self.assertEqual(terms["leads"], 0.0)
+        self.assertAlmostEqual(terms["wire"], inductor_ac.pair_inductance(30e-6, 5.5e-6, 7.6e-6))
 
     def test_garbled_loop_parameters(self):
         for fields in (("wire_l=30q",), ("wire_l",), ("wire_l=",), ("wire_w=0",), ("wire_l=-1u",),
@@ -151,6 +166,42 @@ class Limits(unittest.TestCase):
             loops[f"{segment}_2"]["wire_l"] = 0.0
         wrong = inductor_ac.hand_values(loops)[0]
         self.assertEqual(self.verdicts(wrong["lo_ph"], wrong["le_ph"]), [False, True])
+
+    def test_wire_left_off_one_inner_loop(self):
+        # lo_ph 5.1 % low
+        loops = bench_loops()
+        loops["inner_ap_2"]["wire_l"] = 0.0
+        wrong = inductor_ac.hand_values(loops)[0]
+        self.assertEqual(self.verdicts(wrong["lo_ph"], wrong["le_ph"]), [False, True])
+
+
+class Misses(unittest.TestCase):
+    """faults that the 5 % bar does not see, kept as expected failures"""
+
+    def setUp(self):
+        self.hand = bench_hand()[0]
+
+    def assert_caught(self, wrong):
+        rows = inductor_ac.compare(wrong, self.hand)
+        self.assertFalse(all(row[4] for row in rows), [f"{row[0]} {row[3]:+.2%}" for row in rows])
+
+    @unittest.expectedFailure
+    def test_wire_counted_on_its_own(self):
+        # lo_ph 1.6 % and le_ph 1.9 % low
+        def wire(lead, length, width, pitch):
+            return inductor_ac.pair_inductance(length, width, pitch)
+        with mock.patch.object(inductor_ac, "wire_inductance", wire):
+            self.assert_caught(bench_hand()[0])
+
+    @unittest.expectedFailure
+    def test_lead_pairs_left_out(self):
+        # lo_ph 2.2 % and le_ph 4.2 % low
+        terms = inductor_ac.loop_terms
+
+        def without_leads(p):
+            return terms(p) | {"leads": 0.0}
+        with mock.patch.object(inductor_ac, "loop_terms", without_leads):
+            self.assert_caught(bench_hand()[0])
 
 
 class Figures(unittest.TestCase):

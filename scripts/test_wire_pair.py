@@ -23,22 +23,32 @@ def expected_corners():
     return {section: (wp.loop_resistance(sheet), wp.wire_resistance(sheet)) for section, sheet in wp.CORNERS}
 
 
+def model_wire(lead=6e-6, length=30e-6):
+    return inductor_ac.wire_inductance(lead, length, 5.5e-6, 7.6e-6)
+
+
 class Filaments(unittest.TestCase):
     def test_drawn_wire(self):
-        self.assertAlmostEqual(wp.filament_pair(30e-6, 5e-6, 7.1e-6) * 1e12, 14.258, places=3)
+        self.assertEqual((wp.LOOP["lead"], wp.WIRE["length"], wp.WIRE["width"], wp.WIRE["pitch"]),
+                         (6e-6, 30e-6, 5.5e-6, 7.6e-6))
+        self.assertAlmostEqual(wp.filament_wire(6e-6, 30e-6, 5.5e-6, 7.6e-6) * 1e12, 15.561, places=3)
+
+    def test_difference_of_two_pairs(self):
+        self.assertAlmostEqual(wp.filament_wire(6e-6, 30e-6, 5.5e-6, 7.6e-6),
+                               wp.filament_pair(36e-6, 5.5e-6, 7.6e-6) - wp.filament_pair(6e-6, 5.5e-6, 7.6e-6))
 
     def test_converged_at_twelve(self):
-        coarse = wp.filament_pair(30e-6, 5e-6, 7.1e-6, filaments=8)
-        fine = wp.filament_pair(30e-6, 5e-6, 7.1e-6, filaments=20)
+        coarse = wp.filament_wire(6e-6, 30e-6, 5.5e-6, 7.6e-6, filaments=8)
+        fine = wp.filament_wire(6e-6, 30e-6, 5.5e-6, 7.6e-6, filaments=20)
         self.assertLess(abs(coarse / fine - 1), 0.001)
 
     def test_below_the_centre_filament_expression(self):
         # the filament sum sees the near edges of the two sections, so its mutual is larger
-        self.assertLess(wp.filament_pair(30e-6, 5e-6, 7.1e-6), inductor_ac.pair_inductance(30e-6, 5e-6, 7.1e-6))
+        self.assertLess(wp.filament_wire(6e-6, 30e-6, 5.5e-6, 7.6e-6), model_wire())
 
 
 class Wire(unittest.TestCase):
-    hand = wp.filament_pair(30e-6, 5e-6, 7.1e-6)
+    hand = wp.filament_wire(6e-6, 30e-6, 5.5e-6, 7.6e-6)
 
     def test_just_inside_and_just_past_each_side(self):
         self.assertTrue(wp.compare_wire(self.hand * 1.0499, self.hand)[1])
@@ -47,13 +57,22 @@ class Wire(unittest.TestCase):
         self.assertFalse(wp.compare_wire(self.hand * 0.9499, self.hand)[1])
 
     def test_factor_of_two(self):
-        model = inductor_ac.pair_inductance(30e-6, 5e-6, 7.1e-6)
+        model = model_wire()
         self.assertTrue(wp.compare_wire(model, self.hand)[1])
         self.assertFalse(wp.compare_wire(2 * model, self.hand)[1])
         self.assertFalse(wp.compare_wire(model / 2, self.hand)[1])
 
     def test_dropped_mutual(self):
-        self.assertFalse(wp.compare_wire(2 * inductor_ac.bar_inductance(30e-6, 5e-6), self.hand)[1])
+        bars = 2 * (inductor_ac.bar_inductance(36e-6, 5.5e-6) - inductor_ac.bar_inductance(6e-6, 5.5e-6))
+        self.assertFalse(wp.compare_wire(bars, self.hand)[1])
+
+    def test_wire_counted_on_its_own(self):
+        # the mutual between lead and wire dropped, 6.4 % low
+        self.assertFalse(wp.compare_wire(model_wire(lead=0), self.hand)[1])
+
+    def test_lead_length_ignored_in_the_hand_value(self):
+        model = model_wire()
+        self.assertFalse(wp.compare_wire(model, wp.filament_pair(30e-6, 5.5e-6, 7.6e-6))[1])
 
     def test_no_wire_is_an_error(self):
         for model in (0.0, -self.hand, float("nan")):

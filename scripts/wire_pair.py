@@ -12,9 +12,9 @@ CORNER_LIMIT = 0.01
 FILAMENTS = 12
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# the inner loop as the vco uses it, with the wire of the ac bench
+# the inner loop and its wire as the vco schematic draws them
 LOOP = {"w": 5.5e-6, "s": 2.1e-6, "d": 31.7e-6, "lead": 6e-6}
-WIRE = {"length": 30e-6, "width": 5e-6, "pitch": 7.1e-6}
+WIRE = {"length": 30e-6, "width": 5.5e-6, "pitch": 7.6e-6}
 SKIN_FREQUENCY = 28e9
 
 # RSTM2 minimum, typical and maximum, "SG13G2 Process Specification" section 2.13
@@ -66,6 +66,12 @@ def filament_pair(length, width, pitch, thickness=THICKNESS, filaments=FILAMENTS
                                                            dy * thickness / filaments))
                  for (dx, dy), count in gaps.items()) / len(points)**2
     return 2 * (bar_inductance(length, width) - mutual)
+
+
+def filament_wire(lead, length, width, pitch, filaments=FILAMENTS):
+    """the filament pair's gain from lead to lead + length, as the wire runs on from the leads"""
+    return (filament_pair(lead + length, width, pitch, filaments=filaments)
+            - filament_pair(lead, width, pitch, filaments=filaments))
 
 
 def skin_factor(width, sheet, frequency=SKIN_FREQUENCY, thickness=THICKNESS):
@@ -129,7 +135,7 @@ def main(argv=None):
                    for section, _ in CORNERS}
         typical = figures["res_typ"]
         model = (typical["wire_ph"] - typical["plain_ph"]) * 1e-12
-        hand = filament_pair(WIRE["length"], WIRE["width"], WIRE["pitch"])
+        hand = filament_wire(LOOP["lead"], WIRE["length"], WIRE["width"], WIRE["pitch"])
         deviation, passed = compare_wire(model, hand)
         rows = compare_corners({section: (f["plain_ohm"], f["wire_ohm"] - f["plain_ohm"])
                                 for section, f in figures.items()})
@@ -137,8 +143,8 @@ def main(argv=None):
         print(f"wire_pair: FAIL: {error}")
         return 1
 
-    print(f"wire pair {WIRE['length'] * 1e6:g} um long, {WIRE['width'] * 1e6:g} um wide,"
-          f" {WIRE['pitch'] * 1e6:g} um pitch, limit {LIMIT:.0%}")
+    print(f"wire pair {WIRE['length'] * 1e6:g} um long on leads of {LOOP['lead'] * 1e6:g} um,"
+          f" {WIRE['width'] * 1e6:g} um wide, {WIRE['pitch'] * 1e6:g} um pitch, limit {LIMIT:.0%}")
     print(f"  model {model * 1e12:.3f} pH  filaments {hand * 1e12:.3f} pH  deviation {deviation:+.2%}"
           f"  {'pass' if passed else 'FAIL'}")
     print(f"{'corner':8} {'RSTM2':>7} {'loop':>8} {'expected':>8} {'wire':>8} {'expected':>8}"

@@ -44,7 +44,7 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 | vco_mode_capacitor | switched_capacitor | half of the mode capacitor Cs, two units switched by band between one pair of collectors, one rppd segment of 1 kΩ on each channel node |
 | vco_tail_capacitor, cap_array_2bit | cap_array | the 2 pF tail capacitor, and a 1 + 2 unit array of two nets |
 | rppd_bias_8u, rppd_series_4x10u, rppd_parallel_min | rppd_string | rppd strings with end dummies in a substrate ring |
-| inductor_loop_kit, inductor_loop_inner, inductor_loop_outer | inductor_loop | one-turn inductor2 loops, one at the kit's geometry and keep-out of 30 µm, the schematic's inner loop L1 (68.6 pH at w = 5.5 µm, two in parallel per inner segment) and its outer loop Lh (35.2 pH, the kit's geometry again), these two drawn 5 µm inside their markers, with their own extracted netlists |
+| inductor_loop_kit, inductor_loop_inner, inductor_loop_outer | inductor_loop | one-turn inductor2 loops, one at the kit's geometry and keep-out of 30 µm, the schematic's inner loop L1 (70.5 pH with its 6 µm leads at w = 5.5 µm, two in parallel per inner segment) and its outer loop Lh (37.4 pH with its 6 µm leads, the kit's geometry again), these two drawn 5 µm inside their markers, with their own extracted netlists |
 
 The cells are listed in `cells.toml`, with the devices that the centroid test holds to a common centroid. `amitilekit build` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. A missing or bad parameter stops the build with a message that names it, and no file is written. `amitilekit check centroid --all build/gds` reads each generated array's GDS and fails where the area-weighted centroids of the matched devices differ by more than one 5 nm grid step along either axis, or where fewer dummies are found than the entry requires. A MOS array's units are its gates, and an interdigitated pair is held along its fingers only. `amitilekit check guard-ring --all build/gds` fails where a MOS gate or an HBT lies outside a closed ring of ties (Activ with contacts under Metal1, with a tie's implant). Every MOS array has end dummies with every terminal on the supply and sits inside a substrate ring (NMOS) or an n-well ring (PMOS). The MOS primitives are described in `doc/mos_primitives.rst`, the capacitor and resistor primitives in `doc/passives.rst`, and the inductor loops, their model (`models/inductor.lib`) and the ten-loop AC bench (`benches/inductor_ac.sp`, run by `make check-inductor`) in `doc/inductor.rst`. The VCO schematic (`sch/vco.spice`), its bands, startup and bandswitch benches, which `signoff run` judges at tt, slow_hot and fast_cold, and `make vco-units` (the capacitance of its switched and tuned parts) are described in `doc/vco.rst`. A cell marked passive in `cells.toml` must hold no active device, which the guard-ring check confirms.
 
