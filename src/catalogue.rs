@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use toml::Value;
 
+use crate::blocks::vco;
 use crate::checks::centroid::{self, Axes, DeviceKind};
 use crate::devices::mos::{Finger, Polarity};
 use crate::devices::ParamError;
@@ -163,8 +164,9 @@ pub fn parse(text: &str) -> Result<Vec<Entry>, BuildError> {
         for key in ["name", "primitive", "block", "centroid", "passive"] {
             params.remove(key);
         }
-        // an inductor loop is one device, with nothing to match
-        let centroid = if primitive == "inductor_loop" && !table.contains_key("centroid") {
+        // inductor loops match nothing
+        let unmatched = ["inductor_loop", "vco_tank"].contains(&primitive.as_str());
+        let centroid = if unmatched && !table.contains_key("centroid") {
             None
         } else {
             Some(centroid_entry(
@@ -301,6 +303,37 @@ impl<'a> Params<'a> {
     }
 }
 
+/// The tank floorplan's sizes from its catalogue entry.
+pub fn tank_spec(entry: &Entry) -> Result<vco::TankSpec, BuildError> {
+    let mut p = Params::new(entry);
+    let s = p.length("s_um")?;
+    let keep_out = p.length("keep_out_um")?;
+    let inner = vco::LoopSize {
+        w: p.length("inner_w_um")?,
+        s,
+        d: p.length("inner_d_um")?,
+        keep_out,
+    };
+    let outer = vco::LoopSize {
+        w: p.length("outer_w_um")?,
+        s,
+        d: p.length("outer_d_um")?,
+        keep_out,
+    };
+    let spec = vco::TankSpec {
+        name: entry.name.clone(),
+        inner,
+        outer,
+        inner_wire: p.length("inner_wire_um")?,
+        outer_wire: p.length("outer_wire_um")?,
+        core_half_width: p.length("core_width_um")? / 2,
+        core_half_height: p.length("core_height_um")? / 2,
+        channel: p.length("channel_um")?,
+    };
+    p.finish()?;
+    Ok(spec)
+}
+
 pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
     let wrap = |error: ParamError| BuildError::Param {
         cell: entry.name.clone(),
@@ -417,6 +450,9 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             p.finish()?;
             inductor_loop::generate(&entry.name, w, s, d, keep_out).map_err(wrap)
         }
+        "vco_tank" => vco::tank(&tank_spec(entry)?)
+            .map(|t| t.generated)
+            .map_err(wrap),
         other => Err(BuildError::Param {
             cell: entry.name.clone(),
             error: ParamError::new("primitive", format!("no primitive named {}", other)),

@@ -24,13 +24,10 @@ pub struct Rect {
 }
 
 impl Rect {
-    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Self {
-        Rect {
-            x0: x0.min(x1),
-            y0: y0.min(y1),
-            x1: x0.max(x1),
-            y1: y0.max(y1),
-        }
+    pub const fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Self {
+        let (x0, x1) = if x0 <= x1 { (x0, x1) } else { (x1, x0) };
+        let (y0, y1) = if y0 <= y1 { (y0, y1) } else { (y1, y0) };
+        Rect { x0, y0, x1, y1 }
     }
 
     pub fn centered(cx: i64, cy: i64, width: i64, height: i64) -> Self {

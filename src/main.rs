@@ -1,14 +1,17 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use amitilekit::blocks::vco;
 use amitilekit::catalogue;
 use amitilekit::checks::centroid::{self, Axes, DeviceKind};
 use amitilekit::checks::guard_ring;
 use amitilekit::layout::FlatLayout;
+use amitilekit::layout::Library;
 
 const USAGE: &str = "usage:
   amitilekit build [--catalogue FILE] [--out DIR] [CELL ...]
   amitilekit list [--catalogue FILE] [--block NAME] [--primitive NAME]
+  amitilekit floorplan [--catalogue FILE] [--out DIR] [--tank CELL]
   amitilekit check centroid --gds FILE [--cell NAME] --match A,B [--dummies N] [--axes xy|x|y]
   amitilekit check centroid --all GDS_DIR [--catalogue FILE]
   amitilekit check guard-ring --gds FILE [--cell NAME]
@@ -146,6 +149,51 @@ fn run(args: &[String]) -> Result<ExitCode, String> {
             for w in written {
                 println!("wrote {} and {}", w.gds.display(), w.spice.display());
             }
+            Ok(ExitCode::SUCCESS)
+        }
+        Some("floorplan") => {
+            let opts = only_options(&args[1..], &["catalogue", "out", "tank"])?;
+            let path = PathBuf::from(get(&opts, "catalogue").unwrap_or("cells.toml"));
+            let out = PathBuf::from(get(&opts, "out").unwrap_or("build"));
+            let tank_name = get(&opts, "tank").unwrap_or("vco_tank");
+            let entries = catalogue::load(&path).map_err(|e| e.to_string())?;
+            let find = |name: &str| {
+                entries
+                    .iter()
+                    .find(|e| e.name == name)
+                    .ok_or_else(|| format!("cell {} is not in {}", name, path.display()))
+            };
+            let entry = find(tank_name)?;
+            if entry.primitive != "vco_tank" {
+                return Err(format!("cell {} is no vco_tank", tank_name));
+            }
+            let spec = catalogue::tank_spec(entry).map_err(|e| e.to_string())?;
+            let tank = vco::tank(&spec).map_err(|e| format!("cell {}: {}", tank_name, e))?;
+            let mut generated = Vec::new();
+            for part in &vco::PARTS {
+                if let vco::Part::Cell { name, .. } = part {
+                    if !generated.iter().any(|(n, _)| n == name) {
+                        let g = catalogue::generate(find(name)?).map_err(|e| e.to_string())?;
+                        generated.push((*name, g.library));
+                    }
+                }
+            }
+            let cells: Vec<(&str, &Library)> = generated.iter().map(|(n, l)| (*n, l)).collect();
+            let library =
+                vco::floorplan("vco_floorplan", &tank, &cells).map_err(|e| e.to_string())?;
+            let gds = out.join("gds").join("vco_floorplan.gds");
+            let table = out.join("vco_floorplan").join("wires.csv");
+            for dir in [gds.parent(), table.parent()].into_iter().flatten() {
+                std::fs::create_dir_all(dir).map_err(|e| format!("{}: {}", dir.display(), e))?;
+            }
+            library
+                .to_gds("vco_floorplan")
+                .save(&gds)
+                .map_err(|e| format!("cannot write {}: {:?}", gds.display(), e))?;
+            let text = vco::wire_table(&tank.wires);
+            std::fs::write(&table, &text).map_err(|e| format!("{}: {}", table.display(), e))?;
+            print!("{}", text);
+            println!("wrote {} and {}", gds.display(), table.display());
             Ok(ExitCode::SUCCESS)
         }
         Some("list") => {

@@ -1,1 +1,2 @@
-//! Blocks (the VCO and the OTA) place and route primitives; none is laid out yet.
+//! Blocks place and route primitives. The VCO has its tank floorplan so far.
+pub mod vco;
