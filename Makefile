@@ -5,7 +5,7 @@ BIN := target/release/amitilekit
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 cell_list = $(shell $(BIN) list --block $(1))
 
-.PHONY: all blocks check-centroid check-guard-ring check-inductor check-capacitors check-vco-post vco-units test signoff bench-build clean
+.PHONY: all blocks check-centroid check-guard-ring check-inductor check-coupling check-capacitors check-vco-post vco-units test signoff bench-build clean
 
 all: $(BIN)
 	@$(MAKE) --no-print-directory blocks
@@ -38,6 +38,11 @@ check-inductor: all
 	$(PYTHON_EXE) scripts/inductor_ac.py benches/inductor_ac.sp build/inductor_ac
 	$(PYTHON_EXE) scripts/wire_pair.py build/wire_pair
 	$(PYTHON_EXE) scripts/loop_capacitance.py build/loop_capacitance $(shell $(BIN) list --primitive inductor_loop)
+
+# couplings between the tank's loops as drawn, a study outside signoff
+check-coupling: all
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_loop_coupling.py'
+	$(PYTHON_EXE) scripts/loop_coupling.py build/gds/vco_tank.gds build/spice/vco_tank.spice benches/study_coupling.sp build/coupling
 
 check-capacitors: all
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_switched_capacitor_ac.py'
@@ -74,6 +79,7 @@ test:
 	$(MAKE) --no-print-directory check-centroid
 	$(MAKE) --no-print-directory check-guard-ring
 	$(MAKE) --no-print-directory check-inductor
+	$(MAKE) --no-print-directory check-coupling
 	$(MAKE) --no-print-directory check-capacitors
 	$(MAKE) --no-print-directory check-vco-post
 	signoff run signoff/vco.toml
