@@ -250,31 +250,80 @@ The sub terminal is taken as an ideal ground. The substrate resistance under the
 Coupling between loops
 ----------------------
 
-Each loop is a separate device inside its own keep-out square, 60 µm wider than the loop, which makes it 102.7 µm across for an inner loop and 79.5 µm for an outer loop. Two abutting loops are half the sum of their keep-out widths apart from centre to centre, which is 102.7 µm for two inner loops, 91.1 µm for an inner and an outer loop and 79.5 µm for two outer loops. At that distance each turn acts as a magnetic dipole of area π r², where r = (d + 2w) / (2 cos 22.5°) is the radius of the circle through the outer corners of the turn (23.11 µm for an inner loop and 10.54 µm for an outer loop). Two coplanar dipoles at a distance D couple by
+The cell vco_tank places the ten loops around the core box that holds the quads, the mode switches and the capacitor arrays. Two inner loops stand north and two south of the box, 16 µm apart between their substrate tie rings where the controls and the tail line enter. A column of an inner, an outer and an inner loop stands west and one east of it, with 2 µm between the tie rings of neighbouring loops. Every lead points at the box, and each loop's feed and return pair runs straight on from its leads to the edge of the box, 20 µm long on an inner loop and 10 µm on an outer loop. No two feed pairs run end to end. The turns are therefore far closer than the 102.7 µm from centre to centre that the old keep-out of 30 µm gave two abutting inner loops.
+
+``make check-coupling`` reads the tank's GDS and its netlist. It takes each loop's TopMetal2 inside its IND marker and the two straight conductors that leave the marker, names each loop by the net labels at the ends of its pair and by the instance lines of the netlist, and fails when the drawn w, s, d or pair length departs from the netlist or when LA and LB sit on each other's nets. Each loop with its pair becomes one closed filament along the centrelines of the turn, the leads and the wire, closed across the end of the pair at the core box, with the current from LA to LB. The mutual inductance of every pair of loops is the Neumann double line integral over these filaments, with the inner integral along each straight segment in closed form and the outer one by Gauss-Legendre quadrature of 16 points on panels of at most 5 µm. Going from 8 to 16 points moves no pair by more than 4×10⁻¹⁴ of its value, and M_ij and M_ji, each integrated over the other loop, agree to 3×10⁻¹⁴. The second method takes each filament as a magnetic dipole of its own enclosed area A at the centroid of that area. Two coplanar dipoles at a distance D couple by
 
 .. math::
 
-   |M| = \frac{\mu_0 A_1 A_2}{4 \pi D^3}
+   M = -\frac{\mu_0 A_1 A_2}{4 \pi D^3}
+
+where each area carries the sign of the current's sense. The check's tests hold the Neumann routine against Maxwell's formula for two coaxial circles drawn as polygons and against the expressions of "Inductance Calculations" for parallel straight filaments, and include a missing or garbled GDS, a missing loop or net label, a turn that is no octagon, a garbled netlist, netlist sizes just past 1 % and a pair length just past 10 nm, swapped nets on one loop, couplings of the wrong sign, figures just past each bar, missing or garbled figures, a missing ngspice and a missing kit. Each of these must fail.
+
+The table gives the nearest pairs and the farthest, each for the pairs that are alike by the symmetry of the placement. The signs follow the node order of the netlist and are positive when currents that enter both loops at LA aid each other. k divides M by the model's inductance of each loop with its lead and its wire. The figures are from ``make check-coupling`` of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
 
    * - Pair
-     - M (fH)
+     - Turns centre to centre (µm)
+     - Neumann M (fH)
      - k
-   * - inner and inner
-     - 260
-     - 0.38 %
-   * - inner and outer
-     - 78
-     - 0.16 %
-   * - outer and outer
-     - 24
-     - 0.07 %
+     - Dipole M (fH)
+   * - ap_2 and o1
+     - 51.09
+     - 378.5
+     - +0.645 %
+     - 343.2
+   * - ap_1 and an_1
+     - 71.90
+     - 544.0
+     - +0.672 %
+     - 501.2
+   * - ap_1 and ap_2
+     - 83.12
+     - 607.2
+     - +0.750 %
+     - 430.1
+   * - ap_2 and bp_2
+     - 92.58
+     - 244.5
+     - +0.302 %
+     - 234.8
+   * - ap_1 and bn_1
+     - 226.4
+     - −19.44
+     - −0.024 %
+     - −18.38
 
-With every pair at the smallest spacing and every sign adverse, the two loops of each inner segment included, the couplings change Lo by at most 2.44 pH (3.6 %) and Le by at most 3.16 pH (1.5 %). Both are small against the model's own uncertainty and inside the limit of the AC bench, so k_odd, k_even,1 and k_even,2 of equations (6) and (7) of the reference (Section II-B) are stated as zero.
+The largest coupling is that of an inner loop of a row with the nearest inner loop of a column, such as ap_1 and ap_2. The two methods agree within 4 % to 15 % for every pair except these four corner pairs, where the Neumann figure is 41 % above the dipole's, and the farthest pair agrees within 6 %. The dipole places each loop at a point, which holds while the loops are far apart against their size. At the drawn spacing the nearest loops are about as far apart as they are large, and the feed pairs of a corner pair end 7.6 µm apart at the corner of the core box, which the dipole cannot see. The Neumann figure is exact for the filaments, so the study takes it.
 
-The dipole estimate covers the turns. The two leads of a loop carry opposite currents w + s apart (4.1 µm at w = 2 µm, 7.6 µm at w = 5.5 µm) and couple weakly to anything but the leads of a neighbouring loop running end to end with them, which happens when two loops face each other port to port. For that case the mutual inductance of parallel straight filaments gives 0.78 pH at zero gap (k near 2 % for two outer loops) and 0.05 pH at a gap of 10 µm for leads at w = 2 µm, and 1.38 pH (k near 2 % for two inner loops) and 0.17 pH for leads at w = 5.5 µm. Loops that face each other port to port are therefore placed with a gap of at least 10 µm between their keep-out squares.
+Its limits lie in the filaments. No field solver was run, and the tie rings, open at the top, and the substrate carry no current in the study. Three filaments spread across each conductor's width instead of one raise the four nearest figures by 0.7 % to 1.2 %. The path across the end of each pair stands for the bus inside the core box, which is not drawn yet. With that return 5 µm deeper inside the box, the corner pairs couple 45 % more and the other nearest pairs 3 % to 6 % more, so the couplings must be computed again once the bus is drawn.
+
+``benches/study_coupling.sp`` is a study deck outside signoff. The check copies it into its run folder and writes beside it the star as L elements, each loop at its inductance from the model's expressions with its lead and its drawn wire. The star appears once without coupling, once with a K element for each of the 45 pairs and, for each mode, once with every coupling at its size and the sign that raises the mode and once with the sign that lowers it. A loop that carries no current in a mode, as the outer loops in the odd mode, couples at the sign at which the voltages induced in it add. The deck also runs the tank's own netlist through inductor2 and drives every copy as the AC bench does, at 1 GHz with the kit's res_typ section. The check fails unless the L elements without coupling lie within 0.5 % of the model's star, every figure lies within 0.01 % of a nodal solution of the same network in Python, which catches a K element of the wrong sign, and neither mode moves past the AC bench's 5 % with every coupling adverse. The table is from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Without coupling (pH)
+     - With coupling (pH)
+     - Change
+     - Every coupling adverse
+   * - Lo
+     - 81.009
+     - 81.328
+     - +0.39 %
+     - +2.61 % or −2.60 %
+   * - Le
+     - 250.946
+     - 251.431
+     - +0.19 %
+     - +1.20 % or −1.21 %
+
+The figures without coupling lie below the schematic's because the drawn inner pairs are 20 µm long against the schematic's 30 µm. The model's own star gave the same Lo and Le within 0.05 %. With the return 5 µm deeper inside the core box, the couplings raise Lo by 0.73 % and Le by 0.30 %. Since df/f = −dL/(2L), the computed couplings lower the odd-mode frequency by 0.20 % and the even-mode frequency by 0.10 %, and with every coupling adverse the two frequencies move by at most 1.30 % and 0.60 %. Both computed shifts are small against the model's own uncertainty and inside the limit of the AC bench, so k_odd, k_even,1 and k_even,2 of equations (6) and (7) of the reference (Section II-B) stay zero in the model.
+
+signoff's benches do not include the coupling. No netlist that signoff runs may hold a K element, so every figure of this section comes from the study deck alone.
 
 Comparison with the reference
 -----------------------------
