@@ -16,7 +16,11 @@ $(BIN): $(SOURCES)
 build/gds/%.gds build/spice/%.spice: $(BIN) cells.toml
 	$(BIN) build $*
 
-blocks: build/gds/vco.gds build/gds/ota.gds
+blocks: build/gds/vco.gds build/gds/ota.gds build/gds/vco_floorplan.gds
+
+# the vco tank with every part placed around it, and the wire table of its drawn feeds
+build/gds/vco_floorplan.gds build/vco_floorplan/wires.csv: $(BIN) cells.toml
+	$(BIN) floorplan
 
 # neither top cell is laid out yet, so each block's GDS holds its cells side by side
 build/gds/vco.gds: $(foreach c,$(call cell_list,vco),build/gds/$(c).gds) scripts/merge_gds.py

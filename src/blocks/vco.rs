@@ -9,7 +9,19 @@ use crate::primitives::inductor_loop::{self, substrate_capacitance, LEAD_OUTSIDE
 use crate::primitives::Generated;
 use crate::tech::layers;
 
-pub const TANK_PORTS: [&str; 8] = ["outp", "outn", "bp", "bn", "x1", "x2", "vdd", "sub"];
+/// The tank's port at one end of a loop's wire: the block's net and the loop, such as outp_ap_1.
+/// Each wire end is a port of its own, which the collector bus of the block joins.
+pub fn wire_port(net: &str, loop_name: &str) -> String {
+    format!("{}_{}", net, loop_name)
+}
+
+pub fn tank_ports() -> Vec<String> {
+    PLACEMENTS
+        .iter()
+        .flat_map(|p| [wire_port(p.la, p.name), wire_port(p.lb, p.name)])
+        .chain(["sub".to_string()])
+        .collect()
+}
 
 /// TM2.b
 const TM2_SPACE: i64 = 2000;
@@ -412,7 +424,9 @@ pub fn tank(spec: &TankSpec) -> Result<Tank, ParamError> {
     let column_step = (inner.bbox.width() + outer.bbox.width()) / 2 + CELL_GAP;
     let (cx, cy) = (spec.core_half_width, spec.core_half_height);
     let mut top = Cell::new(&spec.name);
-    let mut subckt = Subckt::new(&spec.name, &TANK_PORTS);
+    let ports = tank_ports();
+    let port_names: Vec<&str> = ports.iter().map(String::as_str).collect();
+    let mut subckt = Subckt::new(&spec.name, &port_names);
     let mut extracted_devices = Vec::new();
     let mut net_capacitance: Vec<(String, f64)> = Vec::new();
     let mut add_capacitance =
@@ -454,7 +468,8 @@ pub fn tank(spec: &TankSpec) -> Result<Tank, ParamError> {
         // feed and return, straight on from the leads to the core box
         let (dx, dy) = p.side.inward();
         let mut conductors = Vec::new();
-        for (lead_x, net) in [(part.la_x, p.la), (part.lb_x, p.lb)] {
+        let (la, lb) = (wire_port(p.la, p.name), wire_port(p.lb, p.name));
+        for (lead_x, net) in [(part.la_x, la.as_str()), (part.lb_x, lb.as_str())] {
             let start = placed.apply(Point::new(lead_x, part.lead_end));
             let back = Point::new(start.x - dx * LEAD_OVERLAP, start.y - dy * LEAD_OVERLAP);
             let end = Point::new(start.x + dx * wire, start.y + dy * wire);
@@ -493,7 +508,7 @@ pub fn tank(spec: &TankSpec) -> Result<Tank, ParamError> {
         let pair = measure_pair(p.name, (p.la, p.lb), lead, &conductors)
             .map_err(|e| ParamError::new("inner_wire", e.0))?;
 
-        let device = Device::new(&format!("XL{}", p.name), &[p.la, p.lb, "sub"], "inductor2")
+        let device = Device::new(&format!("XL{}", p.name), &[&la, &lb, "sub"], "inductor2")
             .param("w", microns(size.w))
             .param("s", microns(size.s))
             .param("d", microns(size.d))
@@ -505,8 +520,8 @@ pub fn tank(spec: &TankSpec) -> Result<Tank, ParamError> {
         subckt.add(device.clone());
         extracted_devices.push(device.param("substrate_cap", 0));
         let loop_farads = substrate_capacitance(&part.metal);
-        add_capacitance(p.la, loop_farads / 2.0);
-        add_capacitance(p.lb, loop_farads / 2.0);
+        add_capacitance(&la, loop_farads / 2.0);
+        add_capacitance(&lb, loop_farads / 2.0);
         wires.push(pair);
     }
 
@@ -514,7 +529,7 @@ pub fn tank(spec: &TankSpec) -> Result<Tank, ParamError> {
         "* {} (own extraction by amitilekit)\n.subckt {} {}\n",
         spec.name,
         spec.name,
-        TANK_PORTS.join(" ")
+        ports.join(" ")
     );
     for d in &extracted_devices {
         write!(extracted, "{} {} {}", d.name, d.nodes.join(" "), d.model).unwrap();
@@ -832,7 +847,7 @@ mod tests {
         }
         let spice = t.generated.subckt.to_spice();
         assert!(spice.contains(
-            "XLap_1 outp x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u\n"
+            "XLap_1 outp_ap_1 x1_ap_1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u\n"
         ), "{}", spice);
         assert!(!spice.contains(" m="));
         let extracted = t.generated.extracted.unwrap();
@@ -858,7 +873,7 @@ mod tests {
         let pins: Vec<_> = flat.labels_on(layers::TOPMETAL2.label()).collect();
         let on_core = pins
             .iter()
-            .filter(|l| ["outp", "outn", "bp", "bn", "x1", "x2", "vdd"].contains(&l.text.as_str()))
+            .filter(|l| tank_ports().contains(&l.text) && l.text != "sub")
             .filter(|l| t.core.grow(3000).contains(l.at))
             .count();
         assert_eq!(on_core, 20);
