@@ -5,7 +5,7 @@ BIN := target/release/amitilekit
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 cell_list = $(shell $(BIN) list --block $(1))
 
-.PHONY: all blocks check-centroid check-guard-ring check-inductor check-coupling check-capacitors check-vco-post vco-units test signoff bench-build clean
+.PHONY: all blocks floorplan-image check-centroid check-guard-ring check-inductor check-coupling check-capacitors check-vco-post vco-units test signoff bench-build clean
 
 all: $(BIN)
 	@$(MAKE) --no-print-directory blocks
@@ -21,6 +21,10 @@ blocks: build/gds/vco.gds build/gds/ota.gds build/gds/vco_floorplan.gds
 # the vco tank with every part placed around it, and the wire table of its drawn feeds
 build/gds/vco_floorplan.gds build/vco_floorplan/wires.csv: $(BIN) cells.toml
 	$(BIN) floorplan
+
+# the picture in the vco document, drawn again by hand when the floorplan changes
+floorplan-image: build/gds/vco_floorplan.gds
+	$(PYTHON_EXE) scripts/render_floorplan.py build/gds/vco_floorplan.gds doc/vco_floorplan.png
 
 # neither top cell is laid out yet, so each block's GDS holds its cells side by side
 build/gds/vco.gds: $(foreach c,$(call cell_list,vco),build/gds/$(c).gds) scripts/merge_gds.py
