@@ -22,7 +22,7 @@ blocks: build/gds/vco.gds build/gds/ota.gds build/gds/vco_floorplan.gds
 build/gds/vco_floorplan.gds build/vco_floorplan/wires.csv: $(BIN) cells.toml
 	$(BIN) floorplan
 
-# the picture in the vco document, drawn again by hand when the floorplan changes
+# the picture in the vco document; not part of all, run it when the floorplan changes
 floorplan-image: build/gds/vco_floorplan.gds
 	$(PYTHON_EXE) scripts/render_floorplan.py build/gds/vco_floorplan.gds doc/vco_floorplan.png
 
