@@ -20,10 +20,10 @@ cloadn outn 0 10f
 inoisep outp 0 dc 0 trrandom(2 1p 0 12.9u 0)
 inoisen outn 0 dc 0 trrandom(2 1p 0 12.9u 0)
 
-* replica of one odd mode switch for its on-resistance, 10 mV across the channel
+* replica of one odd mode switch, the schematic's own, for its on-resistance at 10 mV across the channel
 vreplica replica_d 0 {vdd - 10m}
 vreplica_g replica_g 0 {modenv*vdd}
-xreplica replica_d replica_g vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xreplica replica_d vdd replica_g vdd vco_mode_switch
 
 .control
 set num_threads=1

@@ -65,36 +65,99 @@ The kit's LVS deck extracts a two-terminal loop (inductor2) and a center-tapped 
      - w = 2 µm, d = 15.48 µm
      - L2 path and supply feed
 
-Every routed segment between a collector, a loop, x1, x2 and vdd is a 10 µm TopMetal2 wire 4 µm wide (tank_wire in the schematic), with the partial self-inductance of a straight bar (3.41 pH), its resistance and its capacitance. In the odd mode x1 and x2 are virtual grounds and the outer loops carry no current, so each core sees Lo = 2 (L1/2 + 2 Lw). In the even mode both cores drive the outer loops in series, and each core sees Le = Lo + 4 (Lh + 2 Lw). This is the form of equations (6) and (7) of the reference (Sections II-B and II-C) with the couplings k_odd, k_even,1 and k_even,2 set to zero, because the loops are separate devices placed apart. The inductor document bounds the remaining coupling.
+Each loop is drawn with a keep-out of 5 µm around its turn, so its two leads are 6 µm long, and each loop carries its own TopMetal2 feed and return pair, drawn straight on from its leads to the core box (see Floorplan). The inductor2 model takes the leads and the pair as instance parameters (``lead``, ``wire_l``, ``wire_w`` and ``wire_pitch``), adds the inductance that the pair gains from the lead's length to the lead and the wire together, and adds the pair's resistance. The pair's capacitance is left to the extraction of the drawn metal. In the odd mode x1 and x2 are virtual grounds and the outer loops carry no current, so each core sees Lo = 2 (L1/2) = L1, where L1 is one inner loop with its leads and pair. In the even mode both cores drive the outer loops in series, and each core sees Le = Lo + 4 Lh. This is the form of equations (6) and (7) of the reference (Sections II-B and II-C) with the couplings k_odd, k_even,1 and k_even,2 set to zero. The inductor document bounds the coupling between the loops as drawn (at most 2.6 % of Lo and 1.2 % of Le with every coupling adverse), and signoff's benches carry none of it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Value
-   * - L1, one inner loop (model, as in ``make check-inductor``)
-     - 68.6 pH
-   * - Lh, one outer loop (model)
-     - 35.2 pH
-   * - Lw, one routed segment
-     - 3.41 pH
+   * - Part of one loop (model, pH)
+     - Inner loop, L1
+     - Outer loop, Lh
+   * - turn, w, s and d as in the table above
+     - 68.63
+     - 35.24
+   * - lead pair, 6 µm
+     - 1.88
+     - 2.20
+   * - feed and return pair, 20 µm (inner) and 10 µm (outer)
+     - 10.49
+     - 5.04
+   * - loop as simulated
+     - 81.01
+     - 42.48
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductance of each core (pH)
+     - Turns only
+     - With 6 µm leads
+     - With leads and drawn pairs
    * - Lo
-     - 82.3 pH
+     - 68.63
+     - 70.52
+     - 81.01
    * - Le
-     - 250.5 pH
+     - 209.61
+     - 220.29
+     - 250.94
 
-The model of inductor2 is a series inductance, a series resistance and a capacitance to its substrate terminal, with the inductance from a closed-form expression in w, s, d and nr_r and the resistance from the TopMetal2 sheet resistance with a skin-effect factor. The inductor document lists every parameter beside Table I of the reference. The model leaves out the inductance of each loop's 30 µm lead pair, which the inductor document estimates at about 14 pH against about 10 pH lost to the thickness of the metal, so the inductances above are uncertain by at least 10 %.
+The schematic before the floorplan budgeted every routed segment as a 10 µm bar of 3.41 pH, which gave Lo = 82.3 pH and Le = 250.5 pH, so the drawn wiring lands within 2 % of that budget. The kit's 30 µm keep-out would have left 31 µm leads, about 15 pH on each inner loop, which the model did not count before. ``make check-inductor`` compares the AC bench's Lo and Le with an independent evaluation of the same expressions (86.50 pH and 256.33 pH for the bench's 30 µm wires), and compares the wire term with a sum over filaments of the conductor sections. The TopMetal2 sheet resistance of the model follows the kit's res corner (7.5, 11 and 14.5 mΩ at res_bcs, res_typ and res_wcs, from "SG13G2 Process Specification", Section 2.13), so slow_hot, which takes res_wcs, is not judged with typical metal.
 
-The first cut of the plan (six loops, L1 near 40 pH at w = 2 µm, 8 mA, Nx = 4 devices) did not survive the model's loop Q. A w = 2 µm loop has a Q near 7 at 28 GHz, and with the switched mode capacitor added the mid band did not start at slow_hot. A wider loop has a better Q, but the two leads and their gap must fit on the inner flat of the octagon, so a loop of width w needs d of at least (2w + s)/(√2 − 1), and a single 34 pH loop cannot be wide. Two w = 5.5 µm loops in parallel give 34.3 pH at a Q near 16, and the tail current was raised to 16 mA. The design review (row V1) records the change.
+The first cut of the plan (six loops, L1 near 40 pH at w = 2 µm, 8 mA, Nx = 4 devices) did not survive the model's loop Q. A w = 2 µm loop has a Q near 7 at 28 GHz, and with the switched mode capacitor added the mid band did not start at slow_hot. A wider loop has a better Q, but the two leads and their gap must fit on the inner flat of the octagon, so a loop of width w needs d of at least (2w + s)/(√2 − 1), and a single 34 pH loop cannot be wide. Two w = 5.5 µm loops in parallel, each with a Q near 19 at 28 GHz with its leads and pair, and a 16 mA tail gave a core that starts at every corner. The design review (row V1) records the change.
 
-Each loop takes a keep-out square 30 µm wider than the loop on every side (about 103 µm for an inner loop and 79.5 µm for an outer one), so the ten loops set most of the block area.
+Floorplan
+---------
+
+``amitilekit floorplan`` draws the tank (the vco_tank cell) and places the other parts of the block around it in build/gds/vco_floorplan.gds, and it writes the wire table to build/vco_floorplan/wires.csv. The picture below is rendered from that file by ``make floorplan-image``.
+
+.. image:: vco_floorplan.png
+   :width: 600
+
+The core box, 90 µm × 120 µm, holds both quads at its centre with the four mode switches beside them, the two banks above and below them and the tail capacitor in two strips along its north and south edges. Two inner loops sit north of it and two south, with a 16 µm channel between each pair through which the controls and the tail line enter. Each side column holds an inner loop, an outer loop and an inner loop. The varactors take the bands between the core box and the north and south rows, and the halves of the mode capacitor take the bands on the west and east, under the loops' TopMetal2 pairs where they must. The tail mirror lies south of the tank. The areas kept for the bank, the varactors, the mode capacitor, the tail capacitor and the enable switch are outlines, because those cells are drawn to them with the block.
+
+Every loop's pair runs straight on from its leads at the leads' own width and pitch, so that the feed and its return cancel most of each other's field, and it ends on the core box edge, where each end is a port of the tank cell (outp_ap_1, x1_ap_1 and so on) that the block's collector bus joins. The tank cell (loops, pairs and the loops' substrate ties) passed drc, lvs and pex in ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, with its own extracted netlist holding each loop device with ``substrate_cap=0`` and the TopMetal2 capacitance of every loop and wire once, from the drawn polygons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loops
+     - Ends
+     - Lead (µm)
+     - Pair length (µm)
+     - Width, pitch (µm)
+     - Pair inductance (pH)
+     - Pair resistance, DC (Ω)
+   * - ap_1, ap_2, bp_1, bp_2
+     - outp or bp, and x1
+     - 6
+     - 20
+     - 5.5, 7.6
+     - 10.49
+     - 0.080
+   * - an_1, an_2, bn_1, bn_2
+     - outn or bn, and x2
+     - 6
+     - 20
+     - 5.5, 7.6
+     - 10.49
+     - 0.080
+   * - o1, o2
+     - x1 and vdd, vdd and x2
+     - 6
+     - 10
+     - 2, 4.1
+     - 5.04
+     - 0.110
+
+The pair inductance is what the pair adds to its loop, the pair of lead and wire together less the lead's own. The pairs are no longer than the core box and the loop cells allow: the side columns are set by the outer loop between two inner loops, and each pair crosses the band that the capacitor arrays take. The wiring inside the core box, from the pairs' ends to the quads, and the feeds of the capacitor arrays and switches are not drawn yet, and no device carries their inductance (see Wiring outside the devices).
 
 Mode switches
 -------------
 
-Each mode switch is an sg13_lv_pmos of 32 µm (eight fingers of 4 µm, l = 0.13 µm) straight between two collectors, with its n-well at vdd. The collectors sit at vdd, so a gate at vss gives the full source-gate voltage. The even pair takes its gates from mode and the odd pair from mode_n, so mode = 1 and mode_n = 0 close the odd pair. The on-resistance is 63 Ω at tt and 92 Ω at slow_hot, as the startup bench prints it, against the 100 Ω at slow_hot that the plan asks for.
+Each mode switch is an sg13_lv_pmos of 36 µm (twelve fingers of 3 µm, l = 0.13 µm) straight between two collectors, with its n-well at vdd. The collectors sit at vdd, so a gate at vss gives the full source-gate voltage. The even pair takes its gates from mode and the odd pair from mode_n, so mode = 1 and mode_n = 0 close the odd pair. The on-resistance is 56 Ω at tt and 81 Ω at slow_hot, as the startup bench prints it from a replica of the schematic's own switch, against the 100 Ω at slow_hot that the plan asks for. The switch was 32 µm until the floorplan. With the drawn wiring and the corner sheet resistance the change from the low band to the mid band took 1.06 ns at slow_hot, and a wider switch, which holds the odd mode harder, together with a smaller mode capacitor brought it under the 0.9 ns design target (design review row L4).
 
-The plan's first choice was a differential NMOS unit (plate, switch, plate) whose channel is held at vss through rppd. With 1 pF plates and 16.6 kΩ of bias the channel nodes need several nanoseconds to recover after a control edge, and the frequency drifted by more than 1 % for over 2 ns after a band change (design review row V3). The PMOS switch has no such node. Its drain junctions to the n-well and its gate overlap add about 19 fF to each collector.
+The plan's first choice was a differential NMOS unit (plate, switch, plate) whose channel is held at vss through rppd. With 1 pF plates and 16.6 kΩ of bias the channel nodes need several nanoseconds to recover after a control edge, and the frequency drifted by more than 1 % for over 2 ns after a band change (design review row V3). The PMOS switch has no such node. Its drain junctions to the n-well and its gate overlap add about 21 fF to each collector.
 
 The reference keeps the switch on-resistance near 500 Ω to avoid mode ambiguity (Section II-D). The bipolar core here has a high loop gain, and in the core_modes_ideal planning run it stayed in the even mode with odd switches of 500 Ω. The mode margin is therefore a bench figure. It is found in the mid band by lowering the gate drive of the odd switches in five bisection steps between 30 % and 100 % of vdd, and it is the on-resistance of a replica switch at the least drive that still holds the odd mode, divided by its on-resistance at full drive.
 
@@ -110,11 +173,11 @@ Bank, mode capacitor and varactor
      - Bias of the channel or plate nodes
    * - bank, b0 and b1
      - one unit on b0, two on b1
-     - two 6.3 µm cap_cmim plates, sg13_lv_nmos 48 µm / 0.13 µm
+     - two 6.3 µm cap_cmim plates, sg13_lv_nmos 36 µm / 0.13 µm (twelve fingers of 3 µm)
      - one rppd of 0.5 µm × 6.39 µm (3.3 kΩ) to vss per node
    * - mode capacitor Cs
      - two units between ap and bp, two between an and bn
-     - two 11.4 µm cap_cmim plates, sg13_lv_nmos 176 µm / 0.13 µm
+     - two 11.2 µm cap_cmim plates, sg13_lv_nmos 176 µm / 0.13 µm
      - one rppd of 0.5 µm × 1.92 µm (1 kΩ) to vss per node
    * - varactor, gate side
      - one pair, channel at vtp
@@ -129,7 +192,7 @@ The bank and mode-capacitor switches sit between two plates whose collectors swi
 
 The varactor's gate-side pair sees a source-gate voltage of vdd − vtp and its channel-side pair a gate voltage of vtn, so a differential tuning voltage moves both the same way and a common-mode change cancels to first order. A rising vtp with a falling vtn lowers the capacitance and raises the frequency. The tuning ends are vtp = 0.3 V with vtn = 0.9 V (lowest frequency) and the reverse.
 
-The mid band has the smallest fractional span, so the tuning capacitance is sized from it. The varactor swing is about two bank steps at tt, because it shrinks at fast_cold, where the gate-side pair moves with vdd. ``make vco-units`` runs each part alone at tt and 28 GHz (benches/vco_units.sp).
+The mid band has the smallest fractional span, so the tuning capacitance is sized from it. The bank's switches were 48 µm until the floorplan. They were narrowed to 36 µm, which lowers the bank's Q from 14.2 to 10.5 with the switch on, to take 1.8 fF of off capacitance per unit out of the high band's lowest capacitance, where the band's highest point had the least room. The varactor swing is about two bank steps at tt, because it shrinks at fast_cold, where the gate-side pair moves with vdd. ``make vco-units`` runs each part alone at tt and 28 GHz (benches/vco_units.sp). The figures below are from its run of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -138,16 +201,16 @@ The mid band has the smallest fractional span, so the tuning capacitance is size
      - Differential capacitance (fF)
      - Q at 28 GHz
    * - bank unit, off / on
-     - 10.3 / 30.0
-     - 14.2 on
+     - 8.5 / 29.9
+     - 10.5 on
    * - mode-capacitor unit, off / on
-     - 35.6 / 97.7
-     - 15.7 on
+     - 35.2 / 94.4
+     - 16.3 on
    * - varactor of one core, high / low tuning end
      - 32.8 / 74.2
      - 34.0 at the low end
    * - mode switch, off
-     - 9.5
+     - 10.7
      -
 
 Bias and control
@@ -221,7 +284,7 @@ A symmetric circuit has no differential excitation, so every transient bench inj
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` and ``bandswitch`` with ``--schematic`` at all three corners, run on 2026-12-22 with the schematic and decks of this document, and ``signoff run signoff/vco.toml`` of the same day printed the same worst figures for every row. Every row of the specification is met on the schematic at every corner.
+The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` and ``bandswitch`` with ``--schematic`` at all three corners, run on 2026-12-22 with the schematic (drawn wiring on every loop, corner sheet resistance) and decks of this document. Every row of the specification is met on the schematic at every corner, and so are the design targets that leave room for the layout: every band edge at least 1.5 % beyond its frequency and every band change within 0.9 ns.
 
 .. list-table::
    :header-rows: 1
@@ -232,63 +295,66 @@ The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` a
      - fast_cold
      - Limit
    * - low band fmin / fmax (GHz)
-     - 17.74 / 20.78
-     - 17.36 / 20.83
-     - 17.64 / 20.17
+     - 17.66 / 20.89
+     - 17.49 / 21.13
+     - 17.39 / 20.09
      - ≤ 19 / ≥ 19
    * - low band span (GHz), overlap (MHz)
-     - 3.04, 523
-     - 3.48, 566
-     - 2.53, 411
+     - 3.23, 465
+     - 3.64, 512
+     - 2.70, 363
      - ≥ 2, ≥ 0
    * - mid band fmin / fmax (GHz)
-     - 26.58 / 29.92
-     - 25.73 / 29.38
-     - 27.10 / 30.15
+     - 26.89 / 30.51
+     - 26.20 / 30.07
+     - 27.33 / 30.67
      - ≤ 28 / ≥ 28
    * - mid band span (GHz), overlap (MHz)
-     - 3.34, 589
-     - 3.65, 565
-     - 3.05, 489
+     - 3.62, 553
+     - 3.87, 537
+     - 3.34, 453
      - ≥ 2, ≥ 0
    * - high band fmin / fmax (GHz)
-     - 31.17 / 36.90
-     - 30.80 / 36.91
-     - 31.32 / 36.33
+     - 31.38 / 37.50
+     - 31.12 / 37.58
+     - 31.45 / 36.84
      - ≤ 36 / ≥ 36
    * - high band span (GHz), overlap (MHz)
-     - 5.74, 948
-     - 6.11, 960
-     - 5.01, 784
+     - 6.12, 894
+     - 6.46, 942
+     - 5.39, 719
      - ≥ 2, ≥ 0
    * - start-up, worst band (ns)
-     - 0.379 (mid)
-     - 0.836 (mid)
-     - 0.229 (mid)
+     - 0.335 (mid)
+     - 0.783 (mid)
+     - 0.224 (mid)
      - ≤ 2
    * - band change, worst change (ns)
-     - 0.480 (low to mid)
-     - 0.999 (low to mid)
-     - 0.359 (mid to low)
+     - 0.394 (low to mid)
+     - 0.892 (low to mid)
+     - 0.387 (mid to low)
      - ≤ 1
    * - peak vce, bands / startup / bandswitch (V)
-     - 1.144 / 1.184 / 1.144
-     - 1.041 / 1.039 / 1.032
-     - 1.177 / 1.238 / 1.189
+     - 1.152 / 1.190 / 1.151
+     - 1.048 / 1.041 / 1.048
+     - 1.189 / 1.246 / 1.180
      - < 1.5
    * - odd switch on-resistance (Ω), mode margin
-     - 63.0, 4.80
-     - 91.7, 2.62
-     - 42.0, 7.80
+     - 55.6, 4.09
+     - 80.9, 2.37
+     - 37.1, 6.25
 
-The band change from low to mid at slow_hot settles in 0.999 ns, so the band_change_settling row is met with almost no margin. The layout's own capacitance and resistance will lower every band and slow that change. The highest points leave 0.9 % (high band, fast_cold), 4.9 % (mid band, slow_hot) and 6.2 % (low band, fast_cold) above the centre frequencies for the layout to take, so the high band has the least room, and the mid band's lowest point lies 0.9 GHz under 28 GHz at fast_cold.
+The worst edges leave this much room: the high band's highest point 2.3 % above 36 GHz (fast_cold), the mid band's lowest 2.4 % under 28 GHz (fast_cold), the low band's highest 5.7 % above 19 GHz (fast_cold), and the band change from low to mid at slow_hot 0.108 ns under the limit, only 8 ps inside the 0.9 ns target. Against the schematic before the floorplan, the high band's highest point rose from 36.33 GHz and the band change fell from 0.999 ns, while the mid band's lowest point rose from 27.10 GHz, the low band's highest fell from 20.17 GHz and the least overlaps fell from 411, 489 and 784 MHz to 363, 453 and 719 MHz, because the bank switches were narrowed and the mode capacitor made smaller to move those two limits. The mode margin at slow_hot fell from 2.62 to 2.37.
+
+Sizing runs
+   The floorplan's wiring and the corner sheet resistance were first simulated on the schematic as it stood (32 µm mode switches, 11.4 µm mode-capacitor plates, 48 µm bank switches). With 30 µm pairs the high band reached only 35.31 GHz at fast_cold, and with 20 µm pairs 36.56 GHz, while the change from low to mid took 1.09 ns at slow_hot. Mode switches of 48 µm brought that change to 0.86 ns but pulled the high band down to 35.59 GHz. Smaller mode-capacitor plates and narrower bank switches then recovered the high band. Fourteen variants were run in a scratch folder under build/ (the bandswitch bench reduced to the change from low to mid at slow_hot, and the bands bench at fast_cold), and the chosen one was run in full at the three corners. The scratch runs are not kept, and only the final figures above are quoted as results.
 
 Two runs of the three benches at tt, the second with ``--out build/repeat_tt``, printed identical records, and their waveform files were identical byte for byte (P2).
 
 Checks of the measurements
 --------------------------
 
-The frequency was compared once with a hand value from the tank's L and C, in the high band at bank code 1 and the low tuning end at tt. The capacitances of the bank, mode-capacitor and varactor units are the ``make vco-units`` values above. The mode switches' share takes twice the off value per collector pair for the two devices on each collector, the loops and segments take half of each model capacitance at the collector end, and the npn13G2 share is a hand estimate from the model card (depletion capacitances at their bias, diffusion capacitance at 4 mA per side).
+The frequency was compared once with a hand value from the tank's L and C, in the high band at bank code 1 and the low tuning end at tt. The capacitances of the bank, mode-capacitor and varactor units are the ``make vco-units`` values above. The mode switches' share takes twice the off value per collector pair for the two devices on each collector, the loops take half of each model capacitance at the collector end, and the npn13G2 share is a hand estimate from the model card (depletion capacitances at their bias, diffusion capacitance at 4 mA per side).
 
 .. list-table::
    :header-rows: 1
@@ -296,36 +362,39 @@ The frequency was compared once with a hand value from the tank's L and C, in th
    * - Part (differential, per core)
      - fF
    * - bank, b0 on and two b1 units off
-     - 50.6
+     - 46.9
    * - varactor at the low tuning end
      - 74.2
    * - mode capacitor off, two units
-     - 71.2
-   * - mode switches, two 32 µm PMOS per collector
-     - 19
+     - 70.3
+   * - mode switches, two 36 µm PMOS per collector
+     - 21.3
    * - npn13G2, estimate
      - 30
-   * - loops and segments
-     - 8.3
+   * - loops
+     - 6.3
    * - bench load, 10 fF per collector
      - 5
    * - total
-     - 258.3
+     - 254.0
 
-With Lo = 82.3 pH this gives 34.5 GHz, against 33.18 GHz from the bands bench, 4.0 % apart, which rules out a count of half or double periods.
+With Lo = 81.0 pH this gives 35.08 GHz, against 33.57 GHz from the bands bench at tt (run of 2026-12-22 above), 4.5 % apart, which rules out a count of half or double periods.
 
-The start-up time was compared once with a second method on the same waveforms, the first sample after the edge at which abs(v(outp) − v(outn)) reaches 90 % of the settled amplitude, read with a short Python expression. The two agree within 0.022 ns in all nine cases (for example 0.379 ns against 0.368 ns in the mid band at tt, and 0.836 ns against 0.845 ns at slow_hot).
+The start-up time was compared once, on the schematic before the floorplan, with a second method on the same waveforms, the first sample after the edge at which abs(v(outp) − v(outn)) reaches 90 % of the settled amplitude, read with a short Python expression. The two agree within 0.022 ns in all nine cases (for example 0.379 ns against 0.368 ns in the mid band at tt, and 0.836 ns against 0.845 ns at slow_hot).
 
 Design rules carried forward
 ----------------------------
 
-Routed segment inductance
-   Every routed tank segment carries a closed-form series inductance in the schematic and must carry it in the extracted netlist. The loops are sized with the segments included, and each segment is budgeted at 10 µm. The block layout must keep the segments that short, or the loops must be resized with the drawn lengths. The LVS of the block must leave the segments out, because the layout has no device for a wire (design review row V4).
+Tank wiring on the loops
+   Every TopMetal2 pair between a loop and the core box rides on its loop as the instance parameters lead, wire_l, wire_w and wire_pitch, in the schematic with the floorplan's drawn values and in the own extraction with the lengths that the block generator draws. A pair that feeds two loops in parallel rides on each at twice its inductance (wire_paths = 2). No L element is used, because signoff accepts none in an LVS schematic or an own extraction.
+
+Wiring inside the core box
+   The collector bus from the pairs' ends to the quads, and the feeds of the capacitor arrays and the switches, carry tank current and ride on no device. Their inductance is bounded under Wiring outside the devices, and the block layout must keep it within the room that the results above leave.
 
 Loop substrate capacitance in one place
-   Each loop's capacitance to the substrate is counted exactly once. A model parameter sets the model's substrate capacitance to zero when the extracted netlist carries it as explicit capacitors.
+   Each loop's capacitance to the substrate is counted exactly once. A model parameter sets the model's substrate capacitance to zero when the extracted netlist carries it as explicit capacitors, as the tank cell's own extraction does.
 
 Status
 ------
 
-The block schematic (sch/vco.spice) and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The block layout, its own extraction, the mode switches, the varactor and the tail enable switch cells, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
+The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the varactor and the tail enable switch cells, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.

@@ -1,42 +1,23 @@
 * vco: triple-band class-B VCO with a dual-path inductor
 
-* a routed topmetal2 tank segment: partial self-inductance of a straight bar,
-* "Inductance Calculations" (Grover), with the loop's resistance and capacitance terms
-.subckt tank_wire A B sub l=10u w=4u freq=28g
-.param pi = {4*atan(1)}
-.param thickness = 3u
-.param sheet_resistance = 11m
-.param inductance = {2e-7*l*(ln(2*l/(w + thickness)) + 0.5 + 0.2235*(w + thickness)/l)}
-.param skin_depth = {sqrt(sheet_resistance*thickness/(pi*freq*4e-7*pi))}
-.param core = {max(w - 2*skin_depth, 0)*max(thickness - 2*skin_depth, 0)}
-.param resistance = {sheet_resistance*l/w*w*thickness/(w*thickness - core)}
-.param height = 11.23u
-.param permittivity = {4.11*8.854e-12}
-.param capacitance = {permittivity*(1.15*w/height + 2.80*pwr(thickness/height, 0.222))*l}
-Lwire A mid {inductance}
-Rwire mid B {resistance} tc1=3.8m
-Ca A sub {capacitance/2}
-Cb B sub {capacitance/2}
-.ends tank_wire
-
 * pmos between two collectors, which sit at vdd; a gate at vss turns it fully on
 .subckt vco_mode_switch p n g vdd
-XM p g n vdd sg13_lv_pmos w=32u l=0.13u ng=8
+XM p g n vdd sg13_lv_pmos w=36u l=0.13u ng=12
 .ends vco_mode_switch
 
 * one switched unit of the bank: plate, switch, plate with the channel held at vss through rppd
 .subckt vco_bank_unit p n g vss
 XCp p sp cap_cmim w=6.3u l=6.3u
 XCn n sn cap_cmim w=6.3u l=6.3u
-XM sp g sn vss sg13_lv_nmos w=48u l=0.13u ng=12
+XM sp g sn vss sg13_lv_nmos w=36u l=0.13u ng=12
 XRp1 sp vss vss rppd w=0.5u l=6.39u
 XRn1 sn vss vss rppd w=0.5u l=6.39u
 .ends vco_bank_unit
 
 * one unit of the mode capacitor, its channel held at vss through 1 kohm so that it settles within a band change
 .subckt vco_mode_unit p n g vss
-XCp p sp cap_cmim w=11.4u l=11.4u
-XCn n sn cap_cmim w=11.4u l=11.4u
+XCp p sp cap_cmim w=11.2u l=11.2u
+XCn n sn cap_cmim w=11.2u l=11.2u
 XM sp g sn vss sg13_lv_nmos w=176u l=0.13u ng=44
 XRp1 sp vss vss rppd w=0.5u l=1.92u
 XRn1 sn vss vss rppd w=0.5u l=1.92u
@@ -99,29 +80,18 @@ XCe6 e vss cap_cmim w=13u l=13u
 XCe7 e vss cap_cmim w=13u l=13u
 XCe8 e vss cap_cmim w=13u l=13u
 
-* dual-path inductor: each inner segment is two loops in parallel, with the routed segments between them
-XWap outp lap vss tank_wire l=10u w=4u
-XWbp bp lbp vss tank_wire l=10u w=4u
-XWan outn lan vss tank_wire l=10u w=4u
-XWbn bn lbn vss tank_wire l=10u w=4u
-XLap_1 lap xap vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
-XLap_2 lap xap vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
-XLbp_1 lbp xbp vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
-XLbp_2 lbp xbp vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
-XLan_1 lan xan vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
-XLan_2 lan xan vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
-XLbn_1 lbn xbn vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
-XLbn_2 lbn xbn vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1
-XWxap xap x1 vss tank_wire l=10u w=4u
-XWxbp xbp x1 vss tank_wire l=10u w=4u
-XWxan xan x2 vss tank_wire l=10u w=4u
-XWxbn xbn x2 vss tank_wire l=10u w=4u
-XWx1 x1 lo1 vss tank_wire l=10u w=4u
-XWx2 x2 lo2 vss tank_wire l=10u w=4u
-XLo1 lo1 vo1 vss inductor2 w=2u s=2.1u d=15.48u nr_r=1
-XLo2 vo2 lo2 vss inductor2 w=2u s=2.1u d=15.48u nr_r=1
-XWv1 vo1 vdd vss tank_wire l=10u w=4u
-XWv2 vdd vo2 vss tank_wire l=10u w=4u
+* dual-path inductor: each inner segment is two loops in parallel; every loop carries its
+* drawn feed and return pair as wire_l, wire_w and wire_pitch, from the tank floorplan's wire table
+XLap_1 outp x1 vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+XLap_2 outp x1 vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+XLbp_1 bp x1 vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+XLbp_2 bp x1 vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+XLan_1 outn x2 vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+XLan_2 outn x2 vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+XLbn_1 bn x2 vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+XLbn_2 bn x2 vss inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+XLo1 x1 vdd vss inductor2 w=2u s=2.1u d=15.48u nr_r=1 lead=6u wire_l=10u wire_w=2u wire_pitch=4.1u
+XLo2 vdd x2 vss inductor2 w=2u s=2.1u d=15.48u nr_r=1 lead=6u wire_l=10u wire_w=2u wire_pitch=4.1u
 
 * mode switches: even pair joins like collectors, odd pair crosses; each pmos is on with its gate low
 XSe1 outp bp mode vdd vco_mode_switch

@@ -616,25 +616,25 @@ pub const PARTS: [Part; 18] = [
         mirror: true,
     },
     Part::Cell {
-        name: "pmos_switch_32u",
+        name: "pmos_switch_36u",
         centre: Point::new(-um(24), um(7)),
         rotation: Rotation::R0,
         mirror: false,
     },
     Part::Cell {
-        name: "pmos_switch_32u",
+        name: "pmos_switch_36u",
         centre: Point::new(-um(24), -um(7)),
         rotation: Rotation::R0,
         mirror: true,
     },
     Part::Cell {
-        name: "pmos_switch_32u",
+        name: "pmos_switch_36u",
         centre: Point::new(um(24), um(7)),
         rotation: Rotation::R0,
         mirror: false,
     },
     Part::Cell {
-        name: "pmos_switch_32u",
+        name: "pmos_switch_36u",
         centre: Point::new(um(24), -um(7)),
         rotation: Rotation::R0,
         mirror: true,
@@ -940,7 +940,7 @@ mod tests {
         };
         let (quad, switch, mirror) = (
             named("npn_quad_u2"),
-            named("pmos_switch_32u"),
+            named("pmos_switch_36u"),
             named("vco_tail_mirror"),
         );
         let lib = floorplan(
@@ -948,7 +948,7 @@ mod tests {
             &t,
             &[
                 ("npn_quad_u2", &quad),
-                ("pmos_switch_32u", &switch),
+                ("pmos_switch_36u", &switch),
                 ("vco_tail_mirror", &mirror),
             ],
         )
