@@ -128,11 +128,37 @@ The table below lists the failing cases found in the first release plan before d
      - With every switched plate biased through 16.6 kΩ, the channel nodes recovered over several nanoseconds after a control edge (1 pF plates of the NMOS mode-switch units, 0.4 pF of the mode capacitor), so after a change from the low band to the mid band the frequency was still 1.1 % off its reference 2.2 ns after the edge and band_change_settling failed.
      - high
      - The mode switches are 32 µm sg13_lv_pmos devices straight between the collectors (the architecture's stated alternative), with no plates or bias. The mode capacitor's channel nodes are biased through 1 kΩ and the bank's through 3.3 kΩ, which costs little because those nodes sit at a virtual ground when the switch is on. Smaller mode-switch plates (216 fF) were tried and made the mode change itself slower.
-     - The bandswitch bench at the three corners. The worst change, low to mid at slow_hot, settles in 0.999 ns against the limit of 1 ns, so this row has almost no margin left for layout parasitics.
+     - The bandswitch bench at the three corners. The worst change, low to mid at slow_hot, settled in 0.999 ns against the limit of 1 ns with this fix alone, and row L4 took it further.
    * - V4
      - The schematic's routed segments (tank_wire, an inductance with its resistance and capacitance) are no device of the layout, so an LVS of the block against sch/vco.spice as it stands will report them.
      - medium
-     - Open. The block's LVS needs the segments shorted out of the compared netlist, or the schematic split into an LVS netlist and a simulation netlist that includes it. The choice is made with the block layout.
-     - Not built yet, listed in signoff/pending with the block layout.
+     - The segments are gone. Each loop carries its drawn feed and return pair as instance parameters of its inductor2, which LVS does not compare, so the schematic holds only devices that the layout draws (row L1).
+     - sch/vco.spice holds no tank_wire and no L element. The block's LVS is not built yet.
+
+   * - L1
+     - With the kit's 102.7 µm keep-out squares the tightest floorplan put about 51 µm of feed and return pair on each inner segment, which would raise Lo from 82 to about 120 pH and pull the high band top at fast_cold from 36.33 to about 30 GHz. The routed segments were an ideal L in the schematic, which signoff refuses in an LVS schematic and an own extraction.
+     - high
+     - The loops are drawn with a 5 µm keep-out (inner marker 52.7 µm, 6 µm leads), which drc and lvs accept, and the floorplan gives each loop its own 20 µm pair straight on from its leads at the leads' width and pitch. The model carries the lead and the pair as instance parameters of inductor2 and adds the inductance that the pair gains from the lead to the lead and the wire, 10.49 pH per inner loop, so Lo is 81.0 pH. The collector bus inside the core box is row F2.
+     - ``amitilekit floorplan`` (the wire table), the vco_tank cell through signoff drc, lvs and pex, ``make check-inductor`` (the wire term against a sum over filaments, 15.99 against 15.56 pH for a 30 µm pair), and the bands bench at the three corners on the schematic with the drawn pairs.
+   * - L2
+     - x1 and x2 reached the outer loops through a channel of at least 102.7 µm in the hand floorplan, a pair of about 53.5 pH on each outer loop, which would raise Le from 250.5 to about 368.5 pH and pull the low band top at fast_cold under 19 GHz.
+     - high
+     - The outer loops sit in the side columns of the floorplan between two inner loops, with 10 µm pairs of 5.04 pH each, so Le is 250.9 pH.
+     - As L1 for the even mode, and the inductor AC bench in ``make check-inductor`` with the drawn wiring on every loop.
+   * - L3
+     - An own extraction that keeps the routed wires in Magic's copy and adds their capacitance again counts 3.8 fF to 4.5 fF per core twice for a 100 µm feed.
+     - medium
+     - The tank cell's own extraction holds each loop device with ``substrate_cap=0`` and the TopMetal2 capacitance of every loop and wire once, from the drawn polygons.
+     - The vco_tank cell through signoff pex with its own netlist. The block's own extraction and its test are the extraction work, not built yet.
+   * - L4
+     - The band change settled in 0.999 ns at slow_hot, and the loop and wire models held TopMetal2 at 11 mΩ at every corner, while slow_hot takes res_wcs (14.5 mΩ). With the corner sheet resistance and the drawn wiring the change from low to mid took 1.06 ns to 1.09 ns at slow_hot.
+     - high
+     - The model's sheet resistance follows the kit's res corner. The mode switches were widened to 36 µm, the mode capacitor's plates reduced to 11.2 µm and the bank switches narrowed to 36 µm, so every band edge lies at least 1.5 % beyond its frequency and every change settles within 0.9 ns.
+     - The bandswitch and bands benches at the three corners (worst change 0.892 ns, least edge room 2.3 %), and the model's resistance at the three res corners in ``make check-inductor``.
+   * - F1
+     - With loops 2 µm apart between their tie rings instead of 60 µm, the coupling between loops is no longer negligible, and signoff's benches carry none of it.
+     - medium
+     - Computed by a Neumann integral over the drawn loops and their pairs: the largest k is 0.75 %, the couplings as drawn raise Lo by 0.39 % and Le by 0.19 %, and with every coupling adverse they move Lo by at most 2.61 % and Le by at most 1.21 %, which is 1.3 % and 0.6 % of frequency, inside the 2.3 % and 5.7 % of room that the schematic leaves.
+     - ``make check-coupling`` (the coupling study with its deck of K elements outside signoff).
 
 Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, and rows V1 to V4 from sizing the VCO schematic against its benches. The failing cases of V1 to V3 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included), ``make check-inductor``, ``make check-capacitors``, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

@@ -173,7 +173,7 @@ Bank, mode capacitor and varactor
      - Bias of the channel or plate nodes
    * - bank, b0 and b1
      - one unit on b0, two on b1
-     - two 6.3 µm cap_cmim plates, sg13_lv_nmos 36 µm / 0.13 µm (twelve fingers of 3 µm)
+     - two 6.3 µm cap_cmim plates, sg13_lv_nmos 36 µm / 0.13 µm (eight fingers of 4.5 µm)
      - one rppd of 0.5 µm × 6.39 µm (3.3 kΩ) to vss per node
    * - mode capacitor Cs
      - two units between ap and bp, two between an and bn

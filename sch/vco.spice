@@ -9,7 +9,7 @@ XM p g n vdd sg13_lv_pmos w=36u l=0.13u ng=12
 .subckt vco_bank_unit p n g vss
 XCp p sp cap_cmim w=6.3u l=6.3u
 XCn n sn cap_cmim w=6.3u l=6.3u
-XM sp g sn vss sg13_lv_nmos w=36u l=0.13u ng=12
+XM sp g sn vss sg13_lv_nmos w=36u l=0.13u ng=8
 XRp1 sp vss vss rppd w=0.5u l=6.39u
 XRn1 sn vss vss rppd w=0.5u l=6.39u
 .ends vco_bank_unit
