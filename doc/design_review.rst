@@ -154,11 +154,11 @@ The table below lists the failing cases found in the first release plan before d
      - The band change settled in 0.999 ns at slow_hot, and the loop and wire models held TopMetal2 at 11 mΩ at every corner, while slow_hot takes res_wcs (14.5 mΩ). With the corner sheet resistance and the drawn wiring the change from low to mid took 1.06 ns to 1.09 ns at slow_hot.
      - high
      - The model's sheet resistance follows the kit's res corner. The mode switches were widened to 36 µm, the mode capacitor's plates reduced to 11.2 µm and the bank switches narrowed to 36 µm, so every band edge lies at least 1.5 % beyond its frequency and every change settles within 0.9 ns.
-     - The bandswitch and bands benches at the three corners (worst change 0.892 ns, least edge room 2.3 %), and the model's resistance at the three res corners in ``make check-inductor``.
+     - The bandswitch and bands benches at the three corners (worst change 0.857 ns, least edge room 2.2 %), and the model's resistance at the three res corners in ``make check-inductor``.
    * - F1
      - With loops 2 µm apart between their tie rings instead of 60 µm, the coupling between loops is no longer negligible, and signoff's benches carry none of it.
      - medium
-     - Computed by a Neumann integral over the drawn loops and their pairs: the largest k is 0.75 %, the couplings as drawn raise Lo by 0.39 % and Le by 0.19 %, and with every coupling adverse they move Lo by at most 2.61 % and Le by at most 1.21 %, which is 1.3 % and 0.6 % of frequency, inside the 2.3 % and 5.7 % of room that the schematic leaves.
+     - Computed by a Neumann integral over the drawn loops and their pairs: the largest k is 0.75 %, the couplings as drawn raise Lo by 0.39 % and Le by 0.19 %, and with every coupling adverse they move Lo by at most 2.61 % and Le by at most 1.21 %, which is 1.3 % and 0.6 % of frequency, inside the 2.2 % and 5.7 % of room that the schematic leaves at the high and low band tops.
      - ``make check-coupling`` (the coupling study with its deck of K elements outside signoff).
 
 Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, and rows V1 to V4 from sizing the VCO schematic against its benches. The failing cases of V1 to V3 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included), ``make check-inductor``, ``make check-capacitors``, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

@@ -192,7 +192,7 @@ The bank and mode-capacitor switches sit between two plates whose collectors swi
 
 The varactor's gate-side pair sees a source-gate voltage of vdd − vtp and its channel-side pair a gate voltage of vtn, so a differential tuning voltage moves both the same way and a common-mode change cancels to first order. A rising vtp with a falling vtn lowers the capacitance and raises the frequency. The tuning ends are vtp = 0.3 V with vtn = 0.9 V (lowest frequency) and the reverse.
 
-The mid band has the smallest fractional span, so the tuning capacitance is sized from it. The bank's switches were 48 µm until the floorplan. They were narrowed to 36 µm, which lowers the bank's Q from 14.2 to 10.5 with the switch on, to take 1.8 fF of off capacitance per unit out of the high band's lowest capacitance, where the band's highest point had the least room. The varactor swing is about two bank steps at tt, because it shrinks at fast_cold, where the gate-side pair moves with vdd. ``make vco-units`` runs each part alone at tt and 28 GHz (benches/vco_units.sp). The figures below are from its run of 2026-12-22.
+The mid band has the smallest fractional span, so the tuning capacitance is sized from it. The bank's switches were 48 µm until the floorplan. They were narrowed to 36 µm, which lowers the bank's Q from 14.2 to 10.8 with the switch on, to take 1.7 fF of off capacitance per unit out of the high band's lowest capacitance, where the band's highest point had the least room. The varactor swing is about two bank steps at tt, because it shrinks at fast_cold, where the gate-side pair moves with vdd. ``make vco-units`` runs each part alone at tt and 28 GHz (benches/vco_units.sp). The figures below are from its run of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +201,8 @@ The mid band has the smallest fractional span, so the tuning capacitance is size
      - Differential capacitance (fF)
      - Q at 28 GHz
    * - bank unit, off / on
-     - 8.5 / 29.9
-     - 10.5 on
+     - 8.6 / 29.9
+     - 10.8 on
    * - mode-capacitor unit, off / on
      - 35.2 / 94.4
      - 16.3 on
@@ -295,34 +295,34 @@ The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` a
      - fast_cold
      - Limit
    * - low band fmin / fmax (GHz)
-     - 17.66 / 20.89
-     - 17.49 / 21.13
-     - 17.39 / 20.09
+     - 17.66 / 20.87
+     - 17.49 / 21.11
+     - 17.39 / 20.08
      - ≤ 19 / ≥ 19
    * - low band span (GHz), overlap (MHz)
-     - 3.23, 465
-     - 3.64, 512
-     - 2.70, 363
+     - 3.21, 466
+     - 3.62, 513
+     - 2.69, 365
      - ≥ 2, ≥ 0
    * - mid band fmin / fmax (GHz)
-     - 26.89 / 30.51
-     - 26.20 / 30.07
-     - 27.33 / 30.67
+     - 26.89 / 30.49
+     - 26.20 / 30.05
+     - 27.32 / 30.65
      - ≤ 28 / ≥ 28
    * - mid band span (GHz), overlap (MHz)
-     - 3.62, 553
-     - 3.87, 537
-     - 3.34, 453
+     - 3.60, 554
+     - 3.85, 540
+     - 3.32, 455
      - ≥ 2, ≥ 0
    * - high band fmin / fmax (GHz)
-     - 31.38 / 37.50
-     - 31.12 / 37.58
-     - 31.45 / 36.84
+     - 31.37 / 37.46
+     - 31.10 / 37.54
+     - 31.44 / 36.81
      - ≤ 36 / ≥ 36
    * - high band span (GHz), overlap (MHz)
-     - 6.12, 894
-     - 6.46, 942
-     - 5.39, 719
+     - 6.09, 896
+     - 6.44, 938
+     - 5.36, 722
      - ≥ 2, ≥ 0
    * - start-up, worst band (ns)
      - 0.335 (mid)
@@ -330,24 +330,24 @@ The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` a
      - 0.224 (mid)
      - ≤ 2
    * - band change, worst change (ns)
-     - 0.394 (low to mid)
-     - 0.892 (low to mid)
-     - 0.387 (mid to low)
+     - 0.395 (low to mid)
+     - 0.857 (low to mid)
+     - 0.388 (mid to low)
      - ≤ 1
    * - peak vce, bands / startup / bandswitch (V)
-     - 1.152 / 1.190 / 1.151
-     - 1.048 / 1.041 / 1.048
-     - 1.189 / 1.246 / 1.180
+     - 1.152 / 1.191 / 1.149
+     - 1.048 / 1.042 / 1.048
+     - 1.188 / 1.246 / 1.176
      - < 1.5
    * - odd switch on-resistance (Ω), mode margin
      - 55.6, 4.09
      - 80.9, 2.37
      - 37.1, 6.25
 
-The worst edges leave this much room: the high band's highest point 2.3 % above 36 GHz (fast_cold), the mid band's lowest 2.4 % under 28 GHz (fast_cold), the low band's highest 5.7 % above 19 GHz (fast_cold), and the band change from low to mid at slow_hot 0.108 ns under the limit, only 8 ps inside the 0.9 ns target. Against the schematic before the floorplan, the high band's highest point rose from 36.33 GHz and the band change fell from 0.999 ns, while the mid band's lowest point rose from 27.10 GHz, the low band's highest fell from 20.17 GHz and the least overlaps fell from 411, 489 and 784 MHz to 363, 453 and 719 MHz, because the bank switches were narrowed and the mode capacitor made smaller to move those two limits. The mode margin at slow_hot fell from 2.62 to 2.37.
+The worst edges leave this much room: the high band's highest point 2.2 % above 36 GHz (fast_cold), the mid band's lowest 2.4 % under 28 GHz (fast_cold) and the low band's highest 5.7 % above 19 GHz (fast_cold). The band change from low to mid at slow_hot settles 0.143 ns under the limit and 43 ps inside the 0.9 ns target. Against the schematic before the floorplan, the high band's highest point rose from 36.33 GHz and the band change fell from 0.999 ns, while the mid band's lowest point rose from 27.10 GHz, the low band's highest fell from 20.17 GHz and the least overlaps fell from 411, 489 and 784 MHz to 365, 455 and 722 MHz, because the bank switches were narrowed and the mode capacitor made smaller to move those two limits. The mode margin at slow_hot fell from 2.62 to 2.37.
 
 Sizing runs
-   The floorplan's wiring and the corner sheet resistance were first simulated on the schematic as it stood (32 µm mode switches, 11.4 µm mode-capacitor plates, 48 µm bank switches). With 30 µm pairs the high band reached only 35.31 GHz at fast_cold, and with 20 µm pairs 36.56 GHz, while the change from low to mid took 1.09 ns at slow_hot. Mode switches of 48 µm brought that change to 0.86 ns but pulled the high band down to 35.59 GHz. Smaller mode-capacitor plates and narrower bank switches then recovered the high band. Fourteen variants were run in a scratch folder under build/ (the bandswitch bench reduced to the change from low to mid at slow_hot, and the bands bench at fast_cold), and the chosen one was run in full at the three corners. The scratch runs are not kept, and only the final figures above are quoted as results.
+   The floorplan's wiring and the corner sheet resistance were first simulated on the schematic as it stood (32 µm mode switches, 11.4 µm mode-capacitor plates, 48 µm bank switches). With 30 µm pairs the high band reached only 35.31 GHz at fast_cold, and with 20 µm pairs 36.56 GHz, while the change from low to mid took 1.09 ns at slow_hot. Mode switches of 48 µm brought that change to 0.86 ns but pulled the high band down to 35.59 GHz. A 20 mA tail did not speed the change (1.065 ns against 1.058 ns with 30 µm pairs). Smaller mode-capacitor plates and narrower bank switches then recovered the high band and shortened the change further. Twenty-two variants were run in a scratch folder under build/ (the bandswitch bench reduced to the change from low to mid at slow_hot, and the bands bench at fast_cold), and the chosen one was run in full at the three corners. The scratch runs are not kept, and only the final figures above are quoted as results.
 
 Two runs of the three benches at tt, the second with ``--out build/repeat_tt``, printed identical records, and their waveform files were identical byte for byte (P2).
 
@@ -362,7 +362,7 @@ The frequency was compared once with a hand value from the tank's L and C, in th
    * - Part (differential, per core)
      - fF
    * - bank, b0 on and two b1 units off
-     - 46.9
+     - 47.0
    * - varactor at the low tuning end
      - 74.2
    * - mode capacitor off, two units
@@ -376,9 +376,9 @@ The frequency was compared once with a hand value from the tank's L and C, in th
    * - bench load, 10 fF per collector
      - 5
    * - total
-     - 254.0
+     - 254.2
 
-With Lo = 81.0 pH this gives 35.08 GHz, against 33.57 GHz from the bands bench at tt (run of 2026-12-22 above), 4.5 % apart, which rules out a count of half or double periods.
+With Lo = 81.0 pH this gives 35.07 GHz, against 33.55 GHz from the bands bench at tt (run of 2026-12-22 above), 4.5 % apart, which rules out a count of half or double periods.
 
 The start-up time was compared once, on the schematic before the floorplan, with a second method on the same waveforms, the first sample after the edge at which abs(v(outp) − v(outn)) reaches 90 % of the settled amplitude, read with a short Python expression. The two agree within 0.022 ns in all nine cases (for example 0.379 ns against 0.368 ns in the mid band at tt, and 0.836 ns against 0.845 ns at slow_hot).
 
