@@ -1,7 +1,7 @@
 Dual-path inductor
 ==================
 
-The dual-path inductor of the VCO is a star of ten one-turn inductor2 loops on TopMetal2. Four inner segments join the collectors to the symmetry nodes x1 and x2, each made of two inner loops (L1) in parallel, and two outer loops (Lh) join x1 and x2 to vdd. In the odd mode x1 and x2 are virtual grounds and each core sees Lo = 2 (L1/2) = L1. In the even mode both cores drive the outer loops in series and each core sees Le = 2 (L1/2) + 4 Lh. The first cut took Lo = 80 pH and Le = 320 pH from "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-A), so each inner segment was 40 pH and Lh 60 pH. The VCO schematic (``sch/vco.spice``) sizes the inner loops at w = 5.5 µm and d = 31.7 µm and the outer loops at the kit's geometry, w = 2 µm and d = 15.48 µm. Each loop is drawn with a lead pair of 6 µm and carries the TopMetal2 feed and return pair that joins it to the star, 30 µm long on an inner loop and 10 µm on an outer loop. With the turn, the leads and the wire, L1 and Lh are the inductances in the table below, so Lo is 86.50 pH and Le is 256.44 pH.
+The dual-path inductor of the VCO is a star of ten one-turn inductor2 loops on TopMetal2. Four inner segments join the collectors to the symmetry nodes x1 and x2, each made of two inner loops (L1) in parallel, and two outer loops (Lh) join x1 and x2 to vdd. In the odd mode x1 and x2 are virtual grounds and each core sees Lo = 2 (L1/2) = L1. In the even mode both cores drive the outer loops in series and each core sees Le = 2 (L1/2) + 4 Lh. The first cut took Lo = 80 pH and Le = 320 pH from "A Triple-Band, High DC-to-RF Efficiency, Multicore VCO With a Dual-Path Inductor and Mode-Switching Capacitor" (Section II-A), so each inner segment was 40 pH and Lh 60 pH. The VCO schematic (``sch/vco.spice``) sizes the inner loops at w = 5.5 µm and d = 31.7 µm and the outer loops at the kit's geometry, w = 2 µm and d = 15.48 µm. Each loop is drawn with a lead pair of 6 µm and carries the TopMetal2 feed and return pair that the tank floorplan draws straight on from its leads to the core box, 20 µm long on an inner loop and 10 µm on an outer loop. With the turn, the leads and the wire, L1 and Lh are the inductances in the table below, so Lo is L1 and Le is 250.95 pH.
 
 .. list-table::
    :header-rows: 1
@@ -21,11 +21,11 @@ The dual-path inductor of the VCO is a star of ten one-turn inductor2 loops on T
      - 5.5
      - 31.7
      - 6
-     - 30
-     - 86.50
-     - 0.796
+     - 20
+     - 81.01
+     - 0.715
      - 12.65
-     - 19.1
+     - 19.9
    * - outer_1, outer_2
      - x1 and vdd, vdd and x2
      - 2
@@ -84,7 +84,7 @@ Model
      - 1
      - number of times the wire pair is counted on this loop
 
-The LVS deck measures w, s, d and nr_r from the layout, compares w, s and d within 5 % and reads no other parameter, so the other parameters may be set on a schematic line without changing LVS. A netlist that carries the loop capacitance as explicit capacitors, such as the own extraction of the VCO, sets substrate_cap = 0.
+The LVS deck measures w, s, d and nr_r from the layout, compares w, s and d within 5 % and reads no other parameter, so the other parameters may be set on a schematic line without changing LVS. A netlist that carries the loop capacitance as explicit capacitors, such as the own extractions of the loop cells and of the tank cell, sets substrate_cap = 0.
 
 Neither the LVS schematic nor an own extracted netlist may hold an inductor element, so the TopMetal2 wiring that feeds a loop rides on the inductor2 that it feeds, as the wire parameters. The wire adds inductance and resistance but no capacitance, because the wire's capacitance comes once from the extraction of its drawn metal. A wire that feeds two loops in parallel carries twice the current of each, so each of the two loops counts it at wire_paths = 2. The default lead is that of the kit's cell, 30 µm through the keep-out and 1 µm beyond it.
 
@@ -121,7 +121,7 @@ The leads take l = lead, b = w and p = w + s. The wire runs on straight from the
 
    L_{wire} = n_{paths} \left( L_{pair}(l_{lead} + l_{wire}, w_{wire}, p_{wire}) - L_{pair}(l_{lead}, w_{wire}, p_{wire}) \right)
 
-Counted as a pair of its own, the wire would miss the mutual inductance between the lead and the wire. For the inner loop the leads and the wire come to 16.45 pH as two separate pairs and to 17.87 pH as one pair of 36 µm. A pair of zero length adds nothing, so a loop without leads takes its wire as a pair of its own.
+Counted as a pair of its own, the wire would miss the mutual inductance between the lead and the wire. For the inner loop the leads and the wire come to 10.99 pH as two separate pairs and to 12.38 pH as one pair of 26 µm. A pair of zero length adds nothing, so a loop without leads takes its wire as a pair of its own.
 
 .. list-table::
    :header-rows: 1
@@ -141,9 +141,9 @@ Counted as a pair of its own, the wire would miss the mutual inductance between 
    * - inner loop
      - 5.5
      - 6
-     - 30
+     - 20
      - 1.88
-     - 15.99
+     - 10.49
    * - outer loop
      - 2
      - 6
@@ -151,7 +151,7 @@ Counted as a pair of its own, the wire would miss the mutual inductance between 
      - 2.20
      - 5.04
 
-With its leads and no wire the kit's loop comes to 50.24 pH. The kit's cell states no expression for its estimate, so it cannot be told whether the estimate includes the leads. At a lead of 6 µm the bars are about as long as they are wide, where the bar expression is least accurate. On both loops of the schematic the wire has the width and the pitch of the leads, so the leads and the wire together are one pair of 36 µm or 16 µm, and the pair of 6 µm drops out of the loop's inductance.
+With its leads and no wire the kit's loop comes to 50.24 pH. The kit's cell states no expression for its estimate, so it cannot be told whether the estimate includes the leads. At a lead of 6 µm the bars are about as long as they are wide, where the bar expression is least accurate. On both loops of the schematic the wire has the width and the pitch of the leads, so the leads and the wire together are one pair of 26 µm or 16 µm, and the pair of 6 µm drops out of the loop's inductance.
 
 The turn's expression treats the turn as a thin current sheet. A hand estimate with the turn replaced by a circle of the same area shows that the 3 µm thickness of TopMetal2 lowers the kit's turn by about 10 pH, which the model leaves out, so the model's inductance is uncertain by at least that much until a field solution or a measured loop is available.
 
@@ -204,7 +204,7 @@ The table below is at the typical R_s.
      - 1.54
      - 2.27
 
-The skin depth grows with R_s, so at 28 GHz the resistance moves less than the sheet resistance between corners. The figures below are from the wire check of ``make check-inductor`` of 2026-12-22 (see AC bench), for the inner loop at lead = 6 µm without a wire and for its wire pair of 30 µm at wire_w = 5.5 µm, both at 28 GHz and 27 °C.
+The skin depth grows with R_s, so at 28 GHz the resistance moves less than the sheet resistance between corners. The figures below are from the wire check of ``make check-inductor`` of 2026-12-22 (see AC bench), for the inner loop at lead = 6 µm without a wire and for the check's wire pair of 30 µm at wire_w = 5.5 µm, both at 28 GHz and 27 °C.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,7 @@ The skin depth grows with R_s, so at 28 GHz the resistance moves less than the s
 
 The inner loop's resistance is 0.805 and 1.174 times its typical value at res_bcs and res_wcs, against 0.682 and 1.318 for the sheet resistance.
 
-The skin-effect factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC and the typical R_s the kit's default loop comes to 0.660 Ω against the kit's estimate of 0.578 Ω. At 28 GHz the leads carry 6 % and the wire 31 % of an inner loop's loss, and 13 % and 22 % of an outer loop's. The inner loops' Q lies above the Q of 12 assumed in the core_modes_ideal planning run and the outer loops' below it.
+The skin-effect factor leaves out the crowding of current toward the inside of the turn and toward the facing sides of the two leads, which raises the resistance further. At DC and the typical R_s the kit's default loop comes to 0.660 Ω against the kit's estimate of 0.578 Ω. At 28 GHz the leads carry 7 % and the wire 23 % of an inner loop's loss, and 13 % and 22 % of an outer loop's. The inner loops' Q lies above the Q of 12 assumed in the core_modes_ideal planning run and the outer loops' below it.
 
 Capacitance
 -----------
@@ -328,7 +328,7 @@ signoff's benches do not include the coupling. No netlist that signoff runs may 
 Comparison with the reference
 -----------------------------
 
-The reference models its four-port inductor with the elements of its Table I (Section II-C), fitted to a field solution. The star realises the inductances with separate loops and leaves out the couplings and the substrate network.
+The reference models its four-port inductor with the elements of its Table I (Section II-C), fitted to a field solution. The star realises the inductances with separate loops. Its model leaves out the substrate network and the couplings between the loops, which the study under Coupling between loops computes for the loops as drawn.
 
 .. list-table::
    :header-rows: 1
@@ -339,15 +339,15 @@ The reference models its four-port inductor with the elements of its Table I (Se
      - Realised by
    * - Lo, Le (Section II-A)
      - 80 pH, 320 pH
-     - L1 and L1 + 4 Lh (86.50 pH, 256.44 pH)
+     - L1 and L1 + 4 Lh (81.01 pH, 250.95 pH)
      - the star, checked by the AC bench
    * - L_S,PP = L_S,NN
      - 53.53 pH, 159.63 pH
-     - L1/2 and L1/2 + 2 Lh (43.25 pH, 128.22 pH)
+     - L1/2 and L1/2 + 2 Lh (40.50 pH, 125.47 pH)
      - one inner segment, or one inner segment and an outer loop carrying both cores' current
    * - R_S,PP = R_S,NN
      - 0.092 Ω, 0.26 Ω
-     - R1/2 and R1/2 + 2 Rh (0.40 Ω, 1.79 Ω) at 28 GHz
+     - R1/2 and R1/2 + 2 Rh (0.36 Ω, 1.75 Ω) at 28 GHz
      - series resistance of the same loops
    * - L_S,PN
      - 218 pH, 375 pH
@@ -403,19 +403,19 @@ The reference models its four-port inductor with the elements of its Table I (Se
      - as C_P,sub
    * - K_m,1 = K_m,2
      - 0.34, 0.66
-     - 0
-     - separate loops, bounded under Coupling between loops
+     - computed, largest k 0.75 % between two loops, not in the model
+     - mutual inductance of the separate loops as drawn, which raises Lo by 0.39 % (Coupling between loops)
    * - K_PN
      - 0.01, 0.01
-     - 0
+     - as K_m,1
      - as K_m,1
 
 AC bench
 --------
 
-``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. Every loop has the lead and the wire that the VCO schematic gives it. The deck loads the kit's res_typ section. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
+``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. Every loop has the schematic's 6 µm leads and the outer loops its 10 µm wires, but the inner loops carry wires of 30 µm, 10 µm longer than the drawn pairs that the schematic carries. The bench therefore checks the model's expressions and not the schematic's Lo and Le. The deck loads the kit's res_typ section. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
 
-``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the turn, lead pair and wire pair independently in Python for each loop of the deck, takes the two loops of each inner segment in parallel and fails unless both figures agree with the hand values within 5 %. The check reads lead and the wire parameters from each loop line, with the model's defaults where a line leaves one out, and refuses a parameter that inductor2 does not have, a value that is not a number and a wire narrower than its pitch allows. The hand values of each loop are the turn and the pairs given under Inductance. The figures below are from ``make check-inductor`` of 2026-12-22.
+``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the turn, lead pair and wire pair independently in Python for each loop of the deck, takes the two loops of each inner segment in parallel and fails unless both figures agree with the hand values within 5 %. The check reads lead and the wire parameters from each loop line, with the model's defaults where a line leaves one out, and refuses a parameter that inductor2 does not have, a value that is not a number and a wire narrower than its pitch allows. The hand values of each loop are the turn and the pairs from the expressions under Inductance. The figures below are from ``make check-inductor`` of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +435,7 @@ AC bench
 
 The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, the loops of each inner segment in series instead of in parallel, a deck without one loop of a pair, hand values without the mutual term of the pairs, with each wire counted twice, with the wire on only one loop of each inner segment and with the wire left off a single inner loop, garbled and unknown loop parameters, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail. The wire left off a single inner loop lowers lo_ph by 5.1 %, just past the bar. A line without wire_l must give no wire, a line with lead = 0 must take its wire as a pair of its own, and a deck with the wire on one loop of a pair only must pass with that loop's own value. The 5 % bar does not see the lead pairs left out (2.2 % of lo_ph and 4.2 % of le_ph) or the wire counted as a pair of its own, which drops the mutual inductance between the lead and the wire (1.6 % of lo_ph and 1.9 % of le_ph). Both stay in the tests as expected failures, and the wire check below catches the second.
 
-The wire term has a hand check of its own by a second method. One inner loop at lead = 6 µm and substrate_cap = 0 runs at 1 GHz without a wire and with the schematic's wire pair of 30 µm, 5.5 µm wide at a pitch of 7.6 µm, and the difference of the imaginary impedance over ω is the model's wire inductance. The hand value is the difference between a pair of 36 µm and a pair of 6 µm. For each of the two it splits each conductor's 5.5 µm by 3 µm section into 12 by 12 filaments and takes the mutual inductance between the conductors as the mean of M(l, p) over every pair of filaments, with the same L_bar. The check fails beyond 5 %. The same runs at res_bcs, res_typ and res_wcs give the loop's and the wire's resistance, which must lie within 1 % of the resistance expression evaluated in Python at RSTM2 of the process specification. In ``make check-inductor`` of 2026-12-22 the model's wire pair came to 15.986 pH against 15.561 pH from the filaments, 2.73 % above, and every resistance (see Resistance) agreed within 0.001 %. The filament sum finds the larger mutual term because M rises more toward the facing edges of the two conductors, 2.1 µm apart, than it falls toward their far edges. The wire counted as a pair of its own would come to 6.4 % below the filament value. The check's tests include figures just past 5 % on either side, a factor of two either way, the mutual term left out, the wire counted as a pair of its own, a hand value taken over the wire alone, resistances just past 1 % on either side, swapped and ignored corners, a skin factor held at its typical value, a missing corner, missing, garbled, repeated and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail.
+The wire term has a hand check of its own by a second method. One inner loop at lead = 6 µm and substrate_cap = 0 runs at 1 GHz without a wire and with a wire pair of 30 µm, 5.5 µm wide at a pitch of 7.6 µm, and the difference of the imaginary impedance over ω is the model's wire inductance. The hand value is the difference between a pair of 36 µm and a pair of 6 µm. For each of the two it splits each conductor's 5.5 µm by 3 µm section into 12 by 12 filaments and takes the mutual inductance between the conductors as the mean of M(l, p) over every pair of filaments, with the same L_bar. The check fails beyond 5 %. The same runs at res_bcs, res_typ and res_wcs give the loop's and the wire's resistance, which must lie within 1 % of the resistance expression evaluated in Python at RSTM2 of the process specification. In ``make check-inductor`` of 2026-12-22 the model's wire pair came to 15.986 pH against 15.561 pH from the filaments, 2.73 % above, and every resistance (see Resistance) agreed within 0.001 %. The filament sum finds the larger mutual term because M rises more toward the facing edges of the two conductors, 2.1 µm apart, than it falls toward their far edges. The wire counted as a pair of its own would come to 6.4 % below the filament value. The check's tests include figures just past 5 % on either side, a factor of two either way, the mutual term left out, the wire counted as a pair of its own, a hand value taken over the wire alone, resistances just past 1 % on either side, swapped and ignored corners, a skin factor held at its typical value, a missing corner, missing, garbled, repeated and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail.
 
 The same target then compares each loop cell's own extracted capacitance with the model's, in one AC run per loop with both ends driven together, and fails beyond 20 %. This stands in for signoff's pex bar, which asks for at least half of Magic's capacitance but cannot fail on a loop, because Magic finds only about 1 fF there. The model takes the lead of the loop's own netlist. In ``make check-inductor`` of 2026-12-22 all three loops passed with the figures given under Layout, the inner and outer loops 12.9 % and 11.7 % below the model at lead = 6 µm and the kit's loop 4.3 % above it at lead = 31 µm.
 

@@ -108,14 +108,14 @@ W is per finger, and every unit has two fingers. Area and wiring capacitance are
      - minimum width
      - 78.7
      - 3.5
-   * - pmos_switch_32u
+   * - pmos_switch_36u
      - mos_switch
      - pmos
-     - 4 / 0.13
-     - 4 (32 µm)
-     - PMOS mode switch alternative
-     - 167.0
-     - 12.5
+     - 3 / 0.13
+     - 6 (36 µm)
+     - the VCO's mode switch, as in its schematic
+     - 173.9
+     - 15.0
    * - ota_input_pair
      - cc_pair
      - nmos

@@ -49,23 +49,23 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
    * - vco_bank
      - b0 (1), b1 (2)
      - 6.3 µm x 6.3 µm
-     - 48 µm / 0.13 µm
+     - 36 µm / 0.13 µm
      - 1 x 6.39 µm, 3.32 kΩ
-     - 119.6 x 114.1
-     - 13644
-     - 267.1
+     - 109.4 x 115.7
+     - 12651
+     - 244.3
    * - vco_mode_capacitor
      - band (2)
-     - 11.4 µm x 11.4 µm
+     - 11.2 µm x 11.2 µm
      - 176 µm / 0.13 µm
      - 1 x 1.92 µm, 998 Ω
-     - 124.0 x 193.5
-     - 23998
-     - 333.4
+     - 124.0 x 191.9
+     - 23799
+     - 327.8
 
-The sizes are those of the VCO schematic's bank and mode-capacitor units. Each switch is made of 4 µm fingers (twelve per bank unit, forty-four per mode-capacitor unit), and each bias resistor is one rppd segment 0.5 µm wide, 6.39 µm long in the bank and 1.92 µm long in the mode capacitor. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Its two units sit in a column, which keeps the array closer to square than a row would. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
+The sizes are those of the VCO schematic's bank and mode-capacitor units. Each bank switch is eight fingers of 4.5 µm and each mode-capacitor switch forty-four fingers of 4 µm, and each bias resistor is one rppd segment 0.5 µm wide, 6.39 µm long in the bank and 1.92 µm long in the mode capacitor. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Its two units sit in a column, which keeps the array closer to square than a row would. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
 
-The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.4 µm plate 196.8 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 gave:
+The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.2 µm plate 190.0 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 gave:
 
 .. list-table::
    :header-rows: 1
@@ -77,21 +77,21 @@ The differential capacitance of a unit with its switch on is half a plate. By ha
      - Hand, on (fF)
      - Q, on
    * - vco_bank
-     - 40.46
-     - 51.5
-     - 89.97
+     - 34.19
+     - 34.6
+     - 89.52
      - 90.81
-     - 14.3
+     - 10.9
    * - vco_mode_capacitor
-     - 93.23
-     - 62.3
-     - 195.20
-     - 196.76
-     - 15.8
+     - 91.67
+     - 63.4
+     - 188.52
+     - 189.95
+     - 16.4
 
-The switch width sets the on-state Q against the off-state capacitance. The 7 µm switch first drawn for the bank unit gave a Q of only 3.3 at 28 GHz in a run of the same deck on 2026-12-22 (9.8 fF off, 51.7 fF on), which would have dominated the tank's loss, so the first cut's switches were 32 µm in the bank and 80 µm in the mode capacitor, each near a Q of 15. The schematic's units keep about the same ratio of switch width to plate area, and their Q is 14.3 (bank) and 15.8 (mode capacitor) in the run above. The off capacitance that this costs is part of the fixed capacitance of the tank.
+The switch width sets the on-state Q against the off-state capacitance. The 7 µm switch first drawn for the bank unit gave a Q of only 3.3 at 28 GHz in a run of the same deck on 2026-12-22 (9.8 fF off, 51.7 fF on), which would have dominated the tank's loss, so the first cut's switches were 32 µm in the bank and 80 µm in the mode capacitor, each near a Q of 15. The bank switch was 48 µm until the floorplan of the VCO. It was narrowed to 36 µm to lower the off capacitance that the top frequency of the high band needed, at an on-state Q of about 10.9 instead of the 14.3 of an earlier run of the check on 2026-12-22. The mode capacitor keeps its 176 µm switch. The off capacitance that the switches cost is part of the fixed capacitance of the tank.
 
-A bias resistor loads the collector through its plate when the switch is off. The VCO schematic holds each channel node through a single rppd segment, 3.32 kΩ in the bank and 998 Ω in the mode capacitor, instead of a meander of five segments (16.6 kΩ), so that the node settles within a band change. The capacitance of the switch at the channel node shunts the resistor, so the collector sees a parallel resistance well above the bias resistors' own value divided among the plates. The off-state Q in the table above covers every loss of the array with every bit off, in the bias resistors, the switches and the plates. For the bank it amounts to a parallel resistance of 7.2 kΩ between the collectors, which costs about 2 % of a differential tank resistance near 145 Ω (Q of 12 at the schematic's Lo of 68.6 pH). For the mode capacitor with band off it amounts to 3.8 kΩ between the two cores' collectors, which in the odd mode costs about 4 % by the same estimate. In the even mode the mode capacitor carries no differential voltage, and its resistors then load both collectors together, which the check does not cover. The dummy ring makes the arrays large. It is kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
+A bias resistor loads the collector through its plate when the switch is off. The VCO schematic holds each channel node through a single rppd segment, 3.32 kΩ in the bank and 998 Ω in the mode capacitor, instead of a meander of five segments (16.6 kΩ), so that the node settles within a band change. The capacitance of the switch at the channel node shunts the resistor, so the collector sees a parallel resistance well above the bias resistors' own value divided among the plates. The off-state Q in the table above covers every loss of the array with every bit off, in the bias resistors, the switches and the plates. For the bank it amounts to a parallel resistance of 5.8 kΩ between the collectors, which costs about 3 % of a differential tank resistance near 171 Ω (Q of 12 at the schematic's Lo of 81.0 pH). For the mode capacitor with band off it amounts to 3.9 kΩ between the two cores' collectors, which in the odd mode costs about 4 % by the same estimate. In the even mode the mode capacitor carries no differential voltage, and its resistors then load both collectors together, which the check does not cover. The dummy ring makes the arrays large. It is kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
 
 Unswitched capacitor array
 --------------------------
