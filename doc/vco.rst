@@ -398,3 +398,210 @@ Status
 ------
 
 The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the varactor and the tail enable switch cells, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
+
+Wiring outside the devices
+--------------------------
+
+The schematic carries each loop's drawn feed and return pair up to the core box. Two kinds of tank wiring carry tank current and lie in no device. The collector bus inside the core box joins each pair's end to the quads, and the feeds join the collectors to the mode capacitor, the banks, the varactors and the mode switches. This section bounds their inductance on the floorplan before the block layout draws them.
+
+Each net is taken to one collector point at the side of its quad, outp at (−9.5, 14) µm, outn at (9.5, 14) µm, bp at (−9.5, −14) µm and bn at (9.5, −14) µm. The symmetry nodes x1 and x2 are taken at (−9.5, 0) µm and (9.5, 0) µm, and an outer loop's vdd end runs to the point of its own x1 or x2. The bus continues each loop's pair at the pair's width and pitch along the Manhattan path from the end of each conductor to its net's point. Its length is the mean of the two conductors' runs, and it is added to the loop's wire_l so that the model's own wire term prices it. Each feed is a go and return pair 5 µm wide at a pitch of 7.1 µm, and its length is the mean of the Manhattan distances from the two nets' points to the nearest point of the group's outline.
+
+The mode capacitor and the mode switches join nets of both quads, and each of their nets is taken from its own quad's point. The pair then stands for two conductors that leave the quads 28 µm apart. Drawn at that spacing all the way, the mode capacitor's feed would come to 31.72 pH instead of the pair's value below. The mode switches have no outline, so their cells in the floorplan stand for their areas. The even switch between outp and bp takes the north-west place, the odd switch between outp and bn the south-west, the odd switch between outn and bp the north-east and the even switch between outn and bn the south-east. With Manhattan distances the lengths do not depend on that choice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bus of the loops
+     - Runs of the two conductors (µm)
+     - Bus length (µm)
+     - wire_l with the bus (µm)
+     - Added to each loop (pH)
+   * - ap_1, bp_1, an_1, bn_1
+     - 79.00, 85.40
+     - 82.20
+     - 102.20
+     - 45.47
+   * - ap_2, bp_2, an_2, bn_2
+     - 74.34, 80.74
+     - 77.54
+     - 97.54
+     - 42.89
+   * - o1, o2
+     - 38.55, 38.55
+     - 38.55
+     - 48.55
+     - 20.00
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductance of each core with the bus
+     - pH
+     - Change from the schematic
+     - Frequency change, hand estimate
+   * - Lo
+     - 125.18
+     - +54.5 %
+     - −19.6 %
+   * - Le
+     - 375.10
+     - +49.5 %
+     - −18.2 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed
+     - Nets
+     - Runs of the two nets (µm)
+     - Length (µm)
+     - Pair inductance (pH)
+     - Pair resistance at 28 GHz (Ω)
+   * - bank_a, bank_b
+     - outp and outn, bp and bn
+     - 6.00, 6.00
+     - 6.00
+     - 1.92
+     - 0.053
+   * - varactor_a, varactor_b
+     - outp and outn, bp and bn
+     - 47.00, 47.00
+     - 47.00
+     - 23.94
+     - 0.411
+   * - mode_capacitor_w, mode_capacitor_e
+     - outp and bp, outn and bn
+     - 36.50, 36.50
+     - 36.50
+     - 18.17
+     - 0.319
+   * - even mode switches
+     - outp and bp, outn and bn
+     - 7.97, 21.97
+     - 14.97
+     - 6.47
+     - 0.131
+   * - odd mode switches
+     - outp and bn, outn and bp
+     - 21.97 and 26.97, or 7.97 and 40.97
+     - 24.47
+     - 11.59
+     - 0.214
+
+The resistance is that of both conductors at 11 mΩ per square with the model's skin-effect factor at 28 GHz.
+
+The hand bound takes each band edge's state from the bands bench and each group's differential capacitance in that state from the units bench at tt. A feed of loop inductance L raises its group's capacitance C by ω²LC·C, and against the differential capacitance 2/(ω²L_mode) of both cores this shifts the frequency by −ω²LC·C·ω²L_mode/4. A closed mode switch joins two nets that swing together and carries no current, so only the open pair counts. In the even mode the mode capacitor's nets swing together, and it loads each terminal to ground through its plates and its switch's channel nodes, 70.31 fF per unit with the switch off, read from one mode unit driven in phase at 28 GHz. That load sits behind half of the pair on each terminal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ω²LC of each feed at the edge
+     - Bank
+     - Varactor
+     - Mode capacitor
+     - Open mode switch
+   * - low fmin, code 3, tuning low
+     - 0.0021
+     - 0.0219
+     - 0.0157 in phase
+     - 0.0015
+   * - low fmax, code 0, tuning high
+     - 0.0008
+     - 0.0135
+     - 0.0220 in phase
+     - 0.0021
+   * - mid fmin, code 3, tuning low
+     - 0.0049
+     - 0.0507
+     - 0.0979
+     - 0.0020
+   * - mid fmax, code 0, tuning high
+     - 0.0018
+     - 0.0288
+     - 0.1260
+     - 0.0025
+   * - high fmin, code 3, tuning low
+     - 0.0067
+     - 0.0691
+     - 0.0497
+     - 0.0027
+   * - high fmax, code 0, tuning high
+     - 0.0027
+     - 0.0435
+     - 0.0709
+     - 0.0038
+
+The study decks are copies of the schematic with each loop's wire_l lengthened by its bus, with each group's terminals fed through half of its pair's loop inductance and resistance, or with both. Each runs the bands bench at tt on every state, with the transient run on from 1.7 ns to 2 ns because ten periods of the lowest states with the bus do not fit before 1.7 ns. On the unchanged schematic it gave the edges that the bands bench itself gives at tt. The room of an edge is how far it lies beyond 19, 28 or 36 GHz in the direction that its row needs, in percent of the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge, tt
+     - Schematic (GHz)
+     - Room (%)
+     - Shift with the bus (%)
+     - Shift with the feeds (%)
+     - Shift with both (%)
+     - Feeds, hand bound (%)
+     - With both (GHz)
+     - Row with both
+   * - low fmin ≤ 19 GHz
+     - 17.660
+     - 7.59
+     - −17.86
+     - −0.43
+     - −18.11
+     - −0.45
+     - 14.461
+     - met
+   * - low fmax ≥ 19 GHz
+     - 20.885
+     - 9.03
+     - −18.05
+     - −0.40
+     - −18.29
+     - −0.44
+     - 17.066
+     - failed
+   * - mid fmin ≤ 28 GHz
+     - 26.894
+     - 4.11
+     - −19.78
+     - −2.37
+     - −21.00
+     - −2.63
+     - 21.246
+     - met
+   * - mid fmax ≥ 28 GHz
+     - 30.510
+     - 8.23
+     - −19.92
+     - −3.32
+     - −21.71
+     - −3.69
+     - 23.886
+     - failed
+   * - high fmin ≤ 36 GHz
+     - 31.379
+     - 14.73
+     - −19.97
+     - −1.50
+     - −20.69
+     - −1.46
+     - 24.887
+     - met
+   * - high fmax ≥ 36 GHz
+     - 37.495
+     - 3.99
+     - −20.16
+     - −1.59
+     - −21.06
+     - −1.47
+     - 29.600
+     - failed
+
+The bus as assumed here lowers every band by 18 % to 20 %, far more than the room of any fmax edge, so all three fmax rows fail. It is longer than the drawn pair on every loop, because the pairs end on a core box that holds the banks, the mode switches and the tail capacitor around the quads. The loops must be sized with the bus, or the pairs must end near the quads. The feeds cost most at the mid band's highest point, still within the room of every edge, and the mode capacitor's feed makes most of that. The hand bound lies within 0.4 percentage points of the deck at every edge.
+
+The deck puts half of the pair's loop inductance on each terminal, which is exact for a differential current. The mode capacitor's in-phase current in the even mode flows the same way in both conductors and meets the bar's self-inductance plus the mutual inductance, 31.21 pH on each conductor of its feed against the deck's 9.09 pH, so the low band's share of that feed is 3.4 times the one above. Only tt was run, with the bands bench alone. The capacitance of the bus and the feeds to the substrate and their coupling to the loops and to each other are left out, and the capacitance would lower the bands further.
+
+The figures are from ``python3 scripts/feed_study.py build/gds/vco_tank.gds build/gds/vco_floorplan.gds sch/vco.spice build/feed_study/run``, run on 2026-12-22 on commit e6b4793 with its schematic and with the tank and floorplan that its build writes. The script's tests run as ``python3 -m unittest discover -s scripts -p 'test_feed_study.py'``.
