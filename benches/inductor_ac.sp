@@ -4,14 +4,14 @@ dual-path inductor of ten inductor2 loops, even and odd mode inductance at 1 GHz
 
 * each inner segment is two loops in parallel, loops as in the vco schematic
 .subckt dual_path ap an bp bn vdd sub
-Xinner_ap_1 ap x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u
-Xinner_ap_2 ap x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u
-Xinner_bp_1 bp x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u
-Xinner_bp_2 bp x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u
-Xinner_an_1 an x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u
-Xinner_an_2 an x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u
-Xinner_bn_1 bn x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u
-Xinner_bn_2 bn x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=30u wire_w=5.5u wire_pitch=7.6u
+Xinner_ap_1 ap x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+Xinner_ap_2 ap x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+Xinner_bp_1 bp x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+Xinner_bp_2 bp x1 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+Xinner_an_1 an x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+Xinner_an_2 an x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+Xinner_bn_1 bn x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
+Xinner_bn_2 bn x2 sub inductor2 w=5.5u s=2.1u d=31.7u nr_r=1 lead=6u wire_l=20u wire_w=5.5u wire_pitch=7.6u
 Xouter_1 x1 vdd sub inductor2 w=2u s=2.1u d=15.48u nr_r=1 lead=6u wire_l=10u wire_w=2u wire_pitch=4.1u
 Xouter_2 vdd x2 sub inductor2 w=2u s=2.1u d=15.48u nr_r=1 lead=6u wire_l=10u wire_w=2u wire_pitch=4.1u
 .ends dual_path

@@ -321,7 +321,7 @@ Its limits lie in the filaments. No field solver was run, and the tie rings, ope
      - +0.19 %
      - +1.20 % or −1.21 %
 
-The figures without coupling lie below the schematic's because the drawn inner pairs are 20 µm long against the schematic's 30 µm. The model's own star gave the same Lo and Le within 0.05 %. With the return 5 µm deeper inside the core box, the couplings raise Lo by 0.73 % and Le by 0.30 %. Since df/f = −dL/(2L), the computed couplings lower the odd-mode frequency by 0.20 % and the even-mode frequency by 0.10 %, and with every coupling adverse the two frequencies move by at most 1.30 % and 0.60 %. Both computed shifts are small against the model's own uncertainty and inside the limit of the AC bench, so k_odd, k_even,1 and k_even,2 of equations (6) and (7) of the reference (Section II-B) stay zero in the model.
+The figures without coupling are the schematic's own, whose loops carry the drawn pairs, and the model's own star gave the same Lo and Le within 0.05 %. With the return 5 µm deeper inside the core box, the couplings raise Lo by 0.73 % and Le by 0.30 %. Since df/f = −dL/(2L), the computed couplings lower the odd-mode frequency by 0.20 % and the even-mode frequency by 0.10 %, and with every coupling adverse the two frequencies move by at most 1.30 % and 0.60 %. Both computed shifts are small against the model's own uncertainty and inside the limit of the AC bench, so k_odd, k_even,1 and k_even,2 of equations (6) and (7) of the reference (Section II-B) stay zero in the model.
 
 signoff's benches do not include the coupling. No netlist that signoff runs may hold a K element, so every figure of this section comes from the study deck alone.
 
@@ -413,7 +413,7 @@ The reference models its four-port inductor with the elements of its Table I (Se
 AC bench
 --------
 
-``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. Every loop has the schematic's 6 µm leads and the outer loops its 10 µm wires, but the inner loops carry wires of 30 µm, 10 µm longer than the drawn pairs that the schematic carries. The bench therefore checks the model's expressions and not the schematic's Lo and Le. The deck loads the kit's res_typ section. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
+``benches/inductor_ac.sp`` places two copies of the star at the loop sizes of the VCO schematic, with vdd and every sub terminal on ground. Every loop has the schematic's 6 µm leads and its drawn pair, 20 µm on an inner loop and 10 µm on an outer loop, so the bench reads the schematic's own Lo and Le. The deck loads the kit's res_typ section. AC current sources of 1 A drive the four collectors of each copy, with bp in phase with ap in the first copy (even mode) and in antiphase in the second (odd mode), and with an and bn opposite to the collector of the same core. The bench runs at 1 GHz, where the loop capacitance lowers either reading by less than 0.2 %, and prints lo_ph and le_ph, the imaginary part of v(ap) − v(an) divided by ω.
 
 ``make check-inductor`` runs the check's own tests, runs the bench with ngspice in batch mode in ``build/inductor_ac``, evaluates the turn, lead pair and wire pair independently in Python for each loop of the deck, takes the two loops of each inner segment in parallel and fails unless both figures agree with the hand values within 5 %. The check reads lead and the wire parameters from each loop line, with the model's defaults where a line leaves one out, and refuses a parameter that inductor2 does not have, a value that is not a number and a wire narrower than its pitch allows. The hand values of each loop are the turn and the pairs from the expressions under Inductance. The figures below are from ``make check-inductor`` of 2026-12-22.
 
@@ -425,15 +425,15 @@ AC bench
      - Hand (pH)
      - Deviation
    * - lo_ph
-     - 86.499
-     - 86.501
+     - 81.007
+     - 81.009
      - −0.002 %
    * - le_ph
-     - 256.327
-     - 256.438
+     - 250.838
+     - 250.946
      - −0.043 %
 
-The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, the loops of each inner segment in series instead of in parallel, a deck without one loop of a pair, hand values without the mutual term of the pairs, with each wire counted twice, with the wire on only one loop of each inner segment and with the wire left off a single inner loop, garbled and unknown loop parameters, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail. The wire left off a single inner loop lowers lo_ph by 5.1 %, just past the bar. A line without wire_l must give no wire, a line with lead = 0 must take its wire as a pair of its own, and a deck with the wire on one loop of a pair only must pass with that loop's own value. The 5 % bar does not see the lead pairs left out (2.2 % of lo_ph and 4.2 % of le_ph) or the wire counted as a pair of its own, which drops the mutual inductance between the lead and the wire (1.6 % of lo_ph and 1.9 % of le_ph). Both stay in the tests as expected failures, and the wire check below catches the second.
+The check's tests include figures just past 5 % on either side, swapped modes, a factor of two, the loops of each inner segment in series instead of in parallel, a deck without one loop of a pair, hand values without the mutual term of the pairs, with each wire counted twice, with the wire on only one loop of each inner segment, garbled and unknown loop parameters, missing, unreadable and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail. A line without wire_l must give no wire, a line with lead = 0 must take its wire as a pair of its own, and a deck with the wire on one loop of a pair only must pass with that loop's own value. The 5 % bar does not see the lead pairs left out (2.3 % of lo_ph and 4.3 % of le_ph), the wire counted as a pair of its own, which drops the mutual inductance between the lead and the wire (1.7 % of lo_ph and 1.9 % of le_ph), or the wire left off a single inner loop (3.5 % of lo_ph), which the bar caught while the bench carried 30 µm wires. All three stay in the tests as expected failures, and the wire check below catches the second.
 
 The wire term has a hand check of its own by a second method. One inner loop at lead = 6 µm and substrate_cap = 0 runs at 1 GHz without a wire and with a wire pair of 30 µm, 5.5 µm wide at a pitch of 7.6 µm, and the difference of the imaginary impedance over ω is the model's wire inductance. The hand value is the difference between a pair of 36 µm and a pair of 6 µm. For each of the two it splits each conductor's 5.5 µm by 3 µm section into 12 by 12 filaments and takes the mutual inductance between the conductors as the mean of M(l, p) over every pair of filaments, with the same L_bar. The check fails beyond 5 %. The same runs at res_bcs, res_typ and res_wcs give the loop's and the wire's resistance, which must lie within 1 % of the resistance expression evaluated in Python at RSTM2 of the process specification. In ``make check-inductor`` of 2026-12-22 the model's wire pair came to 15.986 pH against 15.561 pH from the filaments, 2.73 % above, and every resistance (see Resistance) agreed within 0.001 %. The filament sum finds the larger mutual term because M rises more toward the facing edges of the two conductors, 2.1 µm apart, than it falls toward their far edges. The wire counted as a pair of its own would come to 6.4 % below the filament value. The check's tests include figures just past 5 % on either side, a factor of two either way, the mutual term left out, the wire counted as a pair of its own, a hand value taken over the wire alone, resistances just past 1 % on either side, swapped and ignored corners, a skin factor held at its typical value, a missing corner, missing, garbled, repeated and non-finite figures, an ngspice error line, a failing ngspice run, a missing ngspice and a missing kit. Each of these must fail.
 

@@ -100,9 +100,9 @@ Each loop is drawn with a keep-out of 5 µm around its turn, so its two leads ar
    * - Le
      - 209.61
      - 220.29
-     - 250.94
+     - 250.95
 
-The schematic before the floorplan budgeted every routed segment as a 10 µm bar of 3.41 pH, which gave Lo = 82.3 pH and Le = 250.5 pH, so the drawn wiring lands within 2 % of that budget. The kit's 30 µm keep-out would have left 31 µm leads, about 15 pH on each inner loop, which the model did not count before. ``make check-inductor`` compares the AC bench's Lo and Le with an independent evaluation of the same expressions (86.50 pH and 256.33 pH for the bench's 30 µm wires), and compares the wire term with a sum over filaments of the conductor sections. The TopMetal2 sheet resistance of the model follows the kit's res corner (7.5, 11 and 14.5 mΩ at res_bcs, res_typ and res_wcs, from "SG13G2 Process Specification", Section 2.13), so slow_hot, which takes res_wcs, is not judged with typical metal.
+The schematic before the floorplan budgeted every routed segment as a 10 µm bar of 3.41 pH, which gave Lo = 82.3 pH and Le = 250.5 pH, so the drawn wiring lands within 2 % of that budget. The kit's 30 µm keep-out would have left 31 µm leads, about 15 pH on each inner loop, which the model did not count before. ``make check-inductor`` compares the AC bench's Lo and Le, which carry the drawn pairs (81.01 pH and 250.84 pH in its run of 2026-12-22), with an independent evaluation of the same expressions, and compares the wire term with a sum over filaments of the conductor sections. The TopMetal2 sheet resistance of the model follows the kit's res corner (7.5, 11 and 14.5 mΩ at res_bcs, res_typ and res_wcs, from "SG13G2 Process Specification", Section 2.13), so slow_hot, which takes res_wcs, is not judged with typical metal.
 
 The first cut of the plan (six loops, L1 near 40 pH at w = 2 µm, 8 mA, Nx = 4 devices) did not survive the model's loop Q. A w = 2 µm loop has a Q near 7 at 28 GHz, and with the switched mode capacitor added the mid band did not start at slow_hot. A wider loop has a better Q, but the two leads and their gap must fit on the inner flat of the octagon, so a loop of width w needs d of at least (2w + s)/(√2 − 1), and a single 34 pH loop cannot be wide. Two w = 5.5 µm loops in parallel, each with a Q near 19 at 28 GHz with its leads and pair, and a 16 mA tail gave a core that starts at every corner. The design review (row V1) records the change.
 

@@ -51,7 +51,7 @@ class Expression(unittest.TestCase):
     def test_schematic_loops(self):
         hand, inductance = bench_hand()
         self.assertEqual(len(inductance), 10)
-        self.assertAlmostEqual(inductance["inner_ap_1"], 68.633 + 1.882 + 15.986, places=3)
+        self.assertAlmostEqual(inductance["inner_ap_1"], 68.633 + 1.882 + 10.494, places=3)
         self.assertAlmostEqual(inductance["outer_1"], 35.243 + 2.197 + 5.044, places=3)
         # two loops of L1 in parallel on each side of the core
         self.assertAlmostEqual(hand["lo_ph"], inductance["inner_ap_1"])
@@ -167,12 +167,6 @@ class Limits(unittest.TestCase):
         wrong = inductor_ac.hand_values(loops)[0]
         self.assertEqual(self.verdicts(wrong["lo_ph"], wrong["le_ph"]), [False, True])
 
-    def test_wire_left_off_one_inner_loop(self):
-        # lo_ph 5.1 % low
-        loops = bench_loops()
-        loops["inner_ap_2"]["wire_l"] = 0.0
-        wrong = inductor_ac.hand_values(loops)[0]
-        self.assertEqual(self.verdicts(wrong["lo_ph"], wrong["le_ph"]), [False, True])
 
 
 class Misses(unittest.TestCase):
@@ -186,8 +180,15 @@ class Misses(unittest.TestCase):
         self.assertFalse(all(row[4] for row in rows), [f"{row[0]} {row[3]:+.2%}" for row in rows])
 
     @unittest.expectedFailure
+    def test_wire_left_off_one_inner_loop(self):
+        # lo_ph only 3.5 % low with the drawn 20 um wires
+        loops = bench_loops()
+        loops["inner_ap_2"]["wire_l"] = 0.0
+        self.assert_caught(inductor_ac.hand_values(loops)[0])
+
+    @unittest.expectedFailure
     def test_wire_counted_on_its_own(self):
-        # lo_ph 1.6 % and le_ph 1.9 % low
+        # lo_ph 1.7 % and le_ph 1.9 % low
         def wire(lead, length, width, pitch):
             return inductor_ac.pair_inductance(length, width, pitch)
         with mock.patch.object(inductor_ac, "wire_inductance", wire):
@@ -195,7 +196,7 @@ class Misses(unittest.TestCase):
 
     @unittest.expectedFailure
     def test_lead_pairs_left_out(self):
-        # lo_ph 2.2 % and le_ph 4.2 % low
+        # lo_ph 2.3 % and le_ph 4.3 % low
         terms = inductor_ac.loop_terms
 
         def without_leads(p):
@@ -251,7 +252,7 @@ class Run(unittest.TestCase):
         with open(BENCH) as deck:
             text = deck.read()
         line = next(line for line in text.splitlines() if line.startswith("Xinner_ap_2 "))
-        text = text.replace(line, line.replace(" wire_l=30u", ""))
+        text = text.replace(line, line.replace(" wire_l=20u", ""))
         text = text.replace("../models/inductor.lib", os.path.join(ROOT, "models", "inductor.lib"))
         with tempfile.TemporaryDirectory() as run_dir:
             deck = os.path.join(run_dir, "inductor_ac.sp")
