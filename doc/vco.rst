@@ -349,7 +349,7 @@ The worst edges leave this much room: the high band's highest point 2.2 % above 
 Sizing runs
    The floorplan's wiring and the corner sheet resistance were first simulated on the schematic as it stood (32 µm mode switches, 11.4 µm mode-capacitor plates, 48 µm bank switches). With 30 µm pairs the high band reached only 35.31 GHz at fast_cold, and with 20 µm pairs 36.56 GHz, while the change from low to mid took 1.09 ns at slow_hot. Mode switches of 48 µm brought that change to 0.86 ns but pulled the high band down to 35.59 GHz. A 20 mA tail did not speed the change (1.065 ns against 1.058 ns with 30 µm pairs). Smaller mode-capacitor plates and narrower bank switches then recovered the high band and shortened the change further. Twenty-two variants were run in a scratch folder under build/ (the bandswitch bench reduced to the change from low to mid at slow_hot, and the bands bench at fast_cold), and the chosen one was run in full at the three corners. The scratch runs are not kept, and only the final figures above are quoted as results.
 
-Two runs of the three benches at tt on the present schematic, the second with ``--out build/repeat_tt``, printed identical records (39 in all), and their eight waveform files were identical byte for byte (P2).
+Two runs of the three benches at tt on the present schematic, the second with ``--out build/repeat_tt``, printed identical records (39 in all), and their nine waveform files were identical byte for byte (P2).
 
 Checks of the measurements
 --------------------------
