@@ -284,7 +284,7 @@ A symmetric circuit has no differential excitation, so every transient bench inj
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` and ``bandswitch`` with ``--schematic`` at all three corners, run on 2026-12-22 with the schematic (drawn wiring on every loop, corner sheet resistance) and decks of this document. Every row of the specification is met on the schematic at every corner, and so are the design targets that leave room for the layout: every band edge at least 1.5 % beyond its frequency and every band change within 0.9 ns.
+The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` and ``bandswitch`` with ``--schematic`` at all three corners, run on 2026-12-22 with the schematic (drawn wiring on every loop, corner sheet resistance) and decks of this document. ``signoff run signoff/vco.toml`` of the same day printed the same worst figure for every row, and drc, lvs and pex passed on all 16 cells, the tank cell included. Every row of the specification is met on the schematic at every corner, and so are the design targets that leave room for the layout: every band edge at least 1.5 % beyond its frequency and every band change within 0.9 ns.
 
 .. list-table::
    :header-rows: 1
