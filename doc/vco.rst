@@ -506,7 +506,7 @@ The hand bound takes each band edge's state from the bands bench and each group'
      - 0.0157 in phase
      - 0.0015
    * - low fmax, code 0, tuning high
-     - 0.0008
+     - 0.0009
      - 0.0135
      - 0.0220 in phase
      - 0.0021
@@ -518,17 +518,17 @@ The hand bound takes each band edge's state from the bands bench and each group'
    * - mid fmax, code 0, tuning high
      - 0.0018
      - 0.0288
-     - 0.1260
+     - 0.1259
      - 0.0025
    * - high fmin, code 3, tuning low
      - 0.0067
-     - 0.0691
-     - 0.0497
+     - 0.0690
+     - 0.0496
      - 0.0027
    * - high fmax, code 0, tuning high
      - 0.0027
-     - 0.0435
-     - 0.0709
+     - 0.0434
+     - 0.0708
      - 0.0038
 
 The study decks are copies of the schematic with each loop's wire_l lengthened by its bus, with each group's terminals fed through half of its pair's loop inductance and resistance, or with both. Each runs the bands bench at tt on every state, with the transient run on from 1.7 ns to 2 ns because ten periods of the lowest states with the bus do not fit before 1.7 ns. On the unchanged schematic it gave the edges that the bands bench itself gives at tt. The room of an edge is how far it lies beyond 19, 28 or 36 GHz in the direction that its row needs, in percent of the edge.
@@ -546,62 +546,62 @@ The study decks are copies of the schematic with each loop's wire_l lengthened b
      - With both (GHz)
      - Row with both
    * - low fmin ≤ 19 GHz
-     - 17.660
-     - 7.59
+     - 17.656
+     - 7.61
      - −17.86
      - −0.43
      - −18.11
      - −0.45
-     - 14.461
+     - 14.459
      - met
    * - low fmax ≥ 19 GHz
-     - 20.885
-     - 9.03
+     - 20.868
+     - 8.95
      - −18.05
      - −0.40
      - −18.29
      - −0.44
-     - 17.066
+     - 17.052
      - failed
    * - mid fmin ≤ 28 GHz
-     - 26.894
-     - 4.11
+     - 26.888
+     - 4.13
      - −19.78
      - −2.37
      - −21.00
-     - −2.63
-     - 21.246
+     - −2.62
+     - 21.243
      - met
    * - mid fmax ≥ 28 GHz
-     - 30.510
-     - 8.23
+     - 30.492
+     - 8.17
      - −19.92
      - −3.32
      - −21.71
-     - −3.69
-     - 23.886
+     - −3.68
+     - 23.873
      - failed
    * - high fmin ≤ 36 GHz
-     - 31.379
-     - 14.73
-     - −19.97
+     - 31.369
+     - 14.76
+     - −19.96
      - −1.50
-     - −20.69
-     - −1.46
-     - 24.887
+     - −20.68
+     - −1.45
+     - 24.881
      - met
    * - high fmax ≥ 36 GHz
-     - 37.495
-     - 3.99
+     - 37.462
+     - 3.90
      - −20.16
      - −1.59
-     - −21.06
-     - −1.47
-     - 29.600
+     - −21.05
+     - −1.46
+     - 29.575
      - failed
 
 The bus as assumed here lowers every band by 18 % to 20 %, far more than the room of any fmax edge, so all three fmax rows fail. It is longer than the drawn pair on every loop, because the pairs end on a core box that holds the banks, the mode switches and the tail capacitor around the quads. The loops must be sized with the bus, or the pairs must end near the quads. The feeds cost most at the mid band's highest point, still within the room of every edge, and the mode capacitor's feed makes most of that. The hand bound lies within 0.4 percentage points of the deck at every edge.
 
 The deck puts half of the pair's loop inductance on each terminal, which is exact for a differential current. The mode capacitor's in-phase current in the even mode flows the same way in both conductors and meets the bar's self-inductance plus the mutual inductance, 31.21 pH on each conductor of its feed against the deck's 9.09 pH, so the low band's share of that feed is 3.4 times the one above. Only tt was run, with the bands bench alone. The capacitance of the bus and the feeds to the substrate and their coupling to the loops and to each other are left out, and the capacitance would lower the bands further.
 
-The figures are from ``python3 scripts/feed_study.py build/gds/vco_tank.gds build/gds/vco_floorplan.gds sch/vco.spice build/feed_study/run``, run on 2026-12-22 on commit e6b4793 with its schematic and with the tank and floorplan that its build writes. The script's tests run as ``python3 -m unittest discover -s scripts -p 'test_feed_study.py'``.
+The figures are from ``python3 scripts/feed_study.py build/gds/vco_tank.gds build/gds/vco_floorplan.gds sch/vco.spice build/feed_study/run``, run on 2026-12-22 on commit caf0e14 with its schematic and with the tank and floorplan that its build writes. The script's tests run as ``python3 -m unittest discover -s scripts -p 'test_feed_study.py'``.
