@@ -160,5 +160,15 @@ The table below lists the failing cases found in the first release plan before d
      - medium
      - Computed by a Neumann integral over the drawn loops and their pairs: the largest k is 0.75 %, the couplings as drawn raise Lo by 0.39 % and Le by 0.19 %, and with every coupling adverse they move Lo by at most 2.61 % and Le by at most 1.21 %, which is 1.3 % and 0.6 % of frequency, inside the 2.2 % and 5.7 % of room that the schematic leaves at the high and low band tops.
      - ``make check-coupling`` (the coupling study with its deck of K elements outside signoff).
+   * - L5
+     - Wires from the collectors to the mode capacitor, the bank, the varactors and the switches carry tank current, and no device carries their inductance. A 30 µm pair to Cs would make it act 9 % larger and lower the mid band by about 2.3 %.
+     - medium
+     - The floorplan keeps areas for these arrays beside the quads and in the bands around the core box. Their feeds, as pairs from the quads' collectors to each area, were bounded by hand and by a study deck with explicit elements: at most 3.3 % at the mid band's highest point (the varactor's 47 µm and the mode capacitor's 36.5 µm feeds), within the room of every edge. Open for the block layout, which must keep them this short.
+     - ``scripts/feed_study.py`` (hand bound and study deck at tt, run of 2026-12-22, its tests in ``make test``). Other corners and the startup and bandswitch benches were not run with the feeds.
+   * - F2
+     - The pairs end on a core box that holds the banks, switches and tail capacitor around the quads, so every loop still needs 39 µm to 82 µm of wiring from the pair's end to the quads, which the floorplan does not draw. Priced as the pairs continued, that bus raises Lo from 81.0 to 125.2 pH and Le from 250.9 to 375.1 pH and lowers every band edge by 18 % to 20 % at tt, which fails the three highest-point rows.
+     - high
+     - Open. The floorplan must bring the loops' pairs to the quads, for example a hub in which only the quads and switches sit and all pairs converge, with the arrays under the pairs, or a bus drawn as wide overlapping straps, or the loops must be resized so that Lo with the bus stays near 81 pH, which inner loops already at their least diameter cannot give by themselves. A change of loop count or topology is an architecture change and is reviewed first. The schematic carries only the drawn pairs until the bus is drawn.
+     - The feed study (bus and feeds, bands bench at tt on every state). The block layout and its own extraction are not built yet.
 
-Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, and rows V1 to V4 from sizing the VCO schematic against its benches. The failing cases of V1 to V3 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops included), ``make check-inductor``, ``make check-capacitors``, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, rows V1 to V4 from sizing the VCO schematic against its benches, and rows L1 to L5 from the review of the block layout and its extraction, with F1 and F2 added while the tank floorplan was drawn. Row L3 is covered with the VCO's own extraction, of which only the tank cell's part exists. The failing cases of V1 to V3 and L4 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops and the tank cell included), ``make check-inductor``, ``make check-coupling``, ``make check-capacitors``, ``amitilekit floorplan`` with its wire table, the feed study, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

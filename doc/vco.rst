@@ -343,8 +343,9 @@ The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` a
      - 55.6, 4.09
      - 80.9, 2.37
      - 37.1, 6.25
+     -
 
-The worst edges leave this much room: the high band's highest point 2.2 % above 36 GHz (fast_cold), the mid band's lowest 2.4 % under 28 GHz (fast_cold) and the low band's highest 5.7 % above 19 GHz (fast_cold). The band change from low to mid at slow_hot settles 0.143 ns under the limit and 43 ps inside the 0.9 ns target. Against the schematic before the floorplan, the high band's highest point rose from 36.33 GHz and the band change fell from 0.999 ns, while the mid band's lowest point rose from 27.10 GHz, the low band's highest fell from 20.17 GHz and the least overlaps fell from 411, 489 and 784 MHz to 365, 455 and 722 MHz, because the bank switches were narrowed and the mode capacitor made smaller to move those two limits. The mode margin at slow_hot fell from 2.62 to 2.37.
+The schematic carries the drawn pairs but not the collector bus inside the core box, which the feed study (see Wiring outside the devices) prices at 18 % to 20 % of every band's frequency if it is drawn as the pairs continued to the quads, enough to fail all three highest-point rows. The figures of this section are therefore the schematic's with the drawn wiring only. The worst edges leave this much room: the high band's highest point 2.2 % above 36 GHz (fast_cold), the mid band's lowest 2.4 % under 28 GHz (fast_cold) and the low band's highest 5.7 % above 19 GHz (fast_cold). The band change from low to mid at slow_hot settles 0.143 ns under the limit and 43 ps inside the 0.9 ns target. Against the schematic before the floorplan, the high band's highest point rose from 36.33 GHz and the band change fell from 0.999 ns, while the mid band's lowest point rose from 27.10 GHz, the low band's highest fell from 20.17 GHz and the least overlaps fell from 411, 489 and 784 MHz to 365, 455 and 722 MHz, because the bank switches were narrowed and the mode capacitor made smaller to move those two limits. The mode margin at slow_hot fell from 2.62 to 2.37.
 
 Sizing runs
    The floorplan's wiring and the corner sheet resistance were first simulated on the schematic as it stood (32 µm mode switches, 11.4 µm mode-capacitor plates, 48 µm bank switches). With 30 µm pairs the high band reached only 35.31 GHz at fast_cold, and with 20 µm pairs 36.56 GHz, while the change from low to mid took 1.09 ns at slow_hot. Mode switches of 48 µm brought that change to 0.86 ns but pulled the high band down to 35.59 GHz. A 20 mA tail did not speed the change (1.065 ns against 1.058 ns with 30 µm pairs). Smaller mode-capacitor plates and narrower bank switches then recovered the high band and shortened the change further. Twenty-two variants were run in a scratch folder under build/ (the bandswitch bench reduced to the change from low to mid at slow_hot, and the bands bench at fast_cold), and the chosen one was run in full at the three corners. The scratch runs are not kept, and only the final figures above are quoted as results.
@@ -397,7 +398,7 @@ Loop substrate capacitance in one place
 Status
 ------
 
-The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the varactor and the tail enable switch cells, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
+The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The floorplan does not yet bring the pairs to the quads: the collector bus that it leaves, priced as the pairs continued, would lower every band by 18 % to 20 % and fail the three highest-point rows, so the floorplan must change before the block layout (design review row F2). The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the varactor and the tail enable switch cells, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
 
 Wiring outside the devices
 --------------------------
