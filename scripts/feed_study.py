@@ -11,6 +11,7 @@ import sys
 import vco_post
 from inductor_ac import (CheckError, kit_models, loop_inductance, loop_parameters, pair_inductance, run_ngspice,
                          spice_number)
+from loop_coupling import read_gds
 from wire_pair import skin_factor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -113,21 +114,6 @@ echo "mode_common_ff = $&mode_common_ff"
 
 
 # geometry
-def read_gds(path):
-    import klayout.db as db
-    if not os.path.isfile(path):
-        raise CheckError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise CheckError(f"{path} holds {len(tops)} top cells, one is expected")
-    return layout, tops[0]
-
-
 def texts(layout, top, layer):
     """(string, x, y) in um of every text on the layer, flattened"""
     index = layout.find_layer(*layer)

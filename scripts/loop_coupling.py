@@ -277,8 +277,8 @@ def measure_loop(db, metal, marker, texts, dbu):
                 marker_edge * scale, found)
 
 
-def read_layout(path):
-    """every loop of the layout in the order of its instances"""
+def read_gds(path):
+    """the layout of a file and its only top cell"""
     import klayout.db as db
     if not os.path.isfile(path):
         raise CheckError(f"no layout at {path}")
@@ -289,8 +289,14 @@ def read_layout(path):
         raise CheckError(f"cannot read {path}: {error}") from None
     tops = list(layout.top_cells())
     if len(tops) != 1:
-        raise CheckError(f"{path} holds {len(tops)} top cells, the tank is one")
-    top = tops[0]
+        raise CheckError(f"{path} holds {len(tops)} top cells, one is expected")
+    return layout, tops[0]
+
+
+def read_layout(path):
+    """every loop of the layout in the order of its instances"""
+    import klayout.db as db
+    layout, top = read_gds(path)
     metal_layer, marker_layer = layout.find_layer(*TOPMETAL2), layout.find_layer(*IND)
     if metal_layer is None or marker_layer is None:
         raise CheckError(f"{path} holds no TopMetal2 or no IND marker")

@@ -599,96 +599,44 @@ const fn um(value: i64) -> i64 {
     value * 1000
 }
 
-/// What the floorplan places besides the tank, in the tank's coordinates. The areas are the room
-/// that each array is given: the capacitor arrays lie under the tank's TopMetal2 wires where they
-/// must, and their cells are redrawn to these outlines with the block.
+const fn placed(name: &'static str, x: i64, y: i64, rotation: Rotation, mirror: bool) -> Part {
+    Part::Cell {
+        name,
+        centre: Point::new(um(x), um(y)),
+        rotation,
+        mirror,
+    }
+}
+
+const fn kept(name: &'static str, x0: i64, y0: i64, x1: i64, y1: i64) -> Part {
+    Part::Area {
+        name,
+        area: Rect::new(um(x0), um(y0), um(x1), um(y1)),
+    }
+}
+
+/// What the floorplan places besides the tank, in the tank's coordinates and in um. The areas are
+/// the room that each array is given: the capacitor arrays lie under the tank's TopMetal2 wires
+/// where they must, and their cells are redrawn to these outlines with the block.
 pub const PARTS: [Part; 18] = [
-    Part::Cell {
-        name: "npn_quad_u2",
-        centre: Point::new(0, um(10)),
-        rotation: Rotation::R0,
-        mirror: false,
-    },
-    Part::Cell {
-        name: "npn_quad_u2",
-        centre: Point::new(0, -um(10)),
-        rotation: Rotation::R0,
-        mirror: true,
-    },
-    Part::Cell {
-        name: "pmos_switch_36u",
-        centre: Point::new(-um(24), um(7)),
-        rotation: Rotation::R0,
-        mirror: false,
-    },
-    Part::Cell {
-        name: "pmos_switch_36u",
-        centre: Point::new(-um(24), -um(7)),
-        rotation: Rotation::R0,
-        mirror: true,
-    },
-    Part::Cell {
-        name: "pmos_switch_36u",
-        centre: Point::new(um(24), um(7)),
-        rotation: Rotation::R0,
-        mirror: false,
-    },
-    Part::Cell {
-        name: "pmos_switch_36u",
-        centre: Point::new(um(24), -um(7)),
-        rotation: Rotation::R0,
-        mirror: true,
-    },
-    Part::Cell {
-        name: "vco_tail_mirror",
-        centre: Point::new(0, -um(155)),
-        rotation: Rotation::R90,
-        mirror: false,
-    },
-    Part::Area {
-        name: "bank_a",
-        area: Rect::new(-um(44), um(20), um(44), um(40)),
-    },
-    Part::Area {
-        name: "bank_b",
-        area: Rect::new(-um(44), -um(40), um(44), -um(20)),
-    },
-    Part::Area {
-        name: "tail_capacitor_n",
-        area: Rect::new(-um(44), um(42), um(44), um(59)),
-    },
-    Part::Area {
-        name: "tail_capacitor_s",
-        area: Rect::new(-um(44), -um(59), um(44), -um(42)),
-    },
-    Part::Area {
-        name: "enable_switch",
-        area: Rect::new(-um(44), -um(14), -um(33), um(14)),
-    },
-    Part::Area {
-        name: "varactor_a",
-        area: Rect::new(-um(62), um(61), um(62), um(79)),
-    },
-    Part::Area {
-        name: "varactor_b",
-        area: Rect::new(-um(62), -um(79), um(62), -um(61)),
-    },
-    Part::Area {
-        name: "mode_capacitor_w",
-        area: Rect::new(-um(64), -um(38), -um(46), um(38)),
-    },
-    Part::Area {
-        name: "mode_capacitor_e",
-        area: Rect::new(um(46), -um(38), um(64), um(38)),
-    },
-    Part::Area {
-        name: "control_channel_n",
-        area: Rect::new(-um(8), um(80), um(8), um(136)),
-    },
-    Part::Area {
-        name: "control_channel_s",
-        area: Rect::new(-um(8), -um(136), um(8), -um(80)),
-    },
+    placed("npn_quad_u2", 0, 10, Rotation::R0, false),
+    placed("npn_quad_u2", 0, -10, Rotation::R0, true),
+    placed("pmos_switch_36u", -24, 7, Rotation::R0, false),
+    placed("pmos_switch_36u", -24, -7, Rotation::R0, true),
+    placed("pmos_switch_36u", 24, 7, Rotation::R0, false),
+    placed("pmos_switch_36u", 24, -7, Rotation::R0, true),
+    placed("vco_tail_mirror", 0, -155, Rotation::R90, false),
+    kept("bank_a", -44, 20, 44, 40),
+    kept("bank_b", -44, -40, 44, -20),
+    kept("tail_capacitor_n", -44, 42, 44, 59),
+    kept("tail_capacitor_s", -44, -59, 44, -42),
+    kept("enable_switch", -44, -14, -33, 14),
+    kept("varactor_a", -62, 61, 62, 79),
+    kept("varactor_b", -62, -79, 62, -61),
+    kept("mode_capacitor_w", -64, -38, -46, 38),
+    kept("mode_capacitor_e", 46, -38, 64, 38),
+    kept("control_channel_n", -8, 80, 8, 136),
+    kept("control_channel_s", -8, -136, 8, -80),
 ];
 
 /// The outline layer of the floorplan's areas; it is no mask layer.
