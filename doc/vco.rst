@@ -106,6 +106,100 @@ The schematic before the floorplan budgeted every routed segment as a 10 µm bar
 
 The first cut of the plan (six loops, L1 near 40 pH at w = 2 µm, 8 mA, Nx = 4 devices) did not survive the model's loop Q. A w = 2 µm loop has a Q near 7 at 28 GHz, and with the switched mode capacitor added the mid band did not start at slow_hot. A wider loop has a better Q, but the two leads and their gap must fit on the inner flat of the octagon, so a loop of width w needs d of at least (2w + s)/(√2 − 1), and a single 34 pH loop cannot be wide. Two w = 5.5 µm loops in parallel, each with a Q near 19 at 28 GHz with its leads and pair, and a 16 mA tail gave a core that starts at every corner. The design review (row V1) records the change.
 
+Tank floorplan with every conductor drawn
+-----------------------------------------
+
+The first floorplan ended each loop's pair on the edge of a 90 µm × 120 µm core box that also held the banks, the mode switches and the tail capacitor, and left a bus of 77 µm to 82 µm between each pair's end and its quad. Priced as the pairs continued, that bus lowers every band by 18 % to 20 % and fails the three highest-point rows (design review F2). The floorplan below replaces it. Every conductor that carries tank current runs as its own loop's line from the loop's lead to a junction beside the quads, so that the loop's instance parameters carry it, and only the junction itself, a few micrometres of metal, is left to the study deck.
+
+The figures of this section are hand figures from ``python3 scripts/tank_candidates.py``, run on 2026-12-23. The band edges at tt come from the schematic's edges at tt (the run of 2026-12-22 in Results on the schematic). For each edge the capacitance that the edge needs at the schematic's inductance is split into the fixed part (mode switches, npn13G2 estimate, loops and bench load, 62.6 fF per core), the bank and varactor, the mode capacitor (in the even mode, the part that the units do not account for, taken as its in-phase load) and a rest that stays, and the new edge follows from the new inductance with the bank and varactor scaled by one factor and the mode capacitor by another, both chosen to leave the most room at the worst edge. The mode capacitor keeps its on to off ratio. The wiring's own capacitance is left out of those edges, as the schematic leaves it out, and is priced separately at 0.18 fF per µm of collector conductor for a TopMetal2 line (to the substrate by the loop model's expression and to the other conductor, a virtual ground in the odd mode) and 0.25 fF per µm for a stacked line.
+
+Chosen floorplan
+   The ten loops keep their sizes and their places around the centre: two inner loops north of the core and two south with an 8 µm channel between each pair for the controls and the tail line, and an inner, an outer and an inner loop in each side column. The keep-out of every loop is cut from 5 µm to 1 µm, which drc and lvs accept down to 5 nm (kit notes, short inductor2 marker), so an inner loop cell is 47.9 µm square and every lead 2 µm long. The core holds only the two quads, core A above core B, each turned so that its collector straps face west (outp, bp) and east (outn, bn), and the four mode switches. A junction west of the quads joins outp, bp and x1, and one east of them outn, bn and x2. Every loop's line runs from its lead into its junction: the side-column inner loops straight in, after they cross under the north or south loop's line (about 45 µm), the outer loops straight in (about 20 µm), and the north and south loops down the side of the core and in (about 59 µm). Each inner line is a pair of conductors 5.5 µm wide at a pitch of 7.6 µm, each drawn on TopMetal2 with TopMetal1 under it, joined by TopVia2 along its length. Its inductance is 0.38 pH per µm against 0.55 pH per µm for TopMetal2 alone, and its resistance about 40 % lower. Where two lines cross, each runs on one of the two metals for the width of the other. The outer loops' lines stay on TopMetal2 alone, because the even mode needs their inductance. In the junction every line's collector conductor ends on its quad's strap through a via stack and every x1 or x2 conductor ends on a short TopMetal2 bar beside the quads, so that the odd-mode current from the ap loops to the bp loops crosses no more than about 30 µm of junction. The vdd ends of the outer loops meet across the 10 µm gap between the quads. The bank and varactor of core A sit north of its quad between the north loops' lines, those of core B south of its quad, each half of the mode capacitor under its junction, the even mode switches in the junctions and the odd ones across the gap between the quads. The tail capacitor, the enable switch and the tail mirror lie outside the ring to the south, and the emitter line comes in through the south channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Floorplan
+     - Lines of the inner loops (µm)
+     - Lo, Le (pH)
+     - Scaling of bank and varactor, mode capacitor
+     - Least room at tt (%)
+     - With the wiring's capacitance (%)
+   * - first floorplan, bus continued as pairs (F2)
+     - 102.2, 97.5
+     - 125.2, 375.1
+     - 0.68, 0.34
+     - −0.5
+     - −2.8
+   * - hub, TopMetal2 pairs landing on the quads from above
+     - 65.6, 58.4
+     - 101.9, 301.5
+     - 1.18, 0.30
+     - 2.0
+     - 0.8
+   * - hub, TopMetal2 lines into junctions beside the quads
+     - 59, 45
+     - 101.3, 283.6
+     - 1.20, 0.30
+     - 2.0
+     - 1.1
+   * - the same lines stacked on TopMetal2 and TopMetal1 (chosen)
+     - 59, 45
+     - 91.1, 273.4
+     - 1.38, 0.38
+     - 3.1
+     - 1.9
+   * - three loops on each inner segment
+     - 108, 77, 56
+     - 73.9, 250.1
+     - 1.50, 0.82
+     - 4.8
+     - 3.2
+
+The last column takes the scaling again with the wiring's capacitance added (13.0 fF per core for the chosen floorplan). The rows of the two hubs carry about 5 pH per inner loop for the junction, and the stacked row 4 pH. Of the chosen floorplan's six edges at tt, with the scaling above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge, tt
+     - GHz
+     - Room (%)
+     - Shift by the feeds of the arrays (%)
+   * - low fmin ≤ 19
+     - 16.87
+     - 12.7
+     - −0.39
+   * - low fmax ≥ 19
+     - 22.35
+     - 15.0
+     - −0.19
+   * - mid fmin ≤ 28
+     - 27.14
+     - 3.2
+     - −0.92
+   * - mid fmax ≥ 28
+     - 33.94
+     - 17.5
+     - −0.45
+   * - high fmin ≤ 36
+     - 28.76
+     - 25.2
+     - −1.10
+   * - high fmax ≥ 36
+     - 37.16
+     - 3.1
+     - −0.47
+
+The feeds, as go and return pairs 5 µm wide at 7.1 µm pitch bounded with the hand expression of the feed study (Wiring outside the devices) and the scaled units, are 15 µm for each bank, 25 µm for each varactor, 8 µm for each half of the mode capacitor, 5 µm for each even mode switch and 15 µm for each odd mode switch. Their worst cost, 0.47 % at the high band's highest point, leaves 2.6 % there at tt.
+
+The two binding edges are the mid band's lowest point and the high band's highest point. Both are odd-mode edges, one with the mode capacitor on and one with it off, so their ratio is set by the mode capacitor against everything else in the tank, and the fixed capacitance, which does not scale, takes a larger share as Lo grows. That is why every hub leaves less room than the schematic's 4.0 % at tt, and why the scaling moves capacitance from the mode capacitor to the bank and varactor. The schematic is resized on the benches at the three corners against the design targets, and the hand scaling above is a starting point, not a result.
+
+Candidates not chosen
+   The first floorplan with its bus (F2) fails the three highest-point rows. Landing the north and south loops' pairs on the quads from above leaves TopMetal2 lines of 58 µm to 66 µm and no room for the arrays in the core, and TopMetal2 lines into junctions leave Lo near 101 pH and 2 % of room. A ring with core A at one end and core B at the other, x1 and x2 between them, puts the wire from x1 to each core in series with the odd mode, because the odd-mode current flows from the ap loops through x1 to the bp loops, and each loop's two terminals lie side by side at its lead. Wide overlapping TopMetal1 and TopMetal2 straps from the core box edge to the quads halve the bus's inductance but put about 35 fF between each collector and x1 and ride on no loop. Three loops on each inner segment (fourteen loops) give the most room by hand, because each loop can carry a long line while the segment stays near 40 pH, but they bring seven lines into each junction, twice the line capacitance (21.7 fF per core) and an architecture change. They are the fallback if the chosen floorplan cannot be resized to the design targets.
+
+Risks
+   The least room of the chosen floorplan, 3.1 % at tt by hand, is less than the schematic's 4.0 %, and fast_cold has taken another 1.7 % from the high band's highest point in every run so far. The stacked lines need a model term (the conductor's height and the two metals' sheet resistance) and its hand check against a sum over filaments. The lines' capacitance, 13.0 fF per core by hand, belongs to the extraction and takes the least room to 1.9 % even with the scaling chosen for it.
+
 Floorplan
 ---------
 
