@@ -1,5 +1,5 @@
 .subckt inductor2 LA LB sub w=2u s=2.1u d=15.48u nr_r=1 freq=28g substrate_cap=1
-+ lead=31u wire_l=0 wire_w=5u wire_pitch=7.1u wire_paths=1
++ lead=31u wire_l=0 wire_w=5u wire_pitch=7.1u wire_paths=1 wire_stack=1
 
 * current-sheet expression for an octagon, coefficients from Table II of
 * "Simple Accurate Expressions for Planar Spiral Inductances"
@@ -28,19 +28,34 @@
 .param lead_length = {max(lead, 1n)}
 .param lead_inductance = {lead_on*pair_inductance(lead_length, w, w + s)}
 
-* topmetal2 feed and return pair carried by this loop, wire_paths times.
+* feed and return pair carried by this loop, wire_paths times, on topmetal2 alone
+* (wire_stack=1) or on topmetal2 over topmetal1 joined by topvia2 along its length
+* (wire_stack=2). a stacked conductor is taken as one bar 7.2u tall, which meets a sum
+* over filaments of the two metals (3u and 2u, 2.8u apart) within 2 % from 20u to 70u.
 * it runs on straight from the leads, so it adds what the pair gains from lead to
 * lead + wire_l, which holds the mutual inductance between the lead and the wire.
+.param stacked = {wire_stack > 1 ? 1 : 0}
+.param wire_thickness = {stacked > 0 ? 7.2u : thickness}
+.func tall_bar(length, width, height) {2e-7*length*(ln(2*length/(width + height)) + 0.5 + 0.2235*(width + height)/length)}
+.func wire_pair(length, width, pitch) {2*(tall_bar(length, width, wire_thickness) - filament_mutual(length, pitch))}
 .param wire_on = {wire_l > 0 ? 1 : 0}
 .param wire_length = {max(wire_l, 1n)}
-.param wire_inductance = {wire_on*wire_paths*(pair_inductance(lead_on*lead_length + wire_length, wire_w, wire_pitch) - lead_on*pair_inductance(lead_length, wire_w, wire_pitch))}
+.param wire_inductance = {wire_on*wire_paths*(wire_pair(lead_on*lead_length + wire_length, wire_w, wire_pitch) - lead_on*wire_pair(lead_length, wire_w, wire_pitch))}
 .param inductance = {turn_inductance + lead_inductance + wire_inductance}
 
 * skin effect, current in a shell one skin depth deep around the section
 .param skin_depth = {sqrt(sheet_resistance*thickness/(pi*freq*4e-7*pi))}
 .func skin_factor(width) {width*thickness/(width*thickness - max(width - 2*skin_depth, 0)*max(thickness - 2*skin_depth, 0))}
 .param loop_resistance = {sheet_resistance*(ring + 2*lead_on*lead_length)/w*skin_factor(w)}
-.param wire_resistance = {wire_on*wire_paths*sheet_resistance*2*wire_length/wire_w*skin_factor(wire_w)}
+* topmetal1 is 18m typical in the kit's interconnect table and is taken to follow
+* topmetal2's res corner; a stacked wire's two metals are in parallel
+.param tm1_sheet = {sheet_resistance*18/11}
+.param tm1_thickness = 2u
+.param tm1_skin_depth = {sqrt(tm1_sheet*tm1_thickness/(pi*freq*4e-7*pi))}
+.func tm1_skin_factor(width) {width*tm1_thickness/(width*tm1_thickness - max(width - 2*tm1_skin_depth, 0)*max(tm1_thickness - 2*tm1_skin_depth, 0))}
+.param tm2_wire_sheet = {sheet_resistance*skin_factor(wire_w)}
+.param wire_sheet = {stacked > 0 ? 1/(1/tm2_wire_sheet + 1/(tm1_sheet*tm1_skin_factor(wire_w))) : tm2_wire_sheet}
+.param wire_resistance = {wire_on*wire_paths*wire_sheet*2*wire_length/wire_w}
 .param resistance = {loop_resistance + wire_resistance}
 
 * capacitance to the substrate, area and fringe, from "Simple Formulas for

@@ -12,9 +12,12 @@ SEGMENTS = ("inner_ap", "inner_bp", "inner_an", "inner_bn")
 LOOPS = tuple(f"{segment}_{i}" for segment in SEGMENTS for i in (1, 2)) + ("outer_1", "outer_2")
 FIGURES = ("lo_ph", "le_ph")
 LOOP_PARAMETERS = ("w", "s", "d", "nr_r")
-DEFAULTS = {"lead": 31e-6, "wire_l": 0.0, "wire_w": 5e-6, "wire_pitch": 7.1e-6, "wire_paths": 1.0}
+DEFAULTS = {"lead": 31e-6, "wire_l": 0.0, "wire_w": 5e-6, "wire_pitch": 7.1e-6, "wire_paths": 1.0,
+            "wire_stack": 1.0}
 UNUSED = ("freq", "substrate_cap")
 THICKNESS = 3e-6
+# a stacked wire (TopMetal2 3 um over TopMetal1 2 um, 2.8 um apart) as one bar of the model's height
+STACK_THICKNESS = 7.2e-6
 SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
             ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12))
 
@@ -67,25 +70,27 @@ def filament_mutual(length, pitch):
     return 2e-7 * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio**2) + 1 / ratio)
 
 
-def pair_inductance(length, width, pitch):
+def pair_inductance(length, width, pitch, thickness=THICKNESS):
     """a go and return pair of bars, each width wide, pitch apart from centre to centre"""
     if length == 0:
         return 0.0
-    return 2 * (bar_inductance(length, width) - filament_mutual(length, pitch))
+    return 2 * (bar_inductance(length, width, thickness) - filament_mutual(length, pitch))
 
 
-def wire_inductance(lead, length, width, pitch):
+def wire_inductance(lead, length, width, pitch, thickness=THICKNESS):
     """what a pair running on straight from the leads gains from lead to lead + length"""
     if length == 0:
         return 0.0
-    return pair_inductance(lead + length, width, pitch) - pair_inductance(lead, width, pitch)
+    return (pair_inductance(lead + length, width, pitch, thickness)
+            - pair_inductance(lead, width, pitch, thickness))
 
 
 def loop_terms(p):
     """the turn, lead pair and wire pair inductance of one loop line"""
     return {"turn": turn_inductance(p["w"], p["s"], p["d"], p["nr_r"]),
             "leads": pair_inductance(p["lead"], p["w"], p["w"] + p["s"]),
-            "wire": p["wire_paths"] * wire_inductance(p["lead"], p["wire_l"], p["wire_w"], p["wire_pitch"])}
+            "wire": p["wire_paths"] * wire_inductance(p["lead"], p["wire_l"], p["wire_w"], p["wire_pitch"],
+                                                      STACK_THICKNESS if p["wire_stack"] > 1 else THICKNESS)}
 
 
 def loop_inductance(p):
@@ -120,6 +125,8 @@ def loop_parameters(name, fields):
         raise CheckError(f"loop {name}: wire_pitch must exceed wire_w, and wire_w must be positive")
     if p["wire_paths"] < 1 or p["wire_paths"] != int(p["wire_paths"]):
         raise CheckError(f"loop {name}: wire_paths must be a whole number of at least 1")
+    if p["wire_stack"] not in (1, 2):
+        raise CheckError(f"loop {name}: wire_stack must be 1 (TopMetal2) or 2 (TopMetal2 over TopMetal1)")
     return p
 
 

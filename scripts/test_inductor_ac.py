@@ -90,6 +90,15 @@ class Expression(unittest.TestCase):
         self.assertEqual(terms["leads"], 0.0)
         self.assertAlmostEqual(terms["wire"], inductor_ac.pair_inductance(30e-6, 5.5e-6, 7.6e-6))
 
+    def test_stacked_wire_is_lower(self):
+        wire = ("wire_l=40u", "wire_w=5.5u", "wire_pitch=7.6u", "lead=2u")
+        plain = inductor_ac.loop_terms(loop_line(wire))["wire"]
+        stacked = inductor_ac.loop_terms(loop_line(wire + ("wire_stack=2",)))["wire"]
+        self.assertLess(stacked, 0.75 * plain)
+        self.assertGreater(stacked, 0.5 * plain)
+        with self.assertRaisesRegex(CheckError, "wire_stack"):
+            inductor_ac.loop_parameters("l", "w=5.5u s=2.1u d=31.7u nr_r=1 wire_stack=3".split())
+
     def test_garbled_loop_parameters(self):
         for fields in (("wire_l=30q",), ("wire_l",), ("wire_l=",), ("wire_w=0",), ("wire_l=-1u",),
                        ("wire_pitch=4u",), ("wire_paths=1.5",), ("wire_paths=0",), ("lead=-6u",),
@@ -148,8 +157,8 @@ class Limits(unittest.TestCase):
             return bench_hand()[0]
 
     def test_dropped_mutual_term(self):
-        def pair(length, width, pitch):
-            return 2 * inductor_ac.bar_inductance(length, width) if length else 0.0
+        def pair(length, width, pitch, thickness=inductor_ac.THICKNESS):
+            return 2 * inductor_ac.bar_inductance(length, width, thickness) if length else 0.0
         wrong = self.figures_with(pair)
         self.assertEqual(self.verdicts(wrong["lo_ph"], wrong["le_ph"]), [False, False])
 

@@ -10,7 +10,8 @@ import inductor_ac
 import wire_pair as wp
 from inductor_ac import CheckError
 
-GOOD = "plain_ph = 70.5\nwire_ph = 85.1\nplain_ohm = 0.55\nwire_ohm = 0.81\n"
+GOOD = ("plain_ph = 70.5\nwire_ph = 85.1\nplain_ohm = 0.55\nwire_ohm = 0.81\n"
+        "short_ph = 69.1\nstack_ph = 83.4\nshort_ohm = 0.52\nstack_ohm = 0.70\n")
 
 
 def run_main(*argv):
@@ -20,7 +21,8 @@ def run_main(*argv):
 
 
 def expected_corners():
-    return {section: (wp.loop_resistance(sheet), wp.wire_resistance(sheet)) for section, sheet in wp.CORNERS}
+    return {section: (wp.loop_resistance(sheet), wp.wire_resistance(sheet), wp.stack_resistance(sheet))
+            for section, sheet in wp.CORNERS}
 
 
 def model_wire(lead=6e-6, length=30e-6):
@@ -80,6 +82,37 @@ class Wire(unittest.TestCase):
                 wp.compare_wire(model, self.hand)
 
 
+class Stacked(unittest.TestCase):
+    hand = wp.filament_stack_wire(2e-6, 40e-6, 5.5e-6, 7.6e-6)
+
+    def model(self, thickness=inductor_ac.STACK_THICKNESS, length=40e-6):
+        return inductor_ac.wire_inductance(2e-6, length, 5.5e-6, 7.6e-6, thickness)
+
+    def test_model_height_meets_the_filaments(self):
+        self.assertTrue(wp.compare_wire(self.model(), self.hand)[1])
+        for length in (20e-6, 70e-6):
+            hand = wp.filament_stack_wire(2e-6, length, 5.5e-6, 7.6e-6)
+            self.assertLess(abs(self.model(length=length) / hand - 1), 0.02)
+
+    def test_one_metal_alone_is_caught(self):
+        # topmetal2 alone raises the wire by about 45 %
+        self.assertFalse(wp.compare_wire(self.model(thickness=inductor_ac.THICKNESS), self.hand)[1])
+
+    def test_stack_below_one_metal(self):
+        alone = wp.filament_stack_wire(2e-6, 40e-6, 5.5e-6, 7.6e-6, strips=((0.0, 3e-6),))
+        self.assertLess(self.hand, 0.75 * alone)
+
+    def test_converged(self):
+        coarse = wp.filament_stack_pair(42e-6, 5.5e-6, 7.6e-6, across=10, per_um=1.5)
+        fine = wp.filament_stack_pair(42e-6, 5.5e-6, 7.6e-6, across=16, per_um=2.5)
+        self.assertLess(abs(coarse / fine - 1), 0.005)
+
+    def test_two_metals_in_parallel(self):
+        tm2_alone = 2 * 40e-6 / 5.5e-6 * 11e-3 * wp.skin_factor(5.5e-6, 11e-3)
+        self.assertLess(wp.stack_resistance(11e-3), 0.65 * tm2_alone)
+        self.assertGreater(wp.stack_resistance(11e-3), 0.5 * tm2_alone)
+
+
 class Corners(unittest.TestCase):
     def verdicts(self, measured):
         return [row[-1] for row in wp.compare_corners(measured)]
@@ -89,7 +122,7 @@ class Corners(unittest.TestCase):
 
     def test_just_past_each_side(self):
         for scale in (1.0101, 0.9899):
-            for part in (0, 1):
+            for part in (0, 1, 2):
                 measured = expected_corners()
                 values = list(measured["res_wcs"])
                 values[part] *= scale
