@@ -244,6 +244,15 @@ impl<'a> Params<'a> {
         Ok(nm as i64)
     }
 
+    /// a count that may be left out
+    fn optional_count(&mut self, key: &'static str) -> Result<Option<usize>, BuildError> {
+        if self.entry.params.contains_key(key) {
+            self.count(key).map(Some)
+        } else {
+            Ok(None)
+        }
+    }
+
     /// a length in um that may be left out, in nm
     fn optional_length(&mut self, key: &'static str) -> Result<Option<i64>, BuildError> {
         if self.entry.params.contains_key(key) {
@@ -423,17 +432,37 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             let plate = p.length("plate_um")?;
             let switch = p.finger()?;
             let switch_units = p.count("switch_units")?;
+            let switch_rows = p.optional_count("switch_rows")?.unwrap_or(1);
             let bias_segments = p.count("bias_segments")?;
             let bias_length = p.optional_length("bias_length_um")?;
+            p.taken.insert("dummies");
+            let dummies = match entry.params.get("dummies") {
+                None => Some(switched_capacitor::Dummies::Ring),
+                Some(Value::String(d)) => switched_capacitor::Dummies::from_name(d),
+                Some(_) => None,
+            }
+            .ok_or_else(|| {
+                let given = entry.params.get("dummies").map(|v| v.to_string());
+                p.error(
+                    "dummies",
+                    format!(
+                        "must be one of {}, got {}",
+                        switched_capacitor::Dummies::NAMES.join(", "),
+                        given.unwrap_or_default()
+                    ),
+                )
+            })?;
             p.finish()?;
             switched_capacitor::generate(&switched_capacitor::Spec {
                 name: &entry.name,
                 bits,
                 lsb_units,
                 rows,
+                dummies,
                 plate,
                 switch,
                 switch_units,
+                switch_rows,
                 bias_segments,
                 bias_length,
             })
@@ -653,6 +682,71 @@ mod tests {
             ("polarity = \"nmos\"\nw_um = 1.0\nl_um = 0.12\n", "l"),
         ] {
             let err = generate(&parse(&pair(extra)).unwrap()[0]).unwrap_err();
+            assert!(
+                err.to_string().contains(&format!("parameter {}:", param)),
+                "{} gave {}",
+                extra,
+                err
+            );
+        }
+    }
+
+    fn bank_entry(extra: &str) -> String {
+        format!(
+            "[[cell]]\nname = \"bank\"\nblock = \"vco\"\nprimitive = \"switched_capacitor\"\n\
+             bits = [\"b0\", \"b1\"]\nlsb_units = 1\nrows = 1\nplate_um = 6.3\nw_um = 4.5\n\
+             l_um = 0.13\nswitch_units = 4\nbias_segments = 1\nbias_length_um = 6.39\n\
+             centroid = {{ matched = [\"b0\", \"b1\"], dummies = 0 }}\n{}",
+            extra
+        )
+    }
+
+    #[test]
+    fn switched_capacitor_dummies_are_read_by_name() {
+        let count = |g: &Generated, model: &str| g.subckt.count(model);
+        let ring = generate(&parse(&bank_entry("")).unwrap()[0]).unwrap();
+        let named_ring = generate(&parse(&bank_entry("dummies = \"ring\"\n")).unwrap()[0]).unwrap();
+        assert_eq!(ring.subckt.devices.len(), named_ring.subckt.devices.len());
+        assert_eq!(count(&ring, "cap_cmim"), 15 * 2);
+
+        let bare = generate(&parse(&bank_entry("dummies = \"none\"\n")).unwrap()[0]).unwrap();
+        assert!(bare
+            .subckt
+            .devices
+            .iter()
+            .all(|d| !d.name.contains("dummy")));
+        assert_eq!(count(&bare, "cap_cmim"), 3 * 2);
+        assert_eq!(count(&bare, "rppd"), 3 * 2);
+        assert_eq!(count(&bare, "sg13_lv_nmos"), 3 * 8);
+
+        let ends = generate(&parse(&bank_entry("dummies = \"ends\"\n")).unwrap()[0]).unwrap();
+        assert_eq!(count(&ends, "cap_cmim"), 5 * 2);
+
+        for (extra, given) in [
+            ("dummies = \"rings\"\n", "\"rings\""),
+            ("dummies = \"None\"\n", "\"None\""),
+            ("dummies = 0\n", "0"),
+            ("dummies = false\n", "false"),
+        ] {
+            let err = generate(&parse(&bank_entry(extra)).unwrap()[0]).unwrap_err();
+            let message = err.to_string();
+            assert!(message.contains("parameter dummies:"), "{}", message);
+            assert!(message.contains("ring, ends, none"), "{}", message);
+            assert!(message.ends_with(given), "{}", message);
+        }
+    }
+
+    #[test]
+    fn switch_rows_default_to_one_and_are_checked() {
+        let one = generate(&parse(&bank_entry("")).unwrap()[0]).unwrap();
+        let named = generate(&parse(&bank_entry("switch_rows = 1\n")).unwrap()[0]).unwrap();
+        assert_eq!(one.subckt.devices.len(), named.subckt.devices.len());
+        for (extra, param) in [
+            ("switch_rows = 3\n", "switch_rows"),
+            ("switch_rows = 0\n", "switch_rows"),
+            ("switch_rows = \"two\"\n", "switch_rows"),
+        ] {
+            let err = generate(&parse(&bank_entry(extra)).unwrap()[0]).unwrap_err();
             assert!(
                 err.to_string().contains(&format!("parameter {}:", param)),
                 "{} gave {}",

@@ -333,7 +333,25 @@ pub fn row(
     source: &str,
     units: &[Unit],
 ) -> Row {
+    row_with(cell, finger, polarity, source, units, true)
+}
+
+/// A row as `row` draws it, or without its end dummies, when its Activ starts at x = 0 with the units.
+pub fn row_with(
+    cell: &mut Cell,
+    finger: Finger,
+    polarity: Polarity,
+    source: &str,
+    units: &[Unit],
+    end_dummies: bool,
+) -> Row {
     let mut row = Row::default();
+    if !end_dummies {
+        let end = island(cell, &mut row, finger, polarity, 0, source, units);
+        row.array_x = (0, end);
+        row.full_x = (0, end);
+        return row;
+    }
     let supply = polarity.supply();
     let dummy = [Unit::new(DUMMY, supply, supply)];
 
@@ -407,6 +425,23 @@ mod tests {
             assert_eq!(row.fingers.iter().filter(|(l, _)| l == DUMMY).count(), 4);
             assert!(row.array_x.0 > row.full_x.0 && row.array_x.1 < row.full_x.1);
         }
+    }
+
+    #[test]
+    fn row_without_end_dummies_holds_only_its_units() {
+        let finger = Finger::new(4500, 130).unwrap();
+        let units = [Unit::new("M", "d", "g"), Unit::new("M", "d", "g")];
+        let mut with = Cell::new("a");
+        let full = row(&mut with, finger, Polarity::Nmos, "s", &units);
+        let mut without = Cell::new("b");
+        let bare = row_with(&mut without, finger, Polarity::Nmos, "s", &units, false);
+        assert_eq!(bare.fingers.len(), 4);
+        assert!(bare.fingers.iter().all(|(l, _)| l == "M"));
+        assert_eq!(bare.array_x, bare.full_x);
+        assert_eq!(bare.array_x.0, 0);
+        let width = |r: &Row| r.full_x.1 - r.full_x.0;
+        assert_eq!(width(&bare), full.array_x.1 - full.array_x.0);
+        assert!(bare.landings.iter().all(|l| l.net != "vss"));
     }
 
     #[test]

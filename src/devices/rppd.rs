@@ -25,20 +25,39 @@ pub struct Resistor {
 }
 
 impl Resistor {
+    fn across(&self) -> bool {
+        self.low.center().y == self.high.center().y
+    }
+
+    /// body width and length, nm
+    pub fn size(&self) -> (i64, i64) {
+        if self.across() {
+            (self.body.height(), self.body.width())
+        } else {
+            (self.body.width(), self.body.height())
+        }
+    }
+
     pub fn device(&self, name: &str, a: &str, b: &str, bulk: &str) -> Device {
+        let (w, l) = self.size();
         Device::new(name, &[a, b, bulk], "rppd")
-            .param("w", microns(self.body.width()))
-            .param("l", microns(self.body.height()))
+            .param("w", microns(w))
+            .param("l", microns(l))
     }
 
     /// body resistance alone, ohm
     pub fn body_ohm(&self) -> f64 {
-        SHEET_OHM * self.body.height() as f64 / self.body.width() as f64
+        let (w, l) = self.size();
+        SHEET_OHM * l as f64 / w as f64
     }
 
     /// everything drawn, implants included
     pub fn extent(&self) -> Rect {
-        self.body.grow_xy(rules::SAL_C, IMPLANT_END)
+        if self.across() {
+            self.body.grow_xy(IMPLANT_END, rules::SAL_C)
+        } else {
+            self.body.grow_xy(rules::SAL_C, IMPLANT_END)
+        }
     }
 }
 
@@ -106,6 +125,24 @@ pub fn draw(cell: &mut Cell, x0: i64, y0: i64, w: i64, l: i64) -> Resistor {
     }
 }
 
+/// Draws an rppd as `draw` does, turned to run along x from its left body edge at (x0, y0), so `low` is
+/// the left head and `high` the right one.
+pub fn draw_across(cell: &mut Cell, x0: i64, y0: i64, w: i64, l: i64) -> Resistor {
+    let across = |r: Rect| Rect::new(r.y0, r.x0, r.y1, r.x1);
+    let mut upright = Cell::new("");
+    let r = draw(&mut upright, y0, x0, w, l);
+    for (layer, shape) in &upright.shapes {
+        if let Some(b) = shape.bbox() {
+            cell.rect(*layer, across(b));
+        }
+    }
+    Resistor {
+        body: across(r.body),
+        low: across(r.low),
+        high: across(r.high),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -131,6 +168,25 @@ mod tests {
             ]
         );
         assert!(cell.shapes.iter().any(|(l, _)| *l == layers::EXTBLOCK));
+    }
+
+    #[test]
+    fn across_is_the_upright_drawing_turned() {
+        let mut cell = Cell::new("r");
+        let r = draw_across(&mut cell, 1000, 0, 500, 2000);
+        assert_eq!(r.body, Rect::new(1000, 0, 3000, 500));
+        assert_eq!(r.low, Rect::new(570, 20, 870, 480));
+        assert_eq!(r.high, Rect::new(3130, 20, 3430, 480));
+        assert_eq!(r.size(), (500, 2000));
+        assert!((r.body_ohm() - 1040.0).abs() < 1e-9);
+        assert_eq!(r.extent(), Rect::new(390, -200, 3610, 700));
+        let line = r.device("XR", "a", "b", "vss");
+        assert_eq!(line.params[0], ("w".to_string(), "0.5u".to_string()));
+        assert_eq!(line.params[1], ("l".to_string(), "2u".to_string()));
+        let mut upright = Cell::new("u");
+        let standing = draw(&mut upright, 0, 1000, 500, 2000);
+        assert_eq!(standing.size(), (500, 2000));
+        assert_eq!(cell.shapes.len(), upright.shapes.len());
     }
 
     #[test]

@@ -18,6 +18,27 @@ const STRAP_PITCH: i64 = 800;
 const STRAP_MIN_LENGTH: i64 = 500;
 const ROW_SPACE: i64 = 300;
 
+/// How tightly an array is drawn around its units.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Style {
+    /// clear space inside the guard ring
+    pub ring_gap: i64,
+    /// a dummy island at each end of every row, on the supply
+    pub end_dummies: bool,
+    /// from the rows' right Activ edge to the first Metal3 strap
+    pub strap_gap: i64,
+}
+
+impl Default for Style {
+    fn default() -> Self {
+        Style {
+            ring_gap: RING_GAP,
+            end_dummies: true,
+            strap_gap: STRAP_PITCH,
+        }
+    }
+}
+
 /// Rows of MOS units, bottom row first, with their tracks, Metal3 straps and guard ring.
 /// `ports` lists the signal nets in port order; the supply (vss or vdd) is added as the last port.
 #[derive(Clone, Debug)]
@@ -79,6 +100,16 @@ pub fn generate(array: &Array) -> Result<Generated, ParamError> {
 
 /// Draws the array; its row cells go into `library`, the array cell is returned.
 pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
+    draw_styled(library, array, Style::default())
+}
+
+/// Draws the array in `style`. Without end dummies a row has a supply track only where a source or gate
+/// is on the supply.
+pub fn draw_styled(
+    library: &mut Library,
+    array: &Array,
+    style: Style,
+) -> Result<Drawn, ParamError> {
     if array.rows.is_empty() || array.rows.iter().any(|r| r.is_empty()) {
         return Err(ParamError::new(
             "units",
@@ -101,33 +132,42 @@ pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
     let mut bounds: Option<Rect> = None;
     let mut y = 0;
     // every row gets the height of the busiest one, so the rows keep one pitch
+    let dummy_supply = style.end_dummies.then_some(supply);
+    let above_of = |units: &[Unit]| {
+        ordered(
+            std::iter::once(array.source)
+                .chain(units.iter().map(|u| u.drain.as_str()))
+                .chain(dummy_supply),
+        )
+    };
+    let below_of =
+        |units: &[Unit]| ordered(units.iter().map(|u| u.gate.as_str()).chain(dummy_supply));
     let distinct = |nets: Vec<&str>| ordered(nets.into_iter()).len();
+    let dummy_tracks = style.end_dummies as usize;
     let tracks_above = array
         .rows
         .iter()
-        .map(|u| distinct(u.iter().map(|u| u.drain.as_str()).collect()) + 2)
+        .map(|u| distinct(u.iter().map(|u| u.drain.as_str()).collect()) + 1 + dummy_tracks)
         .max()
         .unwrap();
     let tracks_below = array
         .rows
         .iter()
-        .map(|u| distinct(u.iter().map(|u| u.gate.as_str()).collect()) + 1)
+        .map(|u| distinct(u.iter().map(|u| u.gate.as_str()).collect()) + dummy_tracks)
         .max()
         .unwrap();
     for (r, units) in array.rows.iter().enumerate() {
         let mut cell = Cell::new(format!("{}_row{}", array.name, r + 1));
-        let row = mos::row(&mut cell, finger, array.polarity, array.source, units);
-        let above = ordered(
-            std::iter::once(array.source)
-                .chain(units.iter().map(|u| u.drain.as_str()))
-                .chain(std::iter::once(supply)),
+        let row = mos::row_with(
+            &mut cell,
+            finger,
+            array.polarity,
+            array.source,
+            units,
+            style.end_dummies,
         );
-        let below = ordered(
-            units
-                .iter()
-                .map(|u| u.gate.as_str())
-                .chain(std::iter::once(supply)),
-        );
+        let above = above_of(units);
+        let below = below_of(units);
         let above_base = finger.top() + TRACK_CLEARANCE;
         let below_base = finger.pad_bottom() - TRACK_CLEARANCE;
         let bottom = below_base - (tracks_below as i64 - 1) * TRACK_PITCH - TRACK;
@@ -240,7 +280,7 @@ pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
                 format!("port {} has no device terminal", net),
             ));
         }
-        let x0 = right_edge + STRAP_PITCH + k as i64 * STRAP_PITCH;
+        let x0 = right_edge + style.strap_gap + k as i64 * STRAP_PITCH;
         let low = mine.iter().map(|r| r.y0).min().unwrap();
         let high = mine.iter().map(|r| r.y1).max().unwrap();
         // a strap over one track alone would miss M3.d (0.144 um2)
@@ -273,8 +313,8 @@ pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
 
     // guard ring, and the supply tracks run out to its left arm
     let outer = match array.polarity {
-        Polarity::Nmos => substrate_ring(&mut top, bounds, RING_GAP, DEFAULT_WIDTH)?,
-        Polarity::Pmos => well_ring(&mut top, bounds, RING_GAP, DEFAULT_WIDTH)?,
+        Polarity::Nmos => substrate_ring(&mut top, bounds, style.ring_gap, DEFAULT_WIDTH)?,
+        Polarity::Pmos => well_ring(&mut top, bounds, style.ring_gap, DEFAULT_WIDTH)?,
     };
     for track in &supply_tracks {
         top.rect(

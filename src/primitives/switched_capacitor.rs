@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use super::guard_ring::DEFAULT_WIDTH;
-use super::mos_array::{self, Array};
+use super::mos_array::{self, Array, Style};
 use super::Generated;
 use crate::devices::cmim::{self, Cap};
 use crate::devices::mos::microns;
@@ -14,20 +14,64 @@ use crate::layout::{Cell, Library};
 use crate::netlist::{Device, Subckt};
 use crate::tech::{layers, rules};
 
-/// clear space between a plate's TopMetal1 and the bus it does not join
+/// clear space between a plate's TopMetal1 and the bus it does not join, which a dummy plate on vss needs
 const PLATE_MARGIN: i64 = 2000;
 const BUS: i64 = 2000;
 /// Metal5 beyond the MIM enclosure, where the plate's Via4 (and a dummy's TopVia1) land
-const LANDING: i64 = 1200;
+const LANDING: i64 = 800;
 const LINE: i64 = 600;
 const LINE_PITCH: i64 = 1200;
 const STRAP: i64 = 800;
+const STRAP_SPACE: i64 = 400;
 const BIAS_W: i64 = 500;
-/// x of the first bias segment inside a unit, and the pitch of the segments
-const BIAS_X: i64 = 1000;
+/// left body edge of a bias resistor inside its unit, and the pitch of a meander's segments
+const BIAS_X: i64 = 800;
 const BIAS_PITCH: i64 = 1500;
 /// from a body end to the centre of its head's Metal1
 const BIAS_HEAD: i64 = 280;
+/// from a segment's centre line to the switch ring: SalBlock, EXTB.c to the ring's pSD, and that pSD
+const BIAS_CLEAR: i64 = BIAS_W / 2 + rules::SAL_C + 310 + 100 + 40;
+/// clear space between a unit's edge and its switch ring
+const SIDE: i64 = 300;
+/// how the switch is drawn inside its ring
+const SWITCH: Style = Style {
+    ring_gap: 400,
+    end_dummies: true,
+    strap_gap: 300,
+};
+
+/// Which dummy units surround the working units.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Dummies {
+    /// a ring of dummy units around the core
+    Ring,
+    /// a dummy unit at each end of every row
+    Ends,
+    /// the working units alone, and switches without end fingers
+    None,
+}
+
+impl Dummies {
+    pub const NAMES: [&'static str; 3] = ["ring", "ends", "none"];
+
+    pub fn from_name(name: &str) -> Option<Dummies> {
+        match name {
+            "ring" => Some(Dummies::Ring),
+            "ends" => Some(Dummies::Ends),
+            "none" => Some(Dummies::None),
+            _ => None,
+        }
+    }
+
+    /// dummy rows below and above the core, and dummy columns left and right of it
+    fn margins(&self) -> (usize, usize) {
+        match self {
+            Dummies::Ring => (1, 1),
+            Dummies::Ends => (0, 1),
+            Dummies::None => (0, 0),
+        }
+    }
+}
 
 /// Grid positions of each device: the device with an odd count takes the centre, then every device takes
 /// pairs of positions mirrored through the centre, the smallest device the innermost pairs.
@@ -110,18 +154,20 @@ pub struct Spec<'a> {
     pub bits: Vec<&'a str>,
     pub lsb_units: usize,
     pub rows: usize,
+    pub dummies: Dummies,
     /// side of each square MIM plate, nm
     pub plate: i64,
     pub switch: Finger,
-    /// units of two fingers in each switch
+    /// units of two fingers in each switch, shared evenly by its rows
     pub switch_units: usize,
+    pub switch_rows: usize,
     /// rppd segments in series in each bias resistor, an odd count
     pub bias_segments: usize,
-    /// length of each bias segment, nm; none fills the span from a landing to the vss line
+    /// length of each bias segment, nm; none fills the run from the unit's edge to the far side of its switch ring
     pub bias_length: Option<i64>,
 }
 
-/// Vertical positions inside one unit, from its bottom edge (the n bus lies below, the p bus above).
+/// Positions inside one unit, from its lower left corner (the n bus lies below, the p bus above).
 struct Frame {
     cap_n: Rect,
     landing_n: i64,
@@ -132,11 +178,14 @@ struct Frame {
     width: i64,
     lines: Vec<i64>,
     switch_x: i64,
+    /// left body edge of the bias resistors
+    bias_x: i64,
 }
 
-/// Differential switched capacitor units (plate, switch, plate) between p and n in a common-centroid grid
-/// with a ring of dummy units. Each unit couples p and n through two cap_cmim plates to the channel of an
-/// sg13_lv_nmos switch, whose drain and source are held at vss through rppd and whose gate is its bit.
+/// Differential switched capacitor units (plate, switch, plate) between p and n in a common-centroid grid,
+/// with a ring of dummy units, a dummy at each row end, or none. Each unit couples p and n through two
+/// cap_cmim plates to the channel of an sg13_lv_nmos switch, whose drain and source are held at vss through
+/// rppd and whose gate is its bit.
 pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     cmim::check_side("plate_um", spec.plate)?;
     if spec.bits.is_empty() || spec.lsb_units == 0 {
@@ -146,33 +195,6 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
         ));
     }
     let core = binary_grid(spec.bits.len(), spec.lsb_units, spec.rows)?;
-
-    // the switch, drawn once and placed in every active unit
-    let mut library = Library::default();
-    let switch = mos_array::draw(
-        &mut library,
-        &Array {
-            name: &format!("{}_switch", spec.name),
-            polarity: Polarity::Nmos,
-            finger: spec.switch,
-            source: "s",
-            rows: vec![vec![Unit::new("M", "d", "g"); spec.switch_units]],
-            ports: vec!["d", "g", "s"],
-        },
-    )?;
-    let ring = switch.ring;
-
-    // unit frame, bottom to top: n plate, its landing, the switch, the p landing, the p plate
-    let a = spec.plate;
-    let cap_n = Rect::new(0, PLATE_MARGIN, a, PLATE_MARGIN + a);
-    let landing_n = cap_n.y1 + rules::MIM_C + LANDING / 2;
-    let switch_y = cap_n.y1 + rules::MIM_C + LANDING + 1000;
-    // an even ring height keeps the vss line midway between the landings
-    let ring_height = (ring.height() + 5) / 10 * 10;
-    let middle = switch_y + ring_height / 2;
-    let landing_p = switch_y + ring_height + 1000 + LANDING / 2;
-    let cap_p_y = landing_p + LANDING / 2 + rules::MIM_C;
-    let height = cap_p_y + a + PLATE_MARGIN;
     if spec.bias_segments % 2 == 0 {
         return Err(ParamError::new(
             "bias_segments",
@@ -182,15 +204,88 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
             ),
         ));
     }
-    let switch_x = BIAS_X + 2 * spec.bias_segments as i64 * BIAS_PITCH + 500;
-    let width = (switch_x + ring.width() + 1500).max(a + 2 * rules::MIM_C + 2000);
-    let cap_x = (width - a) / 2;
+    if spec.switch_rows == 0 || spec.switch_units % spec.switch_rows != 0 {
+        return Err(ParamError::new(
+            "switch_rows",
+            format!(
+                "{} switch units do not fill {} rows",
+                spec.switch_units, spec.switch_rows
+            ),
+        ));
+    }
+
+    // the switch, drawn once and placed in every active unit
+    let mut library = Library::default();
+    let per_row = spec.switch_units / spec.switch_rows;
+    let switch = mos_array::draw_styled(
+        &mut library,
+        &Array {
+            name: &format!("{}_switch", spec.name),
+            polarity: Polarity::Nmos,
+            finger: spec.switch,
+            source: "s",
+            rows: vec![vec![Unit::new("M", "d", "g"); per_row]; spec.switch_rows],
+            ports: vec!["d", "g", "s"],
+        },
+        Style {
+            end_dummies: spec.dummies != Dummies::None,
+            ..SWITCH
+        },
+    )?;
+    let ring = switch.ring;
+
+    // unit frame, bottom to top: n plate, its landing over the n-side bias resistor, the switch, the p-side
+    // resistor under the p landing, the p plate
+    let a = spec.plate;
+    let margin = if spec.dummies == Dummies::None {
+        rules::MIM_E
+    } else {
+        PLATE_MARGIN
+    };
+    let meander = (spec.bias_segments as i64 - 1) * BIAS_PITCH;
+    let landing_n = margin + a + rules::MIM_C + LANDING / 2;
+    let switch_y = landing_n + meander + BIAS_CLEAR;
+    // an even ring height keeps the lines' middle on the grid
+    let ring_height = (ring.height() + 5) / 10 * 10;
+    let middle = switch_y + ring_height / 2;
+    let landing_p = switch_y + ring_height + BIAS_CLEAR + meander;
+    let cap_p_y = landing_p + LANDING / 2 + rules::MIM_C;
+    let height = cap_p_y + a + margin;
+
+    // plates of neighbouring units keep TM1.b between their TopMetal1, whatever their nets
+    let top_width = cmim::draw(&mut Cell::new(""), Rect::new(0, 0, a, a))
+        .top
+        .width();
+    let width = (ring.width() + 2 * SIDE)
+        .max(a + 2 * rules::MIM_C + 600)
+        .max(top_width + rules::TM1_B);
+    let width = (width + 9) / 10 * 10;
+    let cap_x = (width - a) / 2 / 5 * 5;
+    let switch_x = (width - ring.width()) / 2 / 5 * 5;
+
+    // the bias resistors run from the unit's edge, and each far head must drop onto the ring
+    let run_end = switch_x + ring.width() - 150 - BIAS_HEAD;
+    let bias_length = spec.bias_length.unwrap_or(run_end - BIAS_X);
+    rppd::check_size(BIAS_W, bias_length)
+        .map_err(|e| ParamError::new("bias_length_um", e.reason))?;
+    if BIAS_X + bias_length > run_end {
+        return Err(ParamError::new(
+            "bias_length_um",
+            format!(
+                "{} nm is longer than the {} nm that a unit holds beside its switch ring",
+                bias_length,
+                run_end - BIAS_X
+            ),
+        ));
+    }
+    let bias_x = BIAS_X.max(switch_x + 150 - BIAS_HEAD - bias_length);
+
     let nets = spec.bits.len() + 1;
     let lines: Vec<i64> = (0..nets as i64)
         .map(|i| middle + (i - (nets as i64 - 1) / 2) * LINE_PITCH)
         .collect();
     let frame = Frame {
-        cap_n: cap_n.translate(cap_x, 0),
+        cap_n: Rect::new(cap_x, margin, cap_x + a, margin + a),
         landing_n,
         switch_y,
         landing_p,
@@ -199,22 +294,9 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
         width,
         lines,
         switch_x,
+        bias_x,
     };
-    // the bias resistors run from each landing to the vss line in the middle, so they match
     let vss_line = frame.lines[(nets - 1) / 2];
-    let span = frame.landing_p - vss_line - 2 * BIAS_HEAD;
-    let bias_length = spec.bias_length.unwrap_or(span);
-    rppd::check_size(BIAS_W, bias_length)
-        .map_err(|e| ParamError::new("bias_length_um", e.reason))?;
-    if bias_length > span {
-        return Err(ParamError::new(
-            "bias_length_um",
-            format!(
-                "{} nm is longer than the {} nm from a plate landing to the vss line",
-                bias_length, span
-            ),
-        ));
-    }
     let mut line_of: BTreeMap<&str, i64> = BTreeMap::new();
     line_of.insert("vss", vss_line);
     let mut others = frame.lines.iter().filter(|&&y| y != vss_line);
@@ -236,8 +318,9 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     ports.extend(spec.bits.iter());
     ports.push("vss");
     let mut subckt = Subckt::new(spec.name, &ports);
-    let rows = spec.rows + 2;
-    let cols = core[0].len() + 2;
+    let (extra_rows, extra_cols) = spec.dummies.margins();
+    let rows = spec.rows + 2 * extra_rows;
+    let cols = core[0].len() + 2 * extra_cols;
     let pitch_y = frame.height + 2 * BUS + rules::TM1_B + 60;
     let mut active = 0;
     let mut dummy_caps = 0;
@@ -245,11 +328,9 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     for r in 0..rows {
         for c in 0..cols {
             let (dx, dy) = (c as i64 * frame.width, r as i64 * pitch_y);
-            let bit = if r == 0 || c == 0 || r == rows - 1 || c == cols - 1 {
-                None
-            } else {
-                Some(spec.bits[core[r - 1][c - 1]])
-            };
+            let in_core = (extra_rows..rows - extra_rows).contains(&r)
+                && (extra_cols..cols - extra_cols).contains(&c);
+            let bit = in_core.then(|| spec.bits[core[r - extra_rows][c - extra_cols]]);
             let label = bit.unwrap_or("dummy");
             let caps =
                 [frame.cap_n, frame.cap_p].map(|m| cmim::draw(&mut top, m.translate(dx, dy)));
@@ -334,20 +415,21 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
         }
     }
 
-    // buses: p above and n below every row on TopMetal1, joined by a strap at each side
+    // buses: p above and n below every row on TopMetal1, joined by a strap at each side; each bus stops
+    // at the last top plate it meets, so the straps keep TM1.b from it without widening the array
     let grid_x1 = cols as i64 * frame.width;
+    let plate_top = cmim::draw(&mut Cell::new(""), frame.cap_n).top;
+    let n_bus_x0 = plate_top.x0;
+    let p_bus_x1 = grid_x1 - frame.width + plate_top.x1;
+    let p_strap_x1 = (n_bus_x0 - rules::TM1_B).min(0);
+    let n_strap_x0 = (p_bus_x1 + rules::TM1_B).max(grid_x1);
     let p_strap = Rect::new(
-        -rules::TM1_B - BUS,
+        p_strap_x1 - BUS,
         -BUS,
-        -rules::TM1_B,
+        p_strap_x1,
         (rows as i64 - 1) * pitch_y + frame.height + BUS,
     );
-    let n_strap = Rect::new(
-        grid_x1 + rules::TM1_B,
-        -BUS,
-        grid_x1 + rules::TM1_B + BUS,
-        p_strap.y1,
-    );
+    let n_strap = Rect::new(n_strap_x0, -BUS, n_strap_x0 + BUS, p_strap.y1);
     for r in 0..rows as i64 {
         let y = r * pitch_y;
         top.rect(
@@ -355,11 +437,14 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
             Rect::new(
                 p_strap.x0,
                 y + frame.height,
-                grid_x1,
+                p_bus_x1,
                 y + frame.height + BUS,
             ),
         );
-        top.rect(layers::TOPMETAL1, Rect::new(0, y - BUS, n_strap.x1, y));
+        top.rect(
+            layers::TOPMETAL1,
+            Rect::new(n_bus_x0, y - BUS, n_strap.x1, y),
+        );
     }
     top.rect(layers::TOPMETAL1, p_strap);
     top.rect(layers::TOPMETAL1, n_strap);
@@ -370,7 +455,7 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     let mut line_nets: Vec<(&str, i64)> = line_of.iter().map(|(n, y)| (*n, *y)).collect();
     line_nets.sort_by_key(|(n, _)| ports.iter().position(|p| p == n));
     for (k, (net, y)) in line_nets.iter().enumerate() {
-        let x0 = n_strap.x1 + 1000 + k as i64 * (STRAP + 800);
+        let x0 = n_strap.x1 + STRAP_SPACE + k as i64 * (STRAP + STRAP_SPACE);
         let strap = Rect::new(
             x0,
             y - LINE / 2,
@@ -448,8 +533,8 @@ struct Active<'a> {
     bias_segments: usize,
 }
 
-/// An active unit: the switch between the plates' Metal5, the bias resistors to the vss line, the gate
-/// strap down to the bit's line, and each plate's TopMetal1 out to its bus.
+/// An active unit: the switch between the plates' Metal5, the bias resistors from the landings to the
+/// switch's ring, the gate strap down to the bit's line, and each plate's TopMetal1 out to its bus.
 fn draw_active(
     cell: &mut Cell,
     unit: &Active,
@@ -463,6 +548,7 @@ fn draw_active(
         dy + frame.switch_y - unit.ring.y0,
     );
     cell.place(unit.switch, Transform::translate(tx, ty));
+    let ring = unit.ring.translate(tx, ty);
     let strap = |net: &str| {
         unit.straps
             .iter()
@@ -483,12 +569,60 @@ fn draw_active(
         Rect::new(plate_p.x0, plate_p.y1, plate_p.x1, dy + frame.height),
     );
 
-    // plate Metal5 down to Metal4 stubs, which reach the drain and source straps and the resistors
+    // bias resistors along x under each landing, the n-side one meandering up towards the ring and the
+    // p-side one down; the near head rises to the landing's Metal4 stub, the far head drops onto the ring
+    let count = unit.bias_segments;
+    let x0 = dx + frame.bias_x;
+    let mut near_heads = [Rect::new(0, 0, 0, 0); 2];
+    for (side, (landing, toward)) in [(landings[0], 1), (landings[1], -1)]
+        .into_iter()
+        .enumerate()
+    {
+        let segments: Vec<_> = (0..count)
+            .map(|j| {
+                let y = landing + toward * j as i64 * BIAS_PITCH;
+                rppd::draw_across(cell, x0, y - BIAS_W / 2, BIAS_W, unit.bias_length)
+            })
+            .collect();
+        for pair in 0..count - 1 {
+            let (this, next) = (&segments[pair], &segments[pair + 1]);
+            let (a, b) = if pair % 2 == 0 {
+                (this.high, next.high)
+            } else {
+                (this.low, next.low)
+            };
+            let x = a.center().x;
+            cell.rect(
+                layers::METAL1,
+                Rect::new(x - 150, a.y0.min(b.y0), x + 150, a.y1.max(b.y1)),
+            );
+        }
+        let near = segments[0].low;
+        let far = segments[count - 1].high;
+        let arm = if toward > 0 {
+            ring.y0 + DEFAULT_WIDTH
+        } else {
+            ring.y1 - DEFAULT_WIDTH
+        };
+        cell.rect(
+            layers::METAL1,
+            Rect::new(far.x0, far.y0.min(arm), far.x1, far.y1.max(arm)),
+        );
+        // a head alone is too small for the Metal2 and Metal3 of its via stack (M2.d, M3.d)
+        let c = near.center();
+        via_stack(cell, 0, 3, Rect::centered(c.x, c.y, 400, 500));
+        near_heads[side] = near;
+    }
+
+    // plate Metal5 down to Metal4 stubs, which reach the drain and source straps and the near heads
     let centre = (caps[0].mim.x0 + caps[0].mim.x1) / 2;
-    for (cap_y, terminal) in [(landings[0], source), (landings[1], drain)] {
+    for ((cap_y, terminal), near) in [(landings[0], source), (landings[1], drain)]
+        .into_iter()
+        .zip(near_heads)
+    {
         via_array(cell, 3, Rect::centered(centre, cap_y, 2000, 800));
         let stub = Rect::new(
-            dx + BIAS_X,
+            (near.center().x - 200).min(centre - 1000),
             cap_y - 400,
             terminal.x1.max(centre + 1000),
             cap_y + 400,
@@ -510,59 +644,24 @@ fn draw_active(
         );
     }
 
-    // gate strap to its bit's line, ring to the vss line
+    // gate strap to its bit's line, ring to the vss line on the right arm, which no supply track reaches
     let (low, high) = (unit.bit_y - LINE / 2, unit.bit_y + LINE / 2);
     cell.rect(
         layers::METAL3,
         Rect::new(gate.x0, gate.y0.min(low), gate.x1, gate.y1.max(high)),
     );
     via_array(cell, 2, Rect::new(gate.x0, low, gate.x1, high));
-    let arm = dx + frame.switch_x;
     via_stack(
         cell,
         0,
         3,
         Rect::new(
-            arm,
+            ring.x1 - DEFAULT_WIDTH,
             unit.vss_y - LINE / 2,
-            arm + DEFAULT_WIDTH,
+            ring.x1,
             unit.vss_y + LINE / 2,
         ),
     );
-
-    // bias resistors, the upper against the p-side landing and the lower against the n-side landing,
-    // each with a Metal1 riser from its far end to the vss line; only their end heads drop to Metal4
-    let count = unit.bias_segments;
-    let reach = BIAS_HEAD + unit.bias_length;
-    for (side, bottom) in [(0, landings[1] - reach), (1, landings[0] + BIAS_HEAD)] {
-        let segments: Vec<_> = (0..count)
-            .map(|i| {
-                let x = dx + BIAS_X + (side * count + i) as i64 * BIAS_PITCH;
-                rppd::draw(cell, x, bottom, BIAS_W, unit.bias_length)
-            })
-            .collect();
-        for pair in 0..count - 1 {
-            let (left, right) = (&segments[pair], &segments[pair + 1]);
-            let (a, b) = if pair % 2 == 0 {
-                (left.low, right.low)
-            } else {
-                (left.high, right.high)
-            };
-            let y = a.center().y;
-            cell.rect(layers::METAL1, Rect::new(a.x0, y - 150, b.x1, y + 150));
-        }
-        let (top, low) = (segments[0].high, segments[count - 1].low);
-        let (near, far) = if side == 0 { (top, low) } else { (low, top) };
-        let y = unit.vss_y;
-        cell.rect(
-            layers::METAL1,
-            Rect::new(far.x0, far.y0.min(y), far.x1, far.y1.max(y)),
-        );
-        // a head alone is too small for the Metal2 and Metal3 of its via stack (M2.d, M3.d)
-        for (x, y) in [(near.center().x, near.center().y), (far.center().x, y)] {
-            via_stack(cell, 0, 3, Rect::centered(x, y, 500, 400));
-        }
-    }
 }
 
 #[cfg(test)]
@@ -579,35 +678,42 @@ mod tests {
         assert!(arrangement(2, 2, &[1, 2]).is_err());
     }
 
-    fn bank(bias_segments: usize, bias_length: Option<i64>) -> Result<Generated, ParamError> {
-        generate(&Spec {
+    fn spec(bias_segments: usize, bias_length: Option<i64>) -> Spec<'static> {
+        Spec {
             name: "bank",
             bits: vec!["b0", "b1"],
             lsb_units: 1,
             rows: 1,
+            dummies: Dummies::Ring,
             plate: 5000,
             switch: Finger::new(3500, 130).unwrap(),
             switch_units: 1,
+            switch_rows: 1,
             bias_segments,
             bias_length,
-        })
+        }
+    }
+
+    fn bank(bias_segments: usize, bias_length: Option<i64>) -> Result<Generated, ParamError> {
+        generate(&spec(bias_segments, bias_length))
+    }
+
+    fn named(g: &Generated, prefix: &str) -> usize {
+        g.subckt
+            .devices
+            .iter()
+            .filter(|d| d.name.starts_with(prefix))
+            .count()
     }
 
     #[test]
     fn bank_netlist_counts_units_dummies_and_bias() {
         let g = bank(3, None).unwrap();
         assert_eq!(g.subckt.ports, ["p", "n", "b0", "b1", "vss"]);
-        let named = |prefix: &str| {
-            g.subckt
-                .devices
-                .iter()
-                .filter(|d| d.name.starts_with(prefix))
-                .count()
-        };
         // 3 units in a 1 x 3 core, 12 dummy units around it, two plates each
-        assert_eq!(named("XCb0_"), 2);
-        assert_eq!(named("XCb1_"), 4);
-        assert_eq!(named("XCdummy_"), 24);
+        assert_eq!(named(&g, "XCb0_"), 2);
+        assert_eq!(named(&g, "XCb1_"), 4);
+        assert_eq!(named(&g, "XCdummy_"), 24);
         assert_eq!(g.subckt.count("rppd"), 3 * 2 * 3);
         let gates: Vec<&str> = g
             .subckt
@@ -626,6 +732,114 @@ mod tests {
         assert_eq!(plate.nodes, ["p", "n1_2"]);
     }
 
+    fn flat_labels(g: &Generated, layer: crate::tech::Layer) -> Vec<String> {
+        let flat = g.library.flatten(&g.top).unwrap();
+        flat.labels_on(layer).map(|l| l.text.clone()).collect()
+    }
+
+    #[test]
+    fn without_dummies_only_the_working_units_are_drawn() {
+        let mut bare = spec(1, Some(1920));
+        bare.dummies = Dummies::None;
+        bare.switch_units = 4;
+        let g = generate(&bare).unwrap();
+        assert_eq!(g.subckt.ports, ["p", "n", "b0", "b1", "vss"]);
+        assert!(g.subckt.devices.iter().all(|d| !d.name.contains("dummy")));
+        assert!(g
+            .subckt
+            .devices
+            .iter()
+            .all(|d| d.nodes.iter().any(|n| n != "vss")));
+        assert_eq!(g.subckt.count("cap_cmim"), 3 * 2);
+        assert_eq!((named(&g, "XCb0_"), named(&g, "XCb1_")), (2, 4));
+        assert_eq!(g.subckt.count("rppd"), 3 * 2);
+        assert_eq!(g.subckt.count("sg13_lv_nmos"), 3 * 4 * 2);
+        assert!(!flat_labels(&g, layers::TEXT).contains(&"dummy".to_string()));
+        let flat = g.library.flatten(&g.top).unwrap();
+        assert_eq!(flat.on(layers::MIM).len(), 6);
+
+        // the same array with its ring: 15 units, and two dummy fingers at each end of every switch
+        let ringed = generate(&Spec {
+            dummies: Dummies::Ring,
+            ..bare.clone()
+        })
+        .unwrap();
+        assert_eq!(named(&ringed, "XCdummy_"), 24);
+        assert_eq!(ringed.subckt.count("sg13_lv_nmos"), 3 * (4 + 2) * 2);
+        let size = |g: &Generated| {
+            let flat = g.library.flatten(&g.top).unwrap();
+            let boxes: Vec<Rect> = flat
+                .shapes
+                .values()
+                .flatten()
+                .filter_map(|p| p.bbox())
+                .collect();
+            boxes.iter().fold(boxes[0], |a, b| a.union(b))
+        };
+        let (small, large) = (size(&g), size(&ringed));
+        assert!(small.width() < large.width() && small.height() < large.height());
+    }
+
+    #[test]
+    fn end_dummies_take_one_unit_at_each_end_of_every_row() {
+        let mut ends = spec(1, None);
+        ends.dummies = Dummies::Ends;
+        ends.bits = vec!["band"];
+        ends.lsb_units = 2;
+        ends.rows = 2;
+        let g = generate(&ends).unwrap();
+        assert_eq!(named(&g, "XCband_"), 4);
+        assert_eq!(named(&g, "XCdummy_"), 2 * 2 * 2);
+        let flat = g.library.flatten(&g.top).unwrap();
+        let plates: Vec<Rect> = flat
+            .on(layers::MIM)
+            .iter()
+            .filter_map(|p| p.bbox())
+            .collect();
+        assert_eq!(plates.len(), 12);
+        let (left, right) = (
+            plates.iter().map(|p| p.x0).min().unwrap(),
+            plates.iter().map(|p| p.x1).max().unwrap(),
+        );
+        for label in flat.labels_on(layers::TEXT) {
+            if let Some(plate) = plates.iter().find(|p| p.contains(label.at)) {
+                let at_end = plate.x0 == left || plate.x1 == right;
+                assert_eq!(
+                    label.text == "dummy",
+                    at_end,
+                    "{} at {:?}",
+                    label.text,
+                    plate
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn switch_rows_share_the_units() {
+        let mut folded = spec(1, Some(1920));
+        folded.dummies = Dummies::None;
+        folded.switch_units = 4;
+        folded.switch_rows = 2;
+        let g = generate(&folded).unwrap();
+        assert_eq!(g.subckt.count("sg13_lv_nmos"), 3 * 4 * 2);
+        folded.switch_rows = 3;
+        assert_eq!(generate(&folded).unwrap_err().param, "switch_rows");
+        folded.switch_rows = 0;
+        assert_eq!(generate(&folded).unwrap_err().param, "switch_rows");
+    }
+
+    #[test]
+    fn dummy_names_are_read() {
+        for name in Dummies::NAMES {
+            assert!(Dummies::from_name(name).is_some(), "{}", name);
+        }
+        assert_eq!(Dummies::from_name("ring"), Some(Dummies::Ring));
+        assert_eq!(Dummies::from_name("none"), Some(Dummies::None));
+        assert_eq!(Dummies::from_name("Ring"), None);
+        assert_eq!(Dummies::from_name(""), None);
+    }
+
     #[test]
     fn even_meander_is_refused() {
         assert_eq!(bank(4, None).unwrap_err().param, "bias_segments");
@@ -638,15 +852,17 @@ mod tests {
             .iter()
             .filter_map(|p| p.bbox())
             .collect();
-        bodies.sort_by_key(|r| (r.x0, r.y0));
+        bodies.sort_by_key(|r| (r.y0, r.x0));
         bodies
     }
 
     #[test]
     fn bias_length_sets_every_segment_and_keeps_its_landing_end() {
         let full = bodies(&bank(1, None).unwrap());
-        let span = full[0].height();
-        assert!(full.iter().all(|b| b.height() == span));
+        let span = full[0].width();
+        assert!(full
+            .iter()
+            .all(|b| b.width() == span && b.height() == BIAS_W));
 
         let g = bank(1, Some(1920)).unwrap();
         assert_eq!(g.subckt.count("rppd"), 3 * 2);
@@ -658,14 +874,10 @@ mod tests {
             .all(|d| d.params.contains(&("l".into(), "1.92u".into()))));
         let short = bodies(&g);
         assert_eq!(short.len(), full.len());
-        // per unit the upper resistor comes first, against the p-side landing
-        for (i, (s, f)) in short.iter().zip(&full).enumerate() {
-            assert_eq!(s.height(), 1920);
-            if i % 2 == 0 {
-                assert_eq!(s.y1, f.y1, "{:?}", s);
-            } else {
-                assert_eq!(s.y0, f.y0, "{:?}", s);
-            }
+        // every resistor starts at its landing's end, on the same line as the full one
+        for (s, f) in short.iter().zip(&full) {
+            assert_eq!(s.width(), 1920);
+            assert_eq!((s.x0, s.y0), (f.x0, f.y0), "{:?}", s);
         }
 
         assert!(bank(1, Some(span)).is_ok());
@@ -673,5 +885,22 @@ mod tests {
             let err = bank(1, Some(length)).unwrap_err();
             assert_eq!(err.param, "bias_length_um", "{}: {}", length, err);
         }
+    }
+
+    #[test]
+    fn meander_segments_stack_towards_the_switch() {
+        let g = bank(3, Some(1920)).unwrap();
+        let all = bodies(&g);
+        let left = all.iter().map(|b| b.x0).min().unwrap();
+        let unit: Vec<&Rect> = all.iter().filter(|b| b.x0 == left).take(6).collect();
+        assert_eq!(unit.len(), 6);
+        assert!(unit.iter().all(|b| b.width() == 1920));
+        // three segments rise from the n landing, a switch ring apart from three that fall from the p landing
+        let steps: Vec<i64> = unit.windows(2).map(|w| w[1].y0 - w[0].y0).collect();
+        assert_eq!(steps[0], BIAS_PITCH);
+        assert_eq!(steps[1], BIAS_PITCH);
+        assert!(steps[2] > 2 * BIAS_CLEAR);
+        assert_eq!(steps[3], BIAS_PITCH);
+        assert_eq!(steps[4], BIAS_PITCH);
     }
 }
