@@ -157,17 +157,30 @@ fn envelope(rects: &[Vec<Rect>; 2]) -> Vec<Rect> {
 }
 
 fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
-    let r = Rect::new(a.x0.max(b.x0), a.y0.max(b.y0), a.x1.min(b.x1), a.y1.min(b.y1));
+    let r = Rect::new(
+        a.x0.max(b.x0),
+        a.y0.max(b.y0),
+        a.x1.min(b.x1),
+        a.y1.min(b.y1),
+    );
     (a.overlaps(b) && r.area() > 0).then_some(r)
 }
 
 /// Where `under` crosses `over`, `under` runs on TopMetal1 alone and `over` on TopMetal2 alone,
 /// each kept its metal's space from the other. Returns the number of crossings found.
 pub fn cross(over: &mut Drawn, under: &mut Drawn) -> usize {
+    cross_within(over, under, None)
+}
+
+/// As `cross`, for the crossings that overlap `region` only; elsewhere the two lines may join.
+pub fn cross_within(over: &mut Drawn, under: &mut Drawn, region: Option<Rect>) -> usize {
     let mut windows: Vec<Rect> = Vec::new();
     for a in envelope(&over.topmetal2) {
         for b in envelope(&under.topmetal2) {
             if let Some(i) = intersection(&a, &b) {
+                if region.is_some_and(|r| !r.overlaps(&i)) {
+                    continue;
+                }
                 // the four squares of one crossing lie a conductor gap apart
                 match windows
                     .iter_mut()
@@ -218,6 +231,57 @@ pub fn topvia2_array(cell: &mut Cell, region: Rect) -> usize {
 }
 
 impl Drawn {
+    /// A single straight conductor on net `net`, for a bar that joins lines.
+    pub fn bar(net: &str, r: Rect, stacked: bool) -> Drawn {
+        Drawn {
+            nets: [net.to_string(), net.to_string()],
+            topmetal2: [vec![r], Vec::new()],
+            topmetal1: [if stacked { vec![r] } else { Vec::new() }, Vec::new()],
+            length: r.width().max(r.height()),
+            conductor_lengths: [r.width().max(r.height()), 0],
+        }
+    }
+
+    /// Keeps conductor `c` on both metals inside `keep` only.
+    pub fn clip(&mut self, c: usize, keep: &Rect) {
+        for rects in [&mut self.topmetal2[c], &mut self.topmetal1[c]] {
+            *rects = rects.iter().filter_map(|r| intersection(r, keep)).collect();
+        }
+    }
+
+    /// Lengthens conductor `c` by `r` on every metal it is drawn on.
+    pub fn extend(&mut self, c: usize, r: Rect) {
+        let stacked = !self.topmetal1[c].is_empty();
+        self.topmetal2[c].push(r);
+        if stacked {
+            self.topmetal1[c].push(r);
+        }
+    }
+
+    /// The line reflected by `transform`, its nets renamed by `rename`; the conductors keep their
+    /// order, so a reflected line has its left conductor on the right.
+    pub fn mapped(
+        &self,
+        transform: &crate::geometry::Transform,
+        rename: impl Fn(&str) -> String,
+    ) -> Drawn {
+        let map = |rects: &[Vec<Rect>; 2]| {
+            [0, 1].map(|c| {
+                rects[c]
+                    .iter()
+                    .map(|r| transform.apply_rect(r))
+                    .collect::<Vec<_>>()
+            })
+        };
+        Drawn {
+            nets: [rename(&self.nets[0]), rename(&self.nets[1])],
+            topmetal2: map(&self.topmetal2),
+            topmetal1: map(&self.topmetal1),
+            length: self.length,
+            conductor_lengths: self.conductor_lengths,
+        }
+    }
+
     /// Draws both metals and joins them with TopVia2 wherever a conductor has both.
     pub fn paint(&self, cell: &mut Cell) -> usize {
         let mut vias = 0;
@@ -289,7 +353,10 @@ mod tests {
         );
         let right = offset_path(&p, -1000).unwrap();
         assert_eq!(right[1], Point::new(-1000, -11_000));
-        assert_eq!(path_length(&left) + path_length(&right), 2 * path_length(&p));
+        assert_eq!(
+            path_length(&left) + path_length(&right),
+            2 * path_length(&p)
+        );
     }
 
     #[test]
@@ -353,5 +420,31 @@ mod tests {
             .filter_map(|(_, s)| s.bbox())
             .collect();
         assert!(vias.iter().all(|v| !v.overlaps(&crossing)));
+    }
+    #[test]
+    fn a_crossing_outside_the_region_is_left_joined() {
+        let mut over = line(&[(0, 20_000), (0, -20_000)], true).draw().unwrap();
+        let mut under = line(&[(-20_000, 0), (20_000, 0)], true).draw().unwrap();
+        let away = Rect::new(30_000, 30_000, 40_000, 40_000);
+        assert_eq!(cross_within(&mut over, &mut under, Some(away)), 0);
+        assert_eq!(under.topmetal2[0].len(), 1);
+        let here = Rect::new(-7000, -7000, 7000, 7000);
+        assert_eq!(cross_within(&mut over, &mut under, Some(here)), 1);
+    }
+
+    #[test]
+    fn clipped_extended_and_reflected_conductors() {
+        let mut d = line(&[(0, 0), (0, -20_000)], true).draw().unwrap();
+        d.clip(1, &Rect::new(-10_000, -10_000, 10_000, 10_000));
+        assert_eq!(d.topmetal2[1][0].y0, -10_000);
+        assert_eq!(d.topmetal1[1][0].y0, -10_000);
+        d.extend(0, Rect::new(0, -30_000, 5500, -20_000));
+        assert_eq!((d.topmetal2[0].len(), d.topmetal1[0].len()), (2, 2));
+        let mirror = crate::geometry::Transform::new(0, 0, crate::geometry::Rotation::R180, true);
+        let m = d.mapped(&mirror, |n| format!("{}2", n));
+        assert_eq!(m.nets, ["a2".to_string(), "b2".to_string()]);
+        assert_eq!(m.topmetal2[1][0], Rect::new(1050, -10_000, 6550, 2750));
+        let bar = Drawn::bar("x1", Rect::new(0, 0, 5500, 15_600), false);
+        assert!(bar.topmetal1[0].is_empty() && bar.length == 15_600);
     }
 }
