@@ -170,5 +170,60 @@ The table below lists the failing cases found in the first release plan before d
      - high
      - Open. The floorplan must bring the loops' pairs to the quads, for example a hub in which only the quads and switches sit and all pairs converge, with the arrays under the pairs, or a bus drawn as wide overlapping straps, or the loops must be resized so that Lo with the bus stays near 81 pH, which inner loops already at their least diameter cannot give by themselves. A change of loop count or topology is an architecture change and is reviewed first. The schematic carries only the drawn pairs until the bus is drawn.
      - The feed study (bus and feeds, bands bench at tt on every state). The block layout and its own extraction are not built yet.
+   * - T1
+     - The chosen hub's figures leave out the lines' capacitance when the feeds are taken off. With the lines' 13.0 fF per core the high band's highest point keeps 1.9 % at tt, the feeds take 0.47 % of it, which leaves 1.4 % (not the 2.6 % stated), and fast_cold has taken another 1.7 % in every schematic run, so that edge would sit near 35.9 GHz and fail its row.
+     - high
+     - The candidate study now adds every term it prices (lines' and feeds' capacitance, feeds' inductance, the junction ring) before it chooses the scaling, and prints every edge at tt, slow_hot and fast_cold with the schematic's corner shifts. A floorplan that leaves less than 1.5 % at any corner is not drawn.
+     - ``python3 scripts/tank_candidates.py`` with its tests in ``make check-vco-post``; the benches on a resized schematic are not run for any hub yet.
+   * - T2
+     - The design targets need about 3.2 % of room at the high band's highest point and 3.0 % at the mid band's lowest at tt, because fast_cold takes 1.7 % and 1.6 % from them on the schematic. The chosen hub gives about 1.9 % at each with the lines' capacitance, and both binding edges are odd-mode edges that share one ratio, so no scaling reaches both targets at fast_cold.
+     - medium
+     - Open. More room must come from less odd-mode inductance or less fixed capacitance before a hub is drawn: shorter lines (the arrays inside the ring), a junction with a close return (T3), or fewer fixed femtofarads per collector.
+     - The candidate study at three corners. Not met by any candidate drawn so far.
+   * - T3
+     - In the odd mode the current of the ap loops runs down the x1 junction to the bp loops, across core B, up the x2 junction and across core A. That ring has no close return, and as a partial-inductance estimate of two 30 µm bars a quad width apart it adds about 12 pH to Lo, against the 4 pH that the study priced, which costs about 0.8 % of room and fails the high band's highest point at fast_cold.
+     - high
+     - Open. The ring must be collapsed or priced. Candidates: cores A and B interleaved so that outp lies beside bp and outn beside bn and their crossing currents run side by side in opposite directions, or each quadrant landing one ap loop and one bp loop together so that their x1 ends meet at once. The ring is to be priced by a partial-inductance sum over the drawn conductors before drawing.
+     - Not built yet.
+   * - T4
+     - The feeds' own capacitance is left out. About 68 µm of feed per collector at 0.18 fF/µm adds about 6 fF per core, which after rescaling takes about 0.55 % from the high band's highest point and fails it at fast_cold even without the feeds' inductance.
+     - high
+     - The candidate study adds the feeds' capacitance to the wiring before it chooses the scaling.
+     - ``python3 scripts/tank_candidates.py``.
+   * - T5
+     - The feeds of a differential array start at outp on the west and outn on the east of a quad, about 20 µm apart, so a feed is a U whose loop is about as wide as the quad, about 1.7 times the inductance of the 7.1 µm pair it was priced as. The high band's cost rises from 0.47 % to about 0.8 %.
+     - medium
+     - The candidate study prices a feed of a differential array at the spacing of its quad's collector straps. The block layout must bring outp and outn together before a feed leaves them, or draw the array across the quad's width.
+     - ``python3 scripts/tank_candidates.py``; the feed study on the drawn floorplan is not built yet.
+   * - T6
+     - The outer loops' vdd ends meet across the core, a run of about 40 µm to 60 µm that carries both cores' current in the even mode, so it adds twice its inductance to Le, about 30 pH to 45 pH, and lowers the low band by 5 % to 8 %. The even-mode swing of x1, about 0.67 of the collector's, also puts the x1 conductors' capacitance on the low band.
+     - low
+     - The candidate study adds the vdd run to the even mode. The low band's edges keep at least 8 % of room with it at tt, so no row fails. The vdd run is to be drawn beside the conductors that carry its return.
+     - ``python3 scripts/tank_candidates.py``.
+   * - T7
+     - The worst band change, 0.857 ns at slow_hot, is 5 % under the 0.9 ns target. Scaling the bank and varactor up by 1.38 without their bias resistors and drivers would lengthen any RC-limited part of the settling by the same factor, and more than 13 % of the settling being RC-limited loses the target.
+     - medium
+     - The bias resistors are scaled with the arrays they hold, and the bandswitch bench is run at slow_hot on every resized schematic before a size is taken.
+     - The bandswitch bench at slow_hot on the resized schematic. Not run for any hub yet.
+   * - T8
+     - At each crossing about 13 µm of two lines runs on one metal, at 0.55 pH/µm or more instead of 0.38 pH/µm, about 2 pH on Lo, and the stacked hub's junction was priced at 4 pH against the TopMetal2 hub's 5 pH although the junction bar is TopMetal2 in both. Together about 0.3 % of room.
+     - low
+     - The candidate study prices a crossing at the single metal's value and keeps one junction price for both hubs.
+     - ``python3 scripts/tank_candidates.py``.
+   * - T9
+     - The hub whose pairs land on the quads from above has longer lines than the junction hub but nearly the same Lo, which looks like a missing junction term.
+     - low
+     - None to the figure: that candidate's pairs land on the quads' straps, so it has no junction by construction. The document now says which candidates carry a junction.
+     - ``python3 scripts/tank_candidates.py``.
+   * - T10
+     - The fallback of three loops per inner segment is said to bring twice the lines' capacitance, but its 21.7 fF against 13.0 fF is 1.67 times, and it is priced on TopMetal2 while the chosen hub is priced stacked.
+     - low
+     - The document gives the ratio and the metal of each candidate.
+     - ``python3 scripts/tank_candidates.py``.
+   * - T11
+     - Drawn to scale, the chosen hub's lines are longer than planned and its arrays have no room. With the keep-out of 1 µm, a 4 µm channel and the quads 1 µm apart, the north loop's line runs 73 µm and the column loop's 48 µm (against 59 µm and 45 µm), and between the lines, which are stacked and so allow no TopMetal1 under them, the largest free areas are two bays of 34.8 µm × 15.4 µm north and south, while one core's bank alone is 35.3 µm × 30.6 µm.
+     - high
+     - The chosen hub is not drawn. Arrays can lie only under TopMetal2-only lines, which costs the stacking's gain, or inside a ring whose loops land on a larger core. The next floorplan is weighed with the arrays inside it, to scale, before it is reviewed.
+     - The geometry in ``src/blocks/lines.rs`` and the hub coordinates in the vco document. Not built as a cell.
 
-Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, rows V1 to V4 from sizing the VCO schematic against its benches, and rows L1 to L5 from the review of the block layout and its extraction, with F1 and F2 added while the tank floorplan was drawn. Row L3 is covered with the VCO's own extraction, of which only the tank cell's part exists. The failing cases of V1 to V3 and L4 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops and the tank cell included), ``make check-inductor``, ``make check-coupling``, ``make check-capacitors``, ``amitilekit floorplan`` with its wire table, the feed study, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, rows V1 to V4 from sizing the VCO schematic against its benches, and rows L1 to L5 from the review of the block layout and its extraction, with F1 and F2 added while the tank floorplan was drawn. Rows T1 to T10 came from the review of the floorplan that was to bring the tank to the quads, given only the specification table, the pending list and the document's section on that floorplan, and row T11 from drawing it to scale. Row L3 is covered with the VCO's own extraction, of which only the tank cell's part exists. The failing cases of V1 to V3 and L4 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops and the tank cell included), ``make check-inductor``, ``make check-coupling``, ``make check-capacitors``, ``amitilekit floorplan`` with its wire table, the feed study, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

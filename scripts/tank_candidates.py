@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Hand figures of the tank floorplans weighed before the hub was drawn: the wiring of every loop,
-the odd and even inductance of each core and the six band edges at tt."""
+the odd and even inductance of each core with the junction ring and the vdd run, and the six band
+edges at tt, slow_hot and fast_cold with the lines' and feeds' capacitance and the feeds' inductance."""
 import argparse
 import math
 import sys
@@ -24,6 +25,15 @@ EDGES = {
     ("high", "fmax"): (37.462, 0, "hi"),
 }
 TARGETS = {"low": 19.0, "mid": 28.0, "high": 36.0}
+# the same edges at the other corners (same runs); a candidate's room at a corner is its room at tt
+# moved by as much as the schematic's room moved
+CORNER_EDGES = {
+    "slow_hot": {("low", "fmin"): 17.49, ("low", "fmax"): 21.11, ("mid", "fmin"): 26.20,
+                 ("mid", "fmax"): 30.05, ("high", "fmin"): 31.10, ("high", "fmax"): 37.54},
+    "fast_cold": {("low", "fmin"): 17.39, ("low", "fmax"): 20.08, ("mid", "fmin"): 27.32,
+                  ("mid", "fmax"): 30.65, ("high", "fmin"): 31.44, ("high", "fmax"): 36.81},
+}
+TARGET_ROOM = 1.5
 # differential capacitance per core in fF, make vco-units of 2026-12-22; the fixed part is the mode
 # switches, the npn13G2 estimate, the loops and the bench load of the hand check in doc/vco.rst
 UNITS = {"bank_off": 8.6, "bank_on": 29.9, "mode_off": 35.2, "mode_on": 94.4, "var_hi": 32.8, "var_lo": 74.2}
@@ -40,6 +50,25 @@ STACKED_FF_PER_UM = 0.25
 
 # a conductor of TopMetal2 over TopMetal1, joined by TopVia2, taken as one bar as tall as the stack
 STACK_UM = 3.0 + 2.8 + 2.0
+MU0 = 4e-7 * math.pi
+# feeds are 5 um conductors; a differential array's pair leaves its quad's two collector straps, which
+# lie 13.9 um apart, and a feed between two straps on one side runs at 7.1 um
+FEED_WIDTH_UM = 5.0
+FEED_FF_PER_UM = 0.18
+
+
+def ring_inductance(a_um, b_um, width_um, thickness_um):
+    """a rectangular loop of sides a and b along the conductors' centres (Grover, a round wire of the
+    radius 0.2235 (w + t) that has the bar's self-inductance), without internal inductance"""
+    a, b = a_um * UM, b_um * UM
+    if a <= 0 or b <= 0:
+        raise CheckError(f"a ring of {a_um} um by {b_um} um")
+    r = 0.2235 * (width_um + thickness_um) * UM
+    if min(a, b) <= 2 * r:
+        raise CheckError(f"a ring of {a_um} um by {b_um} um is no wider than its conductors")
+    d = math.hypot(a, b)
+    return MU0 / math.pi * (a * math.log(2 * a / r) + b * math.log(2 * b / r) + 2 * d
+                            - a * math.asinh(a / b) - b * math.asinh(b / a) - 2 * (a + b))
 
 
 def line(length, width, pitch, stacked):
@@ -69,8 +98,16 @@ def modes(candidate):
         raise CheckError(f"{candidate['name']}: a negative wire length")
     segment = 1 / sum(1 / value for value in inner)
     lo = 2 * segment
+    if "ring" in candidate:
+        # the ring carries one core's current around both cores, so each core sees half of it
+        lo += ring_inductance(*candidate["ring"], 5.5, STACK_UM if stacked else 3.0) / 2
     outer = loop(OUTER, lead, candidate["outer"], 4.1) + candidate.get("outer_bus_ph", 0.0) * 1e-12
-    return lo, lo + 4 * outer
+    le = lo + 4 * outer
+    if "vdd_run" in candidate:
+        # the run carries both cores' current in the even mode; half of a pair with its return
+        length, spacing = candidate["vdd_run"]
+        le += 2 * line(length * UM, 5.5 * UM, spacing * UM, False) / 2
+    return lo, le
 
 
 def parts(band, code, tune):
@@ -86,7 +123,22 @@ def line_capacitance(candidate):
     return per_um * sum(candidate["inner"]) / 2
 
 
-def edges(lo, le, tuning, mode, wiring=0.0):
+def feed_load(feeds, bank, var, modecap, frequency):
+    """the capacitance per core in fF that the feeds' inductance adds: a feed of loop inductance L to a
+    group of capacitance C makes it look omega^2 L C^2 larger"""
+    groups = {"bank": bank, "varactor": var, "mode": modecap}
+    omega = 2 * math.pi * frequency * 1e9
+    added = 0.0
+    for group, length, spacing in feeds:
+        if group not in groups:
+            raise CheckError(f"a feed to {group}, which is no group")
+        inductance = line(length * UM, FEED_WIDTH_UM * UM, spacing * UM, False)
+        c = groups[group] * 1e-15
+        added += omega**2 * inductance * c * c * 1e15
+    return added
+
+
+def edges(lo, le, tuning, mode, wiring=0.0, feeds=()):
     """each edge at tt as {(band, end): (GHz, room in %)}. The capacitance each edge needs at the
     schematic's inductance is split into the fixed part, the scaled bank and varactor, the scaled
     mode capacitor and what the units do not account for, which stays; in the even mode that rest is
@@ -103,53 +155,122 @@ def edges(lo, le, tuning, mode, wiring=0.0):
         if scaled <= 0:
             raise CheckError(f"no capacitance left at the {band} {end}")
         new = frequency * math.sqrt(l0 * need / (l1 * scaled))
+        for _ in range(3):
+            # in the even mode the mode capacitor's nets swing together and its feed carries no current
+            load = feed_load(feeds, tuning * bank, tuning * var, 0.0 if band == "low" else mode * modecap, new)
+            new = frequency * math.sqrt(l0 * need / (l1 * (scaled + load)))
         target = TARGETS[band]
         room = 100 * ((target - new) if end == "fmin" else (new - target)) / new
         found[band, end] = (new, room)
     return found
 
 
-def best_scaling(lo, le, wiring=0.0):
+def corners(found):
+    """the edges at tt moved to each corner by the schematic's shift of room, {corner: {edge: room}}"""
+    rooms = {"tt": {key: room for key, (_, room) in found.items()}}
+    for corner, table in CORNER_EDGES.items():
+        rooms[corner] = {}
+        for key, (frequency, room) in found.items():
+            band, end = key
+            target = TARGETS[band]
+            def room_of(f):
+                return 100 * ((target - f) if end == "fmin" else (f - target)) / f
+            rooms[corner][key] = room + room_of(table[key]) - room_of(EDGES[key][0])
+    return rooms
+
+
+def least_room(rooms):
+    """the least room of any edge at any corner, with its corner and edge"""
+    return min((room, corner, key) for corner, table in rooms.items() for key, room in table.items())
+
+
+def best_scaling(lo, le, wiring=0.0, feeds=(), every_corner=False):
     """the scaling of bank and varactor and of the mode capacitor that leaves the most room at the
-    worst edge, and those edges"""
+    worst edge (at tt, or at the worst corner), and those edges at tt"""
     best = None
     for tuning in SCALES:
         for mode in SCALES:
-            found = edges(lo, le, tuning, mode, wiring)
-            least = min(room for _, room in found.values())
+            found = edges(lo, le, tuning, mode, wiring, feeds)
+            if every_corner:
+                least = least_room(corners(found))[0]
+            else:
+                least = min(room for _, room in found.values())
             if best is None or least > best[0]:
                 best = (least, tuning, mode, found)
     return best
 
 
+def feed_capacitance(feeds):
+    """the feeds' own differential capacitance per core in fF: each feed has a conductor on each of
+    two collectors, and a differential array's two feeds go to both cores' arrays alike"""
+    return FEED_FF_PER_UM * sum(length for _, length, _ in feeds) / 2
+
+
+# feeds per core as (group, length in um, spacing in um); the mode capacitor's two halves are one group
+HUB_FEEDS = [("bank", 15.0, 13.9), ("varactor", 25.0, 13.9), ("mode", 8.0, 7.1)]
+# the odd-mode ring of a hub: the x1 and x2 junctions 29.2 um apart and the two quads' centres 20 um
+# apart; pairs landing on the quads from above leave the x1 ends at each quad's own level
+HUB_RING = (29.2, 20.0)
+# cores A and B interleaved by rows of one npn13G2 pair each, 6.2 um apart, so that the crossing
+# currents of the two cores run side by side; one ring of a row pair, an upper figure for several in
+# parallel. The arrays of the two cores lie side by side too, so their feeds leave straps 7.1 um apart
+INTERLEAVED_RING = (13.9, 6.2)
+INTERLEAVED_FEEDS = [("bank", 15.0, 7.1), ("varactor", 25.0, 7.1), ("mode", 8.0, 7.1)]
+# the outer loops' vdd ends meet across the quads, 30 um, with the quads' crossing current 10 um away
+HUB_VDD_RUN = (30.0, 10.0)
+
 CANDIDATES = [
     {"name": "first floorplan with its bus continued as pairs", "keep_out": 5.0,
-     "inner": [102.2, 97.54], "outer": 48.55},
+     "inner": [102.2, 97.54], "outer": 48.55, "feeds": []},
     {"name": "hub, pairs landing on the quads from above", "keep_out": 1.0,
-     "inner": [65.6, 58.4], "outer": 28.3},
+     "inner": [65.6, 58.4], "outer": 28.3, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS},
     {"name": "hub, lines to a junction at the quads", "keep_out": 1.0,
-     "inner": [59.0, 45.0], "outer": 20.0, "bus_ph": 5.0},
-    {"name": "hub, the same lines stacked on TopMetal2 and TopMetal1 (chosen)", "keep_out": 1.0,
-     "inner": [59.0, 45.0], "outer": 20.0, "bus_ph": 4.0, "stacked": True},
+     "inner": [59.0, 45.0], "outer": 20.0, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS},
+    {"name": "hub, the same lines stacked on TopMetal2 and TopMetal1", "keep_out": 1.0,
+     "inner": [59.0, 45.0], "outer": 20.0, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS,
+     "stacked": True},
+    {"name": "stacked hub as drawn to scale", "keep_out": 1.0,
+     "inner": [73.2, 48.1], "outer": 28.8, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS,
+     "stacked": True},
     {"name": "three loops per inner segment", "keep_out": 1.0,
-     "inner": [108.0, 77.0, 56.0], "outer": 17.0},
+     "inner": [108.0, 77.0, 56.0], "outer": 17.0, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN,
+     "feeds": HUB_FEEDS},
+    {"name": "stacked hub as drawn, cores interleaved by rows", "keep_out": 1.0,
+     "inner": [73.2, 48.1], "outer": 28.8, "ring": INTERLEAVED_RING, "vdd_run": HUB_VDD_RUN,
+     "feeds": INTERLEAVED_FEEDS, "stacked": True},
+    {"name": "cores interleaved, TopMetal2 lines of 40 um and 30 um over the arrays", "keep_out": 1.0,
+     "inner": [40.0, 30.0], "outer": 28.8, "ring": INTERLEAVED_RING, "vdd_run": HUB_VDD_RUN,
+     "feeds": INTERLEAVED_FEEDS},
 ]
+
+
+def report(candidate):
+    lo, le = modes(candidate)
+    feeds = candidate["feeds"]
+    wiring = line_capacitance(candidate) + feed_capacitance(feeds)
+    least, tuning, mode, found = best_scaling(lo, le, wiring, feeds, every_corner=True)
+    rooms = corners(found)
+    worst, corner, (band, end) = least_room(rooms)
+    lines = [f"{candidate['name']}: Lo {lo * 1e12:.1f} pH, Le {le * 1e12:.1f} pH, wiring {wiring:.1f} fF "
+             f"per core, bank and varactor x{tuning:.2f}, mode capacitor x{mode:.2f}"]
+    for key, (frequency, _) in found.items():
+        lines.append(f"  {key[0]} {key[1]} {frequency:.2f} GHz at tt, room "
+                     + ", ".join(f"{c} {rooms[c][key]:.1f} %" for c in rooms))
+    verdict = "meets" if worst >= TARGET_ROOM else "misses"
+    lines.append(f"  least room {worst:.1f} % ({band} {end} at {corner}), {verdict} the {TARGET_ROOM} % target")
+    bare, _, _, bare_found = best_scaling(lo, le, every_corner=True)
+    bare_worst, bare_corner, bare_key = least_room(corners(bare_found))
+    lines.append(f"  without the wiring's capacitance and the feeds, as the schematic is judged: least room "
+                 f"{bare_worst:.1f} % ({bare_key[0]} {bare_key[1]} at {bare_corner})")
+    return "\n".join(lines), worst
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     for candidate in CANDIDATES:
-        lo, le = modes(candidate)
-        least, tuning, mode, found = best_scaling(lo, le)
-        print(f"{candidate['name']}: Lo {lo * 1e12:.1f} pH, Le {le * 1e12:.1f} pH, "
-              f"bank and varactor x{tuning:.2f}, mode capacitor x{mode:.2f}, least room {least:.1f} %")
-        for (band, end), (frequency, room) in found.items():
-            print(f"  {band} {end} {frequency:.2f} GHz, room {room:.1f} %")
-        wiring = line_capacitance(candidate)
-        print(f"  the wiring's own capacitance, {wiring:.1f} fF per core, takes the least room "
-              f"at these sizes to {min(r for _, r in edges(lo, le, tuning, mode, wiring).values()):.1f} %, "
-              f"and to {best_scaling(lo, le, wiring)[0]:.1f} % when the scaling is chosen with it")
+        text, _ = report(candidate)
+        print(text)
     return 0
 
 
