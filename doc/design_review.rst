@@ -174,22 +174,22 @@ The table below lists the failing cases found in the first release plan before d
      - The chosen hub's figures leave out the lines' capacitance when the feeds are taken off. With the lines' 13.0 fF per core the high band's highest point keeps 1.9 % at tt, the feeds take 0.47 % of it, which leaves 1.4 % (not the 2.6 % stated), and fast_cold has taken another 1.7 % in every schematic run, so that edge would sit near 35.9 GHz and fail its row.
      - high
      - The candidate study now adds every term it prices (lines' and feeds' capacitance, feeds' inductance, the junction ring) before it chooses the scaling, and prints every edge at tt, slow_hot and fast_cold with the schematic's corner shifts. A floorplan that leaves less than 1.5 % at any corner is not drawn.
-     - ``python3 scripts/tank_candidates.py`` with its tests in ``make check-vco-post``; the benches on a resized schematic are not run for any hub yet.
+     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) with its tests in ``make check-vco-post``. No candidate leaves 1.5 % at fast_cold with every term. The benches on a resized schematic are not run for any hub.
    * - T2
      - The design targets need about 3.2 % of room at the high band's highest point and 3.0 % at the mid band's lowest at tt, because fast_cold takes 1.7 % and 1.6 % from them on the schematic. The chosen hub gives about 1.9 % at each with the lines' capacitance, and both binding edges are odd-mode edges that share one ratio, so no scaling reaches both targets at fast_cold.
      - medium
      - Open. More room must come from less odd-mode inductance or less fixed capacitance before a hub is drawn: shorter lines (the arrays inside the ring), a junction with a close return (T3), or fewer fixed femtofarads per collector.
-     - The candidate study at three corners. Not met by any candidate drawn so far.
+     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) at three corners. Not met by any candidate weighed so far.
    * - T3
      - In the odd mode the current of the ap loops runs down the x1 junction to the bp loops, across core B, up the x2 junction and across core A. That ring has no close return, and as a partial-inductance estimate of two 30 µm bars a quad width apart it adds about 12 pH to Lo, against the 4 pH that the study priced, which costs about 0.8 % of room and fails the high band's highest point at fast_cold.
      - high
-     - Open. The ring must be collapsed or priced. Candidates: cores A and B interleaved so that outp lies beside bp and outn beside bn and their crossing currents run side by side in opposite directions, or each quadrant landing one ap loop and one bp loop together so that their x1 ends meet at once. The ring is to be priced by a partial-inductance sum over the drawn conductors before drawing.
-     - Not built yet.
+     - Open. The study now prices the ring as a rectangular loop along its conductors, 34.7 pH around quads 20 µm apart and junctions 29.2 µm apart, 17.4 pH on Lo. Interleaving the rows of cores A and B, so that outp lies beside bp and outn beside bn and their crossing currents run side by side in opposite directions, brings one row pair's ring to 6.0 pH. The next floorplan takes that change, and its ring is to be priced by a partial-inductance sum over the drawn conductors before it is drawn.
+     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23). The partial-inductance sum is not built yet.
    * - T4
      - The feeds' own capacitance is left out. About 68 µm of feed per collector at 0.18 fF/µm adds about 6 fF per core, which after rescaling takes about 0.55 % from the high band's highest point and fails it at fast_cold even without the feeds' inductance.
      - high
      - The candidate study adds the feeds' capacitance to the wiring before it chooses the scaling.
-     - ``python3 scripts/tank_candidates.py``.
+     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23).
    * - T5
      - The feeds of a differential array start at outp on the west and outn on the east of a quad, about 20 µm apart, so a feed is a U whose loop is about as wide as the quad, about 1.7 times the inductance of the 7.1 µm pair it was priced as. The high band's cost rises from 0.47 % to about 0.8 %.
      - medium
@@ -198,7 +198,7 @@ The table below lists the failing cases found in the first release plan before d
    * - T6
      - The outer loops' vdd ends meet across the core, a run of about 40 µm to 60 µm that carries both cores' current in the even mode, so it adds twice its inductance to Le, about 30 pH to 45 pH, and lowers the low band by 5 % to 8 %. The even-mode swing of x1, about 0.67 of the collector's, also puts the x1 conductors' capacitance on the low band.
      - low
-     - The candidate study adds the vdd run to the even mode. The low band's edges keep at least 8 % of room with it at tt, so no row fails. The vdd run is to be drawn beside the conductors that carry its return.
+     - The candidate study adds the vdd run to the even mode as half of a 30 µm pair with its return 10 µm away. The low band's edges keep at least 4.7 % of room with it at fast_cold in every hub, so no row fails. The vdd run is to be drawn beside the conductors that carry its return.
      - ``python3 scripts/tank_candidates.py``.
    * - T7
      - The worst band change, 0.857 ns at slow_hot, is 5 % under the 0.9 ns target. Scaling the bank and varactor up by 1.38 without their bias resistors and drivers would lengthen any RC-limited part of the settling by the same factor, and more than 13 % of the settling being RC-limited loses the target.
@@ -213,7 +213,7 @@ The table below lists the failing cases found in the first release plan before d
    * - T9
      - The hub whose pairs land on the quads from above has longer lines than the junction hub but nearly the same Lo, which looks like a missing junction term.
      - low
-     - None to the figure: that candidate's pairs land on the quads' straps, so it has no junction by construction. The document now says which candidates carry a junction.
+     - The ring of T3 applies to that candidate as well, because its ap pairs end at core A's level and its bp pairs at core B's, and x1 must still join them across both quads. The study now prices the same ring for every hub, which puts that candidate lower still.
      - ``python3 scripts/tank_candidates.py``.
    * - T10
      - The fallback of three loops per inner segment is said to bring twice the lines' capacitance, but its 21.7 fF against 13.0 fF is 1.67 times, and it is priced on TopMetal2 while the chosen hub is priced stacked.

@@ -109,96 +109,86 @@ The first cut of the plan (six loops, L1 near 40 pH at w = 2 µm, 8 mA, Nx = 4 d
 Tank floorplan with every conductor drawn
 -----------------------------------------
 
-The first floorplan ended each loop's pair on the edge of a 90 µm × 120 µm core box that also held the banks, the mode switches and the tail capacitor, and left a bus of 77 µm to 82 µm between each pair's end and its quad. Priced as the pairs continued, that bus lowers every band by 18 % to 20 % and fails the three highest-point rows (design review F2). The floorplan below replaces it. Every conductor that carries tank current runs as its own loop's line from the loop's lead to a junction beside the quads, so that the loop's instance parameters carry it, and only the junction itself, a few micrometres of metal, is left to the study deck.
+The first floorplan ended each loop's pair on the edge of a 90 µm × 120 µm core box that also held the banks, the mode switches and the tail capacitor, and left a bus of 77 µm to 82 µm between each pair's end and its quad. Priced as the pairs continued, that bus lowers every band by 18 % to 20 % and fails the three highest-point rows (design review F2). A floorplan that brings the pairs to the quads was weighed, reviewed and drawn to scale, and it does not leave the room that the design targets need. It is not drawn as a cell, and the tank cell is still the first floorplan's.
 
-The figures of this section are hand figures from ``python3 scripts/tank_candidates.py``, run on 2026-12-23. The band edges at tt come from the schematic's edges at tt (the run of 2026-12-22 in Results on the schematic). For each edge the capacitance that the edge needs at the schematic's inductance is split into the fixed part (mode switches, npn13G2 estimate, loops and bench load, 62.6 fF per core), the bank and varactor, the mode capacitor (in the even mode, the part that the units do not account for, taken as its in-phase load) and a rest that stays, and the new edge follows from the new inductance with the bank and varactor scaled by one factor and the mode capacitor by another, both chosen to leave the most room at the worst edge. The mode capacitor keeps its on to off ratio. The wiring's own capacitance is left out of those edges, as the schematic leaves it out, and is priced separately at 0.18 fF per µm of collector conductor for a TopMetal2 line (to the substrate by the loop model's expression and to the other conductor, a virtual ground in the odd mode) and 0.25 fF per µm for a stacked line.
+Hub weighed first
+   The ten loops keep their sizes and their places around the centre, with the keep-out of every loop cut from 5 µm to 1 µm, which drc and lvs accept down to 5 nm (kit notes, short inductor2 marker), so an inner loop cell is 47.9 µm square and every lead 2 µm long. The core holds only the two quads, core A above core B, each turned so that its collector straps face west (outp, bp) and east (outn, bn), and the four mode switches. A junction west of the quads joins outp, bp and x1, and one east of them outn, bn and x2, and every loop's line (a pair of conductors 5.5 µm wide at a pitch of 7.6 µm, each on TopMetal2 over TopMetal1 joined by TopVia2) runs from its lead into its junction. The bank and varactor of each core were to sit beside its quad and the tail capacitor outside the ring.
 
-Chosen floorplan
-   The ten loops keep their sizes and their places around the centre: two inner loops north of the core and two south with an 8 µm channel between each pair for the controls and the tail line, and an inner, an outer and an inner loop in each side column. The keep-out of every loop is cut from 5 µm to 1 µm, which drc and lvs accept down to 5 nm (kit notes, short inductor2 marker), so an inner loop cell is 47.9 µm square and every lead 2 µm long. The core holds only the two quads, core A above core B, each turned so that its collector straps face west (outp, bp) and east (outn, bn), and the four mode switches. A junction west of the quads joins outp, bp and x1, and one east of them outn, bn and x2. Every loop's line runs from its lead into its junction: the side-column inner loops straight in, after they cross under the north or south loop's line (about 45 µm), the outer loops straight in (about 20 µm), and the north and south loops down the side of the core and in (about 59 µm). Each inner line is a pair of conductors 5.5 µm wide at a pitch of 7.6 µm, each drawn on TopMetal2 with TopMetal1 under it, joined by TopVia2 along its length. Its inductance is 0.38 pH per µm against 0.55 pH per µm for TopMetal2 alone, and its resistance about 40 % lower. Where two lines cross, each runs on one of the two metals for the width of the other. The outer loops' lines stay on TopMetal2 alone, because the even mode needs their inductance. In the junction every line's collector conductor ends on its quad's strap through a via stack and every x1 or x2 conductor ends on a short TopMetal2 bar beside the quads, so that the odd-mode current from the ap loops to the bp loops crosses no more than about 30 µm of junction. The vdd ends of the outer loops meet across the 10 µm gap between the quads. The bank and varactor of core A sit north of its quad between the north loops' lines, those of core B south of its quad, each half of the mode capacitor under its junction, the even mode switches in the junctions and the odd ones across the gap between the quads. The tail capacitor, the enable switch and the tail mirror lie outside the ring to the south, and the emitter line comes in through the south channel.
+Review
+   The plan was reviewed before it was drawn, given only the specification table, the pending list and this section (design review rows T1 to T10). Its figures left out the lines' capacitance where the feeds were taken off, so the high band's highest point kept 1.4 % at tt rather than 2.6 %, and the schematic's corners take 1.7 % from that edge and 1.6 % from the mid band's lowest at fast_cold. In the odd mode the current of the ap loops crosses the x1 junction to the bp loops, crosses core B, returns up the x2 junction and crosses core A, a ring with no close return that the plan priced at 4 pH on Lo. The feeds' capacitance, the feeds' spacing at a quad's width and the vdd run between the outer loops were also left out.
+
+Drawn to scale
+   With a 4 µm channel between the north loops and the quads 1 µm apart, the north loop's line runs 73 µm and the side column's 48 µm, against the 59 µm and 45 µm planned, because the two lines of one junction must nest or cross to land on one collector strap and the x1 ends must clear the outer loop's line. Between the stacked lines, which allow no TopMetal1 under them, the largest free areas are two bays of 34.8 µm × 15.4 µm north and south of the quads, while one core's bank alone is 35.3 µm × 30.6 µm (design review row T11). The coordinates below are those of the north-west quarter, the others being its mirror images.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conductor or part
+     - Where (µm)
+   * - north loop ap_1, lead end
+     - (−25.95, 65.84), leads at x = −29.75 (x1) and −22.15 (outp)
+   * - side-column loop ap_2, lead end
+     - (−36.10, 38.29), leads at y = 42.09 (outp) and 34.49 (x1)
+   * - outer loop o1, lead end
+     - (−36.10, 0), leads at y = 2.05 (x1) and −2.05 (vdd)
+   * - quad A, centre and outp strap
+     - (0, 10.0), strap at x = −6.96 from y = 2.1 to 17.9
+   * - ap_1's line
+     - down to y = 11.6, then east to the strap, 73.2 µm along its centre
+   * - ap_2's line
+     - east to x = −10.76, crossing ap_1's line, then down onto the strap, 48.1 µm
+   * - x1 junction bar
+     - x from −17.31 to −11.81, y from −7.8 to 7.8
+
+Candidates with every term
+   ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) now prices each candidate with the ring as a rectangular loop along its conductors (Grover's expression with the bar's equivalent radius), the vdd run as half of a pair with its return, the feeds of the bank, varactor and mode capacitor (15 µm, 25 µm and 8 µm) as pairs at the spacing of the straps they leave, with their inductance (a feed of loop inductance L makes its group's capacitance C look larger by ω²LC²) and their capacitance, and the lines' capacitance. It chooses the scaling of the bank and varactor and of the mode capacitor for the most room at the worst corner, and moves each edge's room from tt to slow_hot and fast_cold by as much as the schematic's room moved in its runs of 2026-12-22. The last column leaves out the wiring's capacitance and the feeds, as the schematic is judged before extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - Floorplan
-     - Lines of the inner loops (µm)
      - Lo, Le (pH)
-     - Scaling of bank and varactor, mode capacitor
-     - Least room at tt (%)
-     - With the wiring's capacitance (%)
+     - Least room, all terms (%)
+     - Least room, schematic's view (%)
    * - first floorplan, bus continued as pairs (F2)
-     - 102.2, 97.5
      - 125.2, 375.1
-     - 0.68, 0.34
-     - −0.5
-     - −2.8
+     - −4.5, high fmax at fast_cold
+     - −2.2
    * - hub, TopMetal2 pairs landing on the quads from above
-     - 65.6, 58.4
-     - 101.9, 301.5
-     - 1.18, 0.30
-     - 2.0
-     - 0.8
-   * - hub, TopMetal2 lines into junctions beside the quads
-     - 59, 45
-     - 101.3, 283.6
-     - 1.20, 0.30
-     - 2.0
-     - 1.1
-   * - the same lines stacked on TopMetal2 and TopMetal1 (chosen)
-     - 59, 45
-     - 91.1, 273.4
-     - 1.38, 0.38
-     - 3.1
-     - 1.9
+     - 119.2, 335.8
+     - −3.4, high fmax at fast_cold
+     - −1.5
+   * - hub, TopMetal2 lines into junctions
+     - 113.6, 312.9
+     - −2.5, high fmax at fast_cold
+     - −0.9
+   * - hub, stacked lines as planned (59 µm, 45 µm)
+     - 99.9, 299.3
+     - −1.2, high fmax at fast_cold
+     - 0.5
+   * - hub, stacked lines as drawn (73 µm, 48 µm)
+     - 103.0, 320.6
+     - −1.8, mid fmin at fast_cold
+     - 0.2
    * - three loops on each inner segment
-     - 108, 77, 56
-     - 73.9, 250.1
-     - 1.50, 0.82
-     - 4.8
-     - 3.2
+     - 91.2, 284.4
+     - −0.9, high fmax at fast_cold
+     - 1.5
+   * - stacked hub as drawn, cores interleaved by rows
+     - 91.3, 308.9
+     - −0.4, mid fmin at fast_cold
+     - 1.5
+   * - cores interleaved, TopMetal2 lines of 40 µm and 30 µm over the arrays
+     - 90.0, 307.6
+     - 0.7, high fmax at fast_cold
+     - 1.6
 
-The last column takes the scaling again with the wiring's capacitance added (13.0 fF per core for the chosen floorplan). The rows of the two hubs carry about 5 pH per inner loop for the junction, and the stacked row 4 pH. Of the chosen floorplan's six edges at tt, with the scaling above:
+The ring is the largest term. Around the quads 20 µm apart and junctions 29.2 µm apart it is 34.7 pH, so it adds 17.4 pH to Lo, about as much as one more loop in series. Interleaving the rows of cores A and B, so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, brings one row pair's ring to 6.0 pH, and this is an upper figure when several row pairs lie in parallel. The even mode keeps room in every candidate, the low band's highest point losing most, 8.2 % to 4.7 % at fast_cold in the interleaved hub.
 
-.. list-table::
-   :header-rows: 1
+No candidate weighed leaves 1.5 % at fast_cold with all its terms. The two binding edges are the mid band's lowest point and the high band's highest, both in the odd mode, one with the mode capacitor on and one with it off. Their ratio is set by the mode capacitor's switched part against everything else on the collector, so the fixed part (the mode switches, about 21 fF per collector, and the npn13G2, about 30 fF) and the wiring's capacitance take the room that no scaling gives back. The schematic itself leaves 2.2 % at fast_cold at its worst edge.
 
-   * - Edge, tt
-     - GHz
-     - Room (%)
-     - Shift by the feeds of the arrays (%)
-   * - low fmin ≤ 19
-     - 16.87
-     - 12.7
-     - −0.39
-   * - low fmax ≥ 19
-     - 22.35
-     - 15.0
-     - −0.19
-   * - mid fmin ≤ 28
-     - 27.14
-     - 3.2
-     - −0.92
-   * - mid fmax ≥ 28
-     - 33.94
-     - 17.5
-     - −0.45
-   * - high fmin ≤ 36
-     - 28.76
-     - 25.2
-     - −1.10
-   * - high fmax ≥ 36
-     - 37.16
-     - 3.1
-     - −0.47
-
-The feeds, as go and return pairs 5 µm wide at 7.1 µm pitch bounded with the hand expression of the feed study (Wiring outside the devices) and the scaled units, are 15 µm for each bank, 25 µm for each varactor, 8 µm for each half of the mode capacitor, 5 µm for each even mode switch and 15 µm for each odd mode switch. Their worst cost, 0.47 % at the high band's highest point, leaves 2.6 % there at tt.
-
-The two binding edges are the mid band's lowest point and the high band's highest point. Both are odd-mode edges, one with the mode capacitor on and one with it off, so their ratio is set by the mode capacitor against everything else in the tank, and the fixed capacitance, which does not scale, takes a larger share as Lo grows. That is why every hub leaves less room than the schematic's 4.0 % at tt, and why the scaling moves capacitance from the mode capacitor to the bank and varactor. The schematic is resized on the benches at the three corners against the design targets, and the hand scaling above is a starting point, not a result.
-
-Candidates not chosen
-   The first floorplan with its bus (F2) fails the three highest-point rows. Landing the north and south loops' pairs on the quads from above leaves TopMetal2 lines of 58 µm to 66 µm and no room for the arrays in the core, and TopMetal2 lines into junctions leave Lo near 101 pH and 2 % of room. A ring with core A at one end and core B at the other, x1 and x2 between them, puts the wire from x1 to each core in series with the odd mode, because the odd-mode current flows from the ap loops through x1 to the bp loops, and each loop's two terminals lie side by side at its lead. Wide overlapping TopMetal1 and TopMetal2 straps from the core box edge to the quads halve the bus's inductance but put about 35 fF between each collector and x1 and ride on no loop. Three loops on each inner segment (fourteen loops) give the most room by hand, because each loop can carry a long line while the segment stays near 40 pH, but they bring seven lines into each junction, twice the line capacitance (21.7 fF per core) and an architecture change. They are the fallback if the chosen floorplan cannot be resized to the design targets.
-
-Risks
-   The least room of the chosen floorplan, 3.1 % at tt by hand, is less than the schematic's 4.0 %, and fast_cold has taken another 1.7 % from the high band's highest point in every run so far. The stacked lines need a model term (the conductor's height and the two metals' sheet resistance) and its hand check against a sum over filaments. The lines' capacitance, 13.0 fF per core by hand, belongs to the extraction and takes the least room to 1.9 % even with the scaling chosen for it.
+Next floorplan
+   The next floorplan is weighed with three changes together, and reviewed before it is drawn: cores A and B interleaved by rows in one npn13G2 array with both cores' collector straps on each face (a new primitive beside npn_quad), the two cores' arrays side by side so that their feeds pair as well, and less fixed capacitance per collector (a smaller mode switch, whose on-resistance and the band change at slow_hot limit it, and a mode capacitor with a higher on to off ratio). The ring and the junctions are to be priced by a sum of partial inductances over the conductors as drawn, which the coupling study's filament code can give, rather than by the rectangle above.
 
 Floorplan
 ---------
@@ -492,7 +482,7 @@ Loop substrate capacitance in one place
 Status
 ------
 
-The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The floorplan does not yet bring the pairs to the quads: the collector bus that it leaves, priced as the pairs continued, would lower every band by 18 % to 20 % and fail the three highest-point rows, so the floorplan must change before the block layout (design review row F2). The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the varactor and the tail enable switch cells, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
+The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The floorplan does not yet bring the pairs to the quads: the collector bus that it leaves, priced as the pairs continued, would lower every band by 18 % to 20 % and fail the three highest-point rows (design review row F2). The hub that was to replace it was reviewed and drawn to scale, and no candidate weighed leaves the design targets' room at fast_cold once its junction ring, feeds and wiring capacitance are counted (Tank floorplan with every conductor drawn). The compact bank and mode-capacitor cells are drawn without dummies. The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the varactor and the tail enable switch cells, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
 
 Wiring outside the devices
 --------------------------
