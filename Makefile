@@ -60,6 +60,7 @@ check-vco-post:
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_vco_*.py'
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_feed_study.py'
 	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_tank_candidates.py'
+	$(PYTHON_EXE) -m unittest discover -s scripts -p 'test_partial_inductance.py'
 
 # capacitance of the vco schematic's switched and tuned parts at tt, for the datasheet
 NGSPICE_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice

@@ -178,13 +178,13 @@ The table below lists the failing cases found in the first release plan before d
    * - T2
      - The design targets need about 3.2 % of room at the high band's highest point and 3.0 % at the mid band's lowest at tt, because fast_cold takes 1.7 % and 1.6 % from them on the schematic. The chosen hub gives about 1.9 % at each with the lines' capacitance, and both binding edges are odd-mode edges that share one ratio, so no scaling reaches both targets at fast_cold.
      - medium
-     - Open. More room must come from less odd-mode inductance or less fixed capacitance before a hub is drawn: shorter lines (the arrays inside the ring), a junction with a close return (T3), or fewer fixed femtofarads per collector.
+     - Open. More room must come from less odd-mode inductance or less capacitance that does not switch: shorter lines (the arrays inside the ring), a collapsed ring (T3), and above all a mode capacitor with less off capacitance. In the study, lowering the mode unit's off capacitance from 35.2 fF to 25 fF at the same on capacitance takes the interleaved candidate from 0.1 % to 1.9 % at fast_cold with all terms.
      - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) at three corners. Not met by any candidate weighed so far.
    * - T3
      - In the odd mode the current of the ap loops runs down the x1 junction to the bp loops, across core B, up the x2 junction and across core A. That ring has no close return, and as a partial-inductance estimate of two 30 µm bars a quad width apart it adds about 12 pH to Lo, against the 4 pH that the study priced, which costs about 0.8 % of room and fails the high band's highest point at fast_cold.
      - high
-     - Open. The study now prices the ring as a rectangular loop along its conductors, 34.7 pH around quads 20 µm apart and junctions 29.2 µm apart, 17.4 pH on Lo. Interleaving the rows of cores A and B, so that outp lies beside bp and outn beside bn and their crossing currents run side by side in opposite directions, brings one row pair's ring to 6.0 pH. The next floorplan takes that change, and its ring is to be priced by a partial-inductance sum over the drawn conductors before it is drawn.
-     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23). The partial-inductance sum is not built yet.
+     - Open. The ring is now priced as the sum of the partial inductances of its conductors, 37.6 pH around the drawn hub, 18.8 pH on Lo. Interleaving the columns of cores A and B, so that outp lies beside bp and outn beside bn and their crossing currents run side by side in opposite directions, with one ap and one bp line landing together in each quarter, brings it to 14.8 pH. The next floorplan takes that change.
+     - ``python3 scripts/partial_inductance.py`` and ``python3 scripts/tank_candidates.py`` (runs of 2026-12-23), their tests in ``make check-vco-post``.
    * - T4
      - The feeds' own capacitance is left out. About 68 µm of feed per collector at 0.18 fF/µm adds about 6 fF per core, which after rescaling takes about 0.55 % from the high band's highest point and fails it at fast_cold even without the feeds' inductance.
      - high

@@ -13,11 +13,29 @@ An rppd is a poly body of width w (at least 0.5 µm) and length l under PolyRes,
 Switched capacitor array
 ------------------------
 
-Each unit is differential (plate, switch, plate). The p plate couples p to the drain of an sg13_lv_nmos switch (node n1) and the n plate couples n to its source (node n2), so the plates' top plates face the collectors and their bottom plates face the switch. The switch is a mos_switch array with its end dummies inside its own substrate guard ring, and its gate is the unit's bit. n1 and n2 are each held at vss by an rppd resistor, so a gate at vdd turns the switch fully on although both collectors sit at vdd. Each resistor is bias_segments segments in series, a meander when there are more than one. It lies against its plate's Metal5 landing, and a Metal1 riser takes its far end to a vss line midway between the two landings, so both resistors of a unit have the same length. A segment fills the span from landing to vss line unless bias_length_um sets a shorter one.
+Each unit is differential (plate, switch, plate). The p plate couples p to the drain of an sg13_lv_nmos switch (node n1) and the n plate couples n to its source (node n2), so the plates' top plates face the collectors and their bottom plates face the switch. The switch is a mos_switch array of switch_units units in switch_rows rows inside its own substrate guard ring, and its gate is the unit's bit. n1 and n2 are each held at vss by an rppd resistor, so a gate at vdd turns the switch fully on although both collectors sit at vdd. Each resistor is bias_segments segments in series, a meander when there are more than one. It runs along its plate's Metal5 landing, under it, from a head that rises to the landing's Metal4 stub to a far head whose Metal1 drops onto the switch's guard ring, which is tied to vss. Further segments of a meander step towards the ring, so both resistors of a unit are mirror images. A segment fills the run from the unit's edge to the far side of the ring unless bias_length_um sets a shorter one.
 
-The units sit on a grid whose core is arranged as in the current mirror. The bit with an odd number of units takes the centre, and every bit takes pairs of positions mirrored through the centre, the smallest bit the innermost pairs. A ring of dummy units surrounds the core. A dummy unit carries both plates, each with its TopMetal1 dropped through TopVia1 onto its own Metal5 and taken to vss.
+The units sit on a grid whose core is arranged as in the current mirror. The bit with an odd number of units takes the centre, and every bit takes pairs of positions mirrored through the centre, the smallest bit the innermost pairs. The catalogue key ``dummies`` sets what surrounds the core.
 
-The p plates of every row join a TopMetal1 bus above the row and the n plates a bus below it, and the buses meet TopMetal1 straps at the left (p) and right (n) of the array. Each row also carries a Metal4 line for every bit and for vss, joined across the rows by Metal3 straps right of the array.
+.. list-table::
+   :header-rows: 1
+
+   * - dummies
+     - Drawn around the core
+     - Use
+   * - ring (default)
+     - a ring of dummy units
+     - every working unit has working or dummy units on all four sides
+   * - ends
+     - a dummy unit at each end of every row
+     - every working unit has the same neighbours at its sides, at the cost of two units per row
+   * - none
+     - nothing, and the switches have no end dummies
+     - the working units alone, where matching allows it (see Matching)
+
+A dummy unit carries both plates, each with its TopMetal1 dropped through TopVia1 onto its own Metal5 and taken to vss. That TopMetal1 must keep 1.64 µm (TM1.b) from the buses, so a unit leaves 2 µm between its plates and the buses when any dummy is drawn, and 0.6 µm (MIM.e) when none is. Inside a unit the switch's ring keeps 0.4 µm from the switch, each landing is 0.8 µm of Metal5 beyond the MIM enclosure, and a bias resistor's centre line lies 0.9 µm from the ring, which keeps its EXTBlock 0.31 µm from the ring's pSD (EXTB.c). Neighbouring rings are 0.6 µm apart.
+
+The p plates of every row join a TopMetal1 bus above the row and the n plates a bus below it, and the buses meet TopMetal1 straps at the left (p) and right (n) of the array. Each bus ends at the last plate it meets, so the strap of the other net keeps TM1.b from it without widening the array. Each row also carries a Metal4 line for every bit and for vss, joined across the rows by Metal3 straps right of the array.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +51,7 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
      - switch gates, 1 adds the bit's capacitance
    * - vss
      - Metal3
-     - bias resistors, switch rings and dummies
+     - switch rings, and through them the bias resistors, and dummies
 
 .. list-table::
    :header-rows: 1
@@ -51,21 +69,21 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
      - 6.3 µm x 6.3 µm
      - 36 µm / 0.13 µm
      - 1 x 6.39 µm, 3.32 kΩ
-     - 109.4 x 115.7
-     - 12651
-     - 244.3
+     - 35.3 x 30.6
+     - 1082
+     - 75.0
    * - vco_mode_capacitor
      - band (2)
      - 11.2 µm x 11.2 µm
      - 176 µm / 0.13 µm
      - 1 x 1.92 µm, 998 Ω
-     - 124.0 x 191.9
-     - 23799
-     - 327.8
+     - 38.8 x 46.5
+     - 1806
+     - 130.9
 
-The sizes are those of the VCO schematic's bank and mode-capacitor units. Each bank switch is eight fingers of 4.5 µm and each mode-capacitor switch forty-four fingers of 4 µm, and each bias resistor is one rppd segment 0.5 µm wide, 6.39 µm long in the bank and 1.92 µm long in the mode capacitor. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Its two units sit in a column, which keeps the array closer to square than a row would. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-22, in which both cells passed drc, lvs and pex.
+The sizes are those of the VCO schematic's bank and mode-capacitor units. Each bank switch is eight fingers of 4.5 µm and each mode-capacitor switch forty-four fingers of 4 µm, and each bias resistor is one rppd segment 0.5 µm wide, 6.39 µm long in the bank and 1.92 µm long in the mode capacitor. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Both cells are drawn without dummies in one row (b1, b0, b1 in the bank). The mode capacitor's switches are folded into two rows of eleven units, which brings each ring near a plate's width. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-23, in which both cells passed drc, lvs and pex. With a ring of dummies the same cells were 109.4 µm x 115.7 µm (244.3 fF of wiring) and 124.0 µm x 191.9 µm (327.8 fF) before the unit was tightened.
 
-The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.2 µm plate 190.0 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 gave:
+The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.2 µm plate 190.0 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 on the cells without dummies gave the figures below, the same as with the dummy ring, because dummies carry no signal.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +109,13 @@ The differential capacitance of a unit with its switch on is half a plate. By ha
 
 The switch width sets the on-state Q against the off-state capacitance. The 7 µm switch first drawn for the bank unit gave a Q of only 3.3 at 28 GHz in a run of the same deck on 2026-12-22 (9.8 fF off, 51.7 fF on), which would have dominated the tank's loss, so the first cut's switches were 32 µm in the bank and 80 µm in the mode capacitor, each near a Q of 15. The bank switch was 48 µm until the floorplan of the VCO. It was narrowed to 36 µm to lower the off capacitance that the top frequency of the high band needed, at an on-state Q of about 10.9 instead of the 14.3 of an earlier run of the check on 2026-12-22. The mode capacitor keeps its 176 µm switch. The off capacitance that the switches cost is part of the fixed capacitance of the tank.
 
-A bias resistor loads the collector through its plate when the switch is off. The VCO schematic holds each channel node through a single rppd segment, 3.32 kΩ in the bank and 998 Ω in the mode capacitor, instead of a meander of five segments (16.6 kΩ), so that the node settles within a band change. The capacitance of the switch at the channel node shunts the resistor, so the collector sees a parallel resistance well above the bias resistors' own value divided among the plates. The off-state Q in the table above covers every loss of the array with every bit off, in the bias resistors, the switches and the plates. For the bank it amounts to a parallel resistance of 5.8 kΩ between the collectors, which costs about 3 % of a differential tank resistance near 171 Ω (Q of 12 at the schematic's Lo of 81.0 pH). For the mode capacitor with band off it amounts to 3.9 kΩ between the two cores' collectors, which in the odd mode costs about 4 % by the same estimate. In the even mode the mode capacitor carries no differential voltage, and its resistors then load both collectors together, which the check does not cover. The dummy ring makes the arrays large. It is kept for the first cut and sized again once the VCO's bands bench shows what the tank can spare.
+A bias resistor loads the collector through its plate when the switch is off. The VCO schematic holds each channel node through a single rppd segment, 3.32 kΩ in the bank and 998 Ω in the mode capacitor, instead of a meander of five segments (16.6 kΩ), so that the node settles within a band change. The capacitance of the switch at the channel node shunts the resistor, so the collector sees a parallel resistance well above the bias resistors' own value divided among the plates. The off-state Q in the table above covers every loss of the array with every bit off, in the bias resistors, the switches and the plates. For the bank it amounts to a parallel resistance of 5.8 kΩ between the collectors, which costs about 3 % of a differential tank resistance near 171 Ω (Q of 12 at the schematic's Lo of 81.0 pH). For the mode capacitor with band off it amounts to 3.9 kΩ between the two cores' collectors, which in the odd mode costs about 4 % by the same estimate. In the even mode the mode capacitor carries no differential voltage, and its resistors then load both collectors together, which the check does not cover.
+
+
+Matching
+--------
+
+The bank and the mode capacitor are drawn without dummies. The kit's mismatch model gives a cap_cmim a relative sigma of 1 % divided by the square root of its area in µm², 0.16 % for a 6.3 µm plate and 0.09 % for an 11.2 µm plate, and the units of one array see the same switch and bias. A unit at the end of a row lacks a neighbour on one side, which changes the etch of its plate's edge. The model's fringe term is 40 aF/µm, about 1.7 % of a 6.3 µm plate, so even a fifth of one edge's fringe is 0.1 % of the unit. An error of 0.5 % in one bank unit, which carries about 15 % of the tank's capacitance at the low band's highest code, moves a code's edge by about 0.04 %, 7 MHz at 19 GHz, against a least overlap of 365 MHz (fast_cold). The two mode-capacitor cells load the two collector pairs alike, and a difference of 0.5 % between them moves the mid band by less than 0.1 %. Dummies would add more capacitance to vss through their wiring than they remove in mismatch, so the arrays are drawn with none.
 
 Unswitched capacitor array
 --------------------------

@@ -141,7 +141,9 @@ Drawn to scale
      - x from −17.31 to −11.81, y from −7.8 to 7.8
 
 Candidates with every term
-   ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) now prices each candidate with the ring as a rectangular loop along its conductors (Grover's expression with the bar's equivalent radius), the vdd run as half of a pair with its return, the feeds of the bank, varactor and mode capacitor (15 µm, 25 µm and 8 µm) as pairs at the spacing of the straps they leave, with their inductance (a feed of loop inductance L makes its group's capacitance C look larger by ω²LC²) and their capacitance, and the lines' capacitance. It chooses the scaling of the bank and varactor and of the mode capacitor for the most room at the worst corner, and moves each edge's room from tt to slow_hot and fast_cold by as much as the schematic's room moved in its runs of 2026-12-22. The last column leaves out the wiring's capacitance and the feeds, as the schematic is judged before extraction.
+   ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) now prices each candidate with the junction ring, the vdd run as half of a pair with its return, the feeds of the bank, varactor and mode capacitor (15 µm, 25 µm and 8 µm) as pairs at the spacing of the straps they leave, with their inductance (a feed of loop inductance L makes its group's capacitance C look larger by ω²LC²) and their capacitance, and the lines' capacitance. It chooses the scaling of the bank and varactor and of the mode capacitor for the most room at the worst corner, and moves each edge's room from tt to slow_hot and fast_cold by as much as the schematic's room moved in its runs of 2026-12-22. The last column leaves out the wiring's capacitance and the feeds, as the schematic is judged before extraction.
+
+   The ring is the sum of the partial self and mutual inductances of its conductors (``python3 scripts/partial_inductance.py``), each a bar along its centre line, with the cores' crossing current taken as a bar 5 µm wide along each npn13G2 row and the pairs' open ends closed by rungs across their pitch. Around the drawn hub it is 37.6 pH, 18.8 pH on Lo. The sum meets Grover's expression for a rectangular loop within 5 % where the sides are long against the conductor, and its tests check that every node of a ring balances.
 
 .. list-table::
    :header-rows: 1
@@ -155,40 +157,64 @@ Candidates with every term
      - −4.5, high fmax at fast_cold
      - −2.2
    * - hub, TopMetal2 pairs landing on the quads from above
-     - 119.2, 335.8
-     - −3.4, high fmax at fast_cold
-     - −1.5
+     - 124.4, 341.0
+     - −4.0, mid fmin at fast_cold
+     - −2.1
    * - hub, TopMetal2 lines into junctions
-     - 113.6, 312.9
-     - −2.5, high fmax at fast_cold
-     - −0.9
+     - 118.8, 318.1
+     - −3.1, mid fmin at fast_cold
+     - −1.5
    * - hub, stacked lines as planned (59 µm, 45 µm)
-     - 99.9, 299.3
-     - −1.2, high fmax at fast_cold
-     - 0.5
+     - 105.9, 305.2
+     - −2.0, mid fmin at fast_cold
+     - −0.1
    * - hub, stacked lines as drawn (73 µm, 48 µm)
-     - 103.0, 320.6
-     - −1.8, mid fmin at fast_cold
-     - 0.2
+     - 108.9, 326.5
+     - −2.6, high fmax at fast_cold
+     - −0.4
    * - three loops on each inner segment
-     - 91.2, 284.4
-     - −0.9, high fmax at fast_cold
-     - 1.5
-   * - stacked hub as drawn, cores interleaved by rows
-     - 91.3, 308.9
-     - −0.4, mid fmin at fast_cold
-     - 1.5
+     - 96.4, 289.6
+     - −1.6, mid fmin at fast_cold
+     - 0.9
+   * - stacked hub as drawn, cores interleaved
+     - 97.5, 315.1
+     - −1.1, mid fmin at fast_cold
+     - 0.8
    * - cores interleaved, TopMetal2 lines of 40 µm and 30 µm over the arrays
-     - 90.0, 307.6
-     - 0.7, high fmax at fast_cold
-     - 1.6
+     - 94.4, 312.0
+     - 0.1, high fmax at fast_cold
+     - 1.1
 
-The ring is the largest term. Around the quads 20 µm apart and junctions 29.2 µm apart it is 34.7 pH, so it adds 17.4 pH to Lo, about as much as one more loop in series. Interleaving the rows of cores A and B, so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, brings one row pair's ring to 6.0 pH, and this is an upper figure when several row pairs lie in parallel. The even mode keeps room in every candidate, the low band's highest point losing most, 8.2 % to 4.7 % at fast_cold in the interleaved hub.
+Interleaving the columns of cores A and B (A B B A), so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, and landing one ap line and one bp line together in each quarter so that their x1 ends meet at once, brings the ring to 14.8 pH, 7.4 pH on Lo. Most of what is left is the self-inductance of the crossings themselves. The even mode keeps room in every candidate, the low band's highest point losing most.
 
-No candidate weighed leaves 1.5 % at fast_cold with all its terms. The two binding edges are the mid band's lowest point and the high band's highest, both in the odd mode, one with the mode capacitor on and one with it off. Their ratio is set by the mode capacitor's switched part against everything else on the collector, so the fixed part (the mode switches, about 21 fF per collector, and the npn13G2, about 30 fF) and the wiring's capacitance take the room that no scaling gives back. The schematic itself leaves 2.2 % at fast_cold at its worst edge.
+No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges are the mid band's lowest point and the high band's highest, both in the odd mode, one with the mode capacitor on and one with it off. Their ratio is set by the mode capacitor's switched part against everything else on the collector, so the fixed part (the mode switches, about 21 fF per collector, and the npn13G2, about 30 fF), the mode capacitor's off capacitance and the wiring's capacitance take the room that no scaling gives back. The schematic itself leaves 2.2 % at fast_cold at its worst edge. The same study with the mode unit's off capacitance lowered (its on capacitance kept) and with less fixed capacitance per core gives, for the last candidate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode unit off (fF), change of fixed part (fF per core)
+     - Least room, all terms (%)
+     - Schematic's view (%)
+   * - 35.2 (now), 0
+     - 0.1
+     - 1.1
+   * - 30, 0
+     - 1.2
+     - 2.1
+   * - 25, 0
+     - 1.9
+     - 3.0
+   * - 35.2, −10
+     - 1.1
+     - 2.1
+   * - 25, −5
+     - 2.6
+     - 3.4
+
+The mode unit's off capacitance is the strongest lever. With the on capacitance held, the ratio of on to off capacitance of a switched unit is set by the switch's on-resistance times its off capacitance and by the Q chosen for the on state, so an off capacitance of 25 fF means a narrower switch and an on-state Q near 11 instead of 16.4 in the mid band.
 
 Next floorplan
-   The next floorplan is weighed with three changes together, and reviewed before it is drawn: cores A and B interleaved by rows in one npn13G2 array with both cores' collector straps on each face (a new primitive beside npn_quad), the two cores' arrays side by side so that their feeds pair as well, and less fixed capacitance per collector (a smaller mode switch, whose on-resistance and the band change at slow_hot limit it, and a mode capacitor with a higher on to off ratio). The ring and the junctions are to be priced by a sum of partial inductances over the conductors as drawn, which the coupling study's filament code can give, rather than by the rectangle above.
+   The next floorplan is weighed with three changes together, to scale and with its arrays inside the ring, and reviewed before it is drawn: cores A and B interleaved by columns in one npn13G2 array with both cores' collector bars on each face (a variant of the npn_quad primitive), each quarter landing one ap and one bp line, the two cores' arrays side by side so that their feeds pair as well, lines on TopMetal2 alone where arrays lie under them, and a mode capacitor with a higher ratio of on to off capacitance, sized on the bands, startup and bandswitch benches at the three corners.
 
 Floorplan
 ---------

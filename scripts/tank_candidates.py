@@ -7,6 +7,7 @@ import math
 import sys
 
 from inductor_ac import CheckError, bar_inductance, filament_mutual, pair_inductance, turn_inductance
+import partial_inductance
 
 UM = 1e-6
 INNER = {"w": 5.5, "s": 2.1, "d": 31.7}
@@ -98,9 +99,15 @@ def modes(candidate):
         raise CheckError(f"{candidate['name']}: a negative wire length")
     segment = 1 / sum(1 / value for value in inner)
     lo = 2 * segment
+    # the ring carries one core's current around both cores, so each core sees half of it
     if "ring" in candidate:
-        # the ring carries one core's current around both cores, so each core sees half of it
         lo += ring_inductance(*candidate["ring"], 5.5, STACK_UM if stacked else 3.0) / 2
+    if "ring_bars" in candidate:
+        rings = {"hub": lambda: partial_inductance.hub_ring(stacked),
+                 "interleaved": partial_inductance.interleaved_ring}
+        if candidate["ring_bars"] not in rings:
+            raise CheckError(f"{candidate['name']}: no ring called {candidate['ring_bars']}")
+        lo += partial_inductance.loop_inductance(rings[candidate["ring_bars"]]()) / 2
     outer = loop(OUTER, lead, candidate["outer"], 4.1) + candidate.get("outer_bus_ph", 0.0) * 1e-12
     le = lo + 4 * outer
     if "vdd_run" in candidate:
@@ -110,10 +117,11 @@ def modes(candidate):
     return lo, le
 
 
-def parts(band, code, tune):
-    bank = sum(n * UNITS["bank_on" if on else "bank_off"] for n, on in ((1, code % 2), (2, code // 2)))
-    var = UNITS["var_lo" if tune == "lo" else "var_hi"]
-    mode = 0.0 if band == "low" else 2 * UNITS["mode_on" if band == "mid" else "mode_off"]
+def parts(band, code, tune, units=None):
+    units = UNITS | (units or {})
+    bank = sum(n * units["bank_on" if on else "bank_off"] for n, on in ((1, code % 2), (2, code // 2)))
+    var = units["var_lo" if tune == "lo" else "var_hi"]
+    mode = 0.0 if band == "low" else 2 * units["mode_on" if band == "mid" else "mode_off"]
     return bank, var, mode
 
 
@@ -138,11 +146,14 @@ def feed_load(feeds, bank, var, modecap, frequency):
     return added
 
 
-def edges(lo, le, tuning, mode, wiring=0.0, feeds=()):
+def edges(lo, le, tuning, mode, wiring=0.0, feeds=(), changes=None):
     """each edge at tt as {(band, end): (GHz, room in %)}. The capacitance each edge needs at the
     schematic's inductance is split into the fixed part, the scaled bank and varactor, the scaled
     mode capacitor and what the units do not account for, which stays; in the even mode that rest is
-    taken as the mode capacitor's in-phase load and scales with it"""
+    taken as the mode capacitor's in-phase load and scales with it. `changes` may move the fixed part
+    ("fixed", fF per core) and set other unit values ("units") for a design that differs from the
+    schematic's; the rest is still the schematic's"""
+    changes = changes or {}
     found = {}
     for (band, end), (frequency, code, tune) in EDGES.items():
         l0, l1 = (SCHEMATIC_LE, le) if band == "low" else (SCHEMATIC_LO, lo)
@@ -151,7 +162,10 @@ def edges(lo, le, tuning, mode, wiring=0.0, feeds=()):
         rest = need - FIXED - bank - var - modecap
         if band == "low":
             modecap, rest = rest, 0.0
-        scaled = FIXED + rest + tuning * (bank + var) + mode * modecap + wiring
+        bank, var, designed = parts(band, code, tune, changes.get("units"))
+        if band != "low":
+            modecap = designed
+        scaled = FIXED + changes.get("fixed", 0.0) + rest + tuning * (bank + var) + mode * modecap + wiring
         if scaled <= 0:
             raise CheckError(f"no capacitance left at the {band} {end}")
         new = frequency * math.sqrt(l0 * need / (l1 * scaled))
@@ -184,13 +198,13 @@ def least_room(rooms):
     return min((room, corner, key) for corner, table in rooms.items() for key, room in table.items())
 
 
-def best_scaling(lo, le, wiring=0.0, feeds=(), every_corner=False):
+def best_scaling(lo, le, wiring=0.0, feeds=(), every_corner=False, changes=None):
     """the scaling of bank and varactor and of the mode capacitor that leaves the most room at the
     worst edge (at tt, or at the worst corner), and those edges at tt"""
     best = None
     for tuning in SCALES:
         for mode in SCALES:
-            found = edges(lo, le, tuning, mode, wiring, feeds)
+            found = edges(lo, le, tuning, mode, wiring, feeds, changes)
             if every_corner:
                 least = least_room(corners(found))[0]
             else:
@@ -208,13 +222,14 @@ def feed_capacitance(feeds):
 
 # feeds per core as (group, length in um, spacing in um); the mode capacitor's two halves are one group
 HUB_FEEDS = [("bank", 15.0, 13.9), ("varactor", 25.0, 13.9), ("mode", 8.0, 7.1)]
-# the odd-mode ring of a hub: the x1 and x2 junctions 29.2 um apart and the two quads' centres 20 um
-# apart; pairs landing on the quads from above leave the x1 ends at each quad's own level
+# the odd-mode ring of a hub, around the x1 and x2 junctions 29.2 um apart and the two quads' centres
+# 20 um apart, as a rectangle; the candidates take it as the partial-inductance sum over the drawn
+# hub's conductors (partial_inductance.py), and pairs landing on the quads from above leave the x1
+# ends at each quad's own level, so the same ring is taken for them
 HUB_RING = (29.2, 20.0)
-# cores A and B interleaved by rows of one npn13G2 pair each, 6.2 um apart, so that the crossing
-# currents of the two cores run side by side; one ring of a row pair, an upper figure for several in
-# parallel. The arrays of the two cores lie side by side too, so their feeds leave straps 7.1 um apart
-INTERLEAVED_RING = (13.9, 6.2)
+# cores A and B interleaved by columns A B B A, so that the crossing currents of the two cores run side
+# by side, each quarter landing one ap and one bp line (partial_inductance.interleaved_ring). The
+# arrays of the two cores lie side by side too, so their feeds leave straps 7.1 um apart
 INTERLEAVED_FEEDS = [("bank", 15.0, 7.1), ("varactor", 25.0, 7.1), ("mode", 8.0, 7.1)]
 # the outer loops' vdd ends meet across the quads, 30 um, with the quads' crossing current 10 um away
 HUB_VDD_RUN = (30.0, 10.0)
@@ -223,23 +238,23 @@ CANDIDATES = [
     {"name": "first floorplan with its bus continued as pairs", "keep_out": 5.0,
      "inner": [102.2, 97.54], "outer": 48.55, "feeds": []},
     {"name": "hub, pairs landing on the quads from above", "keep_out": 1.0,
-     "inner": [65.6, 58.4], "outer": 28.3, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS},
+     "inner": [65.6, 58.4], "outer": 28.3, "ring_bars": "hub", "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS},
     {"name": "hub, lines to a junction at the quads", "keep_out": 1.0,
-     "inner": [59.0, 45.0], "outer": 20.0, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS},
+     "inner": [59.0, 45.0], "outer": 20.0, "ring_bars": "hub", "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS},
     {"name": "hub, the same lines stacked on TopMetal2 and TopMetal1", "keep_out": 1.0,
-     "inner": [59.0, 45.0], "outer": 20.0, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS,
+     "inner": [59.0, 45.0], "outer": 20.0, "ring_bars": "hub", "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS,
      "stacked": True},
     {"name": "stacked hub as drawn to scale", "keep_out": 1.0,
-     "inner": [73.2, 48.1], "outer": 28.8, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS,
+     "inner": [73.2, 48.1], "outer": 28.8, "ring_bars": "hub", "vdd_run": HUB_VDD_RUN, "feeds": HUB_FEEDS,
      "stacked": True},
     {"name": "three loops per inner segment", "keep_out": 1.0,
-     "inner": [108.0, 77.0, 56.0], "outer": 17.0, "ring": HUB_RING, "vdd_run": HUB_VDD_RUN,
+     "inner": [108.0, 77.0, 56.0], "outer": 17.0, "ring_bars": "hub", "vdd_run": HUB_VDD_RUN,
      "feeds": HUB_FEEDS},
     {"name": "stacked hub as drawn, cores interleaved by rows", "keep_out": 1.0,
-     "inner": [73.2, 48.1], "outer": 28.8, "ring": INTERLEAVED_RING, "vdd_run": HUB_VDD_RUN,
+     "inner": [73.2, 48.1], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": HUB_VDD_RUN,
      "feeds": INTERLEAVED_FEEDS, "stacked": True},
     {"name": "cores interleaved, TopMetal2 lines of 40 um and 30 um over the arrays", "keep_out": 1.0,
-     "inner": [40.0, 30.0], "outer": 28.8, "ring": INTERLEAVED_RING, "vdd_run": HUB_VDD_RUN,
+     "inner": [40.0, 30.0], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": HUB_VDD_RUN,
      "feeds": INTERLEAVED_FEEDS},
 ]
 
@@ -248,7 +263,8 @@ def report(candidate):
     lo, le = modes(candidate)
     feeds = candidate["feeds"]
     wiring = line_capacitance(candidate) + feed_capacitance(feeds)
-    least, tuning, mode, found = best_scaling(lo, le, wiring, feeds, every_corner=True)
+    changes = candidate.get("changes")
+    least, tuning, mode, found = best_scaling(lo, le, wiring, feeds, every_corner=True, changes=changes)
     rooms = corners(found)
     worst, corner, (band, end) = least_room(rooms)
     lines = [f"{candidate['name']}: Lo {lo * 1e12:.1f} pH, Le {le * 1e12:.1f} pH, wiring {wiring:.1f} fF "
@@ -258,7 +274,7 @@ def report(candidate):
                      + ", ".join(f"{c} {rooms[c][key]:.1f} %" for c in rooms))
     verdict = "meets" if worst >= TARGET_ROOM else "misses"
     lines.append(f"  least room {worst:.1f} % ({band} {end} at {corner}), {verdict} the {TARGET_ROOM} % target")
-    bare, _, _, bare_found = best_scaling(lo, le, every_corner=True)
+    bare, _, _, bare_found = best_scaling(lo, le, every_corner=True, changes=changes)
     bare_worst, bare_corner, bare_key = least_room(corners(bare_found))
     lines.append(f"  without the wiring's capacitance and the feeds, as the schematic is judged: least room "
                  f"{bare_worst:.1f} % ({bare_key[0]} {bare_key[1]} at {bare_corner})")
