@@ -212,30 +212,21 @@ pub struct Row {
     pub poly: Vec<Rect>,
 }
 
-/// Draws one diffusion island from `x0`: a source strip, then each unit's gate, drain and gate, each unit
-/// closing on a source strip that the next unit shares. Returns the island's right Activ edge.
-fn island(
-    cell: &mut Cell,
-    row: &mut Row,
-    finger: Finger,
-    polarity: Polarity,
-    x0: i64,
-    source: &str,
-    units: &[Unit],
-) -> i64 {
+/// Draws one diffusion island from `x0` with a contacted strip for each of `nets`, one strip pitch apart,
+/// each landing on its net's track. Returns the x of the first strip and the island's right Activ edge.
+fn diffusion(cell: &mut Cell, row: &mut Row, finger: Finger, x0: i64, nets: &[&str]) -> (i64, i64) {
     let pitch = finger.strip_pitch();
     let first = x0 + rules::CNT_C + rules::CNT_A / 2;
-    let strips = 2 * units.len() + 1;
     let (cy0, cy1) = finger.contact_activ();
     let (sy0, _) = finger.contact_span();
-    let last = first + (strips as i64 - 1) * pitch;
+    let last = first + (nets.len() as i64 - 1) * pitch;
     let x1 = last + rules::CNT_A / 2 + rules::CNT_C;
 
     // diffusion, with contact pads on a narrow finger
     let channel = Rect::new(x0, 0, x1, finger.w);
     cell.rect(layers::ACTIV, channel);
     row.activ.push(channel);
-    for i in 0..strips {
+    for (i, net) in nets.iter().enumerate() {
         let x = first + i as i64 * pitch;
         let pad = Rect::new(x - NARROW / 2, cy0, x + NARROW / 2, cy1);
         if finger.narrow() {
@@ -250,8 +241,6 @@ fn island(
             finger.top() + 200,
         );
         cell.rect(layers::METAL1, strip);
-        let unit = &units[(i / 2).min(units.len() - 1)];
-        let net = if i % 2 == 0 { source } else { &unit.drain };
         row.landings.push(Landing {
             net: net.to_string(),
             x,
@@ -259,6 +248,31 @@ fn island(
             above: true,
         });
     }
+    (first, x1)
+}
+
+/// Draws one diffusion island from `x0`: a source strip, then each unit's gate, drain and gate, each unit
+/// closing on a source strip that the next unit shares. Returns the island's right Activ edge.
+fn island(
+    cell: &mut Cell,
+    row: &mut Row,
+    finger: Finger,
+    polarity: Polarity,
+    x0: i64,
+    source: &str,
+    units: &[Unit],
+) -> i64 {
+    let pitch = finger.strip_pitch();
+    let nets: Vec<&str> = (0..2 * units.len() + 1)
+        .map(|i| {
+            if i % 2 == 0 {
+                source
+            } else {
+                units[i / 2].drain.as_str()
+            }
+        })
+        .collect();
+    let (first, x1) = diffusion(cell, row, finger, x0, &nets);
 
     // gates: two fingers per unit joined by a contacted poly bar below the row
     let space = finger.gate_space();
@@ -354,6 +368,134 @@ pub fn row(
     row
 }
 
+/// A row of single fingers on one pitch, for devices whose source and drain are both on the unit's drain net.
+/// Slot k holds its gate centred at x = `origin` + k pitches; `None` leaves the slot empty, which breaks the
+/// diffusion there. Neighbouring fingers share a strip, so they must have the same drain net. An empty slot
+/// and an end dummy finger, every terminal on the supply, follow on each side.
+pub fn finger_row(
+    cell: &mut Cell,
+    finger: Finger,
+    polarity: Polarity,
+    slots: &[Option<Unit>],
+    origin: i64,
+) -> Result<Row, ParamError> {
+    if finger.l % (2 * GRID) != 0 {
+        return Err(ParamError::new(
+            "l",
+            format!(
+                "a single finger centres on its slot only with a gate length on {} nm, got {}",
+                2 * GRID,
+                finger.l
+            ),
+        ));
+    }
+    for pair in slots.windows(2) {
+        if let [Some(a), Some(b)] = pair {
+            if a.drain != b.drain {
+                return Err(ParamError::new(
+                    "slots",
+                    format!(
+                        "fingers {} and {} would share a strip of nets {} and {}",
+                        a.label, b.label, a.drain, b.drain
+                    ),
+                ));
+            }
+        }
+    }
+    let mut row = Row::default();
+    let supply = polarity.supply();
+    let dummy = Unit::new(DUMMY, supply, supply);
+    let pitch = finger.strip_pitch();
+    let mut all: Vec<(i64, &Unit)> = vec![(-2, &dummy)];
+    all.extend(
+        slots
+            .iter()
+            .enumerate()
+            .filter_map(|(k, s)| s.as_ref().map(|u| (k as i64, u))),
+    );
+    all.push((slots.len() as i64 + 1, &dummy));
+
+    // islands of neighbouring slots, each drawn as one diffusion
+    let mut start = 0;
+    let mut extents = Vec::new();
+    while start < all.len() {
+        let mut end = start + 1;
+        while end < all.len() && all[end].0 == all[end - 1].0 + 1 {
+            end += 1;
+        }
+        let island = &all[start..end];
+        let net = island[0].1.drain.as_str();
+        let nets = vec![net; island.len() + 1];
+        let left_strip = origin + island[0].0 * pitch - pitch / 2;
+        let x0 = left_strip - rules::CNT_A / 2 - rules::CNT_C;
+        let (_, x1) = diffusion(cell, &mut row, finger, x0, &nets);
+        extents.push((x0, x1));
+        for &(k, unit) in island {
+            single_gate(cell, &mut row, finger, polarity, origin + k * pitch, unit);
+        }
+        start = end;
+    }
+    row.full_x = (extents[0].0, extents[extents.len() - 1].1);
+    row.array_x = if extents.len() > 2 {
+        (extents[1].0, extents[extents.len() - 2].1)
+    } else {
+        row.full_x
+    };
+    Ok(row)
+}
+
+/// One gate centred at `x` with its own contacted poly pad below the row.
+fn single_gate(
+    cell: &mut Cell,
+    row: &mut Row,
+    finger: Finger,
+    polarity: Polarity,
+    x: i64,
+    unit: &Unit,
+) {
+    let contact_top = finger.gate_contact_top();
+    let half = finger.l.max(rules::CNT_A + 2 * rules::CNT_D) / 2;
+    let pad = Rect::new(
+        x - half,
+        contact_top - rules::CNT_A - rules::CNT_D,
+        x + half,
+        contact_top + rules::CNT_D,
+    );
+    let gate = Rect::new(
+        x - finger.l / 2,
+        pad.y1 - 10,
+        x + finger.l / 2,
+        finger.w + rules::GAT_C,
+    );
+    cell.rect(layers::GATPOLY, pad);
+    cell.rect(layers::GATPOLY, gate);
+    row.poly.push(pad);
+    row.poly.push(gate);
+    cell.label(
+        layers::TEXT,
+        unit.label.as_str(),
+        Point::new(x, finger.w / 2),
+    );
+    contacts(cell, pad);
+    cell.rect(
+        layers::METAL1,
+        Rect::new(pad.x0 + 20, finger.pad_bottom(), pad.x1 - 20, contact_top + 20),
+    );
+    row.landings.push(Landing {
+        net: unit.gate.clone(),
+        x,
+        width: TRACK,
+        above: false,
+    });
+    let n = row.fingers.len() + 1;
+    let device = Device::new(
+        &format!("XM{}", n),
+        &[&unit.drain, &unit.gate, &unit.drain, polarity.supply()],
+        polarity.model(),
+    );
+    row.fingers.push((unit.label.clone(), finger.params(device)));
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -427,5 +569,55 @@ mod tests {
                 assert_eq!(device.nodes, ["d", "g", "s", "vdd"]);
             }
         }
+    }
+
+    #[test]
+    fn single_fingers_share_strips_and_centre_on_their_slots() {
+        let finger = Finger::new(1000, 500).unwrap();
+        let mut cell = Cell::new("r");
+        let a = Some(Unit::new("A", "s", "ga"));
+        let b = Some(Unit::new("B", "s", "gb"));
+        let c = Some(Unit::new("C", "t", "gc"));
+        let row = finger_row(&mut cell, finger, Polarity::Nmos, &[a, b, None, c], 0).unwrap();
+        let pitch = finger.strip_pitch();
+        let gates: Vec<i64> = row
+            .poly
+            .iter()
+            .filter(|p| p.y1 > 0)
+            .map(|p| p.center().x)
+            .collect();
+        assert_eq!(gates, [-2 * pitch, 0, pitch, 3 * pitch, 5 * pitch]);
+        // the dummies' islands, the island of A and B and the island of C
+        assert_eq!(row.activ.len(), 4);
+        let strips: Vec<&str> = row
+            .landings
+            .iter()
+            .filter(|l| l.above)
+            .map(|l| l.net.as_str())
+            .collect();
+        assert_eq!(strips, ["vss", "vss", "s", "s", "s", "t", "t", "vss", "vss"]);
+        for (label, device) in &row.fingers {
+            match label.as_str() {
+                DUMMY => assert!(device.nodes.iter().all(|n| n == "vss")),
+                "A" => assert_eq!(device.nodes, ["s", "ga", "s", "vss"]),
+                _ => {}
+            }
+        }
+        assert!(row.array_x.0 > row.full_x.0 && row.array_x.1 < row.full_x.1);
+    }
+
+    #[test]
+    fn single_fingers_of_two_nets_without_a_gap_are_refused() {
+        let mut cell = Cell::new("r");
+        let slots = [
+            Some(Unit::new("A", "s", "g")),
+            Some(Unit::new("C", "t", "g")),
+        ];
+        let finger = Finger::new(1000, 500).unwrap();
+        let err = finger_row(&mut cell, finger, Polarity::Nmos, &slots, 0).unwrap_err();
+        assert_eq!(err.param, "slots");
+        let odd = Finger::new(1000, 135).unwrap();
+        let err = finger_row(&mut cell, odd, Polarity::Nmos, &slots[..1], 0).unwrap_err();
+        assert_eq!(err.param, "l");
     }
 }

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use super::guard_ring::{substrate_ring, well_ring, DEFAULT_WIDTH};
 use super::Generated;
-use crate::devices::mos::{self, Finger, Polarity, Unit, TRACK, TRACK_PITCH};
+use crate::devices::mos::{self, Finger, Polarity, Row, Unit, TRACK, TRACK_PITCH};
 use crate::devices::via::via_array;
 use crate::devices::ParamError;
 use crate::geometry::{Point, Rect, Transform};
@@ -77,6 +77,28 @@ pub fn generate(array: &Array) -> Result<Generated, ParamError> {
     })
 }
 
+/// A row drawn into its own cell, with the nets of its tracks above (sources and drains) and below (gates),
+/// nearest the row first.
+#[derive(Debug)]
+pub struct Planned {
+    pub cell: Cell,
+    pub row: Row,
+    pub above: Vec<String>,
+    pub below: Vec<String>,
+}
+
+/// Rows that `draw_rows` stacks, bottom first, each with room for the given number of tracks.
+#[derive(Debug)]
+pub struct Rows<'a> {
+    pub name: &'a str,
+    pub polarity: Polarity,
+    pub finger: Finger,
+    pub ports: Vec<&'a str>,
+    pub tracks_above: usize,
+    pub tracks_below: usize,
+    pub rows: Vec<Planned>,
+}
+
 /// Draws the array; its row cells go into `library`, the array cell is returned.
 pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
     if array.rows.is_empty() || array.rows.iter().any(|r| r.is_empty()) {
@@ -84,6 +106,66 @@ pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
             "units",
             "every row needs at least one unit",
         ));
+    }
+    let supply = array.polarity.supply();
+    // every row gets the height of the busiest one, so the rows keep one pitch
+    let distinct = |nets: Vec<&str>| ordered(nets.into_iter()).len();
+    let tracks_above = array
+        .rows
+        .iter()
+        .map(|u| distinct(u.iter().map(|u| u.drain.as_str()).collect()) + 2)
+        .max()
+        .unwrap();
+    let tracks_below = array
+        .rows
+        .iter()
+        .map(|u| distinct(u.iter().map(|u| u.gate.as_str()).collect()) + 1)
+        .max()
+        .unwrap();
+    let rows = array
+        .rows
+        .iter()
+        .enumerate()
+        .map(|(r, units)| {
+            let mut cell = Cell::new(format!("{}_row{}", array.name, r + 1));
+            let row = mos::row(&mut cell, array.finger, array.polarity, array.source, units);
+            let above = ordered(
+                std::iter::once(array.source)
+                    .chain(units.iter().map(|u| u.drain.as_str()))
+                    .chain(std::iter::once(supply)),
+            );
+            let below = ordered(
+                units
+                    .iter()
+                    .map(|u| u.gate.as_str())
+                    .chain(std::iter::once(supply)),
+            );
+            Planned {
+                cell,
+                row,
+                above,
+                below,
+            }
+        })
+        .collect();
+    draw_rows(
+        library,
+        Rows {
+            name: array.name,
+            polarity: array.polarity,
+            finger: array.finger,
+            ports: array.ports.clone(),
+            tracks_above,
+            tracks_below,
+            rows,
+        },
+    )
+}
+
+/// Stacks drawn rows with their tracks, one Metal3 strap per port right of the rows, and the guard ring.
+pub fn draw_rows(library: &mut Library, array: Rows) -> Result<Drawn, ParamError> {
+    if array.rows.is_empty() {
+        return Err(ParamError::new("units", "an array needs at least one row"));
     }
     let finger = array.finger;
     let supply = array.polarity.supply();
@@ -100,34 +182,14 @@ pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
     let mut right_edge = 0;
     let mut bounds: Option<Rect> = None;
     let mut y = 0;
-    // every row gets the height of the busiest one, so the rows keep one pitch
-    let distinct = |nets: Vec<&str>| ordered(nets.into_iter()).len();
-    let tracks_above = array
-        .rows
-        .iter()
-        .map(|u| distinct(u.iter().map(|u| u.drain.as_str()).collect()) + 2)
-        .max()
-        .unwrap();
-    let tracks_below = array
-        .rows
-        .iter()
-        .map(|u| distinct(u.iter().map(|u| u.gate.as_str()).collect()) + 1)
-        .max()
-        .unwrap();
-    for (r, units) in array.rows.iter().enumerate() {
-        let mut cell = Cell::new(format!("{}_row{}", array.name, r + 1));
-        let row = mos::row(&mut cell, finger, array.polarity, array.source, units);
-        let above = ordered(
-            std::iter::once(array.source)
-                .chain(units.iter().map(|u| u.drain.as_str()))
-                .chain(std::iter::once(supply)),
-        );
-        let below = ordered(
-            units
-                .iter()
-                .map(|u| u.gate.as_str())
-                .chain(std::iter::once(supply)),
-        );
+    let (tracks_above, tracks_below) = (array.tracks_above, array.tracks_below);
+    for Planned {
+        mut cell,
+        row,
+        above,
+        below,
+    } in array.rows
+    {
         let above_base = finger.top() + TRACK_CLEARANCE;
         let below_base = finger.pad_bottom() - TRACK_CLEARANCE;
         let bottom = below_base - (tracks_below as i64 - 1) * TRACK_PITCH - TRACK;

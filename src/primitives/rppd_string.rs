@@ -10,7 +10,7 @@ use crate::tech::layers;
 pub const PORTS: [&str; 3] = ["a", "b", "vss"];
 
 /// clear space between neighbouring bodies; their SalBlock keeps 0.6 um (Sal.b asks 0.42 um)
-const BODY_GAP: i64 = 1000;
+pub const BODY_GAP: i64 = 1000;
 const RING_GAP: i64 = 1000;
 /// width of the Metal1 that joins two heads
 const BRIDGE: i64 = 300;
@@ -33,6 +33,41 @@ impl Connection {
 
 /// `segments` rppd bodies side by side, joined in series (a meander) or in parallel between a and b, with a
 /// dummy body at each end whose heads are on vss, inside a substrate guard ring.
+/// A Metal1 bridge between two heads at one height, from the left edge of `a` to the right edge of `b`.
+fn bridge(cell: &mut Cell, a: &Rect, b: &Rect) {
+    let y = (a.y0 + a.y1) / 2;
+    cell.rect(
+        layers::METAL1,
+        Rect::new(a.x0, y - BRIDGE / 2, b.x1, y + BRIDGE / 2),
+    );
+}
+
+/// Joins drawn segments into a meander, in their order: the first bridge joins the upper heads of the first
+/// two. Returns the free heads of the first and the last segment, the string's two ends.
+pub fn join_in_series(cell: &mut Cell, segments: &[Resistor]) -> (Rect, Rect) {
+    for i in 0..segments.len().saturating_sub(1) {
+        let (a, b) = (&segments[i], &segments[i + 1]);
+        let (from, to) = if i % 2 == 0 {
+            (&a.high, &b.high)
+        } else {
+            (&a.low, &b.low)
+        };
+        // the bridge runs left to right whichever way the meander goes
+        if from.x0 <= to.x0 {
+            bridge(cell, from, to);
+        } else {
+            bridge(cell, to, from);
+        }
+    }
+    let last = &segments[segments.len() - 1];
+    let end = if segments.len() % 2 == 1 {
+        last.high
+    } else {
+        last.low
+    };
+    (segments[0].low, end)
+}
+
 pub fn generate(
     name: &str,
     w: i64,
@@ -65,29 +100,9 @@ pub fn generate(
     }
 
     // heads joined by Metal1 bridges
-    let bridge = |cell: &mut Cell, a: &Rect, b: &Rect| {
-        let y = (a.y0 + a.y1) / 2;
-        cell.rect(
-            layers::METAL1,
-            Rect::new(a.x0, y - BRIDGE / 2, b.x1, y + BRIDGE / 2),
-        );
-    };
     let (a_head, b_head) = match connection {
         Connection::Series => {
-            for i in 0..segments - 1 {
-                let (left, right) = (&active[i], &active[i + 1]);
-                if i % 2 == 0 {
-                    bridge(&mut top, &left.high, &right.high);
-                } else {
-                    bridge(&mut top, &left.low, &right.low);
-                }
-            }
-            let last = &active[segments - 1];
-            let end = if segments % 2 == 1 {
-                last.high
-            } else {
-                last.low
-            };
+            let ends = join_in_series(&mut top, active);
             for i in 0..segments {
                 let a = if i == 0 {
                     "a".to_string()
@@ -102,7 +117,7 @@ pub fn generate(
                 let (from, to) = if i % 2 == 0 { (a, b) } else { (b, a) };
                 subckt.add(active[i].device(&format!("XRR_{}", i + 1), &from, &to, "vss"));
             }
-            (active[0].low, end)
+            ends
         }
         Connection::Parallel => {
             bridge(&mut top, &active[0].low, &active[segments - 1].low);
