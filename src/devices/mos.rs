@@ -479,7 +479,12 @@ fn single_gate(
     contacts(cell, pad);
     cell.rect(
         layers::METAL1,
-        Rect::new(pad.x0 + 20, finger.pad_bottom(), pad.x1 - 20, contact_top + 20),
+        Rect::new(
+            pad.x0 + 20,
+            finger.pad_bottom(),
+            pad.x1 - 20,
+            contact_top + 20,
+        ),
     );
     row.landings.push(Landing {
         net: unit.gate.clone(),
@@ -493,7 +498,8 @@ fn single_gate(
         &[&unit.drain, &unit.gate, &unit.drain, polarity.supply()],
         polarity.model(),
     );
-    row.fingers.push((unit.label.clone(), finger.params(device)));
+    row.fingers
+        .push((unit.label.clone(), finger.params(device)));
 }
 
 #[cfg(test)]
@@ -595,7 +601,10 @@ mod tests {
             .filter(|l| l.above)
             .map(|l| l.net.as_str())
             .collect();
-        assert_eq!(strips, ["vss", "vss", "s", "s", "s", "t", "t", "vss", "vss"]);
+        assert_eq!(
+            strips,
+            ["vss", "vss", "s", "s", "s", "t", "t", "vss", "vss"]
+        );
         for (label, device) in &row.fingers {
             match label.as_str() {
                 DUMMY => assert!(device.nodes.iter().all(|n| n == "vss")),
