@@ -9,6 +9,7 @@ pub mod mos_switch;
 pub mod npn_quad;
 pub mod rppd_string;
 pub mod switched_capacitor;
+pub mod varactor;
 
 use crate::layout::Library;
 use crate::netlist::Subckt;

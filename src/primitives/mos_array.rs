@@ -50,6 +50,8 @@ pub struct Drawn {
     /// outer edge of the guard ring
     pub ring: Rect,
     pub subckt: Subckt,
+    /// the Metal2 track of each signal net in every row
+    pub tracks: Vec<(String, Rect)>,
 }
 
 pub fn generate(array: &Array) -> Result<Generated, ParamError> {
@@ -354,5 +356,6 @@ pub fn draw_rows(library: &mut Library, array: Rows) -> Result<Drawn, ParamError
         straps,
         ring: outer,
         subckt,
+        tracks,
     })
 }
