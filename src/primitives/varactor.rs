@@ -376,6 +376,7 @@ fn array(
             tracks_below,
             rows: planned,
         },
+        mos_array::Style::default(),
     )
 }
 
@@ -529,7 +530,7 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     let vss_line = Rect::new(pad(&vss_left).x0, head_y - 150, pad(&vss_right).x1, head_y + 150);
     top.rect(layers::METAL2, vss_line);
     let arm = place.apply_rect(&Rect::new(
-        drawn.ring.x1 - mos_array::RING_WIDTH,
+        drawn.ring.x1 - super::guard_ring::DEFAULT_WIDTH,
         drawn.ring.y0,
         drawn.ring.x1,
         drawn.ring.y1,
