@@ -12,7 +12,7 @@ use crate::netlist::spice_file;
 use crate::primitives::rppd_string::Connection;
 use crate::primitives::{
     cap_array, cc_pair, current_mirror, inductor_loop, interdigitated_pair, mos_switch, npn_quad,
-    rppd_string, switched_capacitor, Generated,
+    rppd_string, switched_capacitor, varactor, Generated,
 };
 
 /// One entry of the cell catalogue: a cell name, its generator and that generator's parameters.
@@ -467,6 +467,21 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
                 bias_length,
             })
             .map_err(wrap)
+        }
+        "varactor" => {
+            let mut p = Params::new(entry);
+            let spec = varactor::Spec {
+                name: &entry.name,
+                w: p.length("w_um")?,
+                l: p.length("l_um")?,
+                fingers: p.count("fingers")?,
+                plate: p.length("plate_um")?,
+                bias_w: p.length("bias_w_um")?,
+                bias_length: p.length("bias_length_um")?,
+                bias_segments: p.count("bias_segments")?,
+            };
+            p.finish()?;
+            varactor::generate(&spec).map_err(wrap)
         }
         "inductor_loop" => {
             let mut p = Params::new(entry);

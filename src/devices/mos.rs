@@ -388,14 +388,15 @@ pub fn row_with(
 
 /// A row of single fingers on one pitch, for devices whose source and drain are both on the unit's drain net.
 /// Slot k holds its gate centred at x = `origin` + k pitches; `None` leaves the slot empty, which breaks the
-/// diffusion there. Neighbouring fingers share a strip, so they must have the same drain net. An empty slot
-/// and an end dummy finger, every terminal on the supply, follow on each side.
+/// diffusion there. Neighbouring fingers share a strip, so they must have the same drain net. With
+/// `end_dummies`, an empty slot and a dummy finger, every terminal on the supply, follow on each side.
 pub fn finger_row(
     cell: &mut Cell,
     finger: Finger,
     polarity: Polarity,
     slots: &[Option<Unit>],
     origin: i64,
+    end_dummies: bool,
 ) -> Result<Row, ParamError> {
     if finger.l % (2 * GRID) != 0 {
         return Err(ParamError::new(
@@ -424,14 +425,18 @@ pub fn finger_row(
     let supply = polarity.supply();
     let dummy = Unit::new(DUMMY, supply, supply);
     let pitch = finger.strip_pitch();
-    let mut all: Vec<(i64, &Unit)> = vec![(-2, &dummy)];
-    all.extend(
-        slots
-            .iter()
-            .enumerate()
-            .filter_map(|(k, s)| s.as_ref().map(|u| (k as i64, u))),
-    );
-    all.push((slots.len() as i64 + 1, &dummy));
+    let mut all: Vec<(i64, &Unit)> = slots
+        .iter()
+        .enumerate()
+        .filter_map(|(k, s)| s.as_ref().map(|u| (k as i64, u)))
+        .collect();
+    if all.is_empty() {
+        return Err(ParamError::new("slots", "a row needs at least one finger"));
+    }
+    if end_dummies {
+        all.insert(0, (-2, &dummy));
+        all.push((slots.len() as i64 + 1, &dummy));
+    }
 
     // islands of neighbouring slots, each drawn as one diffusion
     let mut start = 0;
@@ -454,7 +459,7 @@ pub fn finger_row(
         start = end;
     }
     row.full_x = (extents[0].0, extents[extents.len() - 1].1);
-    row.array_x = if extents.len() > 2 {
+    row.array_x = if end_dummies {
         (extents[1].0, extents[extents.len() - 2].1)
     } else {
         row.full_x
@@ -619,7 +624,7 @@ mod tests {
         let a = Some(Unit::new("A", "s", "ga"));
         let b = Some(Unit::new("B", "s", "gb"));
         let c = Some(Unit::new("C", "t", "gc"));
-        let row = finger_row(&mut cell, finger, Polarity::Nmos, &[a, b, None, c], 0).unwrap();
+        let row = finger_row(&mut cell, finger, Polarity::Nmos, &[a, b, None, c], 0, true).unwrap();
         let pitch = finger.strip_pitch();
         let gates: Vec<i64> = row
             .poly
@@ -658,10 +663,10 @@ mod tests {
             Some(Unit::new("C", "t", "g")),
         ];
         let finger = Finger::new(1000, 500).unwrap();
-        let err = finger_row(&mut cell, finger, Polarity::Nmos, &slots, 0).unwrap_err();
+        let err = finger_row(&mut cell, finger, Polarity::Nmos, &slots, 0, true).unwrap_err();
         assert_eq!(err.param, "slots");
         let odd = Finger::new(1000, 135).unwrap();
-        let err = finger_row(&mut cell, odd, Polarity::Nmos, &slots[..1], 0).unwrap_err();
+        let err = finger_row(&mut cell, odd, Polarity::Nmos, &slots[..1], 0, true).unwrap_err();
         assert_eq!(err.param, "l");
     }
 }

@@ -73,6 +73,8 @@ pub struct Drawn {
     pub subckt: Subckt,
     /// the Metal2 track of each signal net in every row
     pub tracks: Vec<(String, Rect)>,
+    /// the straps left of the rows, from the rows outward
+    pub left_straps: Vec<(String, Rect)>,
 }
 
 pub fn generate(array: &Array) -> Result<Generated, ParamError> {
@@ -111,12 +113,15 @@ pub struct Planned {
 }
 
 /// Rows that `draw_rows` stacks, bottom first, each with room for the given number of tracks.
+/// Every net in `ports` gets a strap right of the rows and every net in `left` one left of them, both in
+/// order from the rows outward. The array's ports are those of both lists.
 #[derive(Debug)]
 pub struct Rows<'a> {
     pub name: &'a str,
     pub polarity: Polarity,
     pub finger: Finger,
     pub ports: Vec<&'a str>,
+    pub left: Vec<&'a str>,
     pub tracks_above: usize,
     pub tracks_below: usize,
     pub rows: Vec<Planned>,
@@ -195,6 +200,7 @@ pub fn draw_styled(
             polarity: array.polarity,
             finger: array.finger,
             ports: array.ports.clone(),
+            left: Vec::new(),
             tracks_above,
             tracks_below,
             rows,
@@ -213,15 +219,21 @@ pub fn draw_rows(library: &mut Library, array: Rows, style: Style) -> Result<Dra
     let supply = array.polarity.supply();
     let mut top = Cell::new(array.name);
     let mut straps = Vec::new();
+    let mut left_straps = Vec::new();
     let mut subckt = Subckt::new(array.name, &[]);
-    subckt.ports = array.ports.iter().map(|p| p.to_string()).collect();
+    for net in array.ports.iter().chain(array.left.iter()) {
+        if !subckt.ports.iter().any(|p| p == net) {
+            subckt.ports.push(net.to_string());
+        }
+    }
     subckt.ports.push(supply.to_string());
 
     // tracks of every row: (net, rect); supply tracks are kept apart
     let mut tracks: Vec<(String, Rect)> = Vec::new();
     let mut supply_tracks: Vec<Rect> = Vec::new();
     let mut counts: BTreeMap<String, usize> = BTreeMap::new();
-    let mut right_edge = 0;
+    let mut right_edge = i64::MIN;
+    let mut left_edge = i64::MAX;
     let mut bounds: Option<Rect> = None;
     let mut y = 0;
     let (tracks_above, tracks_below) = (array.tracks_above, array.tracks_below);
@@ -328,11 +340,18 @@ pub fn draw_rows(library: &mut Library, array: Rows, style: Style) -> Result<Dra
         let placed = extent.translate(0, dy);
         bounds = Some(bounds.map_or(placed, |b| b.union(&placed)));
         right_edge = right_edge.max(row.full_x.1);
+        left_edge = left_edge.min(row.full_x.0);
     }
 
-    // one Metal3 strap per signal net right of the rows, labelled with the net
+    // one Metal3 strap per signal net right of the rows, and the left ones
     let mut bounds = bounds.unwrap();
-    for (k, net) in array.ports.iter().enumerate() {
+    let right = array
+        .ports
+        .iter()
+        .enumerate()
+        .map(|(k, net)| (k, net, false));
+    let left = array.left.iter().enumerate().map(|(k, net)| (k, net, true));
+    for (k, net, on_left) in right.chain(left) {
         let mine: Vec<Rect> = tracks
             .iter()
             .filter(|(n, _)| n == net)
@@ -344,7 +363,12 @@ pub fn draw_rows(library: &mut Library, array: Rows, style: Style) -> Result<Dra
                 format!("port {} has no device terminal", net),
             ));
         }
-        let x0 = right_edge + style.strap_gap + k as i64 * STRAP_PITCH;
+        let offset = style.strap_gap + k as i64 * STRAP_PITCH;
+        let x0 = if on_left {
+            left_edge - offset - STRAP
+        } else {
+            right_edge + offset
+        };
         let low = mine.iter().map(|r| r.y0).min().unwrap();
         let high = mine.iter().map(|r| r.y1).max().unwrap();
         // a strap over one track alone would miss M3.d (0.144 um2)
@@ -352,22 +376,28 @@ pub fn draw_rows(library: &mut Library, array: Rows, style: Style) -> Result<Dra
         let strap = Rect::new(x0, low - short, x0 + STRAP, high + short);
         top.rect(layers::METAL3, strap);
         for track in &mine {
-            top.rect(
-                layers::METAL2,
-                Rect::new(track.x0, track.y0, strap.x1, track.y1),
-            );
+            let reach = if on_left {
+                Rect::new(strap.x0, track.y0, track.x1, track.y1)
+            } else {
+                Rect::new(track.x0, track.y0, strap.x1, track.y1)
+            };
+            top.rect(layers::METAL2, reach);
             via_array(
                 &mut top,
                 1,
                 Rect::new(strap.x0, track.y0, strap.x1, track.y1),
             );
         }
-        straps.push((net.to_string(), strap));
+        if !on_left {
+            straps.push((net.to_string(), strap));
+        } else {
+            left_straps.push((net.to_string(), strap));
+        }
         bounds = bounds.union(&strap);
     }
     if let Some((net, _)) = tracks
         .iter()
-        .find(|(n, _)| !array.ports.contains(&n.as_str()))
+        .find(|(n, _)| !array.ports.contains(&n.as_str()) && !array.left.contains(&n.as_str()))
     {
         return Err(ParamError::new(
             "ports",
@@ -397,5 +427,6 @@ pub fn draw_rows(library: &mut Library, array: Rows, style: Style) -> Result<Dra
         ring: outer,
         subckt,
         tracks,
+        left_straps,
     })
 }

@@ -1,4 +1,5 @@
-use super::mos_array::{self, Planned, Rows};
+use super::guard_ring::DEFAULT_WIDTH;
+use super::mos_array::{self, Planned, Rows, Style};
 use super::rppd_string::{join_in_series, BODY_GAP};
 use super::Generated;
 use crate::devices::cmim::{self, Cap};
@@ -6,7 +7,7 @@ use crate::devices::mos::{self, microns, Finger, Polarity, Unit};
 use crate::devices::rppd::{self, Resistor};
 use crate::devices::via::{via_array, via_stack};
 use crate::devices::ParamError;
-use crate::geometry::{Point, Rect, Rotation, Transform};
+use crate::geometry::{Point, Rect, Transform};
 use crate::layout::{Cell, Library};
 use crate::netlist::{Device, Subckt};
 use crate::tech::{layers, rules};
@@ -18,17 +19,30 @@ pub const MAX_FINGERS: usize = 24;
 /// Most runs into which a row's channel-side fingers are broken.
 const MAX_RUNS: usize = 4;
 
-/// Metal5 space between the two plates of a column (M5.f, both wider than 10 um)
+/// Metal5 space between neighbouring plates (M5.f, both wider than 10 um)
 const PLATE_GAP: i64 = 600;
-/// Metal5 beyond a plate's enclosure where its Via4 lands
-const LANDING: i64 = 1200;
-/// width of the Metal4 lines from the gate-side plates to the tracks, and their pitch
+/// width and pitch of the buses along the south edge and of the jogs to the strings
 const LINE: i64 = 600;
 const LINE_PITCH: i64 = 1200;
-/// clear space from the array's ring to the nearest bias resistor
-const STRING_SPACE: i64 = 1500;
-/// Metal2 and Metal3 pads of a resistor head's via stack (a head alone misses M2.d and M3.d)
-const HEAD_PAD: (i64, i64) = (500, 400);
+/// buses from the south edge: vtp, vtn, vss, vdd
+const BUSES: [&str; 4] = ["vtp", "vtn", "vss", "vdd"];
+/// from the centre line to the innermost resistor body, room for the ring's vss stub
+const CENTRE_GAP: i64 = 1000;
+const STUB: i64 = 400;
+/// from the top bus to the lowest resistor head, and from the highest head to the first jog
+const HEAD_CLEAR: i64 = 200;
+const JOG_CLEAR: i64 = 300;
+/// from the upper jog to the array's ring
+const RING_CLEAR: i64 = 600;
+/// pSD of the ring's ties beyond their Activ
+const RING_IMPLANT: i64 = 100;
+/// shortest run of a gate-side strap under its plate that holds the via stack
+const VIA_RUN: i64 = 500;
+const ARRAY_STYLE: Style = Style {
+    ring_gap: 400,
+    end_dummies: false,
+    strap_gap: 300,
+};
 
 /// Sizes of one core's varactor.
 #[derive(Clone, Debug)]
@@ -237,7 +251,8 @@ fn balance(values: &[i64]) -> Option<Vec<bool>> {
     let mut need = total / 2;
     let mut signs = Vec::new();
     for (i, &v) in values.iter().enumerate() {
-        let fits = |n: i64| n >= 0 && (n as usize) < suffix[i + 1].len() && suffix[i + 1][n as usize];
+        let fits =
+            |n: i64| n >= 0 && (n as usize) < suffix[i + 1].len() && suffix[i + 1][n as usize];
         let want = i % 2 == 0;
         let take = if want { fits(need - v) } else { !fits(need) };
         if take {
@@ -269,7 +284,11 @@ pub fn arrangement(fingers: usize) -> Result<[Vec<Slot>; 2], ParamError> {
     let mut best: Option<((i64, i64, usize), usize, usize)> = None;
     for (i, a) in candidates[0].iter().enumerate() {
         for (j, b) in candidates[1].iter().enumerate() {
-            let key = (a.reach().max(b.reach()), a.reach() + b.reach(), a.gaps() + b.gaps());
+            let key = (
+                a.reach().max(b.reach()),
+                a.reach() + b.reach(),
+                a.gaps() + b.gaps(),
+            );
             if best.as_ref().is_some_and(|(k, _, _)| key >= *k) {
                 continue;
             }
@@ -283,7 +302,10 @@ pub fn arrangement(fingers: usize) -> Result<[Vec<Slot>; 2], ParamError> {
     let (_, i, j) = best.ok_or_else(|| {
         ParamError::new(
             "fingers",
-            format!("no common-centroid arrangement of {} fingers found", fingers),
+            format!(
+                "no common-centroid arrangement of {} fingers found",
+                fingers
+            ),
         )
     })?;
     let halves = [&candidates[0][i], &candidates[1][j]];
@@ -305,12 +327,20 @@ pub fn arrangement(fingers: usize) -> Result<[Vec<Slot>; 2], ParamError> {
                     k += 1;
                 }
                 Kind::Gate => {
-                    left.push(if gate_signs[gate_index] { Slot::Gn } else { Slot::Gp });
+                    left.push(if gate_signs[gate_index] {
+                        Slot::Gn
+                    } else {
+                        Slot::Gp
+                    });
                     gate_index += 1;
                     k += 1;
                 }
                 Kind::Channel => {
-                    let slot = if run_signs[run_index] { Slot::Cn } else { Slot::Cp };
+                    let slot = if run_signs[run_index] {
+                        Slot::Cn
+                    } else {
+                        Slot::Cp
+                    };
                     run_index += 1;
                     while k < half.kinds.len() && half.kinds[k] == Kind::Channel {
                         left.push(slot);
@@ -329,10 +359,13 @@ pub fn arrangement(fingers: usize) -> Result<[Vec<Slot>; 2], ParamError> {
     Ok(rows)
 }
 
-/// The array's ports, in the order of its straps from the rows outward.
-const ARRAY_PORTS: [&str; 6] = ["vtp", "vtn", "gp", "gn", "cp", "cn"];
+/// The array's straps from the rows outward, on the p side (left) and the n side (right).
+const LEFT_STRAPS: [&str; 4] = ["gp", "cp", "vtp", "vtn"];
+const RIGHT_STRAPS: [&str; 4] = ["gn", "cn", "vtp", "vtn"];
 
 /// The four devices as one array of single fingers inside its substrate guard ring, in its own cell.
+/// The two rows give the devices of each pair their tracks in opposite orders, so both see the same
+/// neighbours over the array.
 fn array(
     library: &mut Library,
     name: &str,
@@ -346,21 +379,28 @@ fn array(
         let mut cell = Cell::new(format!("{}_row{}", name, r + 1));
         let units: Vec<Option<Unit>> = slots.iter().map(|s| s.unit()).collect();
         let origin = -(slots.len() as i64 - 1) * pitch / 2;
-        let row = mos::finger_row(&mut cell, finger, Polarity::Nmos, &units, origin)?;
-        let present = |order: [&str; 4], above: bool| -> Vec<String> {
+        let row = mos::finger_row(&mut cell, finger, Polarity::Nmos, &units, origin, false)?;
+        let present = |order: [&str; 3], above: bool| -> Vec<String> {
             order
                 .iter()
-                .filter(|net| row.landings.iter().any(|l| l.above == above && l.net == **net))
+                .filter(|net| {
+                    row.landings
+                        .iter()
+                        .any(|l| l.above == above && l.net == **net)
+                })
                 .map(|net| net.to_string())
                 .collect()
         };
-        let above = present(["vtp", "cp", "cn", "vss"], true);
-        let below = present(["gp", "gn", "vtn", "vss"], false);
+        let (above, below) = if r % 2 == 0 {
+            (["vtp", "cp", "cn"], ["gp", "gn", "vtn"])
+        } else {
+            (["vtp", "cn", "cp"], ["gn", "gp", "vtn"])
+        };
         planned.push(Planned {
+            above: present(above, true),
+            below: present(below, false),
             cell,
             row,
-            above,
-            below,
         });
     }
     let tracks_above = planned.iter().map(|p| p.above.len()).max().unwrap();
@@ -371,20 +411,55 @@ fn array(
             name: &format!("{}_array", name),
             polarity: Polarity::Nmos,
             finger,
-            ports: ARRAY_PORTS.to_vec(),
+            ports: RIGHT_STRAPS.to_vec(),
+            left: LEFT_STRAPS.to_vec(),
             tracks_above,
             tracks_below,
             rows: planned,
         },
-        mos_array::Style::default(),
+        ARRAY_STYLE,
     )
 }
 
-/// The bias strings of one side, from the plate outward: (net, supply, string), each chained from its supply
-/// end (the outer segment's lower head) to its node end (the inner segment's upper head).
-struct Strings {
-    gate: Vec<Resistor>,
-    channel: Vec<Resistor>,
+/// Heights of the parts below the array, from the south edge: the buses, the resistor bodies and the two
+/// jogs (gate-side string first).
+struct Stack {
+    buses: Vec<(&'static str, i64)>,
+    body_y: i64,
+    jogs: [i64; 2],
+}
+
+impl Stack {
+    fn new(bias_length: i64) -> Stack {
+        let buses: Vec<(&str, i64)> = BUSES
+            .iter()
+            .enumerate()
+            .map(|(i, net)| (*net, i as i64 * LINE_PITCH))
+            .collect();
+        let body_y = buses[buses.len() - 1].1 + LINE + HEAD_CLEAR + rppd::HEAD;
+        let first = body_y + bias_length + rppd::HEAD + JOG_CLEAR;
+        Stack {
+            buses,
+            body_y,
+            jogs: [first, first + LINE_PITCH],
+        }
+    }
+
+    fn bus(&self, net: &str, x0: i64, x1: i64) -> Rect {
+        let y = self.buses.iter().find(|(n, _)| *n == net).unwrap().1;
+        Rect::new(x0, y, x1, y + LINE)
+    }
+
+    /// top of the upper jog, which must stay under the lower plates
+    fn top(&self) -> i64 {
+        self.jogs[1] + LINE
+    }
+}
+
+/// Longest bias segment whose strings and jogs fit under the lower plates of a `plate` nm plate.
+pub fn longest_bias(plate: i64) -> i64 {
+    let side = plate + 2 * rules::MIM_C;
+    side - Stack::new(0).top()
 }
 
 /// One core's varactor: the gate-side pair (channel on vtp, gates gp and gn) and the channel-side pair
@@ -392,22 +467,38 @@ struct Strings {
 /// ring, four cap_cmim plates from the collectors p and n to gp, gn, cp and cn, and a string of rppd
 /// segments from each of gp and gn to vdd and from each of cp and cn to vss.
 ///
-/// The array stands in a column between the p plates (gp above cp) and the n plates (gn above cn), turned so
-/// that its Metal3 straps face the bias strings under the lower plates. The channel-side plates land on
-/// their straps, and the gate-side plates reach the top of the gp and gn tracks through Metal4 lines.
+/// The plates stand two by two (p side west, n side east, gate-side plates north) over everything else:
+/// the array under the upper plates, the strings under the lower ones and the buses along the south edge.
+/// The layout is a mirror image of itself about the north-south centre line with the p and n sides
+/// exchanged.
 pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     let finger = spec.finger()?;
     cmim::check_side("plate_um", spec.plate)?;
     rppd::check_size(spec.bias_w, spec.bias_length).map_err(|e| {
-        let param = if e.param == "w" { "bias_w_um" } else { "bias_length_um" };
+        let param = if e.param == "w" {
+            "bias_w_um"
+        } else {
+            "bias_length_um"
+        };
         ParamError::new(param, e.reason)
     })?;
     if spec.bias_segments % 2 == 0 {
         return Err(ParamError::new(
             "bias_segments",
             format!(
-                "must be odd, so that each string ends across from where it starts, got {}",
+                "must be odd, so that each string ends at the top, got {}",
                 spec.bias_segments
+            ),
+        ));
+    }
+    if spec.bias_length > longest_bias(spec.plate) {
+        return Err(ParamError::new(
+            "bias_length_um",
+            format!(
+                "strings of {} nm segments do not fit under a {} nm plate, at most {} nm",
+                spec.bias_length,
+                spec.plate,
+                longest_bias(spec.plate)
             ),
         ));
     }
@@ -416,203 +507,185 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     let drawn = array(&mut library, spec.name, finger, spec.fingers)?;
     let mut top = Cell::new(spec.name);
     let mut subckt = Subckt::new(spec.name, &PORTS);
+    let mirror = |r: Rect| Rect::new(-r.x1, r.y0, -r.x0, r.y1);
 
-    // frame: the p plates, the array column and the n plates, the bias strings under the lower plates
+    // frame: the array as high as the upper plates allow, but clear of the jogs
     let side = spec.plate + 2 * rules::MIM_C;
-    let column = drawn.ring.height();
-    let width = 2 * side + column;
-    let strip = spec.bias_length + 2 * rppd::IMPLANT_END;
-    let lower_y = strip;
-    let upper_y = lower_y + side + PLATE_GAP;
-    let height = (upper_y + side).max(drawn.ring.width());
-    // turned a quarter clockwise: the array's x runs down the column, its rows side by side across it
-    let place = Transform::new(
-        side - drawn.ring.y0,
-        drawn.ring.x1,
-        Rotation::R270,
-        false,
-    );
+    let upper_y = side + PLATE_GAP;
+    let stack = Stack::new(spec.bias_length);
+    let ring_y =
+        (stack.top() + RING_CLEAR).max(upper_y + side - drawn.ring.height() - RING_IMPLANT);
+    let place = Transform::translate(0, ring_y - drawn.ring.y0);
     top.place(&drawn.cell.name, place);
-    let strap = |net: &str| {
-        drawn
-            .straps
-            .iter()
-            .find(|(n, _)| n == net)
-            .map(|(_, r)| place.apply_rect(r))
-            .unwrap()
+    let ring = place.apply_rect(&drawn.ring);
+    let left_strap = |net: &str| {
+        let (_, r) = drawn.left_straps.iter().find(|(n, _)| n == net).unwrap();
+        place.apply_rect(r)
     };
-    let tracks = |net: &str| -> Vec<Rect> {
-        drawn
-            .tracks
-            .iter()
-            .filter(|(n, _)| n == net)
-            .map(|(_, r)| place.apply_rect(r))
-            .collect()
+    let right_strap = |net: &str| {
+        let (_, r) = drawn.straps.iter().find(|(n, _)| n == net).unwrap();
+        place.apply_rect(r)
     };
-    let mirror = |r: Rect| Rect::new(width - r.x1, r.y0, width - r.x0, r.y1);
 
-    // plates, the collectors' top plates joined down each side
-    let mim = |x: i64, y: i64| Rect::new(x, y, x + spec.plate, y + spec.plate).translate(rules::MIM_C, rules::MIM_C);
+    // plates
+    let half = side + PLATE_GAP / 2;
+    let mim = |y: i64| {
+        let x0 = -half + rules::MIM_C;
+        Rect::new(
+            x0,
+            y + rules::MIM_C,
+            x0 + spec.plate,
+            y + rules::MIM_C + spec.plate,
+        )
+    };
     let plates: [(&str, &str, Rect); 4] = [
-        ("p", "gp", mim(0, upper_y)),
-        ("p", "cp", mim(0, lower_y)),
-        ("n", "gn", mirror(mim(0, upper_y))),
-        ("n", "cn", mirror(mim(0, lower_y))),
+        ("p", "gp", mim(upper_y)),
+        ("n", "gn", mirror(mim(upper_y))),
+        ("p", "cp", mim(0)),
+        ("n", "cn", mirror(mim(0))),
     ];
     let caps: Vec<Cap> = plates
         .iter()
         .map(|(_, _, m)| cmim::draw(&mut top, *m))
         .collect();
-    for (k, (plus, minus, _)) in plates.iter().enumerate() {
-        subckt.add(caps[k].device(&format!("XC{}", minus), plus, minus));
-    }
-    for (upper, lower, net) in [(0, 1, "p"), (2, 3, "n")] {
-        let (a, b) = (caps[upper].top, caps[lower].top);
-        let bridge = Rect::new(a.x0, b.y1, a.x1, a.y0);
-        top.rect(layers::TOPMETAL1, bridge);
-        top.label(layers::TOPMETAL1.label(), net, bridge.center());
+    for ((plus, minus, _), cap) in plates.iter().zip(&caps) {
+        subckt.add(cap.device(&format!("XC{}", minus), plus, minus));
     }
 
-    // bias strings: gate side outer, channel side inner, the inner string's last segment nearest the column
-    let pitch = spec.bias_w + BODY_GAP;
+    // strings, each from its supply end nearest the centre line: channel side inner, gate side outer
     let count = spec.bias_segments;
-    let inner_x = side - STRING_SPACE - spec.bias_w;
-    let leftmost = inner_x - (2 * count as i64 - 1) * pitch;
-    if leftmost - rules::SAL_C < 0 {
-        return Err(ParamError::new(
-            "bias_segments",
-            format!(
-                "{} segments of {} nm twice do not fit under a {} nm plate",
-                count, spec.bias_w, spec.plate
-            ),
-        ));
-    }
-    let body_y = rppd::IMPLANT_END;
-    let mut draw_string = |first: i64, step: i64| -> Vec<Resistor> {
-        (0..count as i64)
-            .map(|i| rppd::draw(&mut top, first + i * step, body_y, spec.bias_w, spec.bias_length))
+    let pitch = spec.bias_w + BODY_GAP;
+    let west_x = |slot: usize| -(CENTRE_GAP + spec.bias_w + slot as i64 * pitch);
+    let string = |top: &mut Cell, first: usize, east: bool| -> Vec<Resistor> {
+        (first..first + count)
+            .map(|slot| {
+                let x = if east {
+                    -west_x(slot) - spec.bias_w
+                } else {
+                    west_x(slot)
+                };
+                rppd::draw(top, x, stack.body_y, spec.bias_w, spec.bias_length)
+            })
             .collect()
     };
-    let mirrored_x = |x: i64| width - x - spec.bias_w;
-    let left = Strings {
-        gate: draw_string(leftmost, pitch),
-        channel: draw_string(leftmost + count as i64 * pitch, pitch),
-    };
-    let right = Strings {
-        gate: draw_string(mirrored_x(leftmost), -pitch),
-        channel: draw_string(mirrored_x(leftmost + count as i64 * pitch), -pitch),
-    };
-    for (string, node, supply) in [
-        (&left.gate, "gp", "vdd"),
-        (&left.channel, "cp", "vss"),
-        (&right.gate, "gn", "vdd"),
-        (&right.channel, "cn", "vss"),
-    ] {
-        join_in_series(&mut top, string);
-        bias_lines(&mut subckt, string, node, supply, spec);
+    let strings = [
+        ("gp", "vdd", string(&mut top, count, false)),
+        ("cp", "vss", string(&mut top, 0, false)),
+        ("gn", "vdd", string(&mut top, count, true)),
+        ("cn", "vss", string(&mut top, 0, true)),
+    ];
+
+    // buses from the outermost strap on one side to that on the other
+    let outer = left_strap(LEFT_STRAPS[LEFT_STRAPS.len() - 1]);
+    let bus = |net: &str| stack.bus(net, outer.x0, -outer.x0);
+    for net in BUSES {
+        top.rect(layers::METAL2, bus(net));
+        top.label(layers::METAL2.label(), net, bus(net).center());
     }
 
-    // supply lines at the height of the supply heads: vdd on Metal3 end to end, vss on Metal2 between the
-    // channel-side strings and across the ring's lower arm
-    let supply_head = |s: &Vec<Resistor>| s[0].low;
-    let (vdd_left, vdd_right) = (supply_head(&left.gate), supply_head(&right.gate));
-    let (vss_left, vss_right) = (supply_head(&left.channel), supply_head(&right.channel));
-    let head_y = (vdd_left.y0 + vdd_left.y1) / 2;
-    let pad = |head: &Rect| Rect::centered(head.center().x, head_y, HEAD_PAD.0, HEAD_PAD.1);
-    for head in [vdd_left, vdd_right] {
-        via_stack(&mut top, 0, 2, pad(&head));
-    }
-    let vdd_line = Rect::new(pad(&vdd_left).x0, head_y - 150, pad(&vdd_right).x1, head_y + 150);
-    top.rect(layers::METAL3, vdd_line);
-    for head in [vss_left, vss_right] {
-        via_array(&mut top, 0, pad(&head));
-    }
-    let vss_line = Rect::new(pad(&vss_left).x0, head_y - 150, pad(&vss_right).x1, head_y + 150);
-    top.rect(layers::METAL2, vss_line);
-    let arm = place.apply_rect(&Rect::new(
-        drawn.ring.x1 - super::guard_ring::DEFAULT_WIDTH,
-        drawn.ring.y0,
-        drawn.ring.x1,
-        drawn.ring.y1,
-    ));
-    via_array(
-        &mut top,
-        0,
-        Rect::new(arm.x0 + LANDING, vss_line.y0, arm.x1 - LANDING, vss_line.y1),
-    );
-    top.label(layers::METAL3.label(), "vdd", Point::new(width / 2, head_y));
-    top.label(layers::METAL2.label(), "vss", Point::new(width / 2, head_y));
+    // supply ends down to their buses, node ends up to a jog that meets the strap of the same net
+    for (net, supply, segments) in &strings {
+        join_in_series(&mut top, segments);
+        bias_lines(&mut subckt, segments, net, supply, spec);
+        let foot = segments[0].low;
+        let landing = Rect::new(foot.x0, bus(supply).y0, foot.x1, bus(supply).y1);
+        top.rect(
+            layers::METAL1,
+            Rect::new(foot.x0, landing.y0, foot.x1, foot.y1),
+        );
+        via_array(&mut top, 0, landing);
 
-    // straps out to the node heads of the strings, the channel-side plates down onto their straps
-    for (net, string, plate, flip) in [
-        ("gp", &left.gate, None, false),
-        ("cp", &left.channel, Some(caps[1]), false),
-        ("gn", &right.gate, None, true),
-        ("cn", &right.channel, Some(caps[3]), true),
-    ] {
-        let line = strap(net);
-        let head = string[count - 1].high;
-        let riser = Rect::centered(head.center().x, head.center().y, HEAD_PAD.0, HEAD_PAD.1);
-        via_stack(&mut top, 0, 2, riser);
-        let run = if flip {
-            Rect::new(line.x0, line.y0, riser.x1, line.y1)
+        let head = segments[count - 1].high;
+        let gate_side = net.starts_with('g');
+        let y = stack.jogs[if gate_side { 0 } else { 1 }];
+        let east = head.x0 > 0;
+        let strap = if east {
+            right_strap(net)
         } else {
-            Rect::new(riser.x0, line.y0, line.x1, line.y1)
+            left_strap(net)
         };
-        top.rect(layers::METAL3, run);
-        top.rect(layers::METAL3, Rect::new(riser.x0, line.y0, riser.x1, riser.y1));
-        if let Some(cap) = plate {
-            let edge = if flip { cap.bottom.x0 } else { cap.bottom.x1 };
-            let landing = Rect::centered(edge, (line.y0 + line.y1) / 2, 2 * LANDING / 3, line.height());
-            via_stack(&mut top, 2, 4, landing);
-            let tab = Rect::new(landing.x0, landing.y0, landing.x1, cap.bottom.y0 + LANDING);
-            top.rect(layers::METAL5, tab);
+        let jog = Rect::new(strap.x0.min(head.x0), y, strap.x1.max(head.x1), y + LINE);
+        top.rect(layers::METAL2, jog);
+        top.rect(layers::METAL1, Rect::new(head.x0, head.y0, head.x1, jog.y1));
+        via_array(&mut top, 0, Rect::new(head.x0, jog.y0, head.x1, jog.y1));
+        top.rect(
+            layers::METAL3,
+            Rect::new(strap.x0, jog.y0, strap.x1, strap.y1),
+        );
+        let crossing = Rect::new(strap.x0, jog.y0, strap.x1, jog.y1);
+        if gate_side {
+            // the gate-side plate lands on its strap where the strap runs under it
+            via_array(&mut top, 1, crossing);
+            let under = Rect::new(
+                strap.x0,
+                strap.y0.max(upper_y + rules::MIM_C),
+                strap.x1,
+                strap.y1,
+            );
+            if under.height() < VIA_RUN {
+                return Err(ParamError::new(
+                    "fingers",
+                    format!(
+                        "the {} strap runs only {} nm under its plate",
+                        net,
+                        under.height()
+                    ),
+                ));
+            }
+            via_stack(&mut top, 2, 4, under);
+        } else {
+            via_stack(&mut top, 1, 4, crossing);
         }
     }
+
+    // tuning straps down to their buses on both sides
     for net in ["vtp", "vtn"] {
-        top.label(layers::METAL3.label(), net, strap(net).center());
-    }
-
-    // gate-side plates: a Metal4 line from a landing on the plate's inner edge across the top of its tracks
-    let reach = ["gp", "gn"]
-        .iter()
-        .flat_map(|net| tracks(net))
-        .map(|t| t.y1)
-        .min()
-        .unwrap();
-    for (k, (net, cap, flip)) in [("gp", caps[0], false), ("gn", caps[2], true)].into_iter().enumerate() {
-        let y = reach - 2 * rules::VX_C1 - LINE / 2 - k as i64 * LINE_PITCH;
-        let mine = tracks(net);
-        let (edge, far) = if flip {
-            (cap.bottom.x0, mine.iter().map(|t| t.x0).min().unwrap())
-        } else {
-            (cap.bottom.x1, mine.iter().map(|t| t.x1).max().unwrap())
-        };
-        let landing_y = y.clamp(cap.bottom.y0 + LANDING, cap.bottom.y1 - LANDING);
-        let landing = if flip {
-            Rect::new(edge - LANDING, landing_y - LINE / 2, edge, landing_y + LINE / 2)
-        } else {
-            Rect::new(edge, landing_y - LINE / 2, edge + LANDING, landing_y + LINE / 2)
-        };
-        via_array(&mut top, 3, landing);
-        top.rect(layers::METAL5, Rect::new(landing.x0, landing.y0.min(cap.bottom.y0), landing.x1, landing.y1));
-        let jog = Rect::new(landing.x0, y.min(landing.y0), landing.x1, y.max(landing.y1));
-        top.rect(layers::METAL4, jog);
-        let line = if flip {
-            Rect::new(far, y - LINE / 2, landing.x1, y + LINE / 2)
-        } else {
-            Rect::new(landing.x0, y - LINE / 2, far, y + LINE / 2)
-        };
-        top.rect(layers::METAL4, line);
-        for t in &mine {
-            via_stack(&mut top, 1, 3, Rect::new(t.x0, y - LINE / 2, t.x1, y + LINE / 2));
+        for strap in [left_strap(net), right_strap(net)] {
+            let b = bus(net);
+            top.rect(
+                layers::METAL3,
+                Rect::new(strap.x0, b.y0, strap.x1, strap.y1),
+            );
+            via_array(&mut top, 1, Rect::new(strap.x0, b.y0, strap.x1, b.y1));
         }
     }
+
+    // the ring's lower arm down the centre line to vss
+    let vss = bus("vss");
+    top.rect(
+        layers::METAL1,
+        Rect::new(-STUB / 2, vss.y0, STUB / 2, ring.y0 + DEFAULT_WIDTH),
+    );
+    via_array(&mut top, 0, Rect::new(-STUB / 2, vss.y0, STUB / 2, vss.y1));
+
+    // collectors on TopMetal1 out to the west and east edges
+    let west = [
+        -half,
+        ring.x0,
+        outer.x0,
+        strings[0].2[count - 1].extent().x0,
+    ]
+    .into_iter()
+    .min()
+    .unwrap();
+    let p_side = Rect::new(west, caps[2].top.y0, caps[0].top.x1, caps[0].top.y1);
+    top.rect(layers::TOPMETAL1, p_side);
+    top.rect(layers::TOPMETAL1, mirror(p_side));
+    let pin = |r: Rect, x: i64| Point::new(x, (r.y0 + r.y1) / 2);
+    top.label(
+        layers::TOPMETAL1.label(),
+        "p",
+        pin(p_side, west + rules::TM1_A / 2),
+    );
+    top.label(
+        layers::TOPMETAL1.label(),
+        "n",
+        pin(p_side, -west - rules::TM1_A / 2),
+    );
 
     for d in &drawn.subckt.devices {
         subckt.add(d.clone());
     }
-    let _ = height;
     library
         .add(drawn.cell)
         .map_err(|e| ParamError::new("name", e.0))?;
@@ -651,14 +724,6 @@ fn bias_lines(subckt: &mut Subckt, string: &[Resistor], node: &str, supply: &str
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn show() {
-        let mut library = Library::default();
-        let a = array(&mut library, "v", Finger::new(1000, 500).unwrap(), 13).unwrap();
-        println!("ring {:?} {} x {}", a.ring, a.ring.width(), a.ring.height());
-        for s in &a.straps { println!("{:?}", s); }
-    }
 
     /// doubled centroid of each device along a row pair, in pitches from the common centre, and its count
     fn centroids(rows: &[Vec<Slot>; 2]) -> Vec<(Slot, i64, [usize; 2])> {
