@@ -772,6 +772,49 @@ mod tests {
     }
 
     #[test]
+    fn varactor_keys_are_read_and_checked() {
+        let entry = |skip: &str, extra: &str| {
+            let keys = [
+                "w_um = 13.0",
+                "l_um = 0.5",
+                "fingers = 13",
+                "plate_um = 18.0",
+                "bias_w_um = 0.5",
+                "bias_length_um = 6.39",
+                "bias_segments = 5",
+            ];
+            let kept: Vec<&str> = keys.into_iter().filter(|k| !k.starts_with(skip)).collect();
+            format!(
+                "[[cell]]\nname = \"v\"\nblock = \"vco\"\nprimitive = \"varactor\"\n{}\n{}\
+                 centroid = {{ matched = [\"gp\", \"gn\", \"cp\", \"cn\"], dummies = 0 }}\n",
+                kept.join("\n"),
+                extra
+            )
+        };
+        let g = generate(&parse(&entry("none", "")).unwrap()[0]).unwrap();
+        assert_eq!(g.subckt.count("cap_cmim"), 4);
+        for (skip, extra, param) in [
+            ("plate_um", "", "plate_um"),
+            (
+                "bias_length_um",
+                "bias_length_um = \"long\"\n",
+                "bias_length_um",
+            ),
+            ("fingers", "fingers = -1\n", "fingers"),
+            ("none", "ng = 13\n", "ng"),
+        ] {
+            let err = generate(&parse(&entry(skip, extra)).unwrap()[0]).unwrap_err();
+            assert!(
+                err.to_string().contains(&format!("parameter {}:", param)),
+                "{} {} gave {}",
+                skip,
+                extra,
+                err
+            );
+        }
+    }
+
+    #[test]
     fn only_an_inductor_loop_may_go_without_a_centroid_table() {
         let loop_entry = "[[cell]]\nname = \"l\"\nblock = \"vco\"\nprimitive = \"inductor_loop\"\n\
                           w_um = 2.0\ns_um = 2.1\nd_um = 17.23\n";

@@ -669,4 +669,21 @@ mod tests {
         let err = finger_row(&mut cell, odd, Polarity::Nmos, &slots[..1], 0, true).unwrap_err();
         assert_eq!(err.param, "l");
     }
+
+    #[test]
+    fn single_fingers_without_end_dummies() {
+        let finger = Finger::new(1000, 500).unwrap();
+        let mut cell = Cell::new("r");
+        let a = Some(Unit::new("A", "s", "ga"));
+        let b = Some(Unit::new("B", "t", "gb"));
+        let row = finger_row(&mut cell, finger, Polarity::Nmos, &[a, None, b], 0, false).unwrap();
+        assert_eq!(row.fingers.len(), 2);
+        assert!(row.fingers.iter().all(|(label, _)| label != DUMMY));
+        assert_eq!(row.array_x, row.full_x);
+        assert_eq!(row.activ.len(), 2);
+        assert_eq!(row.full_x.0 + row.full_x.1, 2 * finger.strip_pitch());
+        let err =
+            finger_row(&mut cell, finger, Polarity::Nmos, &[None, None], 0, false).unwrap_err();
+        assert_eq!(err.param, "slots");
+    }
 }

@@ -430,3 +430,76 @@ pub fn draw_rows(library: &mut Library, array: Rows, style: Style) -> Result<Dra
         left_straps,
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn planned(name: &str, finger: Finger, nets: [&str; 2]) -> Planned {
+        let mut cell = Cell::new(name);
+        let slots = [
+            Some(Unit::new("A", nets[0], "ga")),
+            None,
+            Some(Unit::new("B", nets[1], "gb")),
+        ];
+        let row = mos::finger_row(&mut cell, finger, Polarity::Nmos, &slots, 0, false).unwrap();
+        Planned {
+            cell,
+            row,
+            above: nets.iter().map(|n| n.to_string()).collect(),
+            below: vec!["ga".into(), "gb".into()],
+        }
+    }
+
+    fn rows<'a>(ports: Vec<&'a str>, left: Vec<&'a str>) -> Rows<'a> {
+        let finger = Finger::new(1000, 500).unwrap();
+        Rows {
+            name: "a",
+            polarity: Polarity::Nmos,
+            finger,
+            ports,
+            left,
+            tracks_above: 2,
+            tracks_below: 2,
+            rows: vec![planned("a_row1", finger, ["s", "t"])],
+        }
+    }
+
+    #[test]
+    fn left_straps_stand_left_of_the_rows_in_order() {
+        let mut library = Library::default();
+        let drawn = draw_rows(
+            &mut library,
+            rows(vec!["t", "gb"], vec!["s", "ga"]),
+            Style::default(),
+        )
+        .unwrap();
+        let activ_x0 = drawn.tracks.iter().map(|(_, r)| r.x0).min().unwrap();
+        let x: Vec<i64> = drawn.left_straps.iter().map(|(_, r)| r.x1).collect();
+        assert_eq!(drawn.left_straps[0].0, "s");
+        assert!(x[0] < activ_x0 && x[1] < x[0], "{:?}", x);
+        assert!(drawn.straps.iter().all(|(_, r)| r.x0 > activ_x0));
+        assert_eq!(drawn.subckt.ports, ["t", "gb", "s", "ga", "vss"]);
+        assert!(drawn.ring.x0 < drawn.left_straps[1].1.x0);
+    }
+
+    #[test]
+    fn a_net_without_a_strap_is_refused() {
+        let mut library = Library::default();
+        let err = draw_rows(
+            &mut library,
+            rows(vec!["t", "gb"], vec!["s"]),
+            Style::default(),
+        )
+        .unwrap_err();
+        assert_eq!(err.param, "ports");
+        let mut library = Library::default();
+        let err = draw_rows(
+            &mut library,
+            rows(vec!["t", "gb", "s", "ga"], vec!["x"]),
+            Style::default(),
+        )
+        .unwrap_err();
+        assert_eq!(err.param, "ports");
+    }
+}

@@ -469,8 +469,9 @@ pub fn longest_bias(plate: i64) -> i64 {
 ///
 /// The plates stand two by two (p side west, n side east, gate-side plates north) over everything else:
 /// the array under the upper plates, the strings under the lower ones and the buses along the south edge.
-/// The layout is a mirror image of itself about the north-south centre line with the p and n sides
-/// exchanged.
+/// Devices, resistors and plates are a mirror image of themselves about the north-south centre line with
+/// the p and n sides exchanged. The wiring is too, except where it follows the array's tracks, on which the
+/// devices of a pair cannot share a height.
 pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
     let finger = spec.finger()?;
     cmim::check_side("plate_um", spec.plate)?;
@@ -789,5 +790,188 @@ mod tests {
         }
         // five fingers have no balanced pair of rows within four runs
         assert_eq!(arrangement(5).unwrap_err().param, "fingers");
+    }
+
+    fn schematic() -> Spec<'static> {
+        Spec {
+            name: "v",
+            w: 13_000,
+            l: 500,
+            fingers: 13,
+            plate: 18_000,
+            bias_w: 500,
+            bias_length: 6390,
+            bias_segments: 5,
+        }
+    }
+
+    fn centroid_report(g: &Generated) -> crate::checks::centroid::Report {
+        use crate::checks::centroid::{check, DeviceKind, Spec as Held};
+        let flat = g.library.flatten(&g.top).unwrap();
+        check(
+            &flat,
+            &Held::new(DeviceKind::Mos, &["gp", "gn", "cp", "cn"]),
+        )
+        .unwrap()
+    }
+
+    #[test]
+    fn drawn_devices_share_one_centre_at_both_sizes() {
+        let larger = Spec {
+            w: 18_200,
+            fingers: 14,
+            plate: 21_300,
+            ..schematic()
+        };
+        for spec in [schematic(), larger] {
+            let g = generate(&spec).unwrap();
+            let report = centroid_report(&g);
+            assert!(report.passed(), "{}", report);
+            assert_eq!(report.dummies, 0);
+            assert!(report.devices.iter().all(|d| d.units == spec.fingers));
+        }
+    }
+
+    #[test]
+    fn netlist_holds_the_schematic_devices() {
+        let spec = schematic();
+        let g = generate(&spec).unwrap();
+        assert_eq!(g.subckt.ports, PORTS);
+        assert_eq!(g.subckt.count("cap_cmim"), 4);
+        assert_eq!(g.subckt.count("rppd"), 20);
+        for d in g.subckt.devices.iter().filter(|d| d.model == "cap_cmim") {
+            assert_eq!(d.params[0].1, "18u");
+            assert_eq!(d.params[1].1, "18u");
+        }
+        for (gate, channel) in [("gp", "vtp"), ("gn", "vtp"), ("vtn", "cp"), ("vtn", "cn")] {
+            let fingers: Vec<&Device> = g
+                .subckt
+                .devices
+                .iter()
+                .filter(|d| d.model == "sg13_lv_nmos" && d.nodes == [channel, gate, channel, "vss"])
+                .collect();
+            assert_eq!(fingers.len(), 13, "{} {}", gate, channel);
+        }
+        for (node, supply) in [("gp", "vdd"), ("gn", "vdd"), ("cp", "vss"), ("cn", "vss")] {
+            let ends = |net: &str| {
+                g.subckt
+                    .devices
+                    .iter()
+                    .filter(|d| d.name.starts_with(&format!("XR{}", node)))
+                    .filter(|d| d.nodes[..2].contains(&net.to_string()))
+                    .count()
+            };
+            assert_eq!((ends(node), ends(supply)), (1, 1), "{}", node);
+        }
+    }
+
+    #[test]
+    fn devices_and_plates_are_their_own_mirror_image() {
+        let g = generate(&schematic()).unwrap();
+        let flat = g.library.flatten(&g.top).unwrap();
+        // the wiring follows the array's tracks, where gp and gn (cp and cn) cannot share a height
+        let drawn = [
+            layers::ACTIV,
+            layers::GATPOLY,
+            layers::POLYRES,
+            layers::MIM,
+            layers::TOPMETAL1,
+        ];
+        for layer in drawn {
+            let mut shapes: Vec<Rect> = flat.on(layer).iter().map(|p| p.bbox().unwrap()).collect();
+            let mut mirrored: Vec<Rect> = shapes
+                .iter()
+                .map(|r| Rect::new(-r.x1, r.y0, -r.x0, r.y1))
+                .collect();
+            let key = |r: &Rect| (r.x0, r.y0, r.x1, r.y1);
+            shapes.sort_by_key(key);
+            mirrored.sort_by_key(key);
+            assert_eq!(shapes, mirrored, "layer {:?}", layer);
+        }
+    }
+
+    #[test]
+    fn sizes_out_of_reach_are_refused() {
+        let refused = |spec: Spec| generate(&spec).unwrap_err().param;
+        assert_eq!(
+            refused(Spec {
+                w: 13_005,
+                ..schematic()
+            }),
+            "w_um"
+        );
+        assert_eq!(
+            refused(Spec {
+                fingers: 0,
+                ..schematic()
+            }),
+            "w_um"
+        );
+        assert_eq!(
+            refused(Spec {
+                fingers: 5,
+                w: 5000,
+                ..schematic()
+            }),
+            "fingers"
+        );
+        assert_eq!(
+            refused(Spec {
+                fingers: MAX_FINGERS + 1,
+                w: 25_000,
+                ..schematic()
+            }),
+            "fingers"
+        );
+        assert_eq!(
+            refused(Spec {
+                plate: 1995,
+                ..schematic()
+            }),
+            "plate_um"
+        );
+        assert_eq!(
+            refused(Spec {
+                plate: 75_005,
+                ..schematic()
+            }),
+            "plate_um"
+        );
+        assert_eq!(
+            refused(Spec {
+                bias_w: 490,
+                ..schematic()
+            }),
+            "bias_w_um"
+        );
+        assert_eq!(
+            refused(Spec {
+                bias_segments: 4,
+                ..schematic()
+            }),
+            "bias_segments"
+        );
+        assert_eq!(
+            refused(Spec {
+                bias_segments: 0,
+                ..schematic()
+            }),
+            "bias_segments"
+        );
+
+        // the longest string that fits under the lower plates, and one grid step more
+        let room = longest_bias(18_000);
+        assert!(generate(&Spec {
+            bias_length: room,
+            ..schematic()
+        })
+        .is_ok());
+        assert_eq!(
+            refused(Spec {
+                bias_length: room + 5,
+                ..schematic()
+            }),
+            "bias_length_um"
+        );
     }
 }
