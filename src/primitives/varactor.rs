@@ -391,10 +391,11 @@ fn array(
                 .map(|net| net.to_string())
                 .collect()
         };
+        // the tuning nets outermost, so a pair's outer neighbours are the same in both rows
         let (above, below) = if r % 2 == 0 {
-            (["vtp", "cp", "cn"], ["gp", "gn", "vtn"])
+            (["cp", "cn", "vtp"], ["gp", "gn", "vtn"])
         } else {
-            (["vtp", "cn", "cp"], ["gn", "gp", "vtn"])
+            (["cn", "cp", "vtp"], ["gn", "gp", "vtn"])
         };
         planned.push(Planned {
             above: present(above, true),
