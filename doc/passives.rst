@@ -1,7 +1,7 @@
 Capacitor and resistor primitives
 =================================
 
-The crate draws cap_cmim and rppd itself from the kit's rules. Three primitives use them: the switched capacitor array (``switched_capacitor``), which gives the VCO's 2-bit bank and its mode capacitor, the unswitched capacitor array (``cap_array``), which gives the tail capacitor, and the rppd string (``rppd_string``). Each writes its netlist from the same placement as its layout, and dummies are netlisted with every terminal on vss.
+The crate draws cap_cmim and rppd itself from the kit's rules. Four primitives use them: the switched capacitor array (``switched_capacitor``), which gives the VCO's 2-bit bank and its mode capacitor, the unswitched capacitor array (``cap_array``), which gives the tail capacitor, the rppd string (``rppd_string``), and the varactor (``varactor``), which gives the tuning varactor of one VCO core. Each writes its netlist from the same placement as its layout, and dummies are netlisted with every terminal on vss.
 
 Devices
 -------
@@ -153,8 +153,76 @@ An rppd string places its segments side by side at a 1 µm clear space, joined i
 
 The body resistance is the sheet resistance times the squares, without the heads. Areas come from the signoff runs of 2026-12-22 named above and ``signoff run signoff/ota.toml --only drc,lvs,pex``, in which all three strings passed drc, lvs and pex. The strings hold no active device, and the guard-ring check confirms that for every cell the catalogue marks passive.
 
+Varactor
+--------
+
+The varactor (``varactor``) draws the schematic's vco_varactor, the tuning varactor of one VCO core, as the cell vco_varactor. It holds two pairs of sg13_lv_nmos devices used as capacitors. The gate-side pair has its source and drain on vtp and its gates on gp and gn, and the channel-side pair has its gates on vtn and its source and drain on cp and cn. Four cap_cmim plates couple p to gp and cp and n to gn and cn. A string of rppd segments in series holds each of gp and gn at vdd and each of cp and cn at vss. Every size comes from the catalogue entry (``w_um`` is a device's whole width, which ``fingers`` splits into equal fingers), so the cell follows the schematic when it is resized. A unit test draws the devices 1.4 times wider (18.2 µm in 14 fingers) with 21.3 µm plates and finds the common centre kept.
+
+Each device is drawn as single fingers of 1 µm by 0.5 µm, thirteen for the schematic's w=13u ng=13, in two rows inside one substrate guard ring. Each row is its own mirror image about the cell's centre line with the devices of each pair exchanged, so every finger of gp has a finger of gn in the mirrored place, and every finger of cp one of cn. Each device has six fingers in the lower row and seven in the upper one, which puts the centroids of all four devices at one height. Along the rows, a search over the ways of placing one block of gate-side fingers and up to four runs of channel-side fingers in each row picks the narrowest pair of rows in which the finger positions of every device balance about the centre. Fingers of gp and gn share their vtp strips. Neighbouring runs of different nets are kept apart by one empty slot, where the diffusion is broken. For thirteen fingers the rows are as follows, with the p side on the left, G and g for the fingers of gp and gn, C and c for those of cp and cn, and a dot for an empty slot:
+
+.. code-block:: text
+
+   upper   ggGGGGg.CCCCCCC.ccccccc.GggggGG
+   lower   ccc.CC.c.ggGgGgGgGgGG.C.cc.CCC
+
+The array holds no dummy finger. Because each row is its own mirror image, a finger at a row end, at a broken diffusion or beside the empty centre slot always has a finger of its partner device in the same surroundings on the other side. The stress of a diffusion end and the poly spacing at an outer finger therefore shift both devices of a pair equally, and linear gradients cancel at the common centre. At a gate length of 0.5 µm, about four times the minimum, the drawn length changes little at an outer finger in any case. End dummies would only make the outer fingers resemble the inner ones, which the matching of a pair does not need, and would lengthen each row by four slots (3.5 µm). The catalogue entry therefore asks for no dummy, and the centroid test holds gp, gn, cp and cn to one centroid.
+
+The four plates stand two by two and cover the whole cell, with gp and cp on the west (p) side, gn and cn on the east (n) side and the gate-side plates to the north. The array lies under the upper plates, the bias strings under the lower plates and four Metal2 buses along the south edge. The kit's deck has no rule against MIM over devices and resistors, and all wiring under the plates runs on Metal1 to Metal4. Each device's Metal2 tracks end in a Metal3 strap, gp and cp left of the rows and gn and cn right of them, while vtp and vtn have a strap on both sides. A gate-side plate lands on its strap through Via3 and Via4 where the strap runs under the plate, so that Via4 lies under the MIM. A channel-side strap runs down to a Metal2 jog that meets the top of its string and lands on its plate at that jog. The vtp and vtn straps run down to their buses, and the guard ring reaches the vss bus along the centre line. Devices, resistors and plates are a mirror image of themselves about the north-south centre line, and so is the wiring except for the heights of the tracks in the array. The two rows give the devices of each pair their tracks in opposite orders, with vtp and vtn outermost, so both nodes of each pair see the same neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - p, n
+     - TopMetal1 (west and east edges)
+     - the two collectors of one core
+   * - vtp, vtn
+     - Metal2 (south edge)
+     - tuning voltages on the gate-side channels and the channel-side gates
+   * - vdd, vss
+     - Metal2 (south edge)
+     - bias of the gate-side and channel-side nodes, and vss for the guard ring and the substrate
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Plate
+     - Bias string
+     - Size (µm)
+     - Area (µm²)
+     - Wiring (fF)
+   * - vco_varactor
+     - 4 x 13 fingers of 1 µm / 0.5 µm
+     - 18 µm x 18 µm
+     - 5 x 6.39 µm, 16.6 kΩ
+     - 39.0 x 39.0
+     - 1521
+     - 181.1
+
+The cell is exactly the size of the four Metal5 bottom plates with the 0.6 µm space between them (M5.f). Its MIM alone covers 1296 µm², 85 % of the cell. The strings and their jogs must fit under the lower plates, which allows segments of up to 11.84 µm with 18 µm plates. The figures are those of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-23, in which all 17 cells of the VCO passed drc, lvs and pex. For vco_varactor, drc found no violation and lvs matched 76 devices and 6 ports. Summed from the pex netlist of that run, the wiring capacitance of each node is as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - p side (fF)
+     - n side (fF)
+   * - p, n
+     - 9.26
+     - 9.26
+   * - gp, gn
+     - 35.82
+     - 35.88
+   * - cp, cn
+     - 36.30
+     - 36.25
+
 Checks
 ------
 
-The centroid test weighs each MIM plate of a capacitor array and each rppd body of a string, labelled with its bit or with R, and counts the dummies. The guard-ring check finds every switch inside its ring. The bank_unit_shorted fault joins the p plate of the first unit of each switched array to its own Metal5 in the layout only, and signoff's lvs fails on it.
+The centroid test weighs each MIM plate of a capacitor array and each rppd body of a string, labelled with its bit or with R, and counts the dummies. For vco_varactor it weighs every gate, labelled gp, gn, cp or cn, and holds all four devices to one centroid. The guard-ring check finds every switch inside its ring, and the 52 fingers of vco_varactor inside the array's ring. The bank_unit_shorted fault joins the p plate of the first unit of each switched array to its own Metal5 in the layout only, and signoff's lvs fails on it.
 
