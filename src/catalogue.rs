@@ -12,7 +12,7 @@ use crate::netlist::spice_file;
 use crate::primitives::rppd_string::Connection;
 use crate::primitives::{
     cap_array, cc_pair, current_mirror, inductor_loop, interdigitated_pair, mos_switch, npn_quad,
-    rppd_string, switched_capacitor, Generated,
+    rppd_string, switched_capacitor, varactor, Generated,
 };
 
 /// One entry of the cell catalogue: a cell name, its generator and that generator's parameters.
@@ -468,6 +468,21 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
             })
             .map_err(wrap)
         }
+        "varactor" => {
+            let mut p = Params::new(entry);
+            let spec = varactor::Spec {
+                name: &entry.name,
+                w: p.length("w_um")?,
+                l: p.length("l_um")?,
+                fingers: p.count("fingers")?,
+                plate: p.length("plate_um")?,
+                bias_w: p.length("bias_w_um")?,
+                bias_length: p.length("bias_length_um")?,
+                bias_segments: p.count("bias_segments")?,
+            };
+            p.finish()?;
+            varactor::generate(&spec).map_err(wrap)
+        }
         "inductor_loop" => {
             let mut p = Params::new(entry);
             let w = p.length("w_um")?;
@@ -750,6 +765,49 @@ mod tests {
             assert!(
                 err.to_string().contains(&format!("parameter {}:", param)),
                 "{} gave {}",
+                extra,
+                err
+            );
+        }
+    }
+
+    #[test]
+    fn varactor_keys_are_read_and_checked() {
+        let entry = |skip: &str, extra: &str| {
+            let keys = [
+                "w_um = 13.0",
+                "l_um = 0.5",
+                "fingers = 13",
+                "plate_um = 18.0",
+                "bias_w_um = 0.5",
+                "bias_length_um = 6.39",
+                "bias_segments = 5",
+            ];
+            let kept: Vec<&str> = keys.into_iter().filter(|k| !k.starts_with(skip)).collect();
+            format!(
+                "[[cell]]\nname = \"v\"\nblock = \"vco\"\nprimitive = \"varactor\"\n{}\n{}\
+                 centroid = {{ matched = [\"gp\", \"gn\", \"cp\", \"cn\"], dummies = 0 }}\n",
+                kept.join("\n"),
+                extra
+            )
+        };
+        let g = generate(&parse(&entry("none", "")).unwrap()[0]).unwrap();
+        assert_eq!(g.subckt.count("cap_cmim"), 4);
+        for (skip, extra, param) in [
+            ("plate_um", "", "plate_um"),
+            (
+                "bias_length_um",
+                "bias_length_um = \"long\"\n",
+                "bias_length_um",
+            ),
+            ("fingers", "fingers = -1\n", "fingers"),
+            ("none", "ng = 13\n", "ng"),
+        ] {
+            let err = generate(&parse(&entry(skip, extra)).unwrap()[0]).unwrap_err();
+            assert!(
+                err.to_string().contains(&format!("parameter {}:", param)),
+                "{} {} gave {}",
+                skip,
                 extra,
                 err
             );

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use super::guard_ring::{substrate_ring, well_ring, DEFAULT_WIDTH};
 use super::Generated;
-use crate::devices::mos::{self, Finger, Polarity, Unit, TRACK, TRACK_PITCH};
+use crate::devices::mos::{self, Finger, Polarity, Row, Unit, TRACK, TRACK_PITCH};
 use crate::devices::via::via_array;
 use crate::devices::ParamError;
 use crate::geometry::{Point, Rect, Transform};
@@ -71,6 +71,10 @@ pub struct Drawn {
     /// outer edge of the guard ring
     pub ring: Rect,
     pub subckt: Subckt,
+    /// the Metal2 track of each signal net in every row
+    pub tracks: Vec<(String, Rect)>,
+    /// the straps left of the rows, from the rows outward
+    pub left_straps: Vec<(String, Rect)>,
 }
 
 pub fn generate(array: &Array) -> Result<Generated, ParamError> {
@@ -98,6 +102,31 @@ pub fn generate(array: &Array) -> Result<Generated, ParamError> {
     })
 }
 
+/// A row drawn into its own cell, with the nets of its tracks above (sources and drains) and below (gates),
+/// nearest the row first.
+#[derive(Debug)]
+pub struct Planned {
+    pub cell: Cell,
+    pub row: Row,
+    pub above: Vec<String>,
+    pub below: Vec<String>,
+}
+
+/// Rows that `draw_rows` stacks, bottom first, each with room for the given number of tracks.
+/// Every net in `ports` gets a strap right of the rows and every net in `left` one left of them, both in
+/// order from the rows outward. The array's ports are those of both lists.
+#[derive(Debug)]
+pub struct Rows<'a> {
+    pub name: &'a str,
+    pub polarity: Polarity,
+    pub finger: Finger,
+    pub ports: Vec<&'a str>,
+    pub left: Vec<&'a str>,
+    pub tracks_above: usize,
+    pub tracks_below: usize,
+    pub rows: Vec<Planned>,
+}
+
 /// Draws the array; its row cells go into `library`, the array cell is returned.
 pub fn draw(library: &mut Library, array: &Array) -> Result<Drawn, ParamError> {
     draw_styled(library, array, Style::default())
@@ -116,21 +145,7 @@ pub fn draw_styled(
             "every row needs at least one unit",
         ));
     }
-    let finger = array.finger;
     let supply = array.polarity.supply();
-    let mut top = Cell::new(array.name);
-    let mut straps = Vec::new();
-    let mut subckt = Subckt::new(array.name, &[]);
-    subckt.ports = array.ports.iter().map(|p| p.to_string()).collect();
-    subckt.ports.push(supply.to_string());
-
-    // tracks of every row: (net, rect); supply tracks are kept apart
-    let mut tracks: Vec<(String, Rect)> = Vec::new();
-    let mut supply_tracks: Vec<Rect> = Vec::new();
-    let mut counts: BTreeMap<String, usize> = BTreeMap::new();
-    let mut right_edge = 0;
-    let mut bounds: Option<Rect> = None;
-    let mut y = 0;
     // every row gets the height of the busiest one, so the rows keep one pitch
     let dummy_supply = style.end_dummies.then_some(supply);
     let above_of = |units: &[Unit]| {
@@ -156,18 +171,79 @@ pub fn draw_styled(
         .map(|u| distinct(u.iter().map(|u| u.gate.as_str()).collect()) + dummy_tracks)
         .max()
         .unwrap();
-    for (r, units) in array.rows.iter().enumerate() {
-        let mut cell = Cell::new(format!("{}_row{}", array.name, r + 1));
-        let row = mos::row_with(
-            &mut cell,
-            finger,
-            array.polarity,
-            array.source,
-            units,
-            style.end_dummies,
-        );
-        let above = above_of(units);
-        let below = below_of(units);
+    let rows = array
+        .rows
+        .iter()
+        .enumerate()
+        .map(|(r, units)| {
+            let mut cell = Cell::new(format!("{}_row{}", array.name, r + 1));
+            let row = mos::row_with(
+                &mut cell,
+                array.finger,
+                array.polarity,
+                array.source,
+                units,
+                style.end_dummies,
+            );
+            Planned {
+                cell,
+                row,
+                above: above_of(units),
+                below: below_of(units),
+            }
+        })
+        .collect();
+    draw_rows(
+        library,
+        Rows {
+            name: array.name,
+            polarity: array.polarity,
+            finger: array.finger,
+            ports: array.ports.clone(),
+            left: Vec::new(),
+            tracks_above,
+            tracks_below,
+            rows,
+        },
+        style,
+    )
+}
+
+/// Stacks drawn rows with their tracks, one Metal3 strap per port right of the rows, and the guard ring.
+/// The rows come with their dummies already drawn, so `style.end_dummies` is not read here.
+pub fn draw_rows(library: &mut Library, array: Rows, style: Style) -> Result<Drawn, ParamError> {
+    if array.rows.is_empty() {
+        return Err(ParamError::new("units", "an array needs at least one row"));
+    }
+    let finger = array.finger;
+    let supply = array.polarity.supply();
+    let mut top = Cell::new(array.name);
+    let mut straps = Vec::new();
+    let mut left_straps = Vec::new();
+    let mut subckt = Subckt::new(array.name, &[]);
+    for net in array.ports.iter().chain(array.left.iter()) {
+        if !subckt.ports.iter().any(|p| p == net) {
+            subckt.ports.push(net.to_string());
+        }
+    }
+    subckt.ports.push(supply.to_string());
+
+    // tracks of every row: (net, rect); supply tracks are kept apart
+    let mut tracks: Vec<(String, Rect)> = Vec::new();
+    let mut supply_tracks: Vec<Rect> = Vec::new();
+    let mut counts: BTreeMap<String, usize> = BTreeMap::new();
+    let mut right_edge = i64::MIN;
+    let mut left_edge = i64::MAX;
+    let mut bounds: Option<Rect> = None;
+    let mut y = 0;
+    let (tracks_above, tracks_below) = (array.tracks_above, array.tracks_below);
+    for Planned {
+        mut cell,
+        row,
+        above,
+        below,
+    } in array.rows
+    {
         let above_base = finger.top() + TRACK_CLEARANCE;
         let below_base = finger.pad_bottom() - TRACK_CLEARANCE;
         let bottom = below_base - (tracks_below as i64 - 1) * TRACK_PITCH - TRACK;
@@ -264,11 +340,18 @@ pub fn draw_styled(
         let placed = extent.translate(0, dy);
         bounds = Some(bounds.map_or(placed, |b| b.union(&placed)));
         right_edge = right_edge.max(row.full_x.1);
+        left_edge = left_edge.min(row.full_x.0);
     }
 
-    // one Metal3 strap per signal net right of the rows, labelled with the net
+    // one Metal3 strap per signal net right of the rows, and the left ones
     let mut bounds = bounds.unwrap();
-    for (k, net) in array.ports.iter().enumerate() {
+    let right = array
+        .ports
+        .iter()
+        .enumerate()
+        .map(|(k, net)| (k, net, false));
+    let left = array.left.iter().enumerate().map(|(k, net)| (k, net, true));
+    for (k, net, on_left) in right.chain(left) {
         let mine: Vec<Rect> = tracks
             .iter()
             .filter(|(n, _)| n == net)
@@ -280,7 +363,12 @@ pub fn draw_styled(
                 format!("port {} has no device terminal", net),
             ));
         }
-        let x0 = right_edge + style.strap_gap + k as i64 * STRAP_PITCH;
+        let offset = style.strap_gap + k as i64 * STRAP_PITCH;
+        let x0 = if on_left {
+            left_edge - offset - STRAP
+        } else {
+            right_edge + offset
+        };
         let low = mine.iter().map(|r| r.y0).min().unwrap();
         let high = mine.iter().map(|r| r.y1).max().unwrap();
         // a strap over one track alone would miss M3.d (0.144 um2)
@@ -288,22 +376,28 @@ pub fn draw_styled(
         let strap = Rect::new(x0, low - short, x0 + STRAP, high + short);
         top.rect(layers::METAL3, strap);
         for track in &mine {
-            top.rect(
-                layers::METAL2,
-                Rect::new(track.x0, track.y0, strap.x1, track.y1),
-            );
+            let reach = if on_left {
+                Rect::new(strap.x0, track.y0, track.x1, track.y1)
+            } else {
+                Rect::new(track.x0, track.y0, strap.x1, track.y1)
+            };
+            top.rect(layers::METAL2, reach);
             via_array(
                 &mut top,
                 1,
                 Rect::new(strap.x0, track.y0, strap.x1, track.y1),
             );
         }
-        straps.push((net.to_string(), strap));
+        if !on_left {
+            straps.push((net.to_string(), strap));
+        } else {
+            left_straps.push((net.to_string(), strap));
+        }
         bounds = bounds.union(&strap);
     }
     if let Some((net, _)) = tracks
         .iter()
-        .find(|(n, _)| !array.ports.contains(&n.as_str()))
+        .find(|(n, _)| !array.ports.contains(&n.as_str()) && !array.left.contains(&n.as_str()))
     {
         return Err(ParamError::new(
             "ports",
@@ -332,5 +426,80 @@ pub fn draw_styled(
         straps,
         ring: outer,
         subckt,
+        tracks,
+        left_straps,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn planned(name: &str, finger: Finger, nets: [&str; 2]) -> Planned {
+        let mut cell = Cell::new(name);
+        let slots = [
+            Some(Unit::new("A", nets[0], "ga")),
+            None,
+            Some(Unit::new("B", nets[1], "gb")),
+        ];
+        let row = mos::finger_row(&mut cell, finger, Polarity::Nmos, &slots, 0, false).unwrap();
+        Planned {
+            cell,
+            row,
+            above: nets.iter().map(|n| n.to_string()).collect(),
+            below: vec!["ga".into(), "gb".into()],
+        }
+    }
+
+    fn rows<'a>(ports: Vec<&'a str>, left: Vec<&'a str>) -> Rows<'a> {
+        let finger = Finger::new(1000, 500).unwrap();
+        Rows {
+            name: "a",
+            polarity: Polarity::Nmos,
+            finger,
+            ports,
+            left,
+            tracks_above: 2,
+            tracks_below: 2,
+            rows: vec![planned("a_row1", finger, ["s", "t"])],
+        }
+    }
+
+    #[test]
+    fn left_straps_stand_left_of_the_rows_in_order() {
+        let mut library = Library::default();
+        let drawn = draw_rows(
+            &mut library,
+            rows(vec!["t", "gb"], vec!["s", "ga"]),
+            Style::default(),
+        )
+        .unwrap();
+        let activ_x0 = drawn.tracks.iter().map(|(_, r)| r.x0).min().unwrap();
+        let x: Vec<i64> = drawn.left_straps.iter().map(|(_, r)| r.x1).collect();
+        assert_eq!(drawn.left_straps[0].0, "s");
+        assert!(x[0] < activ_x0 && x[1] < x[0], "{:?}", x);
+        assert!(drawn.straps.iter().all(|(_, r)| r.x0 > activ_x0));
+        assert_eq!(drawn.subckt.ports, ["t", "gb", "s", "ga", "vss"]);
+        assert!(drawn.ring.x0 < drawn.left_straps[1].1.x0);
+    }
+
+    #[test]
+    fn a_net_without_a_strap_is_refused() {
+        let mut library = Library::default();
+        let err = draw_rows(
+            &mut library,
+            rows(vec!["t", "gb"], vec!["s"]),
+            Style::default(),
+        )
+        .unwrap_err();
+        assert_eq!(err.param, "ports");
+        let mut library = Library::default();
+        let err = draw_rows(
+            &mut library,
+            rows(vec!["t", "gb", "s", "ga"], vec!["x"]),
+            Style::default(),
+        )
+        .unwrap_err();
+        assert_eq!(err.param, "ports");
+    }
 }
