@@ -508,7 +508,7 @@ Loop substrate capacitance in one place
 Status
 ------
 
-The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The floorplan does not yet bring the pairs to the quads: the collector bus that it leaves, priced as the pairs continued, would lower every band by 18 % to 20 % and fail the three highest-point rows (design review row F2). The hub that was to replace it was reviewed and drawn to scale, and no candidate weighed leaves the design targets' room at fast_cold once its junction ring, feeds and wiring capacitance are counted (Tank floorplan with every conductor drawn). The compact bank and mode-capacitor cells are drawn without dummies. The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the varactor and the tail enable switch cells, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
+The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The floorplan does not yet bring the pairs to the quads: the collector bus that it leaves, priced as the pairs continued, would lower every band by 18 % to 20 % and fail the three highest-point rows (design review row F2). The hub that was to replace it was reviewed and drawn to scale, and no candidate weighed leaves the design targets' room at fast_cold once its junction ring, feeds and wiring capacitance are counted (Tank floorplan with every conductor drawn). The compact bank and mode-capacitor cells are drawn without dummies, and the varactor is drawn as the cell vco_varactor, none of them placed in a floorplan yet. The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the tail enable switch cell, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
 
 Wiring outside the devices
 --------------------------
