@@ -184,6 +184,10 @@ Candidates with every term
      - 94.4, 312.0
      - 0.1, high fmax at fast_cold
      - 1.1
+   * - next floorplan: cores interleaved, quarters paired, TopMetal2 lines of 63 µm and 52 µm over the arrays, 60 µm vdd run, mode unit off 25 fF
+     - 106.8, 357.3
+     - 0.1, high fmax at fast_cold
+     - 1.7
 
 Interleaving the columns of cores A and B (A B B A), so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, and landing one ap line and one bp line together in each quarter so that their x1 ends meet at once, brings the ring to 14.8 pH, 7.4 pH on Lo. Most of what is left is the self-inductance of the crossings themselves. The even mode keeps room in every candidate, the low band's highest point losing most.
 
@@ -214,7 +218,48 @@ No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges
 The mode unit's off capacitance is the strongest lever. With the on capacitance held, the ratio of on to off capacitance of a switched unit is set by the switch's on-resistance times its off capacitance and by the Q chosen for the on state, so an off capacitance of 25 fF means a narrower switch and an on-state Q near 11 instead of 16.4 in the mid band.
 
 Next floorplan
-   The next floorplan is weighed with three changes together, to scale and with its arrays inside the ring, and reviewed before it is drawn: cores A and B interleaved by columns in one npn13G2 array with both cores' collector bars on each face (a variant of the npn_quad primitive), each quarter landing one ap and one bp line, the two cores' arrays side by side so that their feeds pair as well, lines on TopMetal2 alone where arrays lie under them, and a mode capacitor with a higher ratio of on to off capacitance, sized on the bands, startup and bandswitch benches at the three corners.
+   The next floorplan keeps the hub's ten loops, interleaves the two cores and puts every array inside the ring, and is to be drawn to scale and reviewed before it replaces the tank cell.
+
+   * The two cores are one npn13G2 array whose columns alternate A B B A (a two-core variant of the npn_quad primitive, npn_octet_u2), turned so that outp and bp have their collector bars side by side on the west face and outn and bn on the east face.
+   * Each quarter lands one ap line and one bp line together, the north-west quarter the north loop on outp and the side column's upper loop on bp, so that their x1 conductors meet where the lines arrive. The side columns' upper loops therefore become bp_2 and bn_2 and their lower loops ap_2 and an_2, which changes no net of the schematic.
+   * The bank, the varactor and the mode capacitor lie inside the ring, the two cores' arrays side by side, under lines that run on TopMetal2 alone where they cross an array. The arrays are drawn with their switches and bias resistors under their plates, as the varactor already is (vco_varactor).
+   * The mode capacitor's unit is sized for less off capacitance at the same on capacitance, which the study above shows is worth more room than any change of wiring.
+
+   The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm, 8867 µm². Its parts at today's sizes take more than that, and with the arrays' switches under their plates and the mode capacitor at the study's scaling they take about 70 % of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cells
+     - Area today (µm²)
+     - Area with switches under the plates (µm², estimate)
+   * - two-core npn13G2 array
+     - 1
+     - 612 (two quads)
+     - 552
+   * - varactor (vco_varactor, 39.0 µm × 39.0 µm)
+     - 2
+     - 3042
+     - 3042
+   * - bank (vco_bank)
+     - 2
+     - 2164
+     - 1000
+   * - mode capacitor half (vco_mode_capacitor)
+     - 2
+     - 3612
+     - 800 at 0.30 of today's capacitance
+   * - mode switches (pmos_switch_36u)
+     - 4
+     - 696
+     - 696
+   * - total
+     -
+     - 10126
+     - 6090
+
+   The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. With the lines of its quarters estimated at 63 µm and 52 µm, a vdd run of 60 µm and the mode unit at 25 fF off, the study leaves the next floorplan 1.7 % at fast_cold in the schematic's view (high band's highest point) and 0.1 % with every term, where the low band's highest point (0.4 %) has joined the two odd-mode edges. The design targets are therefore not in reach of any floorplan weighed so far once the wiring's capacitance is counted, and the specification's rows only just. The lines, ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum, and it is reviewed before it is drawn as the tank cell.
 
 Floorplan
 ---------

@@ -233,6 +233,8 @@ HUB_RING = (29.2, 20.0)
 INTERLEAVED_FEEDS = [("bank", 15.0, 7.1), ("varactor", 25.0, 7.1), ("mode", 8.0, 7.1)]
 # the outer loops' vdd ends meet across the quads, 30 um, with the quads' crossing current 10 um away
 HUB_VDD_RUN = (30.0, 10.0)
+# with the arrays around the core the vdd run crosses the whole core, 60 um, its return 20 um away
+NEXT_VDD_RUN = (60.0, 20.0)
 
 CANDIDATES = [
     {"name": "first floorplan with its bus continued as pairs", "keep_out": 5.0,
@@ -256,6 +258,10 @@ CANDIDATES = [
     {"name": "cores interleaved, TopMetal2 lines of 40 um and 30 um over the arrays", "keep_out": 1.0,
      "inner": [40.0, 30.0], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": HUB_VDD_RUN,
      "feeds": INTERLEAVED_FEEDS},
+    {"name": "next floorplan: cores interleaved, quarters paired, TopMetal2 lines of 63 um and 52 um over "
+             "the arrays, mode unit off 25 fF", "keep_out": 1.0,
+     "inner": [63.0, 52.0], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": NEXT_VDD_RUN,
+     "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}}},
 ]
 
 
