@@ -168,8 +168,8 @@ The table below lists the failing cases found in the first release plan before d
    * - F2
      - The pairs end on a core box that holds the banks, switches and tail capacitor around the quads, so every loop still needs 39 µm to 82 µm of wiring from the pair's end to the quads, which the floorplan does not draw. Priced as the pairs continued, that bus raises Lo from 81.0 to 125.2 pH and Le from 250.9 to 375.1 pH and lowers every band edge by 18 % to 20 % at tt, which fails the three highest-point rows.
      - high
-     - Open. The floorplan must bring the loops' pairs to the quads, for example a hub in which only the quads and switches sit and all pairs converge, with the arrays under the pairs, or a bus drawn as wide overlapping straps, or the loops must be resized so that Lo with the bus stays near 81 pH, which inner loops already at their least diameter cannot give by themselves. A change of loop count or topology is an architecture change and is reviewed first. The schematic carries only the drawn pairs until the bus is drawn.
-     - The feed study (bus and feeds, bands bench at tt on every state). The block layout and its own extraction are not built yet.
+     - Open. The floorplan must bring the loops' pairs to the quads, for example a hub in which only the quads and switches sit and all pairs converge, with the arrays under the pairs, or a bus drawn as wide overlapping straps, or the loops must be resized so that Lo with the bus stays near 81 pH, which inner loops already at their least diameter cannot give by themselves. A change of loop count or topology is an architecture change and is reviewed first. The schematic carries only the drawn pairs until the bus is drawn. The hub weighed to replace the bus was reviewed (T1 to T10) and drawn to scale (T11), and neither it nor the candidates weighed after it leave the design targets' room at fast_cold with every term.
+     - The feed study (bus and feeds, bands bench at tt on every state) and ``python3 scripts/tank_candidates.py`` (run of 2026-12-23). The block layout and its own extraction are not built yet.
    * - T1
      - The chosen hub's figures leave out the lines' capacitance when the feeds are taken off. With the lines' 13.0 fF per core the high band's highest point keeps 1.9 % at tt, the feeds take 0.47 % of it, which leaves 1.4 % (not the 2.6 % stated), and fast_cold has taken another 1.7 % in every schematic run, so that edge would sit near 35.9 GHz and fail its row.
      - high

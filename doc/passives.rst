@@ -83,7 +83,7 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
 
 The sizes are those of the VCO schematic's bank and mode-capacitor units. Each bank switch is eight fingers of 4.5 µm and each mode-capacitor switch forty-four fingers of 4 µm, and each bias resistor is one rppd segment 0.5 µm wide, 6.39 µm long in the bank and 1.92 µm long in the mode capacitor. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Both cells are drawn without dummies in one row (b1, b0, b1 in the bank). The mode capacitor's switches are folded into two rows of eleven units, which brings each ring near a plate's width. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-23, in which both cells passed drc, lvs and pex. With a ring of dummies the same cells were 109.4 µm x 115.7 µm (244.3 fF of wiring) and 124.0 µm x 191.9 µm (327.8 fF) before the unit was tightened.
 
-The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.2 µm plate 190.0 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 on the cells without dummies gave the figures below, the same as with the dummy ring, because dummies carry no signal.
+The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.2 µm plate 190.0 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-23 on the cells without dummies (in .ci/run on a clean clone) gave the figures below, the same as with the dummy ring, because dummies carry no signal.
 
 .. list-table::
    :header-rows: 1
