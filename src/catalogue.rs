@@ -352,8 +352,9 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
         "npn_quad" => {
             let mut p = Params::new(entry);
             let unit_nx = p.uint("unit_nx")?;
+            let cores = p.optional_count("cores")?.unwrap_or(1);
             p.finish()?;
-            npn_quad::generate(&entry.name, unit_nx).map_err(wrap)
+            npn_quad::generate(&entry.name, unit_nx, cores).map_err(wrap)
         }
         "cc_pair" => {
             let mut p = Params::new(entry);

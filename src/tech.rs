@@ -106,6 +106,7 @@ pub mod rules {
     pub const M2_A: i64 = 200; // M2.a min width
     pub const M2_B: i64 = 210; // M2.b min space
     pub const M1_E: i64 = 220; // M1.e wide-line space
+    pub const MN_E: i64 = 240; // Mn.e wide-line space of Metal2 to Metal5
 
     // MIM and the top vias
     pub const MIM_A: i64 = 1140; // Mim.a min MIM width

@@ -577,7 +577,7 @@ mod tests {
 
     #[test]
     fn quad_fails_without_outer_ring_and_unit_ring_contacts() {
-        let flat = npn_quad::generate("quad", 2)
+        let flat = npn_quad::generate("quad", 2, 1)
             .unwrap()
             .library
             .flatten("quad")

@@ -7,13 +7,17 @@ use crate::devices::ParamError;
 use crate::geometry::{Point, Rect, Transform};
 use crate::layout::{Cell, Library};
 use crate::netlist::{Device, Subckt};
-use crate::tech::layers;
+use crate::tech::{layers, rules};
 
 pub const PORTS: [&str; 4] = ["cp", "cn", "e", "vss"];
+pub const TWO_CORE_PORTS: [&str; 6] = ["cpa", "cna", "cpb", "cnb", "e", "vss"];
+pub const CORES_MAX: usize = 2;
 
 const STRAP_WIDTH: i64 = 800;
 const EMITTER_RISER: i64 = 1000;
 const RING_GAP: i64 = 1000;
+/// clear space between the array or the ring and the nearest collector bar
+const BAR_MARGIN: i64 = 100;
 
 /// Which device of the pair a unit belongs to.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -33,38 +37,113 @@ pub fn side_at(col: usize, row: usize) -> Side {
     }
 }
 
+/// The core and the device of the unit at column `col`, row `row` of an array of `cores` cores.
+/// Each core takes a pair of columns mirrored about the array's centre (A B B A for two cores), so
+/// every core keeps its Q1 and Q2 on the diagonals of its own columns.
+pub fn unit_at(cores: usize, col: usize, row: usize) -> (usize, Side) {
+    let core = if col < cores { col } else { 2 * cores - 1 - col };
+    (core, side_at(col / cores, row))
+}
+
+/// Nets and device names of one core.
+struct Core {
+    cp: &'static str,
+    cn: &'static str,
+    one: &'static str,
+    two: &'static str,
+}
+
+fn core_names(cores: usize) -> &'static [Core] {
+    const ONE: [Core; 1] = [Core {
+        cp: "cp",
+        cn: "cn",
+        one: "Q1",
+        two: "Q2",
+    }];
+    const TWO: [Core; 2] = [
+        Core {
+            cp: "cpa",
+            cn: "cna",
+            one: "QA1",
+            two: "QA2",
+        },
+        Core {
+            cp: "cpb",
+            cn: "cnb",
+            one: "QB1",
+            two: "QB2",
+        },
+    ];
+    if cores == 1 {
+        &ONE
+    } else {
+        &TWO
+    }
+}
+
+/// The Metal4 collector bars of core `core` above (cp) and below (cn) `array`. The first core's bars
+/// lie outermost, each later core's one bar pitch further in.
+fn bars(array: Rect, cores: usize, core: usize) -> (Rect, Rect) {
+    let level = (cores - 1 - core) as i64;
+    let offset = BAR_MARGIN + level * (STRAP_WIDTH + rules::MN_E);
+    let top = Rect::new(
+        array.x0,
+        array.y1 + offset,
+        array.x1,
+        array.y1 + offset + STRAP_WIDTH,
+    );
+    let bottom = Rect::new(
+        array.x0,
+        array.y0 - offset - STRAP_WIDTH,
+        array.x1,
+        array.y0 - offset,
+    );
+    (top, bottom)
+}
+
 /// A cross-coupled npn13G2 pair split into four units of `unit_nx` emitters in a 2x2 common-centroid
 /// arrangement, the collectors joined on Metal3 straps and Metal4 bars, the emitters on Metal2, inside a
-/// substrate guard ring.
-pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
+/// substrate guard ring. With `cores` = 2 two such pairs (A on cpa and cna, B on cpb and cnb) share the
+/// emitter node in one ring, their columns interleaved A B B A.
+pub fn generate(name: &str, unit_nx: u32, cores: usize) -> Result<Generated, ParamError> {
+    if cores == 0 || cores > CORES_MAX {
+        return Err(ParamError::new(
+            "cores",
+            format!("must be 1 to {}, got {}", CORES_MAX, cores),
+        ));
+    }
     let npn = npn13g2::draw(unit_nx)?;
     let stretch = npn.stretch;
     let pitch_x = npn.ring.width() - RING_WIDTH;
     let pitch_y = npn.ring.height() - RING_WIDTH;
+    let columns = 2 * cores;
+    let names = core_names(cores);
 
     let mut top = Cell::new(name);
-    let mut subckt = Subckt::new(name, &PORTS);
+    let ports: &[&str] = if cores == 1 { &PORTS } else { &TWO_CORE_PORTS };
+    let mut subckt = Subckt::new(name, ports);
 
     // strap columns, left for cp and right for cn in every column
     let strap_cp = |col: i64| Rect::centered(col * pitch_x - 525, 0, STRAP_WIDTH, 0);
     let strap_cn = |col: i64| Rect::centered(col * pitch_x + stretch + 525, 0, STRAP_WIDTH, 0);
 
-    let mut unit_index = [0usize; 2];
+    let mut unit_index = vec![[0usize; 2]; cores];
     for row in 0..2usize {
-        for col in 0..2usize {
+        for col in 0..columns {
             let (dx, dy) = (col as i64 * pitch_x, row as i64 * pitch_y);
             top.place(&npn.cell.name, Transform::translate(dx, dy));
-            let side = side_at(col, row);
+            let (core, side) = unit_at(cores, col, row);
+            let nets = &names[core];
             let (device, collector, base) = match side {
-                Side::One => ("Q1", "cp", "cn"),
-                Side::Two => ("Q2", "cn", "cp"),
+                Side::One => (nets.one, nets.cp, nets.cn),
+                Side::Two => (nets.two, nets.cn, nets.cp),
             };
             let k = if side == Side::One { 0 } else { 1 };
-            unit_index[k] += 1;
+            unit_index[core][k] += 1;
             top.label(layers::TEXT, device, Point::new(dx, dy));
             subckt.add(
                 Device::new(
-                    &format!("X{}_{}", device, unit_index[k]),
+                    &format!("X{}_{}", device, unit_index[core][k]),
                     &[collector, base, "e", "vss"],
                     "npn13G2",
                 )
@@ -97,14 +176,14 @@ pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
     let array = Rect::new(
         npn.ring.x0,
         npn.ring.y0,
-        npn.ring.x1 + pitch_x,
+        npn.ring.x1 + (columns as i64 - 1) * pitch_x,
         npn.ring.y1 + pitch_y,
     );
     for row in 0..3 {
         let y = array.y0 + row * pitch_y;
         contacts(&mut top, Rect::new(array.x0, y, array.x1, y + RING_WIDTH));
     }
-    for col in 0..3 {
+    for col in 0..=columns as i64 {
         let x = array.x0 + col * pitch_x;
         for row in 0..2 {
             let y = array.y0 + row * pitch_y;
@@ -116,6 +195,7 @@ pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
     }
 
     // emitters: a Metal2 band per row and a riser on each side
+    let last = (columns as i64 - 1) * pitch_x;
     let riser_left = Rect::new(
         npn.emitter.x0 - 275 - EMITTER_RISER,
         0,
@@ -123,9 +203,9 @@ pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
         0,
     );
     let riser_right = Rect::new(
-        pitch_x + npn.emitter.x1 + 275,
+        last + npn.emitter.x1 + 275,
         0,
-        pitch_x + npn.emitter.x1 + 275 + EMITTER_RISER,
+        last + npn.emitter.x1 + 275 + EMITTER_RISER,
         0,
     );
     for row in 0..2 {
@@ -150,22 +230,13 @@ pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
         Point::new((riser_left.x0 + riser_left.x1) / 2, (e_low + e_high) / 2),
     );
 
-    // collector straps on Metal3, joined by Metal4 bars above (cp) and below (cn) the array
-    let bar_cp = Rect::new(
-        array.x0,
-        array.y1 + 100,
-        array.x1,
-        array.y1 + RING_GAP - 100,
-    );
-    let bar_cn = Rect::new(
-        array.x0,
-        array.y0 - RING_GAP + 100,
-        array.x1,
-        array.y0 - 100,
-    );
-    for col in 0..2 {
-        let cp = strap_cp(col);
-        let cn = strap_cn(col);
+    // collector straps on Metal3, each landing on its own core's Metal4 bar above (cp) or below (cn)
+    // the array; a strap of an outer bar passes under the inner bars without a via
+    for col in 0..columns {
+        let (core, _) = unit_at(cores, col, 0);
+        let (bar_cp, bar_cn) = bars(array, cores, core);
+        let cp = strap_cp(col as i64);
+        let cn = strap_cn(col as i64);
         top.rect(
             layers::METAL3,
             Rect::new(cp.x0, npn.base.y0, cp.x1, bar_cp.y1),
@@ -187,13 +258,20 @@ pub fn generate(name: &str, unit_nx: u32) -> Result<Generated, ParamError> {
             Rect::new(cn.x0, bar_cn.y0, cn.x1, bar_cn.y1),
         );
     }
-    top.rect(layers::METAL4, bar_cp);
-    top.rect(layers::METAL4, bar_cn);
-    top.label(layers::METAL4.label(), "cp", bar_cp.center());
-    top.label(layers::METAL4.label(), "cn", bar_cn.center());
+    let all_bars: Vec<(Rect, Rect)> = (0..cores).map(|core| bars(array, cores, core)).collect();
+    for (bar_cp, bar_cn) in &all_bars {
+        top.rect(layers::METAL4, *bar_cp);
+        top.rect(layers::METAL4, *bar_cn);
+    }
+    for (nets, (bar_cp, bar_cn)) in names.iter().zip(&all_bars) {
+        top.label(layers::METAL4.label(), nets.cp, bar_cp.center());
+        top.label(layers::METAL4.label(), nets.cn, bar_cn.center());
+    }
 
-    // guard ring
-    let outer = substrate_ring(&mut top, array, RING_GAP, DEFAULT_WIDTH)?;
+    // guard ring, pushed out above and below to clear every bar
+    let face = 2 * BAR_MARGIN + cores as i64 * STRAP_WIDTH + (cores as i64 - 1) * rules::MN_E;
+    let guarded = array.grow_xy(0, face - RING_GAP);
+    let outer = substrate_ring(&mut top, guarded, RING_GAP, DEFAULT_WIDTH)?;
     top.label(
         layers::METAL1.label(),
         "vss",
@@ -227,7 +305,7 @@ mod tests {
 
     #[test]
     fn netlist_repeats_units_and_cross_couples() {
-        let g = generate("quad", 2).unwrap();
+        let g = generate("quad", 2, 1).unwrap();
         assert_eq!(g.subckt.ports, PORTS);
         assert_eq!(g.subckt.count("npn13G2"), 4);
         for d in &g.subckt.devices {
@@ -251,7 +329,7 @@ mod tests {
 
     #[test]
     fn layout_places_four_units_and_labels_ports() {
-        let g = generate("quad", 3).unwrap();
+        let g = generate("quad", 3, 1).unwrap();
         let top = g.library.get("quad").unwrap();
         assert_eq!(top.instances.len(), 4);
         for port in PORTS {
@@ -273,7 +351,7 @@ mod tests {
         // Nx = 2 units: ring 8.15 um x 6.71 um, rings shared, so the unit pitch is 7.65 um x 6.21 um.
         // Q1 emitters at x = 0, 1.85, 7.65, 9.5 um and y = 0, 0, 6.21, 6.21 um, so both devices
         // sit at (4.75, 3.105) um with 4 x 0.07 x 0.9 = 0.252 um2 of emitter each.
-        let g = generate("quad", 2).unwrap();
+        let g = generate("quad", 2, 1).unwrap();
         let flat = g.library.flatten("quad").unwrap();
         let report = check(&flat, &Spec::new(DeviceKind::Hbt, &["Q1", "Q2"])).unwrap();
         assert!(report.passed(), "{}", report);
@@ -289,6 +367,6 @@ mod tests {
 
     #[test]
     fn bad_unit_size_names_parameter() {
-        assert_eq!(generate("quad", 0).unwrap_err().param, "nx");
+        assert_eq!(generate("quad", 0, 1).unwrap_err().param, "nx");
     }
 }
