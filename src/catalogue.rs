@@ -636,6 +636,28 @@ mod tests {
     }
 
     #[test]
+    fn quad_cores_default_to_one_and_are_checked() {
+        let spice = |extra: &str| {
+            let g = generate(&parse(&(quad("q") + "unit_nx = 2\n" + extra)).unwrap()[0]).unwrap();
+            g.subckt.to_spice()
+        };
+        assert_eq!(spice(""), spice("cores = 1\n"));
+        assert!(spice("cores = 2\n").contains(".subckt q cpa cna cpb cnb e vss"));
+        for (extra, reason) in [
+            ("cores = 0\n", "1 to 2"),
+            ("cores = 3\n", "1 to 2"),
+            ("cores = \"two\"\n", "whole number"),
+            ("cores = -1\n", "whole number"),
+        ] {
+            let text = quad("q") + "unit_nx = 2\n" + extra;
+            let err = generate(&parse(&text).unwrap()[0]).unwrap_err();
+            let message = err.to_string();
+            assert!(message.contains("parameter cores:"), "{}", message);
+            assert!(message.contains(reason), "{}", message);
+        }
+    }
+
+    #[test]
     fn centroid_table_is_required_and_read() {
         let head =
             "[[cell]]\nname = \"q\"\nblock = \"vco\"\nprimitive = \"npn_quad\"\nunit_nx = 2\n";

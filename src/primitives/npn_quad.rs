@@ -41,7 +41,11 @@ pub fn side_at(col: usize, row: usize) -> Side {
 /// Each core takes a pair of columns mirrored about the array's centre (A B B A for two cores), so
 /// every core keeps its Q1 and Q2 on the diagonals of its own columns.
 pub fn unit_at(cores: usize, col: usize, row: usize) -> (usize, Side) {
-    let core = if col < cores { col } else { 2 * cores - 1 - col };
+    let core = if col < cores {
+        col
+    } else {
+        2 * cores - 1 - col
+    };
     (core, side_at(col / cores, row))
 }
 
@@ -368,5 +372,164 @@ mod tests {
     #[test]
     fn bad_unit_size_names_parameter() {
         assert_eq!(generate("quad", 0, 1).unwrap_err().param, "nx");
+    }
+
+    #[test]
+    fn core_count_outside_one_to_two_is_refused() {
+        for cores in [0, CORES_MAX + 1] {
+            let err = generate("octet", 2, cores).unwrap_err();
+            assert_eq!(err.param, "cores");
+            assert!(err.reason.contains(&cores.to_string()), "{}", err);
+        }
+        for cores in [1, CORES_MAX] {
+            assert!(generate("octet", 2, cores).is_ok());
+        }
+    }
+
+    #[test]
+    fn two_core_columns_alternate_a_b_b_a_with_each_pair_on_its_diagonals() {
+        let cores: Vec<usize> = (0..4).map(|col| unit_at(2, col, 0).0).collect();
+        assert_eq!(cores, [0, 1, 1, 0]);
+        for (col, row, core, side) in [
+            (0, 0, 0, Side::One),
+            (3, 1, 0, Side::One),
+            (0, 1, 0, Side::Two),
+            (3, 0, 0, Side::Two),
+            (1, 0, 1, Side::One),
+            (2, 1, 1, Side::One),
+            (1, 1, 1, Side::Two),
+            (2, 0, 1, Side::Two),
+        ] {
+            assert_eq!(unit_at(2, col, row), (core, side), "({}, {})", col, row);
+        }
+
+        // the labels as drawn, one per unit at the unit's origin
+        let g = generate("octet", 2, 2).unwrap();
+        let npn = npn13g2::draw(2).unwrap();
+        let pitch = npn.ring.width() - RING_WIDTH;
+        let top = g.library.get("octet").unwrap();
+        let mut found: Vec<(i64, i64, String)> = top
+            .labels
+            .iter()
+            .filter(|l| l.layer == layers::TEXT)
+            .map(|l| (l.at.y, l.at.x / pitch, l.text.clone()))
+            .collect();
+        found.sort();
+        let names: Vec<&str> = found.iter().map(|(_, _, t)| t.as_str()).collect();
+        assert_eq!(
+            names,
+            ["QA1", "QB1", "QB2", "QA2", "QA2", "QB2", "QB1", "QA1"]
+        );
+    }
+
+    #[test]
+    fn two_cores_keep_each_centroid_at_the_centre() {
+        use crate::checks::centroid::{check, DeviceKind, Spec};
+        // Columns at x = 0, 7.65, 15.3 and 22.95 um. Each device has one unit in each row and one in
+        // each column of its core, which are mirrored about x = 11.475 um, so with the unit's emitters
+        // at 0 and 1.85 um every device sits at (12.4, 3.105) um with 0.252 um2 of emitter.
+        let g = generate("octet", 2, 2).unwrap();
+        let flat = g.library.flatten("octet").unwrap();
+        for pair in [["QA1", "QA2"], ["QB1", "QB2"]] {
+            let report = check(&flat, &Spec::new(DeviceKind::Hbt, &pair)).unwrap();
+            assert!(report.passed(), "{}", report);
+            for d in &report.devices {
+                assert_eq!(d.units, 2, "{:?}", d);
+                assert!(
+                    (d.x - 12_400.0).abs() < 0.5 && (d.y - 3105.0).abs() < 0.5,
+                    "{:?}",
+                    d
+                );
+                assert!((d.area - 252_000.0).abs() < 1.0, "{:?}", d);
+            }
+        }
+    }
+
+    #[test]
+    fn two_core_netlist_cross_couples_within_each_core() {
+        let g = generate("octet", 2, 2).unwrap();
+        assert_eq!(g.subckt.ports, TWO_CORE_PORTS);
+        assert_eq!(g.subckt.count("npn13G2"), 8);
+        for (device, collector, base) in [
+            ("XQA1", "cpa", "cna"),
+            ("XQA2", "cna", "cpa"),
+            ("XQB1", "cpb", "cnb"),
+            ("XQB2", "cnb", "cpb"),
+        ] {
+            let units: Vec<_> = g
+                .subckt
+                .devices
+                .iter()
+                .filter(|d| d.name.starts_with(&format!("{}_", device)))
+                .collect();
+            assert_eq!(units.len(), 2, "{}", device);
+            for d in units {
+                assert_eq!(d.nodes, [collector, base, "e", "vss"], "{}", d.name);
+                assert_eq!(d.params, vec![("Nx".to_string(), "2".to_string())]);
+            }
+        }
+    }
+
+    /// Metal4 shapes that span the array, lowest first.
+    fn long_bars(flat: &crate::layout::FlatLayout) -> Vec<Rect> {
+        let mut bars: Vec<Rect> = flat
+            .on(layers::METAL4)
+            .iter()
+            .map(|p| p.bbox().unwrap())
+            .filter(|r| r.width() > 10_000)
+            .collect();
+        bars.sort_by_key(|r| r.y0);
+        bars
+    }
+
+    #[test]
+    fn two_core_bars_pair_up_on_each_face_with_core_a_outermost() {
+        let g = generate("octet", 2, 2).unwrap();
+        let flat = g.library.flatten("octet").unwrap();
+        let bars = long_bars(&flat);
+        assert_eq!(bars.len(), 4);
+        for bar in &bars {
+            assert!(bar.height() >= 800, "{}", bar);
+        }
+        assert_eq!(bars[1].y0 - bars[0].y1, rules::MN_E);
+        assert_eq!(bars[3].y0 - bars[2].y1, rules::MN_E);
+        let labels: Vec<_> = flat.labels_on(layers::METAL4.label()).collect();
+        for (bar, net) in bars.iter().zip(["cna", "cnb", "cpb", "cpa"]) {
+            let on: Vec<&str> = labels
+                .iter()
+                .filter(|l| bar.contains(l.at))
+                .map(|l| l.text.as_str())
+                .collect();
+            assert_eq!(on, [net], "{}", bar);
+        }
+    }
+
+    #[test]
+    fn outer_straps_pass_under_inner_bars_without_a_via() {
+        let g = generate("octet", 2, 2).unwrap();
+        let flat = g.library.flatten("octet").unwrap();
+        let npn = npn13g2::draw(2).unwrap();
+        let pitch = npn.ring.width() - RING_WIDTH;
+        let bars = long_bars(&flat);
+        let bar_core = [0, 1, 1, 0];
+        let cuts = flat.on(layers::VIA3);
+        // four straps per column, each landing on one bar
+        assert!(!cuts.is_empty());
+        let mut landed = [[false; 2]; 4];
+        for cut in cuts {
+            let cut = cut.bbox().unwrap();
+            let under: Vec<usize> = (0..4).filter(|&i| bars[i].encloses(&cut)).collect();
+            assert_eq!(under.len(), 1, "Via3 at {} lies off the bars", cut);
+            let col = (cut.x0 + 925).div_euclid(pitch) as usize;
+            assert_eq!(
+                bar_core[under[0]],
+                unit_at(2, col, 0).0,
+                "Via3 at {} joins column {} to another core's bar",
+                cut,
+                col
+            );
+            landed[col][(under[0] >= 2) as usize] = true;
+        }
+        assert_eq!(landed, [[true; 2]; 4]);
     }
 }
