@@ -234,8 +234,8 @@ pub fn generate(name: &str, unit_nx: u32, cores: usize) -> Result<Generated, Par
         Point::new((riser_left.x0 + riser_left.x1) / 2, (e_low + e_high) / 2),
     );
 
-    // collector straps on Metal3, each landing on its own core's Metal4 bar above (cp) or below (cn)
-    // the array; a strap of an outer bar passes under the inner bars without a via
+    // collector straps on Metal3, bars on Metal4 above (cp) and below (cn) the array
+    // A strap of an outer bar crosses the inner bars with no via, so it joins only its own core.
     for col in 0..columns {
         let (core, _) = unit_at(cores, col, 0);
         let (bar_cp, bar_cn) = bars(array, cores, core);
