@@ -352,8 +352,9 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
         "npn_quad" => {
             let mut p = Params::new(entry);
             let unit_nx = p.uint("unit_nx")?;
+            let cores = p.optional_count("cores")?.unwrap_or(1);
             p.finish()?;
-            npn_quad::generate(&entry.name, unit_nx).map_err(wrap)
+            npn_quad::generate(&entry.name, unit_nx, cores).map_err(wrap)
         }
         "cc_pair" => {
             let mut p = Params::new(entry);
@@ -646,6 +647,28 @@ mod tests {
                 i
             );
             fs::remove_dir_all(&out).ok();
+        }
+    }
+
+    #[test]
+    fn quad_cores_default_to_one_and_are_checked() {
+        let spice = |extra: &str| {
+            let g = generate(&parse(&(quad("q") + "unit_nx = 2\n" + extra)).unwrap()[0]).unwrap();
+            g.subckt.to_spice()
+        };
+        assert_eq!(spice(""), spice("cores = 1\n"));
+        assert!(spice("cores = 2\n").contains(".subckt q cpa cna cpb cnb e vss"));
+        for (extra, reason) in [
+            ("cores = 0\n", "1 to 2"),
+            ("cores = 3\n", "1 to 2"),
+            ("cores = \"two\"\n", "whole number"),
+            ("cores = -1\n", "whole number"),
+        ] {
+            let text = quad("q") + "unit_nx = 2\n" + extra;
+            let err = generate(&parse(&text).unwrap()[0]).unwrap_err();
+            let message = err.to_string();
+            assert!(message.contains("parameter cores:"), "{}", message);
+            assert!(message.contains(reason), "{}", message);
         }
     }
 
