@@ -93,7 +93,11 @@ def modes(candidate):
     """odd and even inductance of each core in henries; a segment's loops are in parallel"""
     lead = candidate["keep_out"] + 1.0
     stacked = candidate.get("stacked", False)
-    inner = [loop(INNER, lead, length, 7.6, stacked) + candidate.get("bus_ph", 0.0) * 1e-12
+    inner_loop = candidate.get("inner_loop", INNER)
+    outer_loop = candidate.get("outer_loop", OUTER)
+    # the lines keep the leads' pitch, the loop's width and spacing
+    inner_pitch = inner_loop["w"] + inner_loop["s"]
+    inner = [loop(inner_loop, lead, length, inner_pitch, stacked) + candidate.get("bus_ph", 0.0) * 1e-12
              for length in candidate["inner"]]
     if any(length < 0 for length in candidate["inner"] + [candidate["outer"]]):
         raise CheckError(f"{candidate['name']}: a negative wire length")
@@ -108,7 +112,8 @@ def modes(candidate):
         if candidate["ring_bars"] not in rings:
             raise CheckError(f"{candidate['name']}: no ring called {candidate['ring_bars']}")
         lo += partial_inductance.loop_inductance(rings[candidate["ring_bars"]]()) / 2
-    outer = loop(OUTER, lead, candidate["outer"], 4.1) + candidate.get("outer_bus_ph", 0.0) * 1e-12
+    outer = (loop(outer_loop, lead, candidate["outer"], outer_loop["w"] + outer_loop["s"])
+             + candidate.get("outer_bus_ph", 0.0) * 1e-12)
     le = lo + 4 * outer
     if "vdd_run" in candidate:
         # the run carries both cores' current in the even mode; half of a pair with its return
@@ -262,6 +267,11 @@ CANDIDATES = [
              "the arrays, mode unit off 25 fF", "keep_out": 1.0,
      "inner": [63.0, 52.0], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": NEXT_VDD_RUN,
      "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}}},
+    {"name": "next floorplan with smaller loops: inner 4.5 um wide at 26.85 um, outer 9 um across, lines "
+             "56.2 um and 45.2 um, mode unit off 25 fF", "keep_out": 1.0,
+     "inner": [56.2, 45.2], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": NEXT_VDD_RUN,
+     "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}},
+     "inner_loop": {"w": 4.5, "s": 2.1, "d": 26.85}, "outer_loop": {"w": 2.0, "s": 2.1, "d": 9.0}},
 ]
 
 
