@@ -217,15 +217,50 @@ No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges
 
 The mode unit's off capacitance is the strongest lever. With the on capacitance held, the ratio of on to off capacitance of a switched unit is set by the switch's on-resistance times its off capacitance and by the Q chosen for the on state, so an off capacitance of 25 fF means a narrower switch and an on-state Q near 11 instead of 16.4 in the mid band.
 
-Next floorplan
-   The next floorplan keeps the hub's ten loops, interleaves the two cores and puts every array inside the ring, and is to be drawn to scale and reviewed before it replaces the tank cell.
+Levers outside the wiring
+   Two changes to the tank's parts gain room that no floorplan gives. The mode unit's off capacitance falls with its switch width while its plates hold the on capacitance, at the cost of the on-state Q. The unit sweep below was run at 28 GHz on copies of the schematic's unit (``python3 scripts/vco_mode_levers.py build/levers``, run of 2026-12-23), the plate found for each width at tt to 0.01 µm.
 
-   * The two cores are one npn13G2 array whose columns alternate A B B A (a two-core variant of the npn_quad primitive, npn_octet_u2), turned so that outp and bp have their collector bars side by side on the west face and outn and bn on the east face.
+.. list-table::
+   :header-rows: 1
+
+   * - Switch (µm), plate (µm)
+     - On, tt (fF)
+     - Q on, tt / slow_hot
+     - Off, tt (fF)
+   * - 176, 11.20 (today)
+     - 94.37
+     - 16.3 / 10.1
+     - 35.15
+   * - 144, 11.21
+     - 94.31
+     - 13.4
+     - 30.90
+   * - 120, 11.23
+     - 94.36
+     - 11.2
+     - 27.29
+   * - 100, 11.25
+     - 94.29
+     - 9.3 / 5.8
+     - 24.15
+   * - 80, 11.30
+     - 94.39
+     - 7.4
+     - 20.27
+
+   The inner loop's least diameter follows from its width, because its leads and their gap must fit on the inner flat of the octagon (Tank and inductor). At 4.5 µm width and 26.85 µm across, a loop with its 2 µm leads is 58.8 pH against 68.9 pH at 5.5 µm and 31.7 µm, so Lo falls by about 10 pH, and the loop's Q falls with its width. The outer loop is already near its least diameter, 14.7 µm at 2 µm width, so the even mode is held by the length of the outer loops' lines and of the vdd run instead. The narrower PMOS mode switch saves about 3.5 fF per collector for each 6 µm, and at 30 µm it still meets the 100 Ω the plan asks at slow_hot (97.1 Ω).
+
+Next floorplan
+   The next floorplan keeps ten loops, interleaves the two cores and puts every array inside the ring, and is drawn to scale and reviewed before it replaces the tank cell.
+
+   * The two cores are one npn13G2 array whose columns alternate A B B A, the cell npn_octet_u2 (Cross-coupled npn13G2 quad, Two cores in one array), turned so that outp and bp have their collector bars side by side on the west face and outn and bn on the east face.
    * Each quarter lands one ap line and one bp line together, the north-west quarter the north loop on outp and the side column's upper loop on bp, so that their x1 conductors meet where the lines arrive. The side columns' upper loops therefore become bp_2 and bn_2 and their lower loops ap_2 and an_2, which changes no net of the schematic.
    * The bank, the varactor and the mode capacitor lie inside the ring, the two cores' arrays side by side, under lines that run on TopMetal2 alone where they cross an array. The arrays are drawn with their switches and bias resistors under their plates, as the varactor already is (vco_varactor).
-   * The mode capacitor's unit is sized for less off capacitance at the same on capacitance, which the study above shows is worth more room than any change of wiring.
+   * The inner loops are 4.5 µm wide at 26.85 µm, and the mode unit's switch is 100 µm.
 
-   The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm, 8867 µm². Its parts at today's sizes take more than that, and with the arrays' switches under their plates and the mode capacitor at the study's scaling they take about 70 % of it:
+   With its lines estimated at 56 µm and 45 µm, a vdd run of 60 µm and the scaling chosen for it (bank and varactor ×1.26, mode capacitor ×0.32), the study leaves this floorplan 0.9 % at fast_cold with every term (mid band's lowest point, the low band's highest at 1.1 %) and 2.2 % in the schematic's view. With 5.5 µm loops and the same mode unit it leaves 0.1 % and 1.7 %. The bench study of this design point on a copy of the schematic is in Results of the design point below. The design targets are not in reach of any floorplan weighed so far once the wiring's capacitance is counted, and the specification's rows only just.
+
+   The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm (8867 µm²) with today's loops and 60.2 µm × 114.8 µm (6905 µm²) with the smaller ones, 8283 µm² with a 16 µm channel between the north loops. The parts at today's sizes take more than that:
 
 .. list-table::
    :header-rows: 1
@@ -233,33 +268,26 @@ Next floorplan
    * - Part
      - Cells
      - Area today (µm²)
-     - Area with switches under the plates (µm², estimate)
-   * - two-core npn13G2 array
+   * - two-core npn13G2 array (npn_octet_u2)
      - 1
-     - 612 (two quads)
-     - 552
+     - 624
    * - varactor (vco_varactor, 39.0 µm × 39.0 µm)
      - 2
-     - 3042
      - 3042
    * - bank (vco_bank)
      - 2
      - 2164
-     - 1000
    * - mode capacitor half (vco_mode_capacitor)
      - 2
      - 3612
-     - 800 at 0.30 of today's capacitance
    * - mode switches (pmos_switch_36u)
      - 4
      - 696
-     - 696
    * - total
      -
-     - 10126
-     - 6090
+     - 10138
 
-   The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. With the lines of its quarters estimated at 63 µm and 52 µm, a vdd run of 60 µm and the mode unit at 25 fF off, the study leaves the next floorplan 1.7 % at fast_cold in the schematic's view (high band's highest point) and 0.1 % with every term, where the low band's highest point (0.4 %) has joined the two odd-mode edges. The design targets are therefore not in reach of any floorplan weighed so far once the wiring's capacitance is counted, and the specification's rows only just. The lines, ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum, and it is reviewed before it is drawn as the tank cell.
+   The switched arrays drawn with their switches under their plates, as the varactor is, take about a third of their present area, and the scaling above shrinks the mode capacitor, which together would bring the parts near 5000 µm², about 60 % of the ring with the wider channel. The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. The ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum.
 
 Floorplan
 ---------

@@ -113,7 +113,7 @@ def modes(candidate):
             raise CheckError(f"{candidate['name']}: no ring called {candidate['ring_bars']}")
         lo += partial_inductance.loop_inductance(rings[candidate["ring_bars"]]()) / 2
     outer = (loop(outer_loop, lead, candidate["outer"], outer_loop["w"] + outer_loop["s"])
-             + candidate.get("outer_bus_ph", 0.0) * 1e-12)
+             + candidate.get("outer_bus_ph", 0.0) * 1e-12) / candidate.get("outer_parallel", 1)
     le = lo + 4 * outer
     if "vdd_run" in candidate:
         # the run carries both cores' current in the even mode; half of a pair with its return
@@ -267,11 +267,11 @@ CANDIDATES = [
              "the arrays, mode unit off 25 fF", "keep_out": 1.0,
      "inner": [63.0, 52.0], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": NEXT_VDD_RUN,
      "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}}},
-    {"name": "next floorplan with smaller loops: inner 4.5 um wide at 26.85 um, outer 9 um across, lines "
-             "56.2 um and 45.2 um, mode unit off 25 fF", "keep_out": 1.0,
+    {"name": "next floorplan with smaller inner loops, 4.5 um wide at 26.85 um, lines 56.2 um and 45.2 um, "
+             "mode unit off 25 fF", "keep_out": 1.0,
      "inner": [56.2, 45.2], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": NEXT_VDD_RUN,
      "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}},
-     "inner_loop": {"w": 4.5, "s": 2.1, "d": 26.85}, "outer_loop": {"w": 2.0, "s": 2.1, "d": 9.0}},
+     "inner_loop": {"w": 4.5, "s": 2.1, "d": 26.85}},
 ]
 
 

@@ -66,11 +66,11 @@ class Edges(unittest.TestCase):
 
 
 class Loops(unittest.TestCase):
-    def test_a_smaller_inner_loop_lowers_lo_and_a_smaller_outer_loop_le_alone(self):
+    def test_a_smaller_inner_loop_lowers_lo_and_outer_loops_in_parallel_le_alone(self):
         lo, le = tc.modes(candidate(keep_out=1.0))
         small = tc.modes(candidate(keep_out=1.0, inner_loop={"w": 4.5, "s": 2.1, "d": 26.85}))
         self.assertLess(small[0], lo - 8e-12)
-        outer = tc.modes(candidate(keep_out=1.0, outer_loop={"w": 2.0, "s": 2.1, "d": 9.0}))
+        outer = tc.modes(candidate(keep_out=1.0, outer_parallel=2))
         self.assertAlmostEqual(outer[0], lo)
         self.assertLess(outer[1], le - 20e-12)
 
