@@ -258,7 +258,48 @@ Next floorplan
    * The bank, the varactor and the mode capacitor lie inside the ring, the two cores' arrays side by side, under lines that run on TopMetal2 alone where they cross an array. The arrays are drawn with their switches and bias resistors under their plates, as the varactor already is (vco_varactor).
    * The inner loops are 4.5 µm wide at 26.85 µm, and the mode unit's switch is 100 µm.
 
-   With its lines estimated at 56 µm and 45 µm, a vdd run of 60 µm and the scaling chosen for it (bank and varactor ×1.26, mode capacitor ×0.32), the study leaves this floorplan 0.9 % at fast_cold with every term (mid band's lowest point, the low band's highest at 1.1 %) and 2.2 % in the schematic's view. With 5.5 µm loops and the same mode unit it leaves 0.1 % and 1.7 %. The bench study of this design point on a copy of the schematic is in Results of the design point below. The design targets are not in reach of any floorplan weighed so far once the wiring's capacitance is counted, and the specification's rows only just.
+   With its lines estimated at 56 µm and 45 µm, a vdd run of 60 µm and the scaling chosen for it (bank and varactor ×1.26, mode capacitor ×0.32), the study gives Lo = 92.8 pH and Le = 343.3 pH and leaves this floorplan 0.9 % at fast_cold with every term (mid band's lowest point, the low band's highest at 1.1 %) and 2.2 % in the schematic's view.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge, every term
+     - GHz at tt
+     - Room tt (%)
+     - Room slow_hot (%)
+     - Room fast_cold (%)
+   * - low fmin ≤ 19
+     - 15.29
+     - 24.2
+     - 25.2
+     - 25.9
+   * - low fmax ≥ 19
+     - 19.93
+     - 4.7
+     - 5.7
+     - 1.1
+   * - mid fmin ≤ 28
+     - 27.31
+     - 2.5
+     - 5.3
+     - 0.9
+   * - mid fmax ≥ 28
+     - 33.85
+     - 17.3
+     - 15.9
+     - 17.7
+   * - high fmin ≤ 36
+     - 28.96
+     - 24.3
+     - 25.3
+     - 24.1
+   * - high fmax ≥ 36
+     - 37.08
+     - 2.9
+     - 3.1
+     - 1.2
+
+   The feeds are the bank's 15 µm, the varactor's 25 µm and each mode-capacitor half's 8 µm, all pairs at 7.1 µm because the two cores' arrays lie side by side. With 5.5 µm loops and the same mode unit it leaves 0.1 % and 1.7 %. The bench study of this design point on a copy of the schematic is in Results of the design point below. The design targets are not in reach of any floorplan weighed so far once the wiring's capacitance is counted, and the specification's rows only just.
 
    The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm (8867 µm²) with today's loops and 60.2 µm × 114.8 µm (6905 µm²) with the smaller ones, 8283 µm² with a 16 µm channel between the north loops. The parts at today's sizes take more than that:
 
