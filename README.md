@@ -35,14 +35,16 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 | npn_quad_u2 | npn_quad | the same with units of Nx = 2 (first cut of the VCO core) |
 | npn_quad_u3 | npn_quad | the same with units of Nx = 3 |
 | npn_quad_u4 | npn_quad | the same with units of Nx = 4 |
+| npn_octet_u2 | npn_quad | both VCO cores in one array, columns A B B A of units of Nx = 2, each core's collector bars side by side on the faces, guard ring |
 | vco_tail_mirror | current_mirror | sg13_lv_nmos 1 to 160 mirror, 2.5 µm / 0.5 µm fingers, reference at the centre of 23 rows of seven units |
 | nmos_switch_7u, nmos_switch_min, pmos_switch_36u | mos_switch | one switch device of 7 µm, 0.15 µm (NMOS) and 36 µm (PMOS, the VCO's mode switch) at L = 0.13 µm |
 | ota_input_pair | cc_pair | sg13_lv_nmos pair, 32 µm / 2 µm per device, A B B A over B A A B |
 | ota_load_pair, nmos_pair_min | cc_pair | PMOS pair of 16 µm / 2 µm per device, and a minimum-width NMOS pair |
 | pmos_interdigitated_4u, nmos_interdigitated_1u, nmos_interdigitated_min | interdigitated_pair | A B A B pairs |
 | nmos_mirror_1to4, nmos_mirror_min | current_mirror | a 1 to 4 mirror and a minimum-width 2 to 4 mirror |
-| vco_bank | switched_capacitor | one core's 2-bit bank (b0 one unit, b1 two), plate-switch-plate units of 6.3 µm plates and a 36 µm switch, one rppd segment of 3.3 kΩ on each channel node, dummy ring |
-| vco_mode_capacitor | switched_capacitor | half of the mode capacitor Cs, two units of 11.2 µm plates and a 176 µm switch, switched by band between one pair of collectors, one rppd segment of 1 kΩ on each channel node |
+| vco_bank | switched_capacitor | one core's 2-bit bank (b0 one unit, b1 two), plate-switch-plate units of 6.3 µm plates and a 36 µm switch, one rppd segment of 3.3 kΩ on each channel node, in one row without dummies |
+| vco_mode_capacitor | switched_capacitor | half of the mode capacitor Cs, two units of 11.2 µm plates and a 176 µm switch, switched by band between one pair of collectors, one rppd segment of 1 kΩ on each channel node, without dummies |
+| vco_varactor | varactor | one core's varactor, both sg13_lv_nmos pairs of 13 µm / 0.5 µm in common centroid, four 18 µm cap_cmim couplings over them and four five-segment rppd bias strings, guard ring |
 | vco_tail_capacitor, cap_array_2bit | cap_array | the 2 pF tail capacitor, and a 1 + 2 unit array of two nets |
 | rppd_bias_8u, rppd_series_4x10u, rppd_parallel_min | rppd_string | rppd strings with end dummies in a substrate ring |
 | inductor_loop_kit, inductor_loop_inner, inductor_loop_outer | inductor_loop | one-turn inductor2 loops, one at the kit's geometry and keep-out of 30 µm, the schematic's inner loop L1 (70.5 pH with its 6 µm leads at w = 5.5 µm, two in parallel per inner segment) and its outer loop Lh (37.4 pH with its 6 µm leads, the kit's geometry again), these two drawn 5 µm inside their markers, with their own extracted netlists |
@@ -60,7 +62,7 @@ The cells are listed in `cells.toml`, with the devices that the centroid test ho
 |---|---|
 | `src/` | `tech`, `geometry`, `layout`, `netlist`, `devices/`, `primitives/` (one file per primitive), `blocks/`, `checks/`, the catalogue and the command |
 | `cells.toml` | the generated cells and their parameters |
-| `scripts/` | the KLayout merge script, the build benchmark, the checks of the inductor and capacitor benches, the coupling study, the floorplan rendering, and the figures of the VCO benches (`vco_post.py`) |
+| `scripts/` | the KLayout merge script, the build benchmark, the checks of the inductor and capacitor benches, the coupling study, the floorplan rendering, the figures of the VCO benches (`vco_post.py`), the feed study, the hand study of tank floorplans (`tank_candidates.py`) with the partial inductance of the tank's ring (`partial_inductance.py`), and the mode unit's sweep (`vco_mode_levers.py`) |
 | `signoff/` | `vco.toml`, `ota.toml`, the locked limits copies, `pending` |
 | `doc/` | design descriptions, the datasheets of the primitives and the inductor, and the design review |
 | `sch/` | the VCO block schematic, written apart from the generator |
