@@ -452,6 +452,23 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
                     ),
                 )
             })?;
+            p.taken.insert("form");
+            let form = match entry.params.get("form") {
+                None => Some(switched_capacitor::Form::Beside),
+                Some(Value::String(f)) => switched_capacitor::Form::from_name(f),
+                Some(_) => None,
+            }
+            .ok_or_else(|| {
+                let given = entry.params.get("form").map(|v| v.to_string());
+                p.error(
+                    "form",
+                    format!(
+                        "must be one of {}, got {}",
+                        switched_capacitor::Form::NAMES.join(", "),
+                        given.unwrap_or_default()
+                    ),
+                )
+            })?;
             p.finish()?;
             switched_capacitor::generate(&switched_capacitor::Spec {
                 name: &entry.name,
@@ -459,6 +476,7 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
                 lsb_units,
                 rows,
                 dummies,
+                form,
                 plate,
                 switch,
                 switch_units,

@@ -234,9 +234,16 @@ pub fn check(flat: &FlatLayout, spec: &Spec) -> Result<Report, CheckError> {
         )));
     }
     let kit_texts = spec.kind.kit_texts();
+    // a plate may lie over a switch, whose fingers carry their own labels on their gates
+    let fingers = if spec.kind == DeviceKind::Cap {
+        gates(flat)?
+    } else {
+        Vec::new()
+    };
     let labels: Vec<_> = flat
         .labels_on(layers::TEXT)
         .filter(|l| !kit_texts.contains(&l.text.as_str()))
+        .filter(|l| !fingers.iter().any(|g| g.contains(l.at)))
         .collect();
     let weighed: Vec<(Point, (f64, f64), f64)> = weighed_shapes
         .iter()
@@ -578,5 +585,53 @@ mod tests {
         flat.shapes.get_mut(&layers::GATPOLY).unwrap().push(bent);
         let err = check(&flat, &Spec::new(DeviceKind::Mos, &["A", "B"])).unwrap_err();
         assert!(err.0.contains("not a rectangle"), "{}", err);
+    }
+
+    /// plates A and B side by side, a switch finger labelled M under A, and a second text at `stray`
+    fn plates_over_a_finger(stray: Option<(&str, Point)>) -> FlatLayout {
+        let mut flat = FlatLayout::default();
+        let mut add = |layer, r: Rect| {
+            flat.shapes
+                .entry(layer)
+                .or_default()
+                .push(Polygon::from_rect(&r))
+        };
+        add(layers::MIM, Rect::new(0, 0, 6000, 6000));
+        add(layers::MIM, Rect::new(8000, 0, 14_000, 6000));
+        add(layers::ACTIV, Rect::new(2000, 2000, 4000, 4000));
+        add(layers::GATPOLY, Rect::new(2935, 1820, 3065, 4180));
+        for (text, at) in [
+            ("A", (1000, 1000)),
+            ("B", (13_000, 5000)),
+            ("M", (3000, 3000)),
+        ]
+        .into_iter()
+        .chain(stray.map(|(t, p)| (t, (p.x, p.y))))
+        {
+            flat.labels.push(Label {
+                layer: layers::TEXT,
+                text: text.into(),
+                at: Point::new(at.0, at.1),
+            });
+        }
+        flat
+    }
+
+    #[test]
+    fn a_finger_label_under_a_plate_is_not_the_plate_label() {
+        let cap = Spec::new(DeviceKind::Cap, &["A", "B"]);
+        let report = check(&plates_over_a_finger(None), &cap).unwrap();
+        assert_eq!(report.devices.len(), 2);
+        assert_eq!(report.devices[0].units, 1);
+        // the same text beside the gate, and a second plate label, still make two labels in A
+        for stray in [("M", Point::new(3100, 3000)), ("B", Point::new(500, 500))] {
+            let err = check(&plates_over_a_finger(Some(stray)), &cap).unwrap_err();
+            assert!(err.0.contains("2 device labels"), "{:?}: {}", stray, err);
+        }
+        // a plate label that falls on a gate leaves its plate unlabelled
+        let mut covered = plates_over_a_finger(None);
+        covered.labels[0].at = Point::new(3000, 2500);
+        let err = check(&covered, &cap).unwrap_err();
+        assert!(err.0.contains("no device label"), "{}", err);
     }
 }

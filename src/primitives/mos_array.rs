@@ -139,6 +139,17 @@ pub fn draw_styled(
     array: &Array,
     style: Style,
 ) -> Result<Drawn, ParamError> {
+    draw_sided(library, array, &[], style)
+}
+
+/// Draws the array in `style` with a strap left of the rows for every net in `left`, so a net of
+/// `array.ports` may have straps on both sides and a net only in `left` has one on the left alone.
+pub fn draw_sided(
+    library: &mut Library,
+    array: &Array,
+    left: &[&str],
+    style: Style,
+) -> Result<Drawn, ParamError> {
     if array.rows.is_empty() || array.rows.iter().any(|r| r.is_empty()) {
         return Err(ParamError::new(
             "units",
@@ -200,7 +211,7 @@ pub fn draw_styled(
             polarity: array.polarity,
             finger: array.finger,
             ports: array.ports.clone(),
-            left: Vec::new(),
+            left: left.to_vec(),
             tracks_above,
             tracks_below,
             rows,

@@ -9,7 +9,7 @@ use crate::devices::mos::{Finger, Polarity, Unit};
 use crate::devices::rppd;
 use crate::devices::via::{via_array, via_stack};
 use crate::devices::ParamError;
-use crate::geometry::{Rect, Transform};
+use crate::geometry::{snap_down, Rect, Transform};
 use crate::layout::{Cell, Library};
 use crate::netlist::{Device, Subckt};
 use crate::tech::{layers, rules};
@@ -69,6 +69,27 @@ impl Dummies {
             Dummies::Ring => (1, 1),
             Dummies::Ends => (0, 1),
             Dummies::None => (0, 0),
+        }
+    }
+}
+
+/// How each unit lays out its plates, switch and bias resistors.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Form {
+    /// the n plate south and the p plate north of the switch, each bias resistor under a plate's landing
+    Beside,
+    /// the plates side by side (p west, n east) over the switch and the bias resistors
+    Stacked,
+}
+
+impl Form {
+    pub const NAMES: [&'static str; 2] = ["beside", "stacked"];
+
+    pub fn from_name(name: &str) -> Option<Form> {
+        match name {
+            "beside" => Some(Form::Beside),
+            "stacked" => Some(Form::Stacked),
+            _ => None,
         }
     }
 }
@@ -155,6 +176,7 @@ pub struct Spec<'a> {
     pub lsb_units: usize,
     pub rows: usize,
     pub dummies: Dummies,
+    pub form: Form,
     /// side of each square MIM plate, nm
     pub plate: i64,
     pub switch: Finger,
@@ -212,6 +234,9 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
                 spec.switch_units, spec.switch_rows
             ),
         ));
+    }
+    if spec.form == Form::Stacked {
+        return stacked(spec, &core);
     }
 
     // the switch, drawn once and placed in every active unit
@@ -369,47 +394,16 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
                 }
                 Some(bit) => {
                     active += 1;
-                    let (n1, n2) = (format!("n1_{}", active), format!("n2_{}", active));
                     draw_active(&mut top, &unit(bit, dy), &caps, landings, &frame, (dx, dy));
-                    for (side, end) in [(1, &n1), (2, &n2)] {
-                        let node = |j: usize| match j {
-                            0 => end.to_string(),
-                            j if j == spec.bias_segments => "vss".to_string(),
-                            j => format!("r{}_{}_{}", active, side, j),
-                        };
-                        for j in 0..spec.bias_segments {
-                            subckt.add(
-                                Device::new(
-                                    &format!("XRB{}_{}_{}", active, side, j + 1),
-                                    &[&node(j), &node(j + 1), "vss"],
-                                    "rppd",
-                                )
-                                .param("w", microns(BIAS_W))
-                                .param("l", microns(bias_length)),
-                            );
-                        }
-                    }
-                    subckt.add(caps[1].device(&format!("XC{}_{}", bit, 2 * active - 1), "p", &n1));
-                    subckt.add(caps[0].device(&format!("XC{}_{}", bit, 2 * active), "n", &n2));
-                    for d in &switch.subckt.devices {
-                        let nodes: Vec<&str> = d
-                            .nodes
-                            .iter()
-                            .map(|n| match n.as_str() {
-                                "d" => n1.as_str(),
-                                "s" => n2.as_str(),
-                                "g" => bit,
-                                other => other,
-                            })
-                            .collect();
-                        let mut line = Device::new(
-                            &format!("XS{}_{}", active, &d.name[1..]),
-                            &nodes,
-                            &d.model,
-                        );
-                        line.params = d.params.clone();
-                        subckt.add(line);
-                    }
+                    unit_lines(
+                        &mut subckt,
+                        &switch.subckt,
+                        &caps,
+                        bit,
+                        active,
+                        spec.bias_segments,
+                        bias_length,
+                    );
                 }
             }
         }
@@ -486,6 +480,55 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
         subckt,
         extracted: None,
     })
+}
+
+/// Netlist lines of one working unit, in the order of its bias resistors, its plates (p first) and its
+/// switch. The channel nodes are n1 (drain, under the p plate) and n2 (source, under the n plate).
+fn unit_lines(
+    subckt: &mut Subckt,
+    switch: &Subckt,
+    caps: &[Cap; 2],
+    bit: &str,
+    active: usize,
+    segments: usize,
+    bias_length: i64,
+) {
+    let (n1, n2) = (format!("n1_{}", active), format!("n2_{}", active));
+    for (side, end) in [(1, &n1), (2, &n2)] {
+        let node = |j: usize| match j {
+            0 => end.to_string(),
+            j if j == segments => "vss".to_string(),
+            j => format!("r{}_{}_{}", active, side, j),
+        };
+        for j in 0..segments {
+            subckt.add(
+                Device::new(
+                    &format!("XRB{}_{}_{}", active, side, j + 1),
+                    &[&node(j), &node(j + 1), "vss"],
+                    "rppd",
+                )
+                .param("w", microns(BIAS_W))
+                .param("l", microns(bias_length)),
+            );
+        }
+    }
+    subckt.add(caps[1].device(&format!("XC{}_{}", bit, 2 * active - 1), "p", &n1));
+    subckt.add(caps[0].device(&format!("XC{}_{}", bit, 2 * active), "n", &n2));
+    for d in &switch.devices {
+        let nodes: Vec<&str> = d
+            .nodes
+            .iter()
+            .map(|n| match n.as_str() {
+                "d" => n1.as_str(),
+                "s" => n2.as_str(),
+                "g" => bit,
+                other => other,
+            })
+            .collect();
+        let mut line = Device::new(&format!("XS{}_{}", active, &d.name[1..]), &nodes, &d.model);
+        line.params = d.params.clone();
+        subckt.add(line);
+    }
 }
 
 /// A dummy unit: each plate's TopMetal1 drops through TopVia1 to its own Metal5, and a Metal3 riser takes
@@ -664,6 +707,434 @@ fn draw_active(
     );
 }
 
+/// Metal5 space between the two plates of a stacked unit and between units side by side
+const PLATE_GAP: i64 = 600;
+/// clear space between the switch rings of neighbouring stacked units
+const RING_SPACE: i64 = 600;
+/// the via stack on a bias resistor's node head, as wide as the head
+const HEAD_PAD: (i64, i64) = (400, 500);
+/// shortest run of a drain or source strap under its plate that holds the stack up to Metal5
+const VIA_RUN: i64 = 500;
+
+/// Positions inside one stacked unit, from its lower left corner.
+struct Stack {
+    width: i64,
+    height: i64,
+    /// MIM of the n plate (east) and the p plate (west)
+    mims: [Rect; 2],
+    /// where the switch cell goes, and its ring there
+    shift: (i64, i64),
+    ring: Rect,
+    /// left body edge of each bias segment on the p side, the node end first; the n side is their mirror image
+    bias_x: Vec<i64>,
+    bias_y: i64,
+    bias_length: i64,
+    /// vertical lines over the switch, one per net
+    lines: Vec<(String, i64)>,
+}
+
+impl Stack {
+    fn new(spec: &Spec, switch: &mos_array::Drawn) -> Result<Stack, ParamError> {
+        let a = spec.plate;
+        let side = a + 2 * rules::MIM_C;
+        let width = 2 * side + PLATE_GAP;
+        let (cx, ring) = (width / 2, switch.ring);
+        let height = (side + PLATE_GAP).max(ring.height() + RING_SPACE);
+        let height = (height + 19) / 20 * 20;
+        let cy = height / 2;
+        let mim_y = snap_down(cy - a / 2);
+        let mims = [
+            Rect::new(
+                width - rules::MIM_C - a,
+                mim_y,
+                width - rules::MIM_C,
+                mim_y + a,
+            ),
+            Rect::new(rules::MIM_C, mim_y, rules::MIM_C + a, mim_y + a),
+        ];
+        let shift = (
+            snap_down(cx - (ring.x0 + ring.x1) / 2),
+            snap_down(cy - (ring.y0 + ring.y1) / 2),
+        );
+        let ring = ring.translate(shift.0, shift.1);
+
+        // segments step west from the ring, the node end outermost
+        let count = spec.bias_segments as i64;
+        let inner = ring.x0 - BIAS_CLEAR - BIAS_W / 2;
+        let bias_x: Vec<i64> = (0..count)
+            .map(|j| inner - (count - 1 - j) * BIAS_PITCH)
+            .collect();
+        if bias_x[0] - rules::SAL_C < 0 {
+            return Err(ParamError::new(
+                "switch_units",
+                format!(
+                    "a switch ring {} nm wide and {} bias segments on each side do not fit under two {} nm plates",
+                    ring.width(),
+                    count,
+                    a
+                ),
+            ));
+        }
+
+        // a node head's via stack stays under its plate, and a vss head level with the ring's arm
+        let plate_top = mims[1].y1 + rules::MIM_C;
+        let body = |length: i64| {
+            let y0 = snap_down(cy - length / 2);
+            (y0, y0 + length)
+        };
+        let fits = |length: i64| {
+            let (y0, y1) = body(length);
+            y1 + BIAS_HEAD + HEAD_PAD.1 / 2 <= plate_top && y0 - rppd::HEAD >= ring.y0
+        };
+        let mut longest = 2 * (plate_top - cy).min(cy - ring.y0) / 5 * 5;
+        while longest > 0 && !fits(longest) {
+            longest -= 5;
+        }
+        let bias_length = spec.bias_length.unwrap_or(longest);
+        rppd::check_size(BIAS_W, bias_length)
+            .map_err(|e| ParamError::new("bias_length_um", e.reason))?;
+        if !fits(bias_length) {
+            return Err(ParamError::new(
+                "bias_length_um",
+                format!(
+                    "{} nm does not fit beside the switch under a {} nm plate, at most {} nm",
+                    bias_length, a, longest
+                ),
+            ));
+        }
+
+        // drain and source straps each run far enough under their plate's Metal5
+        let bottom = |m: Rect| m.grow(rules::MIM_C);
+        for (net, list, plate) in [
+            ("d", &switch.left_straps, bottom(mims[1])),
+            ("s", &switch.straps, bottom(mims[0])),
+        ] {
+            let (_, strap) = list.iter().find(|(n, _)| n == net).unwrap();
+            let strap = strap.translate(shift.0, shift.1);
+            let run = strap.y1.min(plate.y1) - strap.y0.max(plate.y0);
+            if run < VIA_RUN || strap.x0 < plate.x0 || strap.x1 > plate.x1 {
+                return Err(ParamError::new(
+                    "switch_rows",
+                    format!(
+                        "the switch's {} strap runs only {} nm under its plate",
+                        net,
+                        run.max(0)
+                    ),
+                ));
+            }
+        }
+
+        // vss in the middle, the bits around it, all over the switch's channel
+        let nets = spec.bits.len() + 1;
+        let vss = (nets - 1) / 2;
+        let mut bits = spec.bits.iter();
+        let lines: Vec<(String, i64)> = (0..nets)
+            .map(|k| {
+                let x = cx + (2 * k as i64 - (nets as i64 - 1)) * LINE_PITCH / 2;
+                let net = if k == vss {
+                    "vss"
+                } else {
+                    bits.next().unwrap()
+                };
+                (net.to_string(), x)
+            })
+            .collect();
+        let (low, high) = (lines[0].1 - LINE / 2, lines[nets - 1].1 + LINE / 2);
+        for (net, track) in &switch.tracks {
+            if net == "g" && (track.x0 + shift.0 > low || track.x1 + shift.0 < high) {
+                return Err(ParamError::new(
+                    "bits",
+                    format!(
+                        "{} lines do not fit over a switch {} nm wide",
+                        nets,
+                        track.width()
+                    ),
+                ));
+            }
+        }
+
+        Ok(Stack {
+            width,
+            height,
+            mims,
+            shift,
+            ring,
+            bias_x,
+            bias_y: body(bias_length).0,
+            bias_length,
+            lines,
+        })
+    }
+
+    fn line(&self, net: &str) -> i64 {
+        self.lines.iter().find(|(n, _)| n == net).unwrap().1
+    }
+}
+
+/// The stacked form: each unit is its two plates side by side, p west and n east, with the switch and its
+/// bias resistors under them and every wire below Metal5, as in the varactor. The units of a column abut,
+/// and their plates reach TopMetal1 straps on the array's west (p) and east (n) edges directly. Units side
+/// by side reach the straps through a p bus above and an n bus below each row. Each column carries a
+/// Metal3 line for every bit and for vss over the switches' channels, and Metal4 bars north of the array
+/// join the columns.
+fn stacked(spec: &Spec, core: &[Vec<usize>]) -> Result<Generated, ParamError> {
+    if spec.dummies != Dummies::None {
+        return Err(ParamError::new(
+            "dummies",
+            "the stacked form draws the working units alone, so dummies must be none",
+        ));
+    }
+    let mut library = Library::default();
+    let per_row = spec.switch_units / spec.switch_rows;
+    // drain strap west under the p plate and source strap east under the n plate, the gate on both
+    let switch = mos_array::draw_sided(
+        &mut library,
+        &Array {
+            name: &format!("{}_switch", spec.name),
+            polarity: Polarity::Nmos,
+            finger: spec.switch,
+            source: "s",
+            rows: vec![vec![Unit::new("M", "d", "g"); per_row]; spec.switch_rows],
+            ports: vec!["s", "g"],
+        },
+        &["d", "g"],
+        Style {
+            end_dummies: false,
+            ..SWITCH
+        },
+    )?;
+    let frame = Stack::new(spec, &switch)?;
+
+    let mut top = Cell::new(spec.name);
+    let mut ports: Vec<&str> = vec!["p", "n"];
+    ports.extend(spec.bits.iter());
+    ports.push("vss");
+    let mut subckt = Subckt::new(spec.name, &ports);
+    let (rows, cols) = (core.len(), core[0].len());
+
+    // rows side by side need a p bus above and an n bus below the plates' TopMetal1
+    let plate_top = cmim::draw(&mut Cell::new(""), frame.mims[1]).top;
+    let pitch_x = frame.width + PLATE_GAP;
+    let pitch_y = if cols == 1 {
+        frame.height
+    } else {
+        let buses = plate_top.height() + 3 * rules::TM1_B + 2 * BUS;
+        (frame.height.max(buses) + 19) / 20 * 20
+    };
+    let p_bus = plate_top.y1 + rules::TM1_B;
+    let n_bus = plate_top.y0 - rules::TM1_B - BUS;
+    let east = (cols as i64 - 1) * pitch_x + frame.width;
+    let (y0, y1) = if cols == 1 {
+        (0, rows as i64 * pitch_y)
+    } else {
+        (n_bus, (rows as i64 - 1) * pitch_y + p_bus + BUS)
+    };
+    let p_strap = Rect::new(-BUS, y0, 0, y1);
+    let n_strap = Rect::new(east, y0, east + BUS, y1);
+
+    let mut active = 0;
+    for (r, grid_row) in core.iter().enumerate() {
+        let dy = r as i64 * pitch_y;
+        for (c, &index) in grid_row.iter().enumerate() {
+            let dx = c as i64 * pitch_x;
+            let bit = spec.bits[index];
+            active += 1;
+            let caps = frame
+                .mims
+                .map(|m| cmim::draw(&mut top, m.translate(dx, dy)));
+            for cap in &caps {
+                top.label(layers::TEXT, bit, cap.mim.center());
+            }
+            draw_stacked(&mut top, &switch, &frame, &caps, bit, (dx, dy));
+
+            // plates to the straps, or to the buses of their row
+            let (plate_n, plate_p) = (caps[0].top, caps[1].top);
+            if cols == 1 {
+                top.rect(
+                    layers::TOPMETAL1,
+                    Rect::new(p_strap.x1, plate_p.y0, plate_p.x1, plate_p.y1),
+                );
+                top.rect(
+                    layers::TOPMETAL1,
+                    Rect::new(plate_n.x0, plate_n.y0, n_strap.x0, plate_n.y1),
+                );
+            } else {
+                top.rect(
+                    layers::TOPMETAL1,
+                    Rect::new(plate_p.x0, plate_p.y0, plate_p.x1, dy + p_bus + BUS),
+                );
+                top.rect(
+                    layers::TOPMETAL1,
+                    Rect::new(plate_n.x0, dy + n_bus, plate_n.x1, plate_n.y1),
+                );
+            }
+            unit_lines(
+                &mut subckt,
+                &switch.subckt,
+                &caps,
+                bit,
+                active,
+                spec.bias_segments,
+                frame.bias_length,
+            );
+        }
+        if cols > 1 {
+            let last_p = (cols as i64 - 1) * pitch_x + plate_top.x1;
+            let first_n = frame.mims[0].x0 + plate_top.x0 - frame.mims[1].x0;
+            top.rect(
+                layers::TOPMETAL1,
+                Rect::new(p_strap.x0, dy + p_bus, last_p, dy + p_bus + BUS),
+            );
+            top.rect(
+                layers::TOPMETAL1,
+                Rect::new(first_n, dy + n_bus, n_strap.x1, dy + n_bus + BUS),
+            );
+        }
+    }
+    top.rect(layers::TOPMETAL1, p_strap);
+    top.rect(layers::TOPMETAL1, n_strap);
+    top.label(layers::TOPMETAL1.label(), "p", p_strap.center());
+    top.label(layers::TOPMETAL1.label(), "n", n_strap.center());
+
+    // a line per net down every column, and for several columns a Metal4 bar per net north of the array
+    for (k, (net, x)) in frame.lines.iter().enumerate() {
+        let bar_y = y1 + LINE_PITCH / 2 + k as i64 * LINE_PITCH;
+        let end = if cols == 1 { y1 } else { bar_y + LINE };
+        for c in 0..cols as i64 {
+            let x = x + c * pitch_x;
+            let line = Rect::new(x - LINE / 2, y0, x + LINE / 2, end);
+            top.rect(layers::METAL3, line);
+            if c == 0 {
+                top.label(layers::METAL3.label(), net.as_str(), line.center());
+            }
+            if cols > 1 {
+                via_array(&mut top, 2, Rect::new(line.x0, bar_y, line.x1, end));
+            }
+        }
+        if cols > 1 {
+            top.rect(
+                layers::METAL4,
+                Rect::new(
+                    x - LINE / 2,
+                    bar_y,
+                    x + LINE / 2 + (cols as i64 - 1) * pitch_x,
+                    bar_y + LINE,
+                ),
+            );
+        }
+    }
+
+    library
+        .add(switch.cell)
+        .map_err(|e| ParamError::new("name", e.0))?;
+    library.add(top).map_err(|e| ParamError::new("name", e.0))?;
+    Ok(Generated {
+        top: spec.name.to_string(),
+        library,
+        subckt,
+        extracted: None,
+    })
+}
+
+/// A stacked unit below its plates' TopMetal1: the switch, the bias resistors beside its ring (node head up
+/// to the plate's Metal5, vss head across to the ring), the drain and source straps up to the plates, the
+/// gate tracks up to the bit's line and the ring's arms up to the vss line.
+fn draw_stacked(
+    cell: &mut Cell,
+    switch: &mos_array::Drawn,
+    frame: &Stack,
+    caps: &[Cap; 2],
+    bit: &str,
+    (dx, dy): (i64, i64),
+) {
+    let (tx, ty) = (dx + frame.shift.0, dy + frame.shift.1);
+    cell.place(&switch.cell.name, Transform::translate(tx, ty));
+    let ring = frame.ring.translate(dx, dy);
+    let mirror = |x: i64| 2 * dx + frame.width - x;
+
+    // bias resistors, the n side the mirror image of the p side
+    let count = frame.bias_x.len();
+    for east in [false, true] {
+        let segments: Vec<rppd::Resistor> = frame
+            .bias_x
+            .iter()
+            .map(|&x| {
+                let x = if east {
+                    mirror(x + dx) - BIAS_W
+                } else {
+                    x + dx
+                };
+                rppd::draw(cell, x, frame.bias_y + dy, BIAS_W, frame.bias_length)
+            })
+            .collect();
+        for pair in 0..count - 1 {
+            let (this, next) = (&segments[pair], &segments[pair + 1]);
+            let (a, b) = if pair % 2 == 0 {
+                (this.low, next.low)
+            } else {
+                (this.high, next.high)
+            };
+            cell.rect(layers::METAL1, a.union(&b));
+        }
+        let node = segments[0].high.center();
+        via_stack(
+            cell,
+            0,
+            4,
+            Rect::centered(node.x, node.y, HEAD_PAD.0, HEAD_PAD.1),
+        );
+        let foot = segments[count - 1].low;
+        let arm = if east {
+            Rect::new(ring.x1 - DEFAULT_WIDTH, foot.y0, foot.x1, foot.y1)
+        } else {
+            Rect::new(foot.x0, foot.y0, ring.x0 + DEFAULT_WIDTH, foot.y1)
+        };
+        cell.rect(layers::METAL1, arm);
+    }
+
+    // drain and source straps up through Via3 and Via4 to the Metal5 under each plate
+    let strap = |list: &[(String, Rect)], net: &str| {
+        let (_, r) = list.iter().find(|(n, _)| n == net).unwrap();
+        r.translate(tx, ty)
+    };
+    for (terminal, cap) in [
+        (strap(&switch.left_straps, "d"), &caps[1]),
+        (strap(&switch.straps, "s"), &caps[0]),
+    ] {
+        let run = Rect::new(
+            terminal.x0,
+            terminal.y0.max(cap.bottom.y0),
+            terminal.x1,
+            terminal.y1.min(cap.bottom.y1),
+        );
+        via_stack(cell, 2, 4, run);
+    }
+
+    // gate tracks up to the bit's line, the ring's arms up to the vss line
+    let line = |net: &str| {
+        let x = frame.line(net) + dx;
+        (x - LINE / 2, x + LINE / 2)
+    };
+    let (x0, x1) = line(bit);
+    for (_, track) in switch.tracks.iter().filter(|(n, _)| n == "g") {
+        let track = track.translate(tx, ty);
+        via_array(cell, 1, Rect::new(x0, track.y0, x1, track.y1));
+    }
+    let (x0, x1) = line("vss");
+    via_stack(
+        cell,
+        0,
+        2,
+        Rect::new(x0, ring.y0, x1, ring.y0 + DEFAULT_WIDTH),
+    );
+    via_stack(
+        cell,
+        0,
+        2,
+        Rect::new(x0, ring.y1 - DEFAULT_WIDTH, x1, ring.y1),
+    );
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -685,6 +1156,7 @@ mod tests {
             lsb_units: 1,
             rows: 1,
             dummies: Dummies::Ring,
+            form: Form::Beside,
             plate: 5000,
             switch: Finger::new(3500, 130).unwrap(),
             switch_units: 1,
