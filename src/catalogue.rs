@@ -770,6 +770,32 @@ mod tests {
     }
 
     #[test]
+    fn switched_capacitor_form_is_read_by_name() {
+        let spice = |extra: &str| {
+            let g = generate(&parse(&bank_entry(extra)).unwrap()[0]).unwrap();
+            g.subckt.to_spice()
+        };
+        assert_eq!(spice(""), spice("form = \"beside\"\n"));
+        // the entry's one row of three units, drawn stacked, holds the same devices
+        let stacked = spice("form = \"stacked\"\ndummies = \"none\"\n");
+        assert_eq!(stacked, spice("dummies = \"none\"\n"));
+
+        for (extra, given) in [
+            ("form = \"Stacked\"\n", "\"Stacked\""),
+            ("form = \"\"\n", "\"\""),
+            ("form = 1\n", "1"),
+        ] {
+            let err = generate(&parse(&bank_entry(extra)).unwrap()[0]).unwrap_err();
+            let message = err.to_string();
+            assert!(message.contains("parameter form:"), "{}", message);
+            assert!(message.contains("beside, stacked"), "{}", message);
+            assert!(message.ends_with(given), "{}", message);
+        }
+        let err = generate(&parse(&bank_entry("form = \"stacked\"\n")).unwrap()[0]).unwrap_err();
+        assert!(err.to_string().contains("parameter dummies:"), "{}", err);
+    }
+
+    #[test]
     fn switch_rows_default_to_one_and_are_checked() {
         let one = generate(&parse(&bank_entry("")).unwrap()[0]).unwrap();
         let named = generate(&parse(&bank_entry("switch_rows = 1\n")).unwrap()[0]).unwrap();

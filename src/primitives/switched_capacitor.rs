@@ -959,13 +959,16 @@ fn stacked(spec: &Spec, core: &[Vec<usize>]) -> Result<Generated, ParamError> {
                     Rect::new(plate_n.x0, plate_n.y0, n_strap.x0, plate_n.y1),
                 );
             } else {
+                // the outer plates fill up to their strap, which would otherwise leave a notch (TM1.b)
+                let west = if c == 0 { p_strap.x1 } else { plate_p.x0 };
+                let east = if c == cols - 1 { n_strap.x0 } else { plate_n.x1 };
                 top.rect(
                     layers::TOPMETAL1,
-                    Rect::new(plate_p.x0, plate_p.y0, plate_p.x1, dy + p_bus + BUS),
+                    Rect::new(west, plate_p.y0, plate_p.x1, dy + p_bus + BUS),
                 );
                 top.rect(
                     layers::TOPMETAL1,
-                    Rect::new(plate_n.x0, dy + n_bus, plate_n.x1, plate_n.y1),
+                    Rect::new(plate_n.x0, dy + n_bus, east, plate_n.y1),
                 );
             }
             unit_lines(
@@ -1374,5 +1377,239 @@ mod tests {
         assert!(steps[2] > 2 * BIAS_CLEAR);
         assert_eq!(steps[3], BIAS_PITCH);
         assert_eq!(steps[4], BIAS_PITCH);
+    }
+
+    /// the schematic's bank unit three times in a column, as vco_bank_stacked draws it
+    fn column() -> Spec<'static> {
+        Spec {
+            name: "bank",
+            bits: vec!["b0", "b1"],
+            lsb_units: 1,
+            rows: 3,
+            dummies: Dummies::None,
+            form: Form::Stacked,
+            plate: 6300,
+            switch: Finger::new(4500, 130).unwrap(),
+            switch_units: 4,
+            switch_rows: 1,
+            bias_segments: 1,
+            bias_length: Some(6390),
+        }
+    }
+
+    fn rects(flat: &crate::layout::FlatLayout, layer: crate::tech::Layer) -> Vec<Rect> {
+        flat.on(layer).iter().filter_map(|p| p.bbox()).collect()
+    }
+
+    /// the Metal5 of each unit's two plates as one box, south first
+    fn footprints(flat: &crate::layout::FlatLayout) -> Vec<Rect> {
+        let mut mims = rects(flat, layers::MIM);
+        mims.sort_by_key(|r| (r.y0, r.x0));
+        mims.chunks(2)
+            .map(|pair| pair[0].union(&pair[1]).grow(rules::MIM_C))
+            .collect()
+    }
+
+    #[test]
+    fn stacked_column_keeps_the_netlist_of_the_row() {
+        let stacked = generate(&column()).unwrap();
+        let beside = generate(&Spec {
+            rows: 1,
+            form: Form::Beside,
+            ..column()
+        })
+        .unwrap();
+        assert_eq!(stacked.subckt.ports, beside.subckt.ports);
+        assert_eq!(stacked.subckt.devices, beside.subckt.devices);
+
+        // three units, each two plates wide, one above the other
+        let flat = stacked.library.flatten(&stacked.top).unwrap();
+        let units = footprints(&flat);
+        assert_eq!(units.len(), 3);
+        assert!(units
+            .iter()
+            .all(|u| u.x0 == units[0].x0 && u.x1 == units[0].x1));
+        assert_eq!(units[0].width(), 2 * (6300 + 2 * rules::MIM_C) + PLATE_GAP);
+        assert!(units.windows(2).all(|w| w[1].y0 - w[0].y1 >= PLATE_GAP));
+        let labels: Vec<String> = flat_labels(&stacked, layers::TEXT)
+            .into_iter()
+            .filter(|t| t.starts_with('b'))
+            .collect();
+        assert_eq!(labels, ["b1", "b1", "b0", "b0", "b1", "b1"]);
+    }
+
+    #[test]
+    fn plates_cover_the_switch_and_the_resistors() {
+        for spec in [
+            column(),
+            Spec {
+                bits: vec!["band"],
+                lsb_units: 2,
+                rows: 2,
+                plate: 11_200,
+                switch: Finger::new(4000, 130).unwrap(),
+                switch_units: 22,
+                switch_rows: 2,
+                bias_length: Some(1920),
+                ..column()
+            },
+        ] {
+            let g = generate(&spec).unwrap();
+            let flat = g.library.flatten(&g.top).unwrap();
+            let units = footprints(&flat);
+            let activ = rects(&flat, layers::ACTIV);
+            let gates: Vec<Rect> = rects(&flat, layers::GATPOLY)
+                .iter()
+                .flat_map(|p| {
+                    activ.iter().filter(|a| a.overlaps(p)).map(|a| {
+                        Rect::new(
+                            p.x0.max(a.x0),
+                            p.y0.max(a.y0),
+                            p.x1.min(a.x1),
+                            p.y1.min(a.y1),
+                        )
+                    })
+                })
+                .collect();
+            let bodies = rects(&flat, layers::POLYRES);
+            let fingers = 2 * spec.switch_units;
+            assert_eq!(gates.len(), units.len() * fingers);
+            for unit in &units {
+                let mine = |list: &[Rect]| list.iter().filter(|r| unit.encloses(r)).count();
+                assert_eq!(mine(&gates), fingers, "{:?}", unit);
+                assert_eq!(mine(&bodies), 2, "{:?}", unit);
+            }
+        }
+    }
+
+    #[test]
+    fn stacked_halves_are_mirror_images() {
+        let g = generate(&column()).unwrap();
+        let flat = g.library.flatten(&g.top).unwrap();
+        let units = footprints(&flat);
+        let axis2 = units[0].x0 + units[0].x1;
+        // the wiring is left out: the drain and source tracks cannot share a height, nor the bits' lines a net
+        for layer in [
+            layers::ACTIV,
+            layers::GATPOLY,
+            layers::POLYRES,
+            layers::SALBLOCK,
+            layers::MIM,
+            layers::TOPMETAL1,
+        ] {
+            let key = |r: &Rect| (r.x0, r.y0, r.x1, r.y1);
+            let mut shapes = rects(&flat, layer);
+            let mut mirrored: Vec<Rect> = shapes
+                .iter()
+                .map(|r| Rect::new(axis2 - r.x1, r.y0, axis2 - r.x0, r.y1))
+                .collect();
+            shapes.sort_by_key(key);
+            mirrored.sort_by_key(key);
+            assert_eq!(shapes, mirrored, "layer {:?}", layer);
+        }
+        let lengths: Vec<&(String, String)> = g
+            .subckt
+            .devices
+            .iter()
+            .filter(|d| d.model == "rppd")
+            .map(|d| &d.params[1])
+            .collect();
+        assert_eq!(lengths.len(), 6);
+        assert!(lengths.iter().all(|l| l.1 == "6.39u"));
+    }
+
+    fn longest_bias(spec: &Spec) -> i64 {
+        let g = generate(&Spec {
+            bias_length: None,
+            ..spec.clone()
+        })
+        .unwrap();
+        let d = g.subckt.devices.iter().find(|d| d.model == "rppd").unwrap();
+        let l = d.params[1].1.trim_end_matches('u');
+        (l.parse::<f64>().unwrap() * 1000.0).round() as i64
+    }
+
+    #[test]
+    fn stacked_sizes_out_of_reach_are_refused() {
+        let refused = |spec: Spec| generate(&spec).unwrap_err().param;
+
+        // the bank's 6.39 um segment fits with 55 nm to spare under a 6.3 um plate
+        let longest = longest_bias(&column());
+        assert_eq!(longest, 6445);
+        assert!(generate(&Spec {
+            bias_length: Some(longest),
+            ..column()
+        })
+        .is_ok());
+        assert_eq!(
+            refused(Spec {
+                bias_length: Some(longest + 5),
+                ..column()
+            }),
+            "bias_length_um"
+        );
+
+        // three segments a side need a 7.44 um plate beside the bank's switch
+        let meander = |plate| Spec {
+            plate,
+            bias_segments: 3,
+            bias_length: Some(1920),
+            ..column()
+        };
+        assert!(generate(&meander(7440)).is_ok());
+        assert_eq!(refused(meander(7435)), "switch_units");
+        assert_eq!(refused(meander(6300)), "switch_units");
+
+        // the lines of four bits and vss are wider than the bank's switch
+        let bits = |bits: Vec<&'static str>, lsb_units| Spec {
+            bits,
+            lsb_units,
+            rows: 1,
+            ..column()
+        };
+        assert!(generate(&bits(vec!["b0", "b1", "b2"], 1)).is_ok());
+        assert_eq!(refused(bits(vec!["b0", "b1", "b2", "b3"], 1)), "bits");
+
+        for dummies in [Dummies::Ring, Dummies::Ends] {
+            assert_eq!(
+                refused(Spec {
+                    dummies,
+                    ..column()
+                }),
+                "dummies"
+            );
+        }
+    }
+
+    #[test]
+    fn stacked_row_reaches_its_straps_through_buses() {
+        let row = generate(&Spec {
+            rows: 1,
+            ..column()
+        })
+        .unwrap();
+        let flat = row.library.flatten(&row.top).unwrap();
+        let units = footprints(&flat);
+        assert_eq!(units.len(), 3);
+        assert!(units.iter().all(|u| u.y0 == units[0].y0));
+        assert_eq!(
+            row.subckt.devices,
+            generate(&column()).unwrap().subckt.devices
+        );
+        // one Metal4 bar per net joins the three columns' lines north of the units
+        let bars = rects(&flat, layers::METAL4)
+            .into_iter()
+            .filter(|r| r.width() > units[2].x1 - units[0].x0 - units[0].width())
+            .count();
+        assert_eq!(bars, 3);
+        assert_eq!(flat_labels(&row, layers::METAL3.label()).len(), 3);
+    }
+
+    #[test]
+    fn form_names_are_read() {
+        assert_eq!(Form::from_name("beside"), Some(Form::Beside));
+        assert_eq!(Form::from_name("stacked"), Some(Form::Stacked));
+        assert_eq!(Form::from_name("Stacked"), None);
+        assert_eq!(Form::from_name(""), None);
     }
 }
