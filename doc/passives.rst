@@ -13,7 +13,7 @@ An rppd is a poly body of width w (at least 0.5 µm) and length l under PolyRes,
 Switched capacitor array
 ------------------------
 
-Each unit is differential (plate, switch, plate). The p plate couples p to the drain of an sg13_lv_nmos switch (node n1) and the n plate couples n to its source (node n2), so the plates' top plates face the collectors and their bottom plates face the switch. The switch is a mos_switch array of switch_units units in switch_rows rows inside its own substrate guard ring, and its gate is the unit's bit. n1 and n2 are each held at vss by an rppd resistor, so a gate at vdd turns the switch fully on although both collectors sit at vdd. Each resistor is bias_segments segments in series, a meander when there are more than one. It runs along its plate's Metal5 landing, under it, from a head that rises to the landing's Metal4 stub to a far head whose Metal1 drops onto the switch's guard ring, which is tied to vss. Further segments of a meander step towards the ring, so both resistors of a unit are mirror images. A segment fills the run from the unit's edge to the far side of the ring unless bias_length_um sets a shorter one.
+Each unit is differential (plate, switch, plate). The p plate couples p to the drain of an sg13_lv_nmos switch (node n1) and the n plate couples n to its source (node n2), so the plates' top plates face the collectors and their bottom plates face the switch. The switch is a mos_switch array of switch_units units in switch_rows rows inside its own substrate guard ring, and its gate is the unit's bit. n1 and n2 are each held at vss by an rppd resistor, so a gate at vdd turns the switch fully on although both collectors sit at vdd. Each resistor is bias_segments segments in series, a meander when there are more than one, and both resistors of a unit have the same segments.
 
 The units sit on a grid whose core is arranged as in the current mirror. The bit with an odd number of units takes the centre, and every bit takes pairs of positions mirrored through the centre, the smallest bit the innermost pairs. The catalogue key ``dummies`` sets what surrounds the core.
 
@@ -33,9 +33,45 @@ The units sit on a grid whose core is arranged as in the current mirror. The bit
      - nothing, and the switches have no end dummies
      - the working units alone, where matching allows it (see Matching)
 
+The catalogue key ``form`` sets how a unit is drawn. Both forms place the same devices on the same nodes and write the same netlist, so a cell keeps its subcircuit when its form changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - Unit
+     - Use
+   * - beside (default)
+     - the n plate south and the p plate north of the switch, each bias resistor under a plate's landing
+     - arrays with dummies, and any array where area allows
+   * - stacked
+     - the two plates side by side (p west, n east) over the switch and both bias resistors
+     - arrays without dummies where area is short, such as inside the tank's ring
+
+Beside form
+~~~~~~~~~~~
+
+Each bias resistor runs along its plate's Metal5 landing, under it, from a head that rises to the landing's Metal4 stub to a far head whose Metal1 drops onto the switch's guard ring, which is tied to vss. Further segments of a meander step towards the ring, so both resistors of a unit are mirror images. A segment fills the run from the unit's edge to the far side of the ring unless bias_length_um sets a shorter one.
+
 A dummy unit carries both plates, each with its TopMetal1 dropped through TopVia1 onto its own Metal5 and taken to vss. That TopMetal1 must keep 1.64 µm (TM1.b) from the buses, so a unit leaves 2 µm between its plates and the buses when any dummy is drawn, and 0.6 µm (MIM.e) when none is. Inside a unit the switch's ring keeps 0.4 µm from the switch, each landing is 0.8 µm of Metal5 beyond the MIM enclosure, and a bias resistor's centre line lies 0.9 µm from the ring, which keeps its EXTBlock 0.31 µm from the ring's pSD (EXTB.c). Neighbouring rings are 0.6 µm apart.
 
 The p plates of every row join a TopMetal1 bus above the row and the n plates a bus below it, and the buses meet TopMetal1 straps at the left (p) and right (n) of the array. Each bus ends at the last plate it meets, so the strap of the other net keeps TM1.b from it without widening the array. Each row also carries a Metal4 line for every bit and for vss, joined across the rows by Metal3 straps right of the array.
+
+Stacked form
+~~~~~~~~~~~~
+
+A stacked unit is two plates wide, that is two Metal5 bottom plates 0.6 µm apart, and its switch's ring is centred on the line between them. The drain strap of the switch runs on its west side under the p plate and the source strap on its east side under the n plate, with a gate strap on both sides. The drain and source straps rise through Via3 and Via4 to the Metal5 of their plates, so that Via4 lies under the MIM, as in the varactor. Each bias resistor runs north to south beside the ring, its centre line 0.9 µm from it, with its body centred on the unit's height. The node head at the north end rises through a via stack to the Metal5 of its plate, and the Metal1 of the vss head at the south end runs across to the ring's arm. Further segments of a meander step away from the ring. The kit's deck has no rule against MIM over devices and resistors, and all wiring under the plates runs on Metal1 to Metal4.
+
+The resistors, the plates and the TopMetal1 of the n side, its strap included, are the mirror image of those of the p side, and so are the switch's diffusion, poly and ring. The wiring below Metal5 is not, because the drain and source tracks cannot share a height and each unit's gate reaches only its own bit's line.
+
+A unit is as high as a bottom plate with 0.6 µm to the next unit, or as the switch's ring with 0.6 µm to the next ring, whichever is larger. In both VCO cells the ring is the higher (9.02 µm against a bottom plate of 7.5 µm in the bank, 15.1 µm against 12.4 µm in the mode capacitor), so the ring's arms reach into the space between units, while every finger and resistor body lies within the outline of the unit's two bottom plates. A segment may be as long as keeps its node head's via stack under its plate and its vss head level with the ring, which is 6.445 µm in the bank. The generator refuses a longer segment, a ring and meander that are together wider than the two plates, bit lines wider than the switch's channel, and any dummies.
+
+The units of a column abut, and each plate's TopMetal1 reaches the p strap on the array's west edge or the n strap on its east edge directly. Units side by side in a row reach the straps through a p bus above and an n bus below each row, as in the beside form. Each column carries a Metal3 line for every bit and for vss down its middle, over the switches' channels. A bit's line drops through Via2 onto the gate track of every switch of that bit, and the vss line drops onto the north and south arms of every ring. Where there are several columns, Metal4 bars north of the array join their lines.
+
+Ports and cells
+~~~~~~~~~~~~~~~
+
+The ports are the same in both forms.
 
 .. list-table::
    :header-rows: 1
@@ -44,10 +80,10 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
      - Layer
      - Function
    * - p, n
-     - TopMetal1 (left and right straps)
+     - TopMetal1 (west and east straps)
      - the two collectors of one core, or the two cores' collectors for the mode capacitor
    * - bits (b0, b1, band)
-     - Metal3
+     - Metal3 (straps east of the array in the beside form, lines down each column in the stacked form)
      - switch gates, 1 adds the bit's capacitance
    * - vss
      - Metal3
@@ -69,21 +105,96 @@ The p plates of every row join a TopMetal1 bus above the row and the n plates a 
      - 6.3 µm x 6.3 µm
      - 36 µm / 0.13 µm
      - 1 x 6.39 µm, 3.32 kΩ
-     - 35.3 x 30.6
-     - 1082
-     - 75.0
+     - 19.6 x 28.9
+     - 566
+     - 66.4
    * - vco_mode_capacitor
      - band (2)
      - 11.2 µm x 11.2 µm
      - 176 µm / 0.13 µm
      - 1 x 1.92 µm, 998 Ω
+     - 29.4 x 31.4
+     - 923
+     - 123.4
+
+The sizes are those of the VCO schematic's bank and mode-capacitor units. Each bank switch is eight fingers of 4.5 µm and each mode-capacitor switch forty-four fingers of 4 µm, and each bias resistor is one rppd segment 0.5 µm wide, 6.39 µm long in the bank and 1.92 µm long in the mode capacitor. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Both cells are drawn in the stacked form without dummies, in one column (b1, b0, b1 from south to north in the bank), so that they can stand between two collector straps that run north to south inside the tank's ring. The p strap is 2 µm of TopMetal1 along the whole west edge and the n strap the same along the east edge. The mode capacitor's switches are folded into two rows of eleven units, which keeps each ring (16.3 µm wide) well within the two plates' width of 25.4 µm. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-23, in which all 17 cells of the VCO passed drc, lvs and pex. For vco_bank lvs matched 36 devices and 5 ports, and for vco_mode_capacitor 96 devices and 4 ports. The same cells drawn in the beside form passed the same checks on the same day, with the figures below. With a ring of dummies the beside cells were 109.4 µm x 115.7 µm (244.3 fF of wiring) and 124.0 µm x 191.9 µm (327.8 fF) before the unit was tightened.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Form
+     - Size (µm)
+     - Area (µm²)
+     - Wiring (fF)
+   * - vco_bank
+     - beside, one row
+     - 35.3 x 30.6
+     - 1082
+     - 75.0
+   * - vco_bank
+     - stacked, one column
+     - 19.6 x 28.9
+     - 566
+     - 66.4
+   * - vco_mode_capacitor
+     - beside, one row
      - 38.8 x 46.5
      - 1806
      - 130.9
+   * - vco_mode_capacitor
+     - stacked, one column
+     - 29.4 x 31.4
+     - 923
+     - 123.4
 
-The sizes are those of the VCO schematic's bank and mode-capacitor units. Each bank switch is eight fingers of 4.5 µm and each mode-capacitor switch forty-four fingers of 4 µm, and each bias resistor is one rppd segment 0.5 µm wide, 6.39 µm long in the bank and 1.92 µm long in the mode capacitor. The bank cell holds one core's bank, so the VCO places it twice. The mode-capacitor cell holds the two units between one pair of collectors (ap and bp, or an and bn), so the VCO places it twice as well. Both cells are drawn without dummies in one row (b1, b0, b1 in the bank). The mode capacitor's switches are folded into two rows of eleven units, which brings each ring near a plate's width. Area and wiring capacitance are the figures of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-23, in which both cells passed drc, lvs and pex. With a ring of dummies the same cells were 109.4 µm x 115.7 µm (244.3 fF of wiring) and 124.0 µm x 191.9 µm (327.8 fF) before the unit was tightened.
+Summed from the pex netlists of both forms, the wiring capacitance of each node is as follows. A channel node's figure is the mean over the units. Every coupling counts towards both of its nodes, and the rest of the wiring couples the resistor bodies, which the extraction keeps as nodes of their own.
 
-The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.2 µm plate 190.0 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 on the cells without dummies gave the figures below, the same as with the dummy ring, because dummies carry no signal.
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - vco_bank, beside (fF)
+     - vco_bank, stacked (fF)
+     - vco_mode_capacitor, beside (fF)
+     - vco_mode_capacitor, stacked (fF)
+   * - p
+     - 9.25
+     - 6.85
+     - 10.30
+     - 6.75
+   * - n
+     - 9.44
+     - 6.85
+     - 10.48
+     - 6.75
+   * - b0 or band
+     - 7.32
+     - 7.83
+     - 33.74
+     - 35.89
+   * - b1
+     - 11.41
+     - 10.67
+     - none
+     - none
+   * - vss
+     - 42.11
+     - 33.73
+     - 54.71
+     - 44.55
+   * - n1 (each unit)
+     - 9.85
+     - 10.03
+     - 38.20
+     - 39.23
+   * - n2 (each unit)
+     - 11.47
+     - 10.11
+     - 37.41
+     - 36.53
+
+The differential capacitance of a unit with its switch on is half a plate. By hand, at the typical corner and with 40 aF/µm of plate edge, a 6.3 µm plate is 60.5 fF and an 11.2 µm plate 190.0 fF. ``make check-capacitors`` simulates each array's generated netlist with the kit's typical models at 28 GHz, every bit off and then every bit on, prints the capacitance and Q of both states and fails unless the on capacitance lies within 10 % of the hand value. Its run of 2026-12-22 on the cells without dummies gave the figures below, the same as with the dummy ring, because dummies carry no signal. Its run of 2026-12-23 on the stacked cells gave the same figures, because the netlist does not change with the form.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +226,7 @@ A bias resistor loads the collector through its plate when the switch is off. Th
 Matching
 --------
 
-The bank and the mode capacitor are drawn without dummies. The kit's mismatch model gives a cap_cmim a relative sigma of 1 % divided by the square root of its area in µm², 0.16 % for a 6.3 µm plate and 0.09 % for an 11.2 µm plate, and the units of one array see the same switch and bias. A unit at the end of a row lacks a neighbour on one side, which changes the etch of its plate's edge. The model's fringe term is 40 aF/µm, about 1.7 % of a 6.3 µm plate, so even a fifth of one edge's fringe is 0.1 % of the unit. An error of 0.5 % in one bank unit, which carries about 15 % of the tank's capacitance at the low band's highest code, moves a code's edge by about 0.04 %, 7 MHz at 19 GHz, against a least overlap of 365 MHz (fast_cold). The two mode-capacitor cells load the two collector pairs alike, and a difference of 0.5 % between them moves the mid band by less than 0.1 %. Dummies would add more capacitance to vss through their wiring than they remove in mismatch, so the arrays are drawn with none.
+The bank and the mode capacitor are drawn without dummies. The kit's mismatch model gives a cap_cmim a relative sigma of 1 % divided by the square root of its area in µm², 0.16 % for a 6.3 µm plate and 0.09 % for an 11.2 µm plate, and the units of one array see the same switch and bias. A unit at the end of a row or column lacks a neighbour on one side, which changes the etch of its plates' edges. The model's fringe term is 40 aF/µm, about 1.7 % of a 6.3 µm plate, so even a fifth of one edge's fringe is 0.1 % of the unit. An error of 0.5 % in one bank unit, which carries about 15 % of the tank's capacitance at the low band's highest code, moves a code's edge by about 0.04 %, 7 MHz at 19 GHz, against a least overlap of 365 MHz (fast_cold). The two mode-capacitor cells load the two collector pairs alike, and a difference of 0.5 % between them moves the mid band by less than 0.1 %. Dummies would add more capacitance to vss through their wiring than they remove in mismatch, so the arrays are drawn with none.
 
 Unswitched capacitor array
 --------------------------
@@ -248,5 +359,5 @@ The cell is exactly the size of the four Metal5 bottom plates with the 0.6 µm s
 Checks
 ------
 
-The centroid test weighs each MIM plate of a capacitor array and each rppd body of a string, labelled with its bit or with R, and counts the dummies. For vco_varactor it weighs every gate, labelled gp, gn, cp or cn, and holds all four devices to one centroid. The guard-ring check finds every switch inside its ring, and the 52 fingers of vco_varactor inside the array's ring. The bank_unit_shorted fault joins the p plate of the first unit of each switched array to its own Metal5 in the layout only, and signoff's lvs fails on it.
+The centroid test weighs each MIM plate of a capacitor array and each rppd body of a string, labelled with its bit or with R, and counts the dummies. For vco_varactor it weighs every gate, labelled gp, gn, cp or cn, and holds all four devices to one centroid. The guard-ring check finds every switch inside its ring, and the 52 fingers of vco_varactor inside the array's ring. Because a stacked unit's plates lie over its switch, the centroid test sets apart a label that lies on a MOS gate, which belongs to that finger and not to the plate. The bank_unit_shorted fault joins the p plate of the first unit of each switched array to its own Metal5 in the layout only, in either form, and signoff's lvs fails on it.
 
