@@ -961,7 +961,11 @@ fn stacked(spec: &Spec, core: &[Vec<usize>]) -> Result<Generated, ParamError> {
             } else {
                 // the outer plates fill up to their strap, which would otherwise leave a notch (TM1.b)
                 let west = if c == 0 { p_strap.x1 } else { plate_p.x0 };
-                let east = if c == cols - 1 { n_strap.x0 } else { plate_n.x1 };
+                let east = if c == cols - 1 {
+                    n_strap.x0
+                } else {
+                    plate_n.x1
+                };
                 top.rect(
                     layers::TOPMETAL1,
                     Rect::new(west, plate_p.y0, plate_p.x1, dy + p_bus + BUS),
