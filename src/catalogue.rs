@@ -453,6 +453,23 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
                     ),
                 )
             })?;
+            p.taken.insert("form");
+            let form = match entry.params.get("form") {
+                None => Some(switched_capacitor::Form::Beside),
+                Some(Value::String(f)) => switched_capacitor::Form::from_name(f),
+                Some(_) => None,
+            }
+            .ok_or_else(|| {
+                let given = entry.params.get("form").map(|v| v.to_string());
+                p.error(
+                    "form",
+                    format!(
+                        "must be one of {}, got {}",
+                        switched_capacitor::Form::NAMES.join(", "),
+                        given.unwrap_or_default()
+                    ),
+                )
+            })?;
             p.finish()?;
             switched_capacitor::generate(&switched_capacitor::Spec {
                 name: &entry.name,
@@ -460,6 +477,7 @@ pub fn generate(entry: &Entry) -> Result<Generated, BuildError> {
                 lsb_units,
                 rows,
                 dummies,
+                form,
                 plate,
                 switch,
                 switch_units,
@@ -772,6 +790,32 @@ mod tests {
             assert!(message.contains("ring, ends, none"), "{}", message);
             assert!(message.ends_with(given), "{}", message);
         }
+    }
+
+    #[test]
+    fn switched_capacitor_form_is_read_by_name() {
+        let spice = |extra: &str| {
+            let g = generate(&parse(&bank_entry(extra)).unwrap()[0]).unwrap();
+            g.subckt.to_spice()
+        };
+        assert_eq!(spice(""), spice("form = \"beside\"\n"));
+        // the entry's one row of three units, drawn stacked, holds the same devices
+        let stacked = spice("form = \"stacked\"\ndummies = \"none\"\n");
+        assert_eq!(stacked, spice("dummies = \"none\"\n"));
+
+        for (extra, given) in [
+            ("form = \"Stacked\"\n", "\"Stacked\""),
+            ("form = \"\"\n", "\"\""),
+            ("form = 1\n", "1"),
+        ] {
+            let err = generate(&parse(&bank_entry(extra)).unwrap()[0]).unwrap_err();
+            let message = err.to_string();
+            assert!(message.contains("parameter form:"), "{}", message);
+            assert!(message.contains("beside, stacked"), "{}", message);
+            assert!(message.ends_with(given), "{}", message);
+        }
+        let err = generate(&parse(&bank_entry("form = \"stacked\"\n")).unwrap()[0]).unwrap_err();
+        assert!(err.to_string().contains("parameter dummies:"), "{}", err);
     }
 
     #[test]

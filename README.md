@@ -42,8 +42,8 @@ The crate uses gds21 and lef21 at 3.0.0-pre.2, the version served by crates.io.
 | ota_load_pair, nmos_pair_min | cc_pair | PMOS pair of 16 µm / 2 µm per device, and a minimum-width NMOS pair |
 | pmos_interdigitated_4u, nmos_interdigitated_1u, nmos_interdigitated_min | interdigitated_pair | A B A B pairs |
 | nmos_mirror_1to4, nmos_mirror_min | current_mirror | a 1 to 4 mirror and a minimum-width 2 to 4 mirror |
-| vco_bank | switched_capacitor | one core's 2-bit bank (b0 one unit, b1 two), plate-switch-plate units of 6.3 µm plates and a 36 µm switch, one rppd segment of 3.3 kΩ on each channel node, in one row without dummies |
-| vco_mode_capacitor | switched_capacitor | half of the mode capacitor Cs, two units of 11.2 µm plates and a 176 µm switch, switched by band between one pair of collectors, one rppd segment of 1 kΩ on each channel node, without dummies |
+| vco_bank | switched_capacitor | one core's 2-bit bank (b0 one unit, b1 two), plate-switch-plate units of 6.3 µm plates and a 36 µm switch, one rppd segment of 3.3 kΩ on each channel node, one column without dummies with each unit's switch and resistors under its plates |
+| vco_mode_capacitor | switched_capacitor | half of the mode capacitor Cs, two units of 11.2 µm plates and a 176 µm switch, switched by band between one pair of collectors, one rppd segment of 1 kΩ on each channel node, without dummies, switches and resistors under the plates |
 | vco_varactor | varactor | one core's varactor, both sg13_lv_nmos pairs of 13 µm / 0.5 µm in common centroid, four 18 µm cap_cmim couplings over them and four five-segment rppd bias strings, guard ring |
 | vco_tail_capacitor, cap_array_2bit | cap_array | the 2 pF tail capacitor, and a 1 + 2 unit array of two nets |
 | rppd_bias_8u, rppd_series_4x10u, rppd_parallel_min | rppd_string | rppd strings with end dummies in a substrate ring |
