@@ -177,19 +177,23 @@ Candidates with every term
      - −1.6, mid fmin at fast_cold
      - 0.9
    * - stacked hub as drawn, cores interleaved
-     - 97.5, 315.1
+     - 97.5, 326.5
      - −1.1, mid fmin at fast_cold
      - 0.8
    * - cores interleaved, TopMetal2 lines of 40 µm and 30 µm over the arrays
-     - 94.4, 312.0
+     - 94.4, 327.0
      - 0.1, high fmax at fast_cold
      - 1.1
    * - next floorplan: cores interleaved, quarters paired, TopMetal2 lines of 63 µm and 52 µm over the arrays, 60 µm vdd run, mode unit off 25 fF
-     - 106.8, 357.3
-     - 0.1, high fmax at fast_cold
-     - 1.7
+     - 106.8, 372.4
+     - −0.2, high fmax at fast_cold
+     - 1.4
+   * - next floorplan with 4.5 µm inner loops at 26.85 µm, lines of 56 µm and 45 µm
+     - 92.8, 358.4
+     - −0.1, mid fmin at fast_cold
+     - 0.9
 
-Interleaving the columns of cores A and B (A B B A), so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, and landing one ap line and one bp line together in each quarter so that their x1 ends meet at once, brings the ring to 14.8 pH, 7.4 pH on Lo. Most of what is left is the self-inductance of the crossings themselves. The even mode keeps room in every candidate, the low band's highest point losing most.
+Interleaving the columns of cores A and B (A B B A), so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, and landing one ap line and one bp line together in each quarter so that their x1 ends meet at once, brings the ring to 14.8 pH, 7.4 pH on Lo. Most of what is left is the self-inductance of the crossings themselves. In the even mode the two cores' crossings run the same way, so interleaving gives nothing there, and the study takes the stacked quads' ring for Le in every candidate. The low band's highest point then binds as often as the odd-mode edges.
 
 No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges are the mid band's lowest point and the high band's highest, both in the odd mode, one with the mode capacitor on and one with it off. Their ratio is set by the mode capacitor's switched part against everything else on the collector, so the fixed part (the mode switches, about 21 fF per collector, and the npn13G2, about 30 fF), the mode capacitor's off capacitance and the wiring's capacitance take the room that no scaling gives back. The schematic itself leaves 2.2 % at fast_cold at its worst edge. The same study with the mode unit's off capacitance lowered (its on capacitance kept) and with less fixed capacitance per core gives, for the last candidate:
 
@@ -203,19 +207,19 @@ No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges
      - 0.1
      - 1.1
    * - 30, 0
-     - 1.2
-     - 2.1
-   * - 25, 0
+     - 0.9
      - 1.9
-     - 3.0
+   * - 25, 0
+     - 1.5
+     - 2.5
    * - 35.2, −10
      - 1.1
      - 2.1
    * - 25, −5
-     - 2.6
-     - 3.4
+     - 2.1
+     - 3.1
 
-The mode unit's off capacitance is the strongest lever. With the on capacitance held, the ratio of on to off capacitance of a switched unit is set by the switch's on-resistance times its off capacitance and by the Q chosen for the on state, so an off capacitance of 25 fF means a narrower switch and an on-state Q near 11 instead of 16.4 in the mid band.
+The mode unit's off capacitance is the strongest lever. With the on capacitance held, the ratio of on to off capacitance of a switched unit is set by the switch's on-resistance times its off capacitance and by the Q chosen for the on state, so an off capacitance of 25 fF means a switch of about 107 µm and an on-state Q near 9.9 at tt and 6.1 at slow_hot, against 16.3 and 10.1 today, all at 28 GHz (about 17 % lower at the mid band's top).
 
 Levers outside the wiring
    Two changes to the tank's parts gain room that no floorplan gives. The mode unit's off capacitance falls with its switch width while its plates hold the on capacitance, at the cost of the on-state Q. The unit sweep below was run at 28 GHz on copies of the schematic's unit (``python3 scripts/vco_mode_levers.py build/levers``, run of 2026-12-23), the plate found for each width at tt to 0.01 µm.
@@ -258,7 +262,7 @@ Next floorplan
    * The bank, the varactor and the mode capacitor lie inside the ring, the two cores' arrays side by side, under lines that run on TopMetal2 alone where they cross an array. The arrays are drawn with their switches and bias resistors under their plates, as the varactor already is (vco_varactor).
    * The inner loops are 4.5 µm wide at 26.85 µm, and the mode unit's switch is 100 µm.
 
-   With its lines estimated at 56 µm and 45 µm, a vdd run of 60 µm and the scaling chosen for it (bank and varactor ×1.26, mode capacitor ×0.32), the study gives Lo = 92.8 pH and Le = 343.3 pH and leaves this floorplan 0.9 % at fast_cold with every term (mid band's lowest point, the low band's highest at 1.1 %) and 2.2 % in the schematic's view.
+   With its lines estimated at 56 µm and 45 µm, a vdd run of 60 µm and the scaling chosen for it (bank and varactor ×1.24, mode capacitor ×0.30), the study gives Lo = 92.8 pH and Le = 358.4 pH and leaves this floorplan −0.1 % at fast_cold with every term (mid band's lowest point and low band's highest) and 0.9 % in the schematic's view. The schematic's view leaves out the wiring's capacitance and the feeds, which extraction adds, so it is a diagnostic only. The design targets are judged on the figures with every term.
 
 .. list-table::
    :header-rows: 1
@@ -269,37 +273,37 @@ Next floorplan
      - Room slow_hot (%)
      - Room fast_cold (%)
    * - low fmin ≤ 19
-     - 15.29
-     - 24.2
-     - 25.2
-     - 25.9
+     - 15.10
+     - 25.8
+     - 26.9
+     - 27.5
    * - low fmax ≥ 19
-     - 19.93
-     - 4.7
-     - 5.7
-     - 1.1
+     - 19.69
+     - 3.5
+     - 4.6
+     - −0.1
    * - mid fmin ≤ 28
-     - 27.31
-     - 2.5
-     - 5.3
-     - 0.9
+     - 27.58
+     - 1.5
+     - 4.2
+     - −0.1
    * - mid fmax ≥ 28
-     - 33.85
-     - 17.3
-     - 15.9
-     - 17.7
+     - 34.21
+     - 18.1
+     - 16.8
+     - 18.6
    * - high fmin ≤ 36
-     - 28.96
-     - 24.3
-     - 25.3
-     - 24.1
+     - 29.15
+     - 23.5
+     - 24.5
+     - 23.2
    * - high fmax ≥ 36
-     - 37.08
-     - 2.9
-     - 3.1
-     - 1.2
+     - 37.28
+     - 3.4
+     - 3.6
+     - 1.7
 
-   The feeds are the bank's 15 µm, the varactor's 25 µm and each mode-capacitor half's 8 µm, all pairs at 7.1 µm because the two cores' arrays lie side by side. With 5.5 µm loops and the same mode unit it leaves 0.1 % and 1.7 %. The bench study of this design point on a copy of the schematic is in Results of the design point below. The design targets are not in reach of any floorplan weighed so far once the wiring's capacitance is counted, and the specification's rows only just.
+   The feeds are the bank's 15 µm, the varactor's 25 µm and each mode-capacitor half's 8 µm, all pairs at 7.1 µm because the two cores' arrays lie side by side. With 5.5 µm loops and the same mode unit it leaves −0.2 % and 1.4 %. The design targets are not in reach of any floorplan weighed so far once every term is counted, and at fast_cold the best of them would not hold the specification's rows either. The hand study keeps the mode unit's switch at a width that holds its on-state Q near 10, and the bench studies below show that a far smaller switch gains more than the hand figures allow for.
 
    The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm (8867 µm²) with today's loops and 60.2 µm × 114.8 µm (6905 µm²) with the smaller ones, 8283 µm² with a 16 µm channel between the north loops. The parts at today's sizes take more than that:
 
@@ -329,6 +333,57 @@ Next floorplan
      - 10138
 
    The switched arrays drawn with their switches under their plates, as the varactor is, take about a third of their present area, and the scaling above shrinks the mode capacitor, which together would bring the parts near 5000 µm², about 60 % of the ring with the wider channel. The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. The ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum.
+
+Bench study of the stacked hub
+   The schematic was resized on the benches for the stacked hub's planned lines (every lead 2 µm, the inner loops' lines 59 µm and 45 µm with wire_stack=2, the outer loops' 20 µm on TopMetal2), on a study branch that does not change sch/vco.spice, because the tank cell does not draw those lines. It carries no ring, feed or wiring capacitance. Its runs were ``signoff sim signoff/vco.toml`` with the bands, startup and bandswitch benches and ``--schematic`` at the three corners, of 2026-12-23, after 24 sizing variants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Schematic today
+     - Study
+     - Units at tt and 28 GHz, off / on (fF)
+   * - bank unit
+     - 6.3 µm plates, 36 µm switch
+     - 8.4 µm plates, 54 µm switch
+     - 13.2 / 52.7
+   * - mode unit
+     - 11.2 µm plates, 176 µm switch
+     - 7.4 µm plates, 28 µm switch
+     - 7.6 / 40.3 (on-state Q 6.1)
+   * - varactor devices and couplings
+     - 13 µm, 18 µm plates
+     - 17 µm, 20.5 µm plates
+     - 42.4 / 96.6 at the tuning ends
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - least room of the six edges (%)
+     - 5.6 (mid fmin)
+     - 8.7 (high fmax)
+     - 4.2 (high fmax)
+   * - start-up, band change, worst (ns)
+     - 0.325, 0.369
+     - 0.680, 0.701
+     - 0.220, 0.207
+   * - least overlap (MHz)
+     - 307
+     - 225
+     - 206
+   * - peak Vce (V), mode margin
+     - 1.182, 4.09
+     - 1.063, 2.17
+     - 1.238, 6.25
+
+   Every row and every design target holds on this schematic. The step that mattered was shrinking the mode unit's switch far more than its plate, which raised the unit's ratio of on to off capacitance from 2.7 to 5.3 at an on-state Q of 6.1, and cost the mid band's amplitude at slow_hot (0.28 V against 0.42 V at bank code 3). With 26 fF added from each collector to vss, about the stacked lines' own capacitance, the least room at tt fell from 5.6 % to 3.8 % (high fmax), which at fast_cold's shift would leave about 0.9 %. The ring of the drawn hub (18.8 pH on Lo) is not in these figures. The two binding edges moved by about 1.2 % for 5 µm of every inner line.
+
+   The same edges from the hand study's expressions, with the study's unit values and its lines and no ring, agree with the benches at tt within 0.1 % at the mid band's lowest point and 0.9 % at the high band's highest. The even-mode edges do not agree (19.20 GHz against 21.57 GHz at the low band's highest point), because the hand study keeps the mode capacitor's in-phase load in the even mode at today's plate size, so its low-band figures for a smaller mode unit are pessimistic. The benches' shift from tt to fast_cold at the high band's highest point was 3.2 % of room, against the 1.7 % that the hand study takes from today's schematic, so the borrowed corner shifts are optimistic for a sizing with a larger varactor and bank.
 
 Floorplan
 ---------

@@ -106,15 +106,22 @@ def modes(candidate):
     # the ring carries one core's current around both cores, so each core sees half of it
     if "ring" in candidate:
         lo += ring_inductance(*candidate["ring"], 5.5, STACK_UM if stacked else 3.0) / 2
+    rings = {"hub": lambda: partial_inductance.hub_ring(stacked),
+             "interleaved": partial_inductance.interleaved_ring}
+    even_ring = 0.0
     if "ring_bars" in candidate:
-        rings = {"hub": lambda: partial_inductance.hub_ring(stacked),
-                 "interleaved": partial_inductance.interleaved_ring}
-        if candidate["ring_bars"] not in rings:
-            raise CheckError(f"{candidate['name']}: no ring called {candidate['ring_bars']}")
-        lo += partial_inductance.loop_inductance(rings[candidate["ring_bars"]]()) / 2
+        # interleaving cancels the crossings in the odd mode only; in the even mode the two cores'
+        # crossings run the same way, taken as the stacked quads' ring
+        for key in ("ring_bars", "even_ring_bars"):
+            if candidate.get(key, "hub") not in rings:
+                raise CheckError(f"{candidate['name']}: no ring called {candidate[key]}")
+        odd_ring = partial_inductance.loop_inductance(rings[candidate["ring_bars"]]()) / 2
+        even_ring = partial_inductance.loop_inductance(rings[candidate.get("even_ring_bars", "hub")]()) / 2
+        lo += odd_ring
+        even_ring -= odd_ring
     outer = (loop(outer_loop, lead, candidate["outer"], outer_loop["w"] + outer_loop["s"])
              + candidate.get("outer_bus_ph", 0.0) * 1e-12) / candidate.get("outer_parallel", 1)
-    le = lo + 4 * outer
+    le = lo + even_ring + 4 * outer
     if "vdd_run" in candidate:
         # the run carries both cores' current in the even mode; half of a pair with its return
         length, spacing = candidate["vdd_run"]

@@ -75,6 +75,18 @@ class Loops(unittest.TestCase):
         self.assertLess(outer[1], le - 20e-12)
 
 
+class EvenRing(unittest.TestCase):
+    def test_interleaving_lowers_lo_but_not_le(self):
+        hub = tc.modes(candidate(keep_out=1.0, ring_bars="hub"))
+        interleaved = tc.modes(candidate(keep_out=1.0, ring_bars="interleaved"))
+        self.assertLess(interleaved[0], hub[0] - 5e-12)
+        self.assertAlmostEqual(interleaved[1], hub[1])
+
+    def test_an_unknown_ring_is_refused(self):
+        with self.assertRaises(CheckError):
+            tc.modes(candidate(ring_bars="star"))
+
+
 class Ring(unittest.TestCase):
     def test_square_ring_matches_the_closed_form(self):
         # a square of side a: 2 mu0 a / pi (ln(a / r) - 0.774), r = 0.2235 (w + t)
