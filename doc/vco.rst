@@ -178,22 +178,22 @@ Candidates with every term
      - 0.9
    * - stacked hub as drawn, cores interleaved
      - 97.5, 326.5
-     - −1.1, mid fmin at fast_cold
-     - 0.8
+     - −1.8, high fmax at fast_cold
+     - 0.1
    * - cores interleaved, TopMetal2 lines of 40 µm and 30 µm over the arrays
      - 94.4, 327.0
-     - 0.1, high fmax at fast_cold
-     - 1.1
+     - −0.5, mid fmin at fast_cold
+     - 0.4
    * - next floorplan: cores interleaved, quarters paired, TopMetal2 lines of 63 µm and 52 µm over the arrays, 60 µm vdd run, mode unit off 25 fF
      - 106.8, 372.4
-     - −0.2, high fmax at fast_cold
-     - 1.4
+     - −0.6, low fmax at fast_cold
+     - 0.9
    * - next floorplan with 4.5 µm inner loops at 26.85 µm, lines of 56 µm and 45 µm
      - 92.8, 358.4
-     - −0.1, mid fmin at fast_cold
-     - 0.9
+     - 0.3, low fmax and mid fmin at fast_cold
+     - 1.4
 
-Interleaving the columns of cores A and B (A B B A), so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, and landing one ap line and one bp line together in each quarter so that their x1 ends meet at once, brings the ring to 14.8 pH, 7.4 pH on Lo. Most of what is left is the self-inductance of the crossings themselves. In the even mode the two cores' crossings run the same way, so interleaving gives nothing there, and the study takes the stacked quads' ring for Le in every candidate. The low band's highest point then binds as often as the odd-mode edges.
+Interleaving the columns of cores A and B (A B B A), so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, and landing one ap line and one bp line together in each quarter so that their x1 ends meet at once, brings the ring to 14.8 pH, 7.4 pH on Lo. Most of what is left is the self-inductance of the crossings themselves. In the even mode the two cores' crossings run the same way, so interleaving gives nothing there, and the study takes the stacked quads' ring for Le in every candidate. The interleaved array's paired collector bars couple outp to bp and outn to bn by 6.8 fF (its own extraction), which the odd mode sees as a mode capacitor that never switches and the study adds to every interleaved candidate. The low band's highest point then binds as often as the odd-mode edges.
 
 No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges are the mid band's lowest point and the high band's highest, both in the odd mode, one with the mode capacitor on and one with it off. Their ratio is set by the mode capacitor's switched part against everything else on the collector, so the fixed part (the mode switches, about 21 fF per collector, and the npn13G2, about 30 fF), the mode capacitor's off capacitance and the wiring's capacitance take the room that no scaling gives back. The schematic itself leaves 2.2 % at fast_cold at its worst edge. The same study with the mode unit's off capacitance lowered (its on capacitance kept) and with less fixed capacitance per core gives, for the last candidate:
 
@@ -262,7 +262,7 @@ Next floorplan
    * The bank, the varactor and the mode capacitor lie inside the ring, the two cores' arrays side by side, under lines that run on TopMetal2 alone where they cross an array. The arrays are drawn with their switches and bias resistors under their plates, as the varactor already is (vco_varactor).
    * The inner loops are 4.5 µm wide at 26.85 µm, and the mode unit's switch is 100 µm.
 
-   With its lines estimated at 56 µm and 45 µm, a vdd run of 60 µm and the scaling chosen for it (bank and varactor ×1.24, mode capacitor ×0.30), the study gives Lo = 92.8 pH and Le = 358.4 pH and leaves this floorplan −0.1 % at fast_cold with every term (mid band's lowest point and low band's highest) and 0.9 % in the schematic's view. The schematic's view leaves out the wiring's capacitance and the feeds, which extraction adds, so it is a diagnostic only. The design targets are judged on the figures with every term.
+   With its lines estimated at 56 µm and 45 µm, a vdd run of 60 µm and the scaling chosen for it (bank and varactor ×1.22, mode capacitor ×0.30), the study gives Lo = 92.8 pH and Le = 358.4 pH and leaves this floorplan 0.3 % at fast_cold with every term (the low band's highest point and the mid band's lowest) and 1.4 % in the schematic's view. The scaling is searched on a grid of 0.02, and a change of a few femtofarads can move the chosen scaling and the least room by a few tenths of a percent either way. The schematic's view leaves out the wiring's capacitance and the feeds, which extraction adds, so it is a diagnostic only. The design targets are judged on the figures with every term.
 
 .. list-table::
    :header-rows: 1
@@ -273,37 +273,37 @@ Next floorplan
      - Room slow_hot (%)
      - Room fast_cold (%)
    * - low fmin ≤ 19
-     - 15.10
-     - 25.8
-     - 26.9
-     - 27.5
+     - 15.18
+     - 25.2
+     - 26.2
+     - 26.8
    * - low fmax ≥ 19
-     - 19.69
-     - 3.5
-     - 4.6
-     - −0.1
+     - 19.76
+     - 3.8
+     - 4.9
+     - 0.3
    * - mid fmin ≤ 28
-     - 27.58
-     - 1.5
-     - 4.2
-     - −0.1
+     - 27.46
+     - 2.0
+     - 4.7
+     - 0.3
    * - mid fmax ≥ 28
-     - 34.21
-     - 18.1
-     - 16.8
-     - 18.6
+     - 33.81
+     - 17.2
+     - 15.8
+     - 17.7
    * - high fmin ≤ 36
-     - 29.15
-     - 23.5
-     - 24.5
-     - 23.2
+     - 29.01
+     - 24.1
+     - 25.1
+     - 23.9
    * - high fmax ≥ 36
-     - 37.28
-     - 3.4
-     - 3.6
-     - 1.7
+     - 36.77
+     - 2.1
+     - 2.3
+     - 0.4
 
-   The feeds are the bank's 15 µm, the varactor's 25 µm and each mode-capacitor half's 8 µm, all pairs at 7.1 µm because the two cores' arrays lie side by side. With 5.5 µm loops and the same mode unit it leaves −0.2 % and 1.4 %. The design targets are not in reach of any floorplan weighed so far once every term is counted, and at fast_cold the best of them would not hold the specification's rows either. The hand study keeps the mode unit's switch at a width that holds its on-state Q near 10, and the bench studies below show that a far smaller switch gains more than the hand figures allow for.
+   The feeds are the bank's 15 µm, the varactor's 25 µm and each mode-capacitor half's 8 µm, all pairs at 7.1 µm because the two cores' arrays lie side by side. With 5.5 µm loops and the same mode unit it leaves −0.6 % and 0.9 %. The design targets are not in reach of any floorplan weighed so far once every term is counted, and at fast_cold the best of them holds the specification's rows by 0.3 % at most. The hand study keeps the mode unit's switch at a width that holds its on-state Q near 10, and the bench studies below show that a far smaller switch gains more than the hand figures allow for.
 
    The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm (8867 µm²) with today's loops and 60.2 µm × 114.8 µm (6905 µm²) with the smaller ones, 8283 µm² with a 16 µm channel between the north loops. The parts at today's sizes take more than that:
 

@@ -163,8 +163,9 @@ def edges(lo, le, tuning, mode, wiring=0.0, feeds=(), changes=None):
     schematic's inductance is split into the fixed part, the scaled bank and varactor, the scaled
     mode capacitor and what the units do not account for, which stays; in the even mode that rest is
     taken as the mode capacitor's in-phase load and scales with it. `changes` may move the fixed part
-    ("fixed", fF per core) and set other unit values ("units") for a design that differs from the
-    schematic's; the rest is still the schematic's"""
+    ("fixed", fF per core, or "odd_fixed" for capacitance that only the odd mode sees) and set other
+    unit values ("units") for a design that differs from the schematic's; the rest is still the
+    schematic's"""
     changes = changes or {}
     found = {}
     for (band, end), (frequency, code, tune) in EDGES.items():
@@ -177,7 +178,8 @@ def edges(lo, le, tuning, mode, wiring=0.0, feeds=(), changes=None):
         bank, var, designed = parts(band, code, tune, changes.get("units"))
         if band != "low":
             modecap = designed
-        scaled = FIXED + changes.get("fixed", 0.0) + rest + tuning * (bank + var) + mode * modecap + wiring
+        odd = changes.get("odd_fixed", 0.0) if band != "low" else 0.0
+        scaled = FIXED + changes.get("fixed", 0.0) + odd + rest + tuning * (bank + var) + mode * modecap + wiring
         if scaled <= 0:
             raise CheckError(f"no capacitance left at the {band} {end}")
         new = frequency * math.sqrt(l0 * need / (l1 * scaled))
@@ -242,6 +244,9 @@ HUB_RING = (29.2, 20.0)
 # cores A and B interleaved by columns A B B A, so that the crossing currents of the two cores run side
 # by side, each quarter landing one ap and one bp line (partial_inductance.interleaved_ring). The
 # arrays of the two cores lie side by side too, so their feeds leave straps 7.1 um apart
+# the two-core array's paired collector bars couple outp to bp and outn to bn (npn_octet_u2's own
+# extraction), which the odd mode sees as a mode capacitor that never switches
+BAR_COUPLING_FF = 6.8
 INTERLEAVED_FEEDS = [("bank", 15.0, 7.1), ("varactor", 25.0, 7.1), ("mode", 8.0, 7.1)]
 # the outer loops' vdd ends meet across the quads, 30 um, with the quads' crossing current 10 um away
 HUB_VDD_RUN = (30.0, 10.0)
@@ -266,18 +271,18 @@ CANDIDATES = [
      "feeds": HUB_FEEDS},
     {"name": "stacked hub as drawn, cores interleaved by rows", "keep_out": 1.0,
      "inner": [73.2, 48.1], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": HUB_VDD_RUN,
-     "feeds": INTERLEAVED_FEEDS, "stacked": True},
+     "feeds": INTERLEAVED_FEEDS, "stacked": True, "changes": {"odd_fixed": BAR_COUPLING_FF}},
     {"name": "cores interleaved, TopMetal2 lines of 40 um and 30 um over the arrays", "keep_out": 1.0,
      "inner": [40.0, 30.0], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": HUB_VDD_RUN,
-     "feeds": INTERLEAVED_FEEDS},
+     "feeds": INTERLEAVED_FEEDS, "changes": {"odd_fixed": BAR_COUPLING_FF}},
     {"name": "next floorplan: cores interleaved, quarters paired, TopMetal2 lines of 63 um and 52 um over "
              "the arrays, mode unit off 25 fF", "keep_out": 1.0,
      "inner": [63.0, 52.0], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": NEXT_VDD_RUN,
-     "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}}},
+     "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}, "odd_fixed": BAR_COUPLING_FF}},
     {"name": "next floorplan with smaller inner loops, 4.5 um wide at 26.85 um, lines 56.2 um and 45.2 um, "
              "mode unit off 25 fF", "keep_out": 1.0,
      "inner": [56.2, 45.2], "outer": 28.8, "ring_bars": "interleaved", "vdd_run": NEXT_VDD_RUN,
-     "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}},
+     "feeds": INTERLEAVED_FEEDS, "changes": {"units": {"mode_off": 25.0}, "odd_fixed": BAR_COUPLING_FF},
      "inner_loop": {"w": 4.5, "s": 2.1, "d": 26.85}},
 ]
 
