@@ -178,7 +178,7 @@ The table below lists the failing cases found in the first release plan before d
    * - T2
      - The design targets need about 3.2 % of room at the high band's highest point and 3.0 % at the mid band's lowest at tt, because fast_cold takes 1.7 % and 1.6 % from them on the schematic. The chosen hub gives about 1.9 % at each with the lines' capacitance, and both binding edges are odd-mode edges that share one ratio, so no scaling reaches both targets at fast_cold.
      - medium
-     - Open. More room must come from less odd-mode inductance or less capacitance that does not switch: shorter lines (the arrays inside the ring), a collapsed ring (T3), and above all a mode capacitor with less off capacitance. In the study, lowering the mode unit's off capacitance from 35.2 fF to 25 fF at the same on capacitance takes the interleaved candidate from 0.1 % to 1.9 % at fast_cold with all terms.
+     - Open. More room must come from less odd-mode inductance or less capacitance that does not switch: shorter lines (the arrays inside the ring), a collapsed ring (T3), and above all a mode capacitor with less off capacitance. In the study, lowering the mode unit's off capacitance from 35.2 fF to 25 fF at the same on capacitance takes the interleaved candidate from −0.5 % to 1.2 % at fast_cold with all terms, and on the benches a mode unit with a 28 µm switch and 7.4 µm plates (on to off 5.3) left the stacked hub's schematic 4.2 % at fast_cold without its ring or wiring capacitance.
      - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) at three corners. Not met by any candidate weighed so far.
    * - T3
      - In the odd mode the current of the ap loops runs down the x1 junction to the bp loops, across core B, up the x2 junction and across core A. That ring has no close return, and as a partial-inductance estimate of two 30 µm bars a quad width apart it adds about 12 pH to Lo, against the 4 pH that the study priced, which costs about 0.8 % of room and fails the high band's highest point at fast_cold.
@@ -225,5 +225,60 @@ The table below lists the failing cases found in the first release plan before d
      - high
      - The chosen hub is not drawn. Arrays can lie only under TopMetal2-only lines, which costs the stacking's gain, or inside a ring whose loops land on a larger core. The next floorplan is weighed with the arrays inside it, to scale, before it is reviewed.
      - The geometry in ``src/blocks/lines.rs`` and the hub coordinates in the vco document. Not built as a cell.
+   * - N1
+     - The next floorplan misses the design target by its own figures at fast_cold, at the low band's highest point and the mid band's lowest.
+     - medium
+     - It is not drawn as the target design. The study names the levers (the mode unit's ratio, smaller inner loops, shorter outer lines and vdd run, less fixed capacitance such as 30 µm mode switches), to be weighed on the benches first.
+     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23).
+   * - N2
+     - The 6.8 fF between the two-core array's paired collector bars was not counted. The odd mode sees it as an unswitched mode capacitor, about −1.7 % at the high band's highest point before rescaling, which fails that row at fast_cold.
+     - high
+     - The study adds it to every interleaved candidate's odd mode. Still open in the array itself: spacing the bars or shortening their facing length, traded against the ring, and the overlap where a line crosses the other node's bar.
+     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23).
+   * - N3
+     - Interleaving lowered Le as much as Lo, although in the even mode the two cores' crossings run the same way. Undoing that credit moves the low band's highest point by about −1.7 % and fails its row at fast_cold.
+     - high
+     - The study now takes the stacked quads' ring for Le in every candidate. The even mode's loop is to be priced on its own current pattern from the drawn conductors.
+     - ``python3 scripts/tank_candidates.py`` with the test ``test_interleaving_lowers_lo_but_not_le``.
+   * - N4
+     - The vdd run is priced as half of a pair with its return 20 µm away, but no route is given, and a return farther away fails the low band's highest point at fast_cold.
+     - medium
+     - Open. The run is drawn under the path of its return before it is priced, and the drawn loop is priced.
+     - Not built yet.
+   * - N5
+     - The area budget left out the scaling of the bank and varactor. With it the parts take about 6450 µm², 93 % of the ring of 4.5 µm loops, and two varactors side by side are wider than the ring. The figures of room and of area also describe different rings.
+     - medium
+     - Open. The area is budgeted again for one ring with the chosen scaling, keep-outs, feed channels and line landings, and the lines, vdd run and feeds are priced for that ring. Varactors north and south of the array, or outside the ring with feeds priced as drawn, are candidates.
+     - Not built yet.
+   * - N6
+     - Loss that the hand study cannot see: the 4.5 µm loop's Q near 0.82 of today's and the mode unit's on-state Q of 9.3 (5.8 at slow_hot) lower the tank's Q in the mid band, which may lengthen the band change at slow_hot past 0.9 ns.
+     - medium
+     - The start-up and band-change benches at three corners judge each sizing. In the bench study of the stacked hub a mode unit with an on-state Q of 6.1 at tt changed bands in 0.70 ns at slow_hot and started in 0.68 ns, and the mid band's amplitude fell to 0.28 V.
+     - The bench study of the stacked hub (``signoff sim`` at three corners, 2026-12-23). The 4.5 µm loops are not run on the benches yet.
+   * - N7
+     - The document put the mode unit's on-state Q at 25 fF off near 11 against 16.4. By the sweep it is about 9.9 at tt and 6.1 at slow_hot against 16.3, at 28 GHz.
+     - low
+     - The sentence is corrected and names the frequency.
+     - ``python3 scripts/vco_mode_levers.py build/levers`` (run of 2026-12-23).
+   * - N8
+     - The corner shifts are the present schematic's, added to a design with a larger bank and varactor, which narrows the band more at fast_cold.
+     - medium
+     - Open. The bench study of the stacked hub showed a shift of 3.2 % at the high band's highest point against the 1.7 % taken, so the shifts are re-measured on the benches at the chosen point and fed back.
+     - The bench study of the stacked hub. Not yet fed back into the study.
+   * - N9
+     - The schematic's view of room leaves out what extraction adds, so it could show a target met that every term misses.
+     - low
+     - The document labels it a diagnostic and judges the targets on the figures with every term.
+     - The vco document.
+   * - N10
+     - The mode switches' wiring between collectors and the tail capacitor's place and feed are not priced.
+     - low
+     - Open. Both go into the study when the floorplan is drawn to scale.
+     - Not built yet.
+   * - N11
+     - A mode capacitor scaled to 0.30 with the full 100 µm switch would keep about 15.7 fF off instead of 7.7 fF and fail the high band's highest point at fast_cold.
+     - low
+     - The scaling is a scaling of the whole unit, plates and switch together. The drawn sizes are stated when the unit is sized.
+     - Not built yet.
 
-Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, rows V1 to V4 from sizing the VCO schematic against its benches, and rows L1 to L5 from the review of the block layout and its extraction, with F1 and F2 added while the tank floorplan was drawn. Rows T1 to T10 came from the review of the floorplan that was to bring the tank to the quads, given only the specification table, the pending list and the document's section on that floorplan, and row T11 from drawing it to scale. Row L3 is covered with the VCO's own extraction, of which only the tank cell's part exists. The failing cases of V1 to V3 and L4 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops and the tank cell included), ``make check-inductor``, ``make check-coupling``, ``make check-capacitors``, ``amitilekit floorplan`` with its wire table, the feed study, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, rows V1 to V4 from sizing the VCO schematic against its benches, and rows L1 to L5 from the review of the block layout and its extraction, with F1 and F2 added while the tank floorplan was drawn. Rows T1 to T10 came from the review of the floorplan that was to bring the tank to the quads, given only the specification table, the pending list and the document's section on that floorplan, and row T11 from drawing it to scale. Rows N1 to N11 came from a second review of the same kind, of the next floorplan and the levers it relies on. Row L3 is covered with the VCO's own extraction, of which only the tank cell's part exists. The failing cases of V1 to V3 and L4 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops and the tank cell included), ``make check-inductor``, ``make check-coupling``, ``make check-capacitors``, ``amitilekit floorplan`` with its wire table, the feed study, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

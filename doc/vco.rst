@@ -195,7 +195,7 @@ Candidates with every term
 
 Interleaving the columns of cores A and B (A B B A), so that outp lies beside bp and outn beside bn and the two cores' crossing currents run side by side in opposite directions, and landing one ap line and one bp line together in each quarter so that their x1 ends meet at once, brings the ring to 14.8 pH, 7.4 pH on Lo. Most of what is left is the self-inductance of the crossings themselves. In the even mode the two cores' crossings run the same way, so interleaving gives nothing there, and the study takes the stacked quads' ring for Le in every candidate. The interleaved array's paired collector bars couple outp to bp and outn to bn by 6.8 fF (its own extraction), which the odd mode sees as a mode capacitor that never switches and the study adds to every interleaved candidate. The low band's highest point then binds as often as the odd-mode edges.
 
-No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges are the mid band's lowest point and the high band's highest, both in the odd mode, one with the mode capacitor on and one with it off. Their ratio is set by the mode capacitor's switched part against everything else on the collector, so the fixed part (the mode switches, about 21 fF per collector, and the npn13G2, about 30 fF), the mode capacitor's off capacitance and the wiring's capacitance take the room that no scaling gives back. The schematic itself leaves 2.2 % at fast_cold at its worst edge. The same study with the mode unit's off capacitance lowered (its on capacitance kept) and with less fixed capacitance per core gives, for the last candidate:
+No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges are the mid band's lowest point and the high band's highest, both in the odd mode, one with the mode capacitor on and one with it off. Their ratio is set by the mode capacitor's switched part against everything else on the collector, so the fixed part (the mode switches, about 21 fF per collector, and the npn13G2, about 30 fF), the mode capacitor's off capacitance and the wiring's capacitance take the room that no scaling gives back. The schematic itself leaves 2.2 % at fast_cold at its worst edge. The same study with the mode unit's off capacitance lowered (its on capacitance kept) and with less fixed capacitance per core gives, for the interleaved candidate with 40 µm and 30 µm lines:
 
 .. list-table::
    :header-rows: 1
@@ -204,20 +204,20 @@ No candidate leaves 1.5 % at fast_cold with all its terms. The two binding edges
      - Least room, all terms (%)
      - Schematic's view (%)
    * - 35.2 (now), 0
-     - 0.1
-     - 1.1
+     - −0.5
+     - 0.4
    * - 30, 0
-     - 0.9
-     - 1.9
+     - 0.4
+     - 1.4
    * - 25, 0
-     - 1.5
-     - 2.5
+     - 1.2
+     - 2.1
    * - 35.2, −10
-     - 1.1
-     - 2.1
+     - 0.5
+     - 1.4
    * - 25, −5
-     - 2.1
-     - 3.1
+     - 1.7
+     - 2.6
 
 The mode unit's off capacitance is the strongest lever. With the on capacitance held, the ratio of on to off capacitance of a switched unit is set by the switch's on-resistance times its off capacitance and by the Q chosen for the on state, so an off capacitance of 25 fF means a switch of about 107 µm and an on-state Q near 9.9 at tt and 6.1 at slow_hot, against 16.3 and 10.1 today, all at 28 GHz (about 17 % lower at the mid band's top).
 
