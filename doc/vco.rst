@@ -385,6 +385,54 @@ Bench study of the stacked hub
 
    The same edges from the hand study's expressions, with the study's unit values and its lines and no ring, agree with the benches at tt within 0.1 % at the mid band's lowest point and 0.9 % at the high band's highest. The even-mode edges do not agree (19.20 GHz against 21.57 GHz at the low band's highest point), because the hand study keeps the mode capacitor's in-phase load in the even mode at today's plate size, so its low-band figures for a smaller mode unit are pessimistic. The benches' shift from tt to fast_cold at the high band's highest point was 3.2 % of room, against the 1.7 % that the hand study takes from today's schematic, so the borrowed corner shifts are optimistic for a sizing with a larger varactor and bank.
 
+Bench study of the next design point
+   The next floorplan's two changes to the parts, 4.5 µm inner loops at 26.85 µm and a mode unit with a 100 µm switch, were run on a copy of the schematic with its planned wiring (every lead 2 µm, the inner loops' lines 56 µm and 45 µm at 4.5 µm and 6.6 µm pitch on TopMetal2, the outer loops' 29 µm), again without ring, feed or wiring capacitance, in 65 runs of ``signoff sim`` with the three benches and ``--schematic`` on 2026-12-23. With the 11.25 µm plates of the sweep the band edges kept 3.7 % of room, but the change from the low band to the mid band took 1.234 ns at slow_hot, past the 1 ns row, because the mode unit's on-state Q of 5.8 and the narrower loops (Q near 9.5 with their lines, against 12.4) left the mid band oscillating at 0.15 V to 0.31 V. Plates of 10 µm raise the unit's Q to 7.3 at slow_hot, and with the bank and varactor resized every row and every design target holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Schematic today
+     - Design point
+   * - inner loops (w, d), Lo and Le by the model
+     - 5.5 µm, 31.7 µm; 81.0 pH, 250.9 pH
+     - 4.5 µm, 26.85 µm; 85.3 pH, 286.3 pH
+   * - mode unit
+     - 176 µm switch, 11.2 µm plates (35.2 / 94.4 fF)
+     - 100 µm switch, 10 µm plates (22.6 / 75.0 fF, Q on 11.8 at tt, 7.3 at slow_hot)
+   * - bank unit
+     - 36 µm switch, 6.3 µm plates (8.6 / 29.9 fF)
+     - 45 µm switch, 7.25 µm plates (10.8 / 39.4 fF)
+   * - varactor devices, couplings
+     - 13 µm, 18 µm plates
+     - 12 µm, 22.8 µm plates
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - least room of the six edges (%)
+     - 4.7 (mid fmin)
+     - 7.5 (high fmax)
+     - 3.3 (low fmax)
+   * - start-up, band change, worst (ns)
+     - 0.333, 0.383
+     - 0.850, 0.879
+     - 0.224, 0.218
+   * - least overlap (MHz)
+     - 278
+     - 177
+     - 209
+   * - peak Vce (V), mode margin
+     - 1.183, 3.53
+     - 1.045, 1.85
+     - 1.242, 5.13
+
+   The band change at slow_hot keeps 21 ps under the 0.9 ns target, less than one mid-band cycle, and the mode margin at slow_hot falls from 2.37 to 1.85. Each change alone, with the bank and varactor resized, met every edge's target but missed the band change at slow_hot by about 20 ps: the smaller loops alone left 1.7 % at the low band's highest point (fast_cold) and 0.921 ns, the smaller mode unit alone 2.7 % and 0.922 ns. The hand study's edges hold on these runs to within its own spread, and what it cannot see is the loss, which took half a point of room through the smaller plates. These figures carry no ring, vdd run, feed or wiring capacitance, which cost about 1.2 % of room in the hand study, so about 2 % would be left at fast_cold by that estimate. The study schematic is kept on a branch, because the tank cell does not draw its loops or lines.
+
 Floorplan
 ---------
 
