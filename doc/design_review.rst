@@ -229,7 +229,7 @@ The table below lists the failing cases found in the first release plan before d
      - The next floorplan misses the design target by its own figures at fast_cold, at the low band's highest point and the mid band's lowest.
      - medium
      - It is not drawn as the target design. The study names the levers (the mode unit's ratio, smaller inner loops, shorter outer lines and vdd run, less fixed capacitance such as 30 µm mode switches), to be weighed on the benches first.
-     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23).
+     - ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) and the bench study of the next design point, which meets every row and target on the schematic without ring, feed or wiring capacitance.
    * - N2
      - The 6.8 fF between the two-core array's paired collector bars was not counted. The odd mode sees it as an unswitched mode capacitor, about −1.7 % at the high band's highest point before rescaling, which fails that row at fast_cold.
      - high
@@ -254,7 +254,7 @@ The table below lists the failing cases found in the first release plan before d
      - Loss that the hand study cannot see: the 4.5 µm loop's Q near 0.82 of today's and the mode unit's on-state Q of 9.3 (5.8 at slow_hot) lower the tank's Q in the mid band, which may lengthen the band change at slow_hot past 0.9 ns.
      - medium
      - The start-up and band-change benches at three corners judge each sizing. In the bench study of the stacked hub a mode unit with an on-state Q of 6.1 at tt changed bands in 0.70 ns at slow_hot and started in 0.68 ns, and the mid band's amplitude fell to 0.28 V.
-     - The bench study of the stacked hub (``signoff sim`` at three corners, 2026-12-23). The 4.5 µm loops are not run on the benches yet.
+     - The bench studies of the stacked hub and of the next design point (``signoff sim`` at three corners, 2026-12-23). With 4.5 µm loops and the 100 µm mode unit at 11.25 µm plates the band change took 1.234 ns at slow_hot and failed its row; 10 µm plates brought it to 0.879 ns, 21 ps inside the target, with 3.3 % of room at fast_cold on the schematic.
    * - N7
      - The document put the mode unit's on-state Q at 25 fF off near 11 against 16.4. By the sweep it is about 9.9 at tt and 6.1 at slow_hot against 16.3, at 28 GHz.
      - low
