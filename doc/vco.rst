@@ -335,7 +335,7 @@ Next floorplan
    The bank and the mode capacitor are now drawn with their switches and bias resistors under their plates (566 µm² and 923 µm², Capacitor and resistor primitives). At the sizes of the bench study below, with the varactor's couplings grown to 22.8 µm plates (a cell near 48 µm square), the parts take about 8900 µm², more than the ring of 4.5 µm loops holds even with a 16 µm channel (8283 µm²), so the varactors must lie outside the ring or shrink (design review row N5). The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. The ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum.
 
 Bench study of the stacked hub
-   The schematic was resized on the benches for the stacked hub's planned lines (every lead 2 µm, the inner loops' lines 59 µm and 45 µm with wire_stack=2, the outer loops' 20 µm on TopMetal2), on a study branch that does not change sch/vco.spice, because the tank cell does not draw those lines. It carries no ring, feed or wiring capacitance. Its runs were ``signoff sim signoff/vco.toml`` with the bands, startup and bandswitch benches and ``--schematic`` at the three corners, of 2026-12-23, after 24 sizing variants.
+   The schematic was resized on the benches for the stacked hub's planned lines (every lead 2 µm, the inner loops' lines 59 µm and 45 µm with wire_stack=2, the outer loops' 20 µm on TopMetal2), as sch/study/vco_stacked_hub.spice, because the tank cell does not draw those lines and sch/vco.spice stays with the drawn ones. It carries no ring, feed or wiring capacitance. Its runs were ``signoff sim signoff/vco.toml`` with the bands, startup and bandswitch benches and ``--schematic`` at the three corners, of 2026-12-23, after 24 sizing variants.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +431,7 @@ Bench study of the next design point
      - 1.045, 1.85
      - 1.242, 5.13
 
-   The band change at slow_hot keeps 21 ps under the 0.9 ns target, less than one mid-band cycle, and the mode margin at slow_hot falls from 2.37 to 1.85. Each change alone, with the bank and varactor resized, met every edge's target but missed the band change at slow_hot by about 20 ps: the smaller loops alone left 1.7 % at the low band's highest point (fast_cold) and 0.921 ns, the smaller mode unit alone 2.7 % and 0.922 ns. The hand study's edges hold on these runs to within its own spread, and what it cannot see is the loss, which took half a point of room through the smaller plates. These figures carry no ring, vdd run, feed or wiring capacitance, which cost about 1.2 % of room in the hand study, so about 2 % would be left at fast_cold by that estimate. The study schematic is kept on a branch, because the tank cell does not draw its loops or lines.
+   The band change at slow_hot keeps 21 ps under the 0.9 ns target, less than one mid-band cycle, and the mode margin at slow_hot falls from 2.37 to 1.85. Each change alone, with the bank and varactor resized, met every edge's target but missed the band change at slow_hot by about 20 ps: the smaller loops alone left 1.7 % at the low band's highest point (fast_cold) and 0.921 ns, the smaller mode unit alone 2.7 % and 0.922 ns. The hand study's edges hold on these runs to within its own spread, and what it cannot see is the loss, which took half a point of room through the smaller plates. These figures carry no ring, vdd run, feed or wiring capacitance, which cost about 1.2 % of room in the hand study, so about 2 % would be left at fast_cold by that estimate. The study schematic is sch/study/vco_next_point.spice, apart from sch/vco.spice because the tank cell does not draw its loops or lines.
 
 Floorplan
 ---------
