@@ -332,7 +332,7 @@ Next floorplan
      -
      - 10138
 
-   The bank and the mode capacitor are now drawn with their switches and bias resistors under their plates (566 µm² and 923 µm², Capacitor and resistor primitives). At the sizes of the bench study below, with the varactor's couplings grown to 22.8 µm plates (a cell near 48 µm square), the parts take about 8900 µm², more than the ring of 4.5 µm loops holds even with a 16 µm channel (8283 µm²), so the varactors must lie outside the ring or shrink (design review row N5). The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. The ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum.
+   The bank and the mode capacitor are now drawn with their switches and bias resistors under their plates (566 µm² and 923 µm², Capacitor and resistor primitives). At the sizes of the bench study below, with the varactor's couplings grown to 22.8 µm plates (a cell near 48 µm square), the parts take about 8900 µm², more than the ring of 4.5 µm loops holds even with a 16 µm channel (8283 µm²), so the varactors must lie outside the ring or shrink (design review row N5). With each varactor outside the ring on a feed of 45 µm or 60 µm, as 7.1 µm pairs, the same study keeps 0.0 % and −0.04 % at fast_cold with every term, against 0.3 % with the 25 µm feed inside, so moving the varactors out costs what interleaving gained. The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. The ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum.
 
 Bench study of the stacked hub
    The schematic was resized on the benches for the stacked hub's planned lines (every lead 2 µm, the inner loops' lines 59 µm and 45 µm with wire_stack=2, the outer loops' 20 µm on TopMetal2), as sch/study/vco_stacked_hub.spice, because the tank cell does not draw those lines and sch/vco.spice stays with the drawn ones. It carries no ring, feed or wiring capacitance. Its runs were ``signoff sim signoff/vco.toml`` with the bands, startup and bandswitch benches and ``--schematic`` at the three corners, of 2026-12-23, after 24 sizing variants.
