@@ -183,7 +183,7 @@ The table below lists the failing cases found in the first release plan before d
    * - T3
      - In the odd mode the current of the ap loops runs down the x1 junction to the bp loops, across core B, up the x2 junction and across core A. That ring has no close return, and as a partial-inductance estimate of two 30 µm bars a quad width apart it adds about 12 pH to Lo, against the 4 pH that the study priced, which costs about 0.8 % of room and fails the high band's highest point at fast_cold.
      - high
-     - Open. The ring is now priced as the sum of the partial inductances of its conductors, 37.6 pH around the drawn hub, 18.8 pH on Lo. Interleaving the columns of cores A and B, so that outp lies beside bp and outn beside bn and their crossing currents run side by side in opposite directions, with one ap and one bp line landing together in each quarter, brings it to 14.8 pH. The next floorplan takes that change.
+     - Open. The ring is now priced as the sum of the partial inductances of its conductors, 38.4 pH around the drawn hub, 19.2 pH on Lo. Interleaving the columns of cores A and B, so that outp lies beside bp and outn beside bn and their crossing currents run side by side in opposite directions, with one ap and one bp line landing together in each quarter, brings it to 14.8 pH. The next floorplan takes that change.
      - ``python3 scripts/partial_inductance.py`` and ``python3 scripts/tank_candidates.py`` (runs of 2026-12-23), their tests in ``make check-vco-post``.
    * - T4
      - The feeds' own capacitance is left out. About 68 µm of feed per collector at 0.18 fF/µm adds about 6 fF per core, which after rescaling takes about 0.55 % from the high band's highest point and fails it at fast_cold even without the feeds' inductance.

@@ -143,7 +143,7 @@ Drawn to scale
 Candidates with every term
    ``python3 scripts/tank_candidates.py`` (run of 2026-12-23) now prices each candidate with the junction ring, the vdd run as half of a pair with its return, the feeds of the bank, varactor and mode capacitor (15 µm, 25 µm and 8 µm) as pairs at the spacing of the straps they leave, with their inductance (a feed of loop inductance L makes its group's capacitance C look larger by ω²LC²) and their capacitance, and the lines' capacitance. It chooses the scaling of the bank and varactor and of the mode capacitor for the most room at the worst corner, and moves each edge's room from tt to slow_hot and fast_cold by as much as the schematic's room moved in its runs of 2026-12-22. The last column leaves out the wiring's capacitance and the feeds, as the schematic is judged before extraction.
 
-   The ring is the sum of the partial self and mutual inductances of its conductors (``python3 scripts/partial_inductance.py``), each a bar along its centre line, with the cores' crossing current taken as a bar 5 µm wide along each npn13G2 row and the pairs' open ends closed by rungs across their pitch. Around the drawn hub it is 37.6 pH, 18.8 pH on Lo. The sum meets Grover's expression for a rectangular loop within 5 % where the sides are long against the conductor, and its tests check that every node of a ring balances.
+   The ring is the sum of the partial self and mutual inductances of its conductors (``python3 scripts/partial_inductance.py``), each a bar along its centre line, with the cores' crossing current taken as a bar 5 µm wide along each npn13G2 row and the pairs' open ends closed by rungs across their pitch. Around the drawn hub it is 38.4 pH, 19.2 pH on Lo. The sum meets Grover's expression for a rectangular loop within 5 % where the sides are long against the conductor, and its tests check that every node of a ring balances.
 
 .. list-table::
    :header-rows: 1
@@ -165,21 +165,21 @@ Candidates with every term
      - −3.1, mid fmin at fast_cold
      - −1.5
    * - hub, stacked lines as planned (59 µm, 45 µm)
-     - 105.9, 305.2
-     - −2.0, mid fmin at fast_cold
-     - −0.1
+     - 107.2, 306.5
+     - −2.1, mid fmin at fast_cold
+     - −0.2
    * - hub, stacked lines as drawn (73 µm, 48 µm)
-     - 108.9, 326.5
-     - −2.6, high fmax at fast_cold
-     - −0.4
+     - 110.4, 328.0
+     - −2.8, high fmax at fast_cold
+     - −0.6
    * - three loops on each inner segment
      - 96.4, 289.6
      - −1.6, mid fmin at fast_cold
      - 0.9
    * - stacked hub as drawn, cores interleaved
-     - 97.5, 326.5
-     - −1.8, high fmax at fast_cold
-     - 0.1
+     - 98.6, 328.0
+     - −2.0, mid fmin at fast_cold
+     - −0.1
    * - cores interleaved, TopMetal2 lines of 40 µm and 30 µm over the arrays
      - 94.4, 327.0
      - −0.5, mid fmin at fast_cold
@@ -381,9 +381,9 @@ Bench study of the stacked hub
      - 1.063, 2.17
      - 1.238, 6.25
 
-   Every row and every design target holds on this schematic. The step that mattered was shrinking the mode unit's switch far more than its plate, which raised the unit's ratio of on to off capacitance from 2.7 to 5.3 at an on-state Q of 6.1, and cost the mid band's amplitude at slow_hot (0.28 V against 0.42 V at bank code 3). With 26 fF added from each collector to vss, about the stacked lines' own capacitance, the least room at tt fell from 5.6 % to 3.8 % (high fmax), which at fast_cold's shift would leave about 0.9 %. The ring of the drawn hub (18.8 pH on Lo) is not in these figures. The two binding edges moved by about 1.2 % for 5 µm of every inner line.
+   Every row and every design target holds on this schematic. The step that mattered was shrinking the mode unit's switch far more than its plate, which raised the unit's ratio of on to off capacitance from 2.7 to 5.3 at an on-state Q of 6.1, and cost the mid band's amplitude at slow_hot (0.28 V against 0.42 V at bank code 3). With 26 fF added from each collector to vss, about the stacked lines' own capacitance, the least room at tt fell from 5.6 % to 3.8 % (high fmax), which at fast_cold's shift would leave about 0.9 %. The ring of the drawn hub (19.2 pH on Lo) is not in these figures. The two binding edges moved by about 1.2 % for 5 µm of every inner line.
 
-   The same edges from the hand study's expressions, with the study's unit values and its lines and no ring, agree with the benches at tt within 0.1 % at the mid band's lowest point and 0.9 % at the high band's highest. The even-mode edges do not agree (19.20 GHz against 21.57 GHz at the low band's highest point), because the hand study keeps the mode capacitor's in-phase load in the even mode at today's plate size, so its low-band figures for a smaller mode unit are pessimistic. The benches' shift from tt to fast_cold at the high band's highest point was 3.2 % of room, against the 1.7 % that the hand study takes from today's schematic, so the borrowed corner shifts are optimistic for a sizing with a larger varactor and bank.
+   The same edges from the hand study's expressions, with the study's unit values and its lines and no ring, agree with the benches at tt within 0.7 % at the mid band's lowest point and 0.4 % at the high band's highest, and within 0.7 % at the other two odd-mode edges. The even-mode edges do not agree (19.16 GHz against 21.57 GHz at the low band's highest point), because the hand study keeps the mode capacitor's in-phase load in the even mode at today's plate size, so its low-band figures for a smaller mode unit are pessimistic. The benches' shift from tt to fast_cold at the high band's highest point was 3.2 % of room, against the 1.7 % that the hand study takes from today's schematic, so the borrowed corner shifts are optimistic for a sizing with a larger varactor and bank.
 
 Bench study of the next design point
    The next floorplan's two changes to the parts, 4.5 µm inner loops at 26.85 µm and a mode unit with a 100 µm switch, were run on a copy of the schematic with its planned wiring (every lead 2 µm, the inner loops' lines 56 µm and 45 µm at 4.5 µm and 6.6 µm pitch on TopMetal2, the outer loops' 29 µm), again without ring, feed or wiring capacitance, in 65 runs of ``signoff sim`` with the three benches and ``--schematic`` on 2026-12-23. With the 11.25 µm plates of the sweep the band edges kept 3.7 % of room, but the change from the low band to the mid band took 1.234 ns at slow_hot, past the 1 ns row, because the mode unit's on-state Q of 5.8 and the narrower loops (Q near 9.5 with their lines, against 12.4) left the mid band oscillating at 0.15 V to 0.31 V. Plates of 10 µm raise the unit's Q to 7.3 at slow_hot, and with the bank and varactor resized every row and every design target holds:

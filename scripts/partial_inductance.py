@@ -6,11 +6,11 @@ import math
 import sys
 from dataclasses import dataclass
 
-from inductor_ac import CheckError, bar_inductance
+from inductor_ac import CheckError, STACK_THICKNESS, THICKNESS, bar_inductance
 
 UM = 1e-6
-TOPMETAL2_UM = 3.0
-STACK_UM = 3.0 + 2.8 + 2.0
+TOPMETAL2_UM = THICKNESS / UM
+STACK_UM = STACK_THICKNESS / UM
 # the cores' crossing current is taken as a bar as wide as an npn13G2 unit row
 ROW_WIDTH = 5.0
 

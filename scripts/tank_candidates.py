@@ -6,7 +6,7 @@ import argparse
 import math
 import sys
 
-from inductor_ac import CheckError, bar_inductance, filament_mutual, pair_inductance, turn_inductance
+from inductor_ac import CheckError, STACK_THICKNESS, THICKNESS, pair_inductance, turn_inductance
 import partial_inductance
 
 UM = 1e-6
@@ -49,8 +49,6 @@ LINE_FF_PER_UM = 0.18
 STACKED_FF_PER_UM = 0.25
 
 
-# a conductor of TopMetal2 over TopMetal1, joined by TopVia2, taken as one bar as tall as the stack
-STACK_UM = 3.0 + 2.8 + 2.0
 MU0 = 4e-7 * math.pi
 # feeds are 5 um conductors; a differential array's pair leaves its quad's two collector straps, which
 # lie 13.9 um apart, and a feed between two straps on one side runs at 7.1 um
@@ -73,10 +71,10 @@ def ring_inductance(a_um, b_um, width_um, thickness_um):
 
 
 def line(length, width, pitch, stacked):
-    thickness = STACK_UM * UM if stacked else 3.0 * UM
+    """a go and return pair in henries, on TopMetal2 or stacked with TopMetal1 as the model takes it"""
     if length <= 0:
         return 0.0
-    return 2 * (bar_inductance(length, width, thickness) - filament_mutual(length, pitch))
+    return pair_inductance(length, width, pitch, STACK_THICKNESS if stacked else THICKNESS)
 
 
 def loop(geometry, lead_um, wire_um, pitch, stacked=False):
@@ -105,7 +103,8 @@ def modes(candidate):
     lo = 2 * segment
     # the ring carries one core's current around both cores, so each core sees half of it
     if "ring" in candidate:
-        lo += ring_inductance(*candidate["ring"], 5.5, STACK_UM if stacked else 3.0) / 2
+        thickness = (STACK_THICKNESS if stacked else THICKNESS) / UM
+        lo += ring_inductance(*candidate["ring"], 5.5, thickness) / 2
     rings = {"hub": lambda: partial_inductance.hub_ring(stacked),
              "interleaved": partial_inductance.interleaved_ring}
     even_ring = 0.0
