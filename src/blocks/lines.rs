@@ -1,3 +1,4 @@
+use crate::devices::via::top_via2_array;
 use crate::geometry::{Point, Rect};
 use crate::layout::Cell;
 use crate::tech::{layers, rules, Layer};
@@ -201,35 +202,6 @@ pub fn cross_within(over: &mut Drawn, under: &mut Drawn, region: Option<Rect>) -
     windows.len()
 }
 
-/// TopVia2 on a grid over `region`, kept TV2.c and TV2.d inside it.
-pub fn topvia2_array(cell: &mut Cell, region: Rect) -> usize {
-    let (a, b) = (rules::TV2_A, rules::TV2_B);
-    let enclosure = rules::TV2_C.max(rules::TV2_D);
-    let fit = |span: i64| {
-        if span - 2 * enclosure < a {
-            0
-        } else {
-            (span - 2 * enclosure + b) / (a + b)
-        }
-    };
-    let (nx, ny) = (fit(region.width()), fit(region.height()));
-    if nx == 0 || ny == 0 {
-        return 0;
-    }
-    let span_x = nx * a + (nx - 1) * b;
-    let span_y = ny * a + (ny - 1) * b;
-    let x0 = crate::geometry::snap_down(region.x0 + (region.width() - span_x) / 2);
-    let y0 = crate::geometry::snap_down(region.y0 + (region.height() - span_y) / 2);
-    for i in 0..nx {
-        for j in 0..ny {
-            let x = x0 + i * (a + b);
-            let y = y0 + j * (a + b);
-            cell.rect(layers::TOPVIA2, Rect::new(x, y, x + a, y + a));
-        }
-    }
-    (nx * ny) as usize
-}
-
 impl Drawn {
     /// A single straight conductor on net `net`, for a bar that joins lines.
     pub fn bar(net: &str, r: Rect, stacked: bool) -> Drawn {
@@ -301,7 +273,7 @@ impl Drawn {
                             parts.iter().flat_map(|p| subtract(p, seen)).collect()
                         });
                         for part in fresh {
-                            vias += topvia2_array(cell, part);
+                            vias += top_via2_array(cell, part);
                         }
                         done.push(both);
                     }

@@ -1,6 +1,6 @@
 use crate::geometry::Rect;
 use crate::layout::Cell;
-use crate::tech::{rules, METALS, VIAS};
+use crate::tech::{layers, rules, METALS, VIAS};
 
 /// Fills `region` with a via array on cut layer `level` (0 is Via1) and draws both metals over it.
 /// The array keeps the endcap enclosure on the pair of sides that has room for it.
@@ -47,6 +47,23 @@ pub fn via_stack(cell: &mut Cell, from: usize, to: usize, region: Rect) -> usize
         .map(|level| via_array(cell, level, region))
         .min()
         .unwrap_or(0)
+}
+
+/// TopVia2 over `region`, which both TopMetal1 and TopMetal2 cover.
+pub fn top_via2_array(cell: &mut Cell, region: Rect) -> usize {
+    let (a, b) = (rules::TV2_A, rules::TV2_B);
+    let inner = region.grow(-rules::TV2_C.max(rules::TV2_D));
+    let fit = |span: i64| if span < a { 0 } else { (span + b) / (a + b) };
+    let (nx, ny) = (fit(inner.width()), fit(inner.height()));
+    let x0 = crate::geometry::snap_down(inner.x0 + (inner.width() - (nx * a + (nx - 1) * b)) / 2);
+    let y0 = crate::geometry::snap_down(inner.y0 + (inner.height() - (ny * a + (ny - 1) * b)) / 2);
+    for i in 0..nx {
+        for j in 0..ny {
+            let (x, y) = (x0 + i * (a + b), y0 + j * (a + b));
+            cell.rect(layers::TOPVIA2, Rect::new(x, y, x + a, y + a));
+        }
+    }
+    (nx * ny) as usize
 }
 
 #[cfg(test)]

@@ -1,8 +1,9 @@
 use super::switched_capacitor::binary_grid;
 use super::Generated;
 use crate::devices::cmim::{self, Cap};
+use crate::devices::via::top_via2_array;
 use crate::devices::ParamError;
-use crate::geometry::{snap_down, Point, Rect};
+use crate::geometry::{Point, Rect};
 use crate::layout::{Cell, Library};
 use crate::netlist::Subckt;
 use crate::tech::{layers, rules};
@@ -23,23 +24,6 @@ pub struct Spec<'a> {
     pub lsb_units: usize,
     pub rows: usize,
     pub plate: i64,
-}
-
-/// TopVia2 over `region`, which both TopMetal1 and TopMetal2 cover.
-fn top_vias(cell: &mut Cell, region: Rect) -> usize {
-    let (a, b) = (rules::TV2_A, rules::TV2_B);
-    let inner = region.grow(-rules::TV2_C.max(rules::TV2_D));
-    let fit = |span: i64| if span < a { 0 } else { (span + b) / (a + b) };
-    let (nx, ny) = (fit(inner.width()), fit(inner.height()));
-    let x0 = snap_down(inner.x0 + (inner.width() - (nx * a + (nx - 1) * b)) / 2);
-    let y0 = snap_down(inner.y0 + (inner.height() - (ny * a + (ny - 1) * b)) / 2);
-    for i in 0..nx {
-        for j in 0..ny {
-            let (x, y) = (x0 + i * (a + b), y0 + j * (a + b));
-            cell.rect(layers::TOPVIA2, Rect::new(x, y, x + a, y + a));
-        }
-    }
-    (nx * ny) as usize
 }
 
 /// Binary-weighted cap_cmim units between one or two top nets and a common bottom net, in a
@@ -156,7 +140,7 @@ pub fn generate(spec: &Spec) -> Result<Generated, ParamError> {
         }
         let k = core[r - 1][c - 1] as i64;
         let (y0, y1) = lane(*r, k);
-        if top_vias(&mut top, Rect::new(cap.top.x0, y0, cap.top.x1, y1)) == 0 {
+        if top_via2_array(&mut top, Rect::new(cap.top.x0, y0, cap.top.x1, y1)) == 0 {
             return Err(ParamError::new(
                 "plate_um",
                 "the plate is too small for a TopVia2",
