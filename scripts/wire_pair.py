@@ -57,19 +57,15 @@ print plain_ph wire_ph plain_ohm wire_ohm short_ph stack_ph short_ohm stack_ohm
 FIGURES = ("plain_ph", "wire_ph", "plain_ohm", "wire_ohm", "short_ph", "stack_ph", "short_ohm", "stack_ohm")
 
 
-def loop_line():
+def loop_line(lead=None):
+    lead = LOOP["lead"] if lead is None else lead
     return (f"w={LOOP['w'] * 1e6:g}u s={LOOP['s'] * 1e6:g}u d={LOOP['d'] * 1e6:g}u nr_r=1"
-            f" lead={LOOP['lead'] * 1e6:g}u substrate_cap=0")
+            f" lead={lead * 1e6:g}u substrate_cap=0")
 
 
 def wire_line():
     return (f"wire_l={WIRE['length'] * 1e6:g}u wire_w={WIRE['width'] * 1e6:g}u"
             f" wire_pitch={WIRE['pitch'] * 1e6:g}u")
-
-
-def short_line():
-    return (f"w={LOOP['w'] * 1e6:g}u s={LOOP['s'] * 1e6:g}u d={LOOP['d'] * 1e6:g}u nr_r=1"
-            f" lead={STACK['lead'] * 1e6:g}u substrate_cap=0")
 
 
 def stack_line():
@@ -158,7 +154,7 @@ def simulate(section, run_dir, ngspice):
     deck = os.path.join(run_dir, "wire_pair.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(section=section, kit=kit, loop=loop_line(), wire=wire_line(),
-                                 short=short_line(), stack=stack_line(),
+                                 short=loop_line(STACK["lead"]), stack=stack_line(),
                                  model=os.path.join(ROOT, "models", "inductor.lib")))
     return read_figures(run_ngspice(deck, run_dir, ngspice))
 
