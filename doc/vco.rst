@@ -252,10 +252,10 @@ Levers outside the wiring
      - 7.4
      - 20.27
 
-   The inner loop's least diameter follows from its width, because its leads and their gap must fit on the inner flat of the octagon (Tank and inductor). At 4.5 µm width and 26.85 µm across, a loop with its 2 µm leads is 58.8 pH against 68.9 pH at 5.5 µm and 31.7 µm, so Lo falls by about 10 pH, and the loop's Q falls with its width. The outer loop is already near its least diameter, 14.7 µm at 2 µm width, so the even mode is held by the length of the outer loops' lines and of the vdd run instead. The narrower PMOS mode switch saves about 3.5 fF per collector for each 6 µm, and at 30 µm it still meets the 100 Ω the plan asks at slow_hot (97.1 Ω).
+   The inner loop's least diameter follows from its width, because its leads and their gap must fit on the inner flat of the octagon (Tank and inductor). At 4.5 µm width and 26.85 µm across, a loop with its 2 µm leads is 58.8 pH against 68.9 pH at 5.5 µm and 31.7 µm by the model's expressions (as tank_candidates.py evaluates them), so Lo falls by about 10 pH, and the loop's Q falls with its width. The outer loop is already near its least diameter, 14.7 µm at 2 µm width, so the even mode is held by the length of the outer loops' lines and of the vdd run instead. In the same run the narrower PMOS mode switch saved about 3.5 fF per collector for each 6 µm, and at 30 µm it still met the 100 Ω the plan asks at slow_hot (97.1 Ω).
 
 Next floorplan
-   The next floorplan keeps ten loops, interleaves the two cores and puts every array inside the ring, and is drawn to scale and reviewed before it replaces the tank cell.
+   The next floorplan keeps ten loops, interleaves the two cores and puts every array inside the ring. It has been reviewed (design review rows N1 to N11) but not drawn to scale, and it must be drawn to scale and reviewed again before it replaces the tank cell.
 
    * The two cores are one npn13G2 array whose columns alternate A B B A, the cell npn_octet_u2 (Cross-coupled npn13G2 quad, Two cores in one array), turned so that outp and bp have their collector bars side by side on the west face and outn and bn on the east face.
    * Each quarter lands one ap line and one bp line together, the north-west quarter the north loop on outp and the side column's upper loop on bp, so that their x1 conductors meet where the lines arrive. The side columns' upper loops therefore become bp_2 and bn_2 and their lower loops ap_2 and an_2, which changes no net of the schematic.
@@ -305,7 +305,7 @@ Next floorplan
 
    The feeds are the bank's 15 µm, the varactor's 25 µm and each mode-capacitor half's 8 µm, all pairs at 7.1 µm because the two cores' arrays lie side by side. With 5.5 µm loops and the same mode unit it leaves −0.6 % and 0.9 %. The design targets are not in reach of any floorplan weighed so far once every term is counted, and at fast_cold the best of them holds the specification's rows by 0.3 % at most. The hand study keeps the mode unit's switch at a width that holds its on-state Q near 10, and the bench studies below show that a far smaller switch gains more than the hand figures allow for.
 
-   The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm (8867 µm²) with today's loops and 60.2 µm × 114.8 µm (6905 µm²) with the smaller ones, 8283 µm² with a 16 µm channel between the north loops. The parts at today's sizes take more than that:
+   The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm (8867 µm²) with today's loops and 60.2 µm × 114.8 µm (6905 µm²) with the smaller ones, 8283 µm² with a 16 µm channel between the north loops. The parts at today's sizes, with the areas of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-23, take more than that:
 
 .. list-table::
    :header-rows: 1
