@@ -305,34 +305,34 @@ Next floorplan
 
    The feeds are the bank's 15 µm, the varactor's 25 µm and each mode-capacitor half's 8 µm, all pairs at 7.1 µm because the two cores' arrays lie side by side. With 5.5 µm loops and the same mode unit it leaves −0.6 % and 0.9 %. The design targets are not in reach of any floorplan weighed so far once every term is counted, and at fast_cold the best of them holds the specification's rows by 0.3 % at most. The hand study keeps the mode unit's switch at a width that holds its on-state Q near 10, and the bench studies below show that a far smaller switch gains more than the hand figures allow for.
 
-   The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm (8867 µm²) with today's loops and 60.2 µm × 114.8 µm (6905 µm²) with the smaller ones, 8283 µm² with a 16 µm channel between the north loops. The parts at today's sizes, with the areas of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-23, take more than that:
+   The area inside the ring, between the side columns' loops and the north and south rows, is 69.0 µm × 128.5 µm (8867 µm²) with today's loops and 60.2 µm × 114.8 µm (6905 µm²) with the smaller ones, 8283 µm² with a 16 µm channel between the north loops. The parts at the schematic's present sizes, with the areas of ``signoff run signoff/vco.toml --only drc,lvs,pex`` of 2026-12-23, take 7340 µm², more than the ring of smaller loops holds:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Cells
-     - Area today (µm²)
+     - Area (µm²)
    * - two-core npn13G2 array (npn_octet_u2)
      - 1
      - 624
    * - varactor (vco_varactor, 39.0 µm × 39.0 µm)
      - 2
      - 3042
-   * - bank (vco_bank)
+   * - bank (vco_bank, switches under the plates)
      - 2
-     - 2164
-   * - mode capacitor half (vco_mode_capacitor)
+     - 1132
+   * - mode capacitor half (vco_mode_capacitor, switches under the plates)
      - 2
-     - 3612
+     - 1846
    * - mode switches (pmos_switch_36u)
      - 4
      - 696
    * - total
      -
-     - 10138
+     - 7340
 
-   The bank and the mode capacitor are now drawn with their switches and bias resistors under their plates (566 µm² and 923 µm², Capacitor and resistor primitives). At the sizes of the bench study below, with the varactor's couplings grown to 22.8 µm plates (a cell near 48 µm square), the parts take about 8900 µm², more than the ring of 4.5 µm loops holds even with a 16 µm channel (8283 µm²), so the varactors must lie outside the ring or shrink (design review row N5). With each varactor outside the ring on a feed of 45 µm or 60 µm, as 7.1 µm pairs, the same study keeps 0.0 % and −0.04 % at fast_cold with every term, against 0.3 % with the 25 µm feed inside, so moving the varactors out costs what interleaving gained. The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. The ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum.
+   Drawn beside their switches, as before, the bank and the mode capacitor took 1082 µm² and 1806 µm² (Capacitor and resistor primitives). At the sizes of the bench study below, with the varactor's couplings grown to 22.8 µm plates (a cell near 48 µm square), the parts take about 8900 µm², more than the ring of 4.5 µm loops holds even with a 16 µm channel (8283 µm²), so the varactors must lie outside the ring or shrink (design review row N5). With each varactor outside the ring on a feed of 45 µm or 60 µm, as 7.1 µm pairs, the same study keeps 0.0 % and −0.04 % at fast_cold with every term, against 0.3 % with the 25 µm feed inside, so moving the varactors out costs what interleaving gained. The even mode pays for arrays spread around the core, because the two cores' currents then cross the core side by side in the same direction and return through the outer loops and the vdd run. The ring, face bars and vdd run of the next floorplan are to be taken from its drawn conductors by the partial-inductance sum.
 
 Bench study of the stacked hub
    The schematic was resized on the benches for the stacked hub's planned lines (every lead 2 µm, the inner loops' lines 59 µm and 45 µm with wire_stack=2, the outer loops' 20 µm on TopMetal2), as sch/study/vco_stacked_hub.spice, because the tank cell does not draw those lines and sch/vco.spice stays with the drawn ones. It carries no ring, feed or wiring capacitance. Its runs were ``signoff sim signoff/vco.toml`` with the bands, startup and bandswitch benches and ``--schematic`` at the three corners, of 2026-12-23, after 24 sizing variants.
