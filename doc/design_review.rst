@@ -221,7 +221,7 @@ The table below lists the failing cases found in the first release plan before d
      - The document gives the ratio and the metal of each candidate.
      - ``python3 scripts/tank_candidates.py``.
    * - T11
-     - Drawn to scale, the chosen hub's lines are longer than planned and its arrays have no room. With the keep-out of 1 µm, a 4 µm channel and the quads 1 µm apart, the north loop's line runs 73 µm and the column loop's 48 µm (against 59 µm and 45 µm), and between the lines, which are stacked and so allow no TopMetal1 under them, the largest free areas are two bays of 34.8 µm × 15.4 µm north and south, while one core's bank alone is 35.3 µm × 30.6 µm.
+     - Drawn to scale, the chosen hub's lines are longer than planned and its arrays have no room. With the keep-out of 1 µm, a 4 µm channel and the quads 1 µm apart, the north loop's line runs 73 µm and the column loop's 48 µm (against 59 µm and 45 µm), and between the lines, which are stacked and so allow no TopMetal1 under them, the largest free areas are two bays of 34.8 µm × 15.4 µm north and south, while one core's bank alone, as then drawn, was 35.3 µm × 30.6 µm.
      - high
      - The chosen hub is not drawn. Arrays can lie only under TopMetal2-only lines, which costs the stacking's gain, or inside a ring whose loops land on a larger core. The next floorplan is weighed with the arrays inside it, to scale, before it is reviewed.
      - The geometry in ``src/blocks/lines.rs`` and the hub coordinates in the vco document. Not built as a cell.

@@ -118,7 +118,7 @@ Review
    The plan was reviewed before it was drawn, given only the specification table, the pending list and this section (design review rows T1 to T10). Its figures left out the lines' capacitance where the feeds were taken off, so the high band's highest point kept 1.4 % at tt rather than 2.6 %, and the schematic's corners take 1.7 % from that edge and 1.6 % from the mid band's lowest at fast_cold. In the odd mode the current of the ap loops crosses the x1 junction to the bp loops, crosses core B, returns up the x2 junction and crosses core A, a ring with no close return that the plan priced at 4 pH on Lo. The feeds' capacitance, the feeds' spacing at a quad's width and the vdd run between the outer loops were also left out.
 
 Drawn to scale
-   With a 4 µm channel between the north loops and the quads 1 µm apart, the north loop's line runs 73 µm and the side column's 48 µm, against the 59 µm and 45 µm planned, because the two lines of one junction must nest or cross to land on one collector strap and the x1 ends must clear the outer loop's line. Between the stacked lines, which allow no TopMetal1 under them, the largest free areas are two bays of 34.8 µm × 15.4 µm north and south of the quads, while one core's bank alone is 35.3 µm × 30.6 µm (design review row T11). The coordinates below are those of the north-west quarter, the others being its mirror images.
+   With a 4 µm channel between the north loops and the quads 1 µm apart, the north loop's line runs 73 µm and the side column's 48 µm, against the 59 µm and 45 µm planned, because the two lines of one junction must nest or cross to land on one collector strap and the x1 ends must clear the outer loop's line. Between the stacked lines, which allow no TopMetal1 under them, the largest free areas are two bays of 34.8 µm × 15.4 µm north and south of the quads, while one core's bank alone, as then drawn, was 35.3 µm × 30.6 µm (design review row T11). The coordinates below are those of the north-west quarter, the others being its mirror images.
 
 .. list-table::
    :header-rows: 1
