@@ -153,8 +153,8 @@ The table below lists the failing cases found in the first release plan before d
    * - L4
      - The band change settled in 0.999 ns at slow_hot, and the loop and wire models held TopMetal2 at 11 mΩ at every corner, while slow_hot takes res_wcs (14.5 mΩ). With the corner sheet resistance and the drawn wiring the change from low to mid took 1.06 ns to 1.09 ns at slow_hot.
      - high
-     - The model's sheet resistance follows the kit's res corner. The mode switches were widened to 36 µm, the mode capacitor's plates reduced to 11.2 µm and the bank switches narrowed to 36 µm, so every band edge lies at least 1.5 % beyond its frequency and every change settles within 0.9 ns.
-     - The bandswitch and bands benches at the three corners (worst change 0.857 ns, least edge room 2.2 %), and the model's resistance at the three res corners in ``make check-inductor``.
+     - The model's sheet resistance follows the kit's res corner. The mode switches were widened to 36 µm, the mode capacitor's plates reduced to 11.2 µm and the bank switches narrowed to 36 µm, so every band edge lies at least 1.5 % beyond its frequency and every change at bank code 1 settles within 0.9 ns. At code 3 it does not (row B1).
+     - The bandswitch and bands benches at the three corners (worst change 0.857 ns at bank code 1, least edge room 2.2 %), and the model's resistance at the three res corners in ``make check-inductor``.
    * - F1
      - With loops 2 µm apart between their tie rings instead of 60 µm, the coupling between loops is no longer negligible, and signoff's benches carry none of it.
      - medium
@@ -201,7 +201,7 @@ The table below lists the failing cases found in the first release plan before d
      - The candidate study adds the vdd run to the even mode as half of a 30 µm pair with its return 10 µm away. The low band's edges keep at least 4.7 % of room with it at fast_cold in every hub, so no row fails. The vdd run is to be drawn beside the conductors that carry its return.
      - ``python3 scripts/tank_candidates.py``.
    * - T7
-     - The worst band change, 0.857 ns at slow_hot, is 5 % under the 0.9 ns target. Scaling the bank and varactor up by 1.38 without their bias resistors and drivers would lengthen any RC-limited part of the settling by the same factor, and more than 13 % of the settling being RC-limited loses the target.
+     - The worst band change at bank code 1, 0.857 ns at slow_hot, is 5 % under the 0.9 ns target. Scaling the bank and varactor up by 1.38 without their bias resistors and drivers would lengthen any RC-limited part of the settling by the same factor, and more than 13 % of the settling being RC-limited loses the target.
      - medium
      - The bias resistors are scaled with the arrays they hold, and the bandswitch bench is run at slow_hot on every resized schematic before a size is taken.
      - The bandswitch bench at slow_hot on the resized schematic. Not run for any hub yet.
@@ -280,5 +280,10 @@ The table below lists the failing cases found in the first release plan before d
      - low
      - The scaling is a scaling of the whole unit, plates and switch together. The drawn sizes are stated when the unit is sized.
      - Not built yet.
+   * - B1
+     - The bandswitch bench changes band at bank code 1 only. At code 3 the change from low to mid takes 1.074 ns at slow_hot.
+     - high
+     - Open, no circuit change yet.
+     - Bandswitch bench at codes 0 to 3 (2026-12-23).
 
-Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, rows V1 to V4 from sizing the VCO schematic against its benches, and rows L1 to L5 from the review of the block layout and its extraction, with F1 and F2 added while the tank floorplan was drawn. Rows T1 to T10 came from the review of the floorplan that was to bring the tank to the quads, given only the specification table, the pending list and the document's section on that floorplan, and row T11 from drawing it to scale. Rows N1 to N11 came from a second review of the same kind, of the next floorplan and the levers it relies on. Row L3 is covered with the VCO's own extraction, of which only the tank cell's part exists. The failing cases of V1 to V3 and L4 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops and the tank cell included), ``make check-inductor``, ``make check-coupling``, ``make check-capacitors``, ``amitilekit floorplan`` with its wire table, the feed study, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.
+Rows I1 to I4 came from building the inductor model, the loops and the switched capacitor array, rows V1 to V4 from sizing the VCO schematic against its benches, and rows L1 to L5 from the review of the block layout and its extraction, with F1 and F2 added while the tank floorplan was drawn. Rows T1 to T10 came from the review of the floorplan that was to bring the tank to the quads, given only the specification table, the pending list and the document's section on that floorplan, and row T11 from drawing it to scale. Rows N1 to N11 came from a second review of the same kind, of the next floorplan and the levers it relies on, and row B1 from the bandswitch bench run at every bank code. Row L3 is covered with the VCO's own extraction, of which only the tank cell's part exists. The failing cases of V1 to V3 and L4 were seen in sizing runs of earlier versions of the schematic, which are not kept, and their covering runs are those of the present schematic. Of the tests and runs above, these exist now: the centroid test and the guard-ring check on every generated cell, the missing_guard_ring and bank_unit_shorted faults, ``signoff run`` on signoff/vco.toml and signoff/ota.toml (drc, lvs and pex of every primitive cell, the inductor loops and the tank cell included), ``make check-inductor``, ``make check-coupling``, ``make check-capacitors``, ``amitilekit floorplan`` with its wire table, the feed study, and the bands, startup and bandswitch benches on the VCO schematic at tt, slow_hot and fast_cold. Every row of the specification that is unmet or not built yet is listed in signoff/pending.

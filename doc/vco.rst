@@ -482,7 +482,7 @@ The pair inductance is what the pair adds to its loop, the pair of lead and wire
 Mode switches
 -------------
 
-Each mode switch is an sg13_lv_pmos of 36 µm (twelve fingers of 3 µm, l = 0.13 µm) straight between two collectors, with its n-well at vdd. The collectors sit at vdd, so a gate at vss gives the full source-gate voltage. The even pair takes its gates from mode and the odd pair from mode_n, so mode = 1 and mode_n = 0 close the odd pair. The on-resistance is 56 Ω at tt and 81 Ω at slow_hot, as the startup bench prints it from a replica of the schematic's own switch, against the 100 Ω at slow_hot that the plan asks for. The switch was 32 µm until the floorplan. With the drawn wiring and the corner sheet resistance the change from the low band to the mid band took 1.06 ns at slow_hot, and a wider switch, which holds the odd mode harder, together with a smaller mode capacitor brought it under the 0.9 ns design target (design review row L4).
+Each mode switch is an sg13_lv_pmos of 36 µm (twelve fingers of 3 µm, l = 0.13 µm) straight between two collectors, with its n-well at vdd. The collectors sit at vdd, so a gate at vss gives the full source-gate voltage. The even pair takes its gates from mode and the odd pair from mode_n, so mode = 1 and mode_n = 0 close the odd pair. The on-resistance is 56 Ω at tt and 81 Ω at slow_hot, as the startup bench prints it from a replica of the schematic's own switch, against the 100 Ω at slow_hot that the plan asks for. The switch was 32 µm until the floorplan. With the drawn wiring and the corner sheet resistance the change from the low band to the mid band took 1.06 ns at slow_hot, and a wider switch, which holds the odd mode harder, together with a smaller mode capacitor brought it under the 0.9 ns design target at bank code 1 (design review row L4).
 
 The plan's first choice was a differential NMOS unit (plate, switch, plate) whose channel is held at vss through rppd. With 1 pF plates and 16.6 kΩ of bias the channel nodes need several nanoseconds to recover after a control edge, and the frequency drifted by more than 1 % for over 2 ns after a band change (design review row V3). The PMOS switch has no such node. Its drain junctions to the n-well and its gate overlap add about 21 fF to each collector.
 
@@ -540,6 +540,8 @@ The mid band has the smallest fractional span, so the tuning capacitance is size
      - 10.7
      -
 
+The varactor figures are those of the schematic's own vco_varactor in sch/vco.spice, whose four devices are 13 µm wide with 13 fingers each. The netlist that the crate writes for the drawn cell has the same subcircuit name but holds thirteen separate 1 µm devices on each of its four device nets, and with the same drive it gives 38.6 fF and 79.1 fF at the high and low tuning ends, against 32.8 fF and 74.2 fF. A deck that reads the cell netlists beside sch/vco.spice gets one of the two definitions, depending on the order in which they are read. These figures come from a copy of the ``make vco-units`` deck with the cell's netlist renamed and placed beside the schematic's part (run of 2026-12-23, not kept).
+
 Bias and control
 ----------------
 
@@ -576,6 +578,8 @@ Bias and control
 
 The tail current source is a 1 to 160 NMOS mirror of 5 µm / 0.5 µm units, so 100 µA gives 16 mA. Its gate stays biased, and en drives a 160 µm / 0.13 µm switch in series with the tail leg, so start-up does not wait for the mirror gate to charge.
 
+The band-change figures hold for ideal sources with 20 ps edges on band, mode and mode_n, as in every bench. The band pin carries the gates of the four mode-capacitor switches, 0.61 pF to 1.17 pF, and mode and mode_n the gates of two mode switches each, 62 fF to 110 fF, over the three corners with the switches off and on (small-signal at 100 MHz on the schematic, run of 2026-12-23, not kept). With the kit's sg13g2_buf_16 on band and mode and sg13g2_inv_16 on mode_n, all fed from 30 ps edges on one control net for mode and one for band, the change from the low to the mid band at slow_hot takes 1.112 ns at bank code 1 and fails the 1 ns row. With sg13g2_buf_4 and sg13g2_inv_4 that change has not settled 2.19 ns after the edge. Both figures come from a copy of the bandswitch bench with these drivers in place of the control sources (runs of 2026-12-23, not kept).
+
 Benches
 -------
 
@@ -595,14 +599,14 @@ The benches are plain ngspice decks that signoff runs on the schematic at tt, sl
      - t_start_ns (worst band), vce_peak_v, mode_margin
    * - bandswitch
      - benches/vco_bandswitch.sp
-     - t_settle_ns (worst of the six changes), vce_peak_v
+     - t_settle_ns (worst of the six changes at bank code 1), vce_peak_v
    * - pnoise
      - not written
      - pn10m_dbc and fom_dbc of each band (stretch)
 
 The bands bench runs every bank code at both tuning ends in each band, 24 transients in one deck. Each starts from the enabled operating point, runs 1.7 ns and counts ten periods of v(outp) − v(outn) from 1 ns. A state counts only if its differential amplitude is at least 50 mV and its mode is the band's own: the amplitude of v(ap) − v(bp) over that of v(ap) − v(an) must be at most 0.2 in the even mode and at least 0.8 in the odd mode. The overlap of two adjacent codes is the common length of their tuning ranges, and the figure is the least of the three.
 
-The startup bench enables the tail 200 ps after a disabled operating point and runs 3.4 ns per band at bank code 1 and the low tuning end. The start-up time is the end of the last cycle whose amplitude lies more than 10 % from the amplitude settled over the last 20 cycles. The bandswitch bench changes mode and band 1 ns after the start, for each of the six ordered pairs, and the settling time also needs every later cycle's frequency within 1 % of the settled frequency.
+The startup bench enables the tail 200 ps after a disabled operating point and runs 3.4 ns per band at bank code 1 and the low tuning end. The start-up time is the end of the last cycle whose amplitude lies more than 10 % from the amplitude settled over the last 20 cycles. The bandswitch bench changes mode and band 1 ns after the start, for each of the six ordered pairs at bank code 1 and the low tuning end, and the settling time also needs every later cycle's frequency within 1 % of the settled frequency.
 
 Both decks first run the bands procedure at the same code and tuning for each band, and the scripts require the settled frequency to lie near that reference and the mode ratio to show the selected mode, because a core left in the wrong mode would otherwise settle at once and pass. A band change must match within 1 %. A start-up must match within 10 %, because the npn13G2 self-heating (a thermal node near 9 K above ambient at tt, read from an operating point of the schematic outside the benches) settles over several nanoseconds after the enable edge and moves the frequency by 2 % to 5 % in that time, while the reference starts from the heated operating point (design review row V2).
 
@@ -611,7 +615,7 @@ A symmetric circuit has no differential excitation, so every transient bench inj
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` and ``bandswitch`` with ``--schematic`` at all three corners, run on 2026-12-22 with the schematic (drawn wiring on every loop, corner sheet resistance) and decks of this document. ``signoff run signoff/vco.toml`` of the same day printed the same worst figure for every row, and drc, lvs and pex passed on all 16 cells, the tank cell included. Every row of the specification is met on the schematic at every corner, and so are the design targets that leave room for the layout: every band edge at least 1.5 % beyond its frequency and every band change within 0.9 ns.
+The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` and ``bandswitch`` with ``--schematic`` at all three corners, run on 2026-12-22 with the schematic (drawn wiring on every loop, corner sheet resistance) and decks of this document. ``signoff run signoff/vco.toml`` of the same day printed the same worst figure for every row, and drc, lvs and pex passed on all 16 cells, the tank cell included. Every row of the specification is met on the schematic at every corner in the states that the benches run, and so are the design targets there: every band edge at least 1.5 % beyond its frequency and every band change within 0.9 ns. The bandswitch bench changes band at bank code 1 only. At bank code 3 the change from the low to the mid band at slow_hot fails the 1 ns row on the schematic (see Band change at every bank code below). The targets hold on the schematic only. The drawn cells, as extracted, already miss the highest-point rows and the low band's tuning row (see Drawn cells as extracted).
 
 .. list-table::
    :header-rows: 1
@@ -656,7 +660,7 @@ The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` a
      - 0.783 (mid)
      - 0.224 (mid)
      - ≤ 2
-   * - band change, worst change (ns)
+   * - band change at bank code 1, worst change (ns)
      - 0.395 (low to mid)
      - 0.857 (low to mid)
      - 0.388 (mid to low)
@@ -672,7 +676,75 @@ The figures below are from ``signoff sim signoff/vco.toml bands``, ``startup`` a
      - 37.1, 6.25
      -
 
-The schematic carries the drawn pairs but not the collector bus inside the core box, which the feed study (see Wiring outside the devices) prices at 18 % to 20 % of every band's frequency if it is drawn as the pairs continued to the quads, enough to fail all three highest-point rows. The figures of this section are therefore the schematic's with the drawn wiring only. The worst edges leave this much room: the high band's highest point 2.2 % above 36 GHz (fast_cold), the mid band's lowest 2.4 % under 28 GHz (fast_cold) and the low band's highest 5.7 % above 19 GHz (fast_cold). The band change from low to mid at slow_hot settles 0.143 ns under the limit and 43 ps inside the 0.9 ns target. Against the schematic before the floorplan, the high band's highest point rose from 36.33 GHz and the band change fell from 0.999 ns, while the mid band's lowest point rose from 27.10 GHz, the low band's highest fell from 20.17 GHz and the least overlaps fell from 411, 489 and 784 MHz to 365, 455 and 722 MHz, because the bank switches were narrowed and the mode capacitor made smaller to move those two limits. The mode margin at slow_hot fell from 2.62 to 2.37.
+The schematic carries the drawn pairs but not the collector bus inside the core box, which the feed study (see Wiring outside the devices) prices at 18 % to 20 % of every band's frequency if it is drawn as the pairs continued to the quads, enough to fail all three highest-point rows. The figures of this section are therefore the schematic's with the drawn wiring only. The worst edges leave this much room: the high band's highest point 2.2 % above 36 GHz (fast_cold), the mid band's lowest 2.4 % under 28 GHz (fast_cold) and the low band's highest 5.7 % above 19 GHz (fast_cold). At bank code 1 the band change from low to mid at slow_hot settles 0.143 ns under the limit and 43 ps inside the 0.9 ns target. Against the schematic before the floorplan, the high band's highest point rose from 36.33 GHz and the band change fell from 0.999 ns, while the mid band's lowest point rose from 27.10 GHz, the low band's highest fell from 20.17 GHz and the least overlaps fell from 411, 489 and 784 MHz to 365, 455 and 722 MHz, because the bank switches were narrowed and the mode capacitor made smaller to move those two limits. The mode margin at slow_hot fell from 2.62 to 2.37.
+
+Band change at every bank code
+   The bandswitch bench was run again at slow_hot with the bank bits set from the command line (``signoff sim signoff/vco.toml bandswitch --schematic --corner slow_hot --at b0v=0 --at b1v=1``, and likewise for the other codes, runs of 2026-12-23), and at bank code 3 also at tt and fast_cold. The change from the low band to the mid band at slow_hot lengthens with every bank step and fails the 1 ns row at code 3. The mid band's settled amplitude falls with every step as well, and the change is slowest where that amplitude is least. At code 3 the worst change takes 0.458 ns at tt (low to mid) and 0.308 ns at fast_cold (mid to low), within the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank code
+     - Low to mid at slow_hot (ns)
+     - Peak of v(outp) − v(outn) after the change (V)
+   * - 0
+     - 0.805
+     - 0.491
+   * - 1 (the bench's)
+     - 0.857
+     - 0.451
+   * - 2
+     - 0.983
+     - 0.414
+   * - 3
+     - 1.074, fails
+     - 0.379
+
+Drawn cells as extracted
+   The VCO was put together from each drawn cell's extracted netlist, wired as sch/vco.spice wires the parts they replace: npn_quad_u2 for each core, the tank cell's own extraction, vco_bank and vco_varactor on each core, vco_mode_capacitor on each collector pair, four pmos_switch_36u, vco_tail_mirror and vco_tail_capacitor, every cell but the tank from ``signoff extract``. The collector bus is left out because it is not drawn, and the enable switch is the schematic's device. The bands bench ran on it at the three corners, reduced to the two states that set each band's edges and span (bank code 0 at the high tuning end and code 3 at the low end), and the highest points near their limits were run again with a finer step (runs of 2026-12-23 in a scratch folder, not kept). The bench's own 0.2 ps step reads frequencies low. On the schematic the low band's highest point at tt is 20.87 GHz at 0.2 ps and 21.27 GHz at 0.0625 ps.
+
+   Before any collector bus, the assembly fails the highest-point rows of the low band at all three corners, of the mid band at tt and slow_hot and of the high band at all three corners, and the low band's tuning row at tt and fast_cold. The overlaps of adjacent codes were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (GHz)
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - low band fmax, 0.2 ps / finer step
+     - 18.25 / 18.51, fails
+     - 18.24 / 18.33, fails
+     - 17.76 / 17.92 (0.1 ps), fails
+     - ≥ 19
+   * - low band fmin, span
+     - 16.31, 1.94 fails
+     - 16.02, 2.21
+     - 16.13, 1.64 fails
+     - ≤ 19, ≥ 2
+   * - mid band fmax, 0.2 ps / finer step
+     - 27.82 / 27.93, fails
+     - 27.37 / 27.39, fails
+     - 28.01
+     - ≥ 28
+   * - mid band fmin, span
+     - 25.43, 2.39
+     - 24.63, 2.74
+     - 25.83, 2.18
+     - ≤ 28, ≥ 2
+   * - high band fmax
+     - 31.52, fails
+     - 31.37, fails
+     - 31.31, fails
+     - ≥ 36
+   * - high band fmin, span
+     - 28.20, 3.32
+     - 27.86, 3.51
+     - 28.36, 2.95
+     - ≤ 36, ≥ 2
+
+The finer step is 0.0625 ps except at fast_cold, where ngspice stopped on a timestep too small at 0.0625 ps and 0.1 ps was used. The cause is the capacitance that the drawn cells add to the collectors and that the schematic's parts do not carry. At tt and 28 GHz, with the drive of ``make vco-units``, the extracted vco_varactor holds 74.8 fF at its high tuning end against 32.8 fF for the schematic's part, most of it on the channel and gate nodes behind its plates. The extracted mode capacitor holds 97.8 fF with band off against 70.3 fF for its two units, and the extracted bank 39.5 fF with its bits off against 25.7 fF for its three units (runs of 2026-12-23, not kept).
 
 Sizing runs
    The floorplan's wiring and the corner sheet resistance were first simulated on the schematic as it stood (32 µm mode switches, 11.4 µm mode-capacitor plates, 48 µm bank switches). With 30 µm pairs the high band reached only 35.31 GHz at fast_cold, and with 20 µm pairs 36.56 GHz, while the change from low to mid took 1.09 ns at slow_hot. Mode switches of 48 µm brought that change to 0.86 ns but pulled the high band down to 35.59 GHz. A 20 mA tail did not speed the change (1.065 ns against 1.058 ns with 30 µm pairs). Smaller mode-capacitor plates and narrower bank switches then recovered the high band and shortened the change further. Twenty-two variants were run in a scratch folder under build/ (the bandswitch bench reduced to the change from low to mid at slow_hot, and the bands bench at fast_cold), and the chosen one was run in full at the three corners. The scratch runs are not kept, and only the final figures above are quoted as results.
@@ -710,6 +782,8 @@ With Lo = 81.0 pH this gives 35.07 GHz, against 33.55 GHz from the bands bench a
 
 The start-up time was compared once, on the schematic before the floorplan, with a second method on the same waveforms, the first sample after the edge at which abs(v(outp) − v(outn)) reaches 90 % of the settled amplitude, read with a short Python expression. The two agree within 0.022 ns in all nine cases (for example 0.379 ns against 0.368 ns in the mid band at tt, and 0.836 ns against 0.845 ns at slow_hot).
 
+The band pin's capacitance was compared once with a hand value from the model card of sg13_lv_nmos (oxide 2.24 nm, 15.4 fF/µm², gate overlap 29 nm on each side). The four switches hold 91.5 µm² of gate, which gives 1.41 pF at the full oxide capacitance with the switches on and 0.63 pF of overlap with them off, against 1.10 pF and 0.64 pF at tt. The on figure lies below the oxide bound by the share of the inversion layer and the poly depletion, and the off figure matches the overlap.
+
 Design rules carried forward
 ----------------------------
 
@@ -725,7 +799,7 @@ Loop substrate capacitance in one place
 Status
 ------
 
-The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built, and every row is met on the schematic at the three corners. The floorplan does not yet bring the pairs to the quads: the collector bus that it leaves, priced as the pairs continued, would lower every band by 18 % to 20 % and fail the three highest-point rows (design review row F2). The hub that was to replace it was reviewed and drawn to scale, and no candidate weighed leaves the design targets' room at fast_cold once its junction ring, feeds and wiring capacitance are counted (Tank floorplan with every conductor drawn). The compact bank and mode-capacitor cells are drawn without dummies, and the varactor is drawn as the cell vco_varactor, none of them placed in a floorplan yet. The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the tail enable switch cell, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
+The block schematic (sch/vco.spice, with no ideal element), the tank floorplan with its drawn wiring and the bands, startup and bandswitch benches are built. Every row is met on the schematic at the three corners in the states that the benches run, but at bank code 3 the change from the low to the mid band at slow_hot fails the 1 ns row, and with the kit's sg13g2_buf_16 and sg13g2_inv_16 on band, mode and mode_n it fails at bank code 1 as well. Put together from the drawn cells' extracted netlists, before any collector bus, the VCO fails the highest-point rows of all three bands and the low band's tuning row (Drawn cells as extracted). The floorplan does not yet bring the pairs to the quads: the collector bus that it leaves, priced as the pairs continued, would lower every band by 18 % to 20 % and fail the three highest-point rows (design review row F2). The hub that was to replace it was reviewed and drawn to scale, and no candidate weighed leaves the design targets' room at fast_cold once its junction ring, feeds and wiring capacitance are counted (Tank floorplan with every conductor drawn). The compact bank and mode-capacitor cells are drawn without dummies, and the varactor is drawn as the cell vco_varactor, none of them placed in a floorplan yet. The collector bus, the block layout, its own extraction, the mode switches' placement in the block, the tail enable switch cell, the phase-noise bench and the quad_hbt_shrunk fault are not built yet. Until the layout exists, signoff fails each row on the missing extracted netlist, and every row stays in signoff/pending with its best figure.
 
 Wiring outside the devices
 --------------------------
