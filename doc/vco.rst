@@ -701,7 +701,7 @@ Band change at every bank code
      - 0.379
 
 Drawn cells as extracted
-   The VCO was put together from each drawn cell's extracted netlist, wired as sch/vco.spice wires the parts they replace: npn_quad_u2 for each core, the tank cell's own extraction, vco_bank and vco_varactor on each core, vco_mode_capacitor on each collector pair, four pmos_switch_36u, vco_tail_mirror and vco_tail_capacitor, every cell but the tank from ``signoff extract``. The collector bus is left out because it is not drawn, and the enable switch is the schematic's device. The bands bench ran on it at the three corners, reduced to the two states that set each band's edges and span (bank code 0 at the high tuning end and code 3 at the low end), and the highest points near their limits were run again with a finer step (runs of 2026-12-23 in a scratch folder, not kept). The bench's own 0.2 ps step reads frequencies low. On the schematic the low band's highest point at tt is 20.87 GHz at 0.2 ps and 21.27 GHz at 0.0625 ps.
+   The VCO was put together from each drawn cell's extracted netlist, wired as sch/vco.spice wires the parts they replace: npn_quad_u2 for each core, the tank cell's own extraction, vco_bank and vco_varactor on each core, vco_mode_capacitor on each collector pair, four pmos_switch_36u, vco_tail_mirror and vco_tail_capacitor, every cell but the tank from ``signoff extract``. The collector bus is left out because it is not drawn, and the enable switch is the schematic's device. The bands bench ran on it at the three corners, reduced to the two states that set each band's edges and span (bank code 0 at the high tuning end and code 3 at the low end), and the highest points that missed their rows narrowly at that step (the low band at every corner, the mid band at tt and slow_hot) were run again with a finer step (runs of 2026-12-23 in a scratch folder, not kept). The bench's own 0.2 ps step reads frequencies low. On the schematic the low band's highest point at tt is 20.87 GHz at 0.2 ps and 21.27 GHz at 0.0625 ps.
 
    Before any collector bus, the assembly fails the highest-point rows of the low band at all three corners, of the mid band at tt and slow_hot and of the high band at all three corners, and the low band's tuning row at tt and fast_cold. The overlaps of adjacent codes were not run.
 
